@@ -1,14 +1,32 @@
 PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
 
-.PHONY: all views test frame
+CELLS = pitch_filler
+VIEWS = $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) doc/template_derivation.rst
+BUILT = $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) build/doc/template_derivation.rst
+SOURCES = $(wildcard talshift/*.py) $(wildcard cells/*.py)
 
-all: frame
+.PHONY: all views test unit signoff
 
-frame:
-	mkdir -p build
-	$(PYTHON) -c "from talshift.template import read_io_lef; f = read_io_lef(); print('slice width', f.pad_width, 'um, spacer width', f.site_width, 'um, pad', f.pins['pad'], 'padres', f.pins['padres'])" | tee build/frame.txt
+all: $(BUILT)
+
+$(BUILT) &: $(SOURCES)
+	$(PYTHON) -m talshift build --out build
+
+views: all
+	for cell in $(CELLS); do cp build/cells/$$cell.spice cells/ && cp build/lef/$$cell.lef lef/; done
+	cp build/doc/template_derivation.rst doc/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/talshift.toml
 
 test: all
-	$(PYTHON) -m pytest -q tests
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(SIGNOFF) run signoff/talshift.toml; signed=$$?; \
+	echo "stage signoff run talshift: $$(( $$(date +%s) - start )) s"; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$status -eq 0 && test $$signed -eq 0

@@ -1,0 +1,42 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .abstract import write_lef
+from .netlist import FILLER_PORTS, write_deviceless
+from .render import render_filler
+from .rules import Rules
+from .template import derivation_rst, derive, read_io_lef
+
+DIRECTIONS = {"pitch_filler": {"IOVDD": "INOUT", "VDD": "INOUT", "VSS": "INOUT", "POC": "INPUT"}}
+
+
+def build(out):
+    start = time.process_time()
+    out = Path(out)
+    template = derive(Rules(), read_io_lef())
+
+    (out / "doc").mkdir(parents=True, exist_ok=True)
+    (out / "doc" / "template_derivation.rst").write_text(derivation_rst(template))
+
+    write_deviceless("pitch_filler", FILLER_PORTS, out / "cells" / "pitch_filler.spice")
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    render_filler(template).write(out / "gds" / "pitch_filler.gds")
+    write_lef(out / "gds" / "pitch_filler.gds", "pitch_filler", DIRECTIONS["pitch_filler"],
+              out / "lef" / "pitch_filler.lef")
+
+    print(f"slice height {template.height:.3f} um, pitch_filler built in {time.process_time() - start:.1f} s of CPU")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="talshift")
+    parser.add_argument("command", choices=["build"])
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    build(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
