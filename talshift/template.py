@@ -169,7 +169,7 @@ class _Builder:
         return value
 
 
-def derive(rules, frame):
+def derive(rules, frame, height_limit=None):
     b = _Builder(rules)
     spans = {}
 
@@ -268,7 +268,7 @@ def derive(rules, frame):
     poc_low = spans["via_iovdd"].high + b.rule("Vn_c1") + b.rule("Mn_b") + b.rule("Mn_e")
     spans["poc_m3"] = Span(snap(poc_low), snap(poc_low) + b.choice("poc_width"))
 
-    limit = b.choice("height_limit")
+    limit = b.choice("height_limit") if height_limit is None else height_limit
     template = Template(frame.pad_width, height, frame.site_width, dict(frame.pins),
                         spans, tracks, block, tie_inset, b.rows)
     validate(template, rules)
@@ -382,7 +382,8 @@ def validate(template, rules):
     at_least(s["ntap_vdd"].low - s["row_core_p_hv"].high, hv_gap, "TGO.a + TGO.b", "core-side hv row to its tie")
     at_least(s["ntap_vdd"].low - s["row_core_p"].high, r["pSD_d1"] + r["pSD_i"], "pSD.d1 + pSD.i",
              "core-side P row to its tie")
-    at_least(template.height - s["ntap_vdd"].high, r["NW_e"], "NW.e", "VDD tie enclosure")
+    at_least(s["nwell_vdd"].high - s["ntap_vdd"].high, r["NW_e"], "NW.e", "VDD tie enclosure")
+    at_least(template.height - s["nwell_vdd"].high, 0.0, "band order", "VDD NWell inside the slice")
     at_least(s["nwell_vdd"].low - s["nwell_iovdd"].high, r["NW_b1"], "NW.b1", "IOVDD to VDD well")
     at_least(template.tie_inset, r["NW_e"], "NW.e", "tie end to the slice edge")
     at_least(template.tie_inset, r["pSD_c1"], "pSD.c1", "tie end to the slice edge")
