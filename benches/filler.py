@@ -77,7 +77,9 @@ def run(folder, header, netlist):
             raise BenchError(f"{path} not found")
 
     write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), read_ports(netlist))
-    shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+    # signoff points SPICE_USERINIT_DIR at its own init file, which a local .spiceinit would override
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
 
     # ngspice exits 0 even when an osdi library or an include fails to load, so its log is searched as well
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},

@@ -49,6 +49,7 @@ def run_bench(tmp_path, netlist, header_text=HEADER):
         "SIGNOFF_TEMP": "25",
         "SIGNOFF_VDDIO": "3.3",
     }
+    environment.pop("SPICE_USERINIT_DIR", None)
     return subprocess.run([sys.executable, "benches/filler.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
