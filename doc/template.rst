@@ -1,0 +1,152 @@
+Slice template
+==============
+
+Every talshift cell is a slice of one sg13g2_io pad pitch, drawn in the frame
+of the pad that it serves. The pad edge is y = 0 and the core edge is y = H.
+The width is the SIZE of the ``sg13g2_IOPad*`` macros (80 um), read from the
+kit's sg13g2_io LEF at build time, and the spacer width is the width of
+``sg13g2_ioSite`` (1 um). ``talshift.template.derive`` computes every edge
+below from the kit's DRC rule deck values, looked up by rule name, and from a
+short list of project choices (row heights, track counts, track widths).
+``talshift.template.validate`` then checks each edge against the rules again,
+independently of the derivation, and the build stops with the name of the rule
+that an edge breaks. The tables of rule values, choices and edges are written
+by the generator into ``doc/template_derivation.rst`` and are included at the
+end of this page.
+
+The slice height H is 11.810 um, against the locked limit of 12 um.
+
+Bands
+-----
+
+The bands are named by well and polarity, from the pad edge upwards. A
+device's band follows from its polarity and bulk net, and its oxide from its
+device class. Thick-oxide devices keep the hv spacings (NW.c1, NW.d1, TGO.a
+and TGO.b), so the hv rows of the core side are narrower than the lv rows that
+share their band.
+
+==============  ==============  ==============  =============================================  ==========================
+band            y (um)          well            device rows (y, um)                            tie
+==============  ==============  ==============  =============================================  ==========================
+pad-side P      0 to 2.70       NWell on IOVDD  hv PMOS 1.08 to 2.08                           ntap1 0.24 to 0.54, IOVDD
+pad-side N      2.70 to 5.82    substrate       hv NMOS 3.32 to 5.72                           ground rail
+ground rail     5.82 to 8.32    substrate       none, two Metal1 channels                      ptap1 6.92 to 7.22, VSS
+core-side N     8.32 to 9.43    substrate       lv NMOS 8.32 to 9.12, hv NMOS 8.32 to 8.81     ground rail
+core-side P     9.43 to 11.81   NWell on VDD    lv PMOS 9.74 to 10.94, hv PMOS 10.05 to 10.73  ntap1 11.27 to 11.57, VDD
+==============  ==============  ==============  =============================================  ==========================
+
+Both NWells run the full slice width at fixed y, so slices abut in R0 and MY
+and merge wells of one net only. They are 6.73 um apart (NW.b1 asks for
+1.80 um) and each is less than 3 um high, so the DRC deck generates no nBuLay
+inside them. The pSD edges are fixed as well: 0.68 to 2.48 um over the
+pad-side PMOS row, 6.83 to 7.31 um over the ground rail and 9.44 to 11.24 um
+over the core-side PMOS rows. Ties stop 0.24 um short of the slice's left and
+right edges (NW.e), so a slice is clean on its own and abutted ties are 0.48 um
+apart. Every slice carries its own ntap1 and ptap1, with a Cont every 0.68 um.
+
+Gate contacts land outside the diffusion. The pad-side rows take them on two
+lines between the PMOS and NMOS rows (2.22 and 3.02 um), the core side on one
+line at 9.35 um. The ground rail band holds two Metal1 channel tracks on each
+side of the rail, 0.21 um wide at a 0.39 um pitch.
+
+Supplies, POC and pins
+----------------------
+
+===========  =====================================  ================  ================
+net          shape                                  y (um)            layer
+===========  =====================================  ================  ================
+IOVDD        track, full width                      0.500 to 2.500    Metal4
+IOVDD        tie strap over the ntap1 strip         0.240 to 0.790    Metal1
+POC          track, full width                      1.240 to 1.640    Metal3
+VSS          strap track, full width                6.470 to 7.670    Metal4
+VSS          ground rail over the ptap1 strip       6.820 to 7.320    Metal1
+VDD          track, full width                      9.565 to 11.565   Metal4
+VDD          tie strap over the ntap1 strip         11.270 to 11.570  Metal1
+===========  =====================================  ================  ================
+
+Each Metal1 strap reaches its Metal4 track through a stack of two Via1, Via2
+and Via3 at each end of the slice, with Metal2 and Metal3 pads between. The
+supply tracks and POC are pins of every slice and join by abutment. POC is an
+IOVDD-level control, high while the core supply is not good, fed at one place
+in a block by a poc_feed slice. A slice that does not use it only passes it on.
+
+The pin rule is the same for every cell. The one signal that meets the pad has
+a Metal2 pin at y = 0 inside the x range of the pad pin that it lands on
+(``pad`` of ``sg13g2_IOPadAnalog``, x 26.105 to 50.875 um, for an lsup output,
+and ``padres``, x 57.46 to 57.75 um, for an lsdn input). Every other signal, at
+either level, has a Metal2 pin at y = H. Metal2 and Metal3 are kept out of the
+bottom 0.5 um of the slice except at that pin stub, because the pads bring
+their own Metal2 and Metal3 pin stubs to their core edge at positions that
+differ between pad types.
+
+Output block
+------------
+
+Every lsup cell drives a bond pad, so its output devices sit in an output
+block under the ``pad`` pin, x 26.105 to 50.875 um and y 0 to 5.82 um. The
+output PMOS and NMOS stand side by side in x, in the order of the Layout
+Rules' Figure 7.3 (SG13G2 Layout Rules, section 7.2.1): an N+ ring on IOVDD
+around the PMOS, a P+ isolator on VSS, an N+ isolator (an NWell stripe on
+IOVDD with its own ntap1) and a P+ ring on VSS around the NMOS. A double ring
+of a P+ isolator inside an N+ isolator closes the block on its left, right and
+upper sides, which face other devices. The pad side faces only the pad's pin
+stubs.
+
+============================  =============
+ring or isolator              width (um)
+============================  =============
+N+ ring (ntap1 Activ)         0.30
+P+ ring (ptap1 Activ)         0.30
+P+ isolator (ptap1 Activ)     0.30
+N+ isolator (NWell stripe)    0.78
+============================  =============
+
+The rings and isolators take 8.73 um of the block's 24.77 um in x and 3.72 um
+in y. That leaves 16.04 um of x for the PMOS and NMOS fingers, each 2.10 um
+high. The design review's estimate for lsup_x4 (about 24 um of hv PMOS at
+0.5 um and 10 um of hv NMOS at 0.6 um) needs about 16.1 um at that finger
+height, so lsup_x4 will need slightly narrower devices or a finger height
+traded against the pad-side rows when it is sized. Within the block the wells
+and pSD follow the rings. The band edges at the slice's left and right edges
+keep their template values.
+
+pitch_filler
+------------
+
+The filler is the frame alone: both NWells, the three pSD strips, the three
+ties with their straps, the via stacks, the three Metal4 supply tracks and the
+POC track, with pins labelled on the pin layers in the top cell. Its schematic
+(``cells/pitch_filler.spice``) has ports IOVDD, VDD, VSS and POC and no
+devices, so LVS compares its wiring and pins. It has no logic, so the bench
+``filler`` stands in for logic and arcs. The bench drives IOVDD at the
+corner's vddio, VDD at vdd and POC high and low, and reports the current that
+each source draws. The rows bind each current to 1 nA, a thousandth of the
+quiescent limit of an lsup slice. The extracted netlist holds no junction
+diodes, so the bench sees a resistive path or short between the tracks, not
+well leakage.
+
+Sign-off results of the filler, from ``signoff run signoff/talshift.toml`` in
+``make test``:
+
+=========================  =====================================
+check                      result
+=========================  =====================================
+drc                        no violation (density rules not run)
+lvs                        0 devices and 4 ports match
+pex                        29.9 fF of wiring, no resistors
+lef                        80 by 11.81 um, 4 pins, all metal covered
+pitch_filler_height        11.81 um
+filler currents            0 nA from IOVDD, VDD and POC
+=========================  =====================================
+
+Build time
+----------
+
+``make`` derives the template, writes the filler's schematic, GDS and LEF and
+the derivation tables in about 0.2 s of CPU. The whole ``make`` process takes
+BUILD_TIME on the CI machine, measured by ``.ci/run`` on a clean clone.
+
+Derivation
+----------
+
+.. include:: template_derivation.rst

@@ -1,18 +1,23 @@
 # talshift
 
-talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The plan of the library is in the project's architecture document.
+talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in `doc/template.rst`. The first slice, `pitch_filler`, is built and signed off as far as its views go. No cell with devices is drawn yet.
 
 ## Set-up and use
 
-A fresh machine with the kit under `PDK_ROOT` needs two commands:
+A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` command needs two commands:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view under `build/` |
-| `make test` | runs the unit tests and prints `signoff/pending` |
+| `make` | builds every view under `build/`: schematic, GDS and LEF of each cell, and the template's derivation tables |
+| `make test` | runs the unit tests and `signoff run signoff/talshift.toml`, prints `signoff/pending`, and fails when either fails |
 
-`.ci/run` creates both virtual environments (`.venv` with klayout, networkx and pytest, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0) and then runs `make test`.
+`make views` copies the built schematic, LEF and derivation tables to their committed paths (`cells/`, `lef/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx and pytest, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` is the locked specification. Every item that is not met or not built yet stands in `signoff/pending` with its reason. At present no cell is drawn, so `signoff run` is not yet part of `make test`, as the pending list says.
+The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` is the locked specification, and `signoff/talshift.toml` lists the built cells, the project's benches and the rebuilt views. Every item that is not met or not built yet stands in `signoff/pending` with its reason, so a run today ends in SIGNOFF OPEN.
+
+| cell | status |
+|---|---|
+| pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs; no Liberty or Verilog yet |
+| every other cell of the plan | not built, listed in `signoff/pending` |
