@@ -126,7 +126,7 @@ diodes, so the bench sees a resistive path or short between the tracks, not
 well leakage.
 
 Sign-off results of the filler, from ``signoff run signoff/talshift.toml`` in
-``make test``:
+``make test``, run by ``.ci/run`` on a clean clone on 2026-12-22 (8 cores):
 
 =========================  =====================================
 check                      result
@@ -142,9 +142,10 @@ filler currents            0 nA from IOVDD, VDD and POC
 Build time
 ----------
 
-``make`` derives the template, writes the filler's schematic, GDS and LEF and
-the derivation tables in about 0.2 s of CPU. The whole ``make`` process takes
-BUILD_TIME on the CI machine, measured by ``.ci/run`` on a clean clone.
+``make`` derives the template and writes the filler's schematic, GDS and LEF
+and the derivation tables. The whole ``make`` process took 1 s (stage make of
+the same ``.ci/run``), of which the generator used 0.2 s of CPU. The unit tests
+took 3 s and ``signoff run`` 6 s in that run.
 
 Derivation
 ----------

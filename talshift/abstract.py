@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -120,7 +119,3 @@ def write_lef(gds, name, directions, path=None, layers=None):
         Path(path).write_text(text)
     return text
 
-
-def read_lef_pins(text):
-    """Pin names, in order, of a LEF written here."""
-    return re.findall(r"^\s*PIN\s+(\S+)", text, re.M)

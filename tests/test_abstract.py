@@ -1,8 +1,14 @@
 import klayout.db as db
 import pytest
 
-from talshift.abstract import AbstractError, read_lef_pins, write_lef
+import re
+
+from talshift.abstract import AbstractError, write_lef
 from talshift.layers import Layers
+
+
+def read_lef_pins(text):
+    return re.findall(r"^\s*PIN\s+(\S+)", text, re.M)
 
 
 def small_case(path, boundary=True, label_on_shape=True):

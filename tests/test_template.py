@@ -74,6 +74,14 @@ def test_on_grid(template):
     ("nwell_vdd", 0.0, -0.005, "NW.e"),
     ("row_core_p_hv", -0.005, 0.0, "NW.c1"),
     ("row_pad_p", -0.005, 0.0, "TGO.a + TGO.b"),
+    ("ntap_iovdd", -0.005, 0.0, "NW.e"),
+    ("row_core_n", 0.0, 0.005, "NW.d"),
+    ("row_core_n_hv", 0.0, 0.005, "NW.d1"),
+    ("row_core_p", -0.005, 0.0, "NW.c"),
+    ("ntap_vdd", -0.005, 0.0, "pSD.d1"),
+    ("row_core_p_hv", 0.0, 0.005, "TGO.a + TGO.b"),
+    ("psd_core", 0.0, 0.005, "pSD.d1"),
+    ("via_vdd", 0.0, 0.0, None),
     ("ptap_vss", 0.0, 0.0, None),
 ])
 def test_five_nm_short_names_the_rule(template, name, low, high, rule):
@@ -120,3 +128,28 @@ def test_rule_missing_from_deck():
 def test_height_limit(template):
     with pytest.raises(TemplateError, match="limit"):
         derive(Rules(), read_io_lef(), height_limit=template.height - 0.005)
+
+
+class Fixed:
+    def __init__(self, values):
+        self.values = values
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
+@pytest.mark.parametrize("first, second, expected, named", [
+    (0.30, 0.20, 0.30, "A.a"),
+    (0.20, 0.30, 0.30, "B.b"),
+])
+def test_gap_takes_the_larger_rule_in_either_order(first, second, expected, named):
+    from talshift.template import _Builder
+    builder = _Builder(Fixed({"A_a": first, "B_b": second}))
+    assert builder.gap("test", ("A_a",), ("B_b",)) == expected
+    assert builder.rows[-1] == ("test", named, expected)
+
+
+def test_gap_snaps_up_to_grid():
+    from talshift.template import _Builder
+    builder = _Builder(Fixed({"A_a": 0.2001}))
+    assert builder.gap("test", ("A_a",)) == 0.205
