@@ -1,6 +1,7 @@
-import os
 import re
 from pathlib import Path
+
+from .kit import kit_file
 
 
 class LayerError(Exception):
@@ -8,10 +9,7 @@ class LayerError(Exception):
 
 
 def lyp_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayerError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    return kit_file("libs.tech/klayout/tech/sg13g2.lyp", LayerError)
 
 
 def read_layers(path=None):

@@ -1,6 +1,7 @@
 import json
-import os
 from pathlib import Path
+
+from .kit import kit_file
 
 
 class RuleError(Exception):
@@ -8,10 +9,7 @@ class RuleError(Exception):
 
 
 def deck_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    return kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json", RuleError)
 
 
 class Rules:

@@ -1,8 +1,9 @@
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .kit import kit_file
 
 
 class TemplateError(Exception):
@@ -10,10 +11,7 @@ class TemplateError(Exception):
 
 
 def io_lef_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TemplateError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+    return kit_file("libs.ref/sg13g2_io/lef/sg13g2_io.lef", TemplateError)
 
 
 @dataclass
@@ -169,6 +167,10 @@ class _Builder:
         return value
 
 
+def _tracks(low, count, width, space):
+    return [Span(low + index * (width + space), low + index * (width + space) + width) for index in range(count)]
+
+
 def derive(rules, frame, height_limit=None):
     b = _Builder(rules)
     spans = {}
@@ -210,17 +212,13 @@ def derive(rules, frame, height_limit=None):
     tracks = {}
     tracks_pad = int(b.choice("tracks_pad"))
     tracks_core = int(b.choice("tracks_core"))
-    low = pad_top + track_space
-    tracks["channel_pad"] = [Span(round(low + i * (track + track_space), 3),
-                                  round(low + i * (track + track_space) + track, 3)) for i in range(tracks_pad)]
+    tracks["channel_pad"] = _tracks(pad_top + track_space, tracks_pad, track, track_space)
     rail_low = tracks["channel_pad"][-1].high + rail_space
     spans["vss_m1"] = Span(rail_low, rail_low + b.choice("vss_rail"))
     center = spans["vss_m1"].center
     spans["ptap_vss"] = Span(round(center - tie / 2, 3), round(center + tie / 2, 3))
     spans["psd_rail"] = Span(spans["ptap_vss"].low - ptap_enclosure, spans["ptap_vss"].high + ptap_enclosure)
-    low = spans["vss_m1"].high + rail_space
-    tracks["channel_core"] = [Span(round(low + i * (track + track_space), 3),
-                                   round(low + i * (track + track_space) + track, 3)) for i in range(tracks_core)]
+    tracks["channel_core"] = _tracks(spans["vss_m1"].high + rail_space, tracks_core, track, track_space)
     spans["band_ground"] = Span(pad_top, tracks["channel_core"][-1].high + track_space)
 
     # core-side bands
