@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from talshift.netlist import NetlistError, subckt_ports
+
 CELL = "pitch_filler"
 NODES = {"IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
 SUPPLIES = ("iovdd", "vdd", "poc")
@@ -17,12 +19,10 @@ class BenchError(Exception):
 
 
 def read_ports(netlist):
-    text = Path(netlist).read_text()
-    text = re.sub(r"\n[ \t]*\+", " ", text)
-    found = re.search(rf"(?im)^\s*\.subckt\s+{CELL}\b(.*)$", text)
-    if not found:
-        raise BenchError(f"{netlist} has no .subckt {CELL} line")
-    ports = [port.upper() for port in found[1].split() if "=" not in port]
+    try:
+        ports = subckt_ports(netlist, CELL)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
     if sorted(ports) != sorted(NODES):
         raise BenchError(f"{netlist} gives {CELL} the ports {' '.join(ports)}, not {' '.join(NODES)}")
     return ports

@@ -125,6 +125,12 @@ quiescent limit of an lsup slice. The extracted netlist holds no junction
 diodes, so the bench sees a resistive path or short between the tracks, not
 well leakage.
 
+The bench ``tracks`` proves that the slice joins its neighbours. It reads the
+GDS and counts every supply track, the POC track and every Metal1 strap of the
+template that is not covered from x = 0 to the slice width, and every track
+net that is not a port of the extracted netlist. The row
+``filler_broken_tracks`` binds the count to 0.
+
 Sign-off results of the filler, from ``signoff run signoff/talshift.toml`` in
 ``make test``, run by ``.ci/run`` on a clean clone on 2026-12-22 (8 cores):
 
@@ -137,6 +143,7 @@ pex                        29.9 fF of wiring, no resistors
 lef                        80 by 11.81 um, 4 pins, all metal covered
 pitch_filler_height        11.81 um
 filler currents            0 nA from IOVDD, VDD and POC
+broken tracks              0
 =========================  =====================================
 
 Build time

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 FILLER_PORTS = ["IOVDD", "VDD", "VSS", "POC"]
@@ -14,3 +15,19 @@ def write_deviceless(name, ports, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return text
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subckt_ports(path, name):
+    """Port names, upper case and in order, of subcircuit name in a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist not found: {path}")
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
+    found = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\b(.*)$", text)
+    if not found:
+        raise NetlistError(f"{path} has no .subckt {name} line")
+    return [port.upper() for port in found[1].split() if "=" not in port]

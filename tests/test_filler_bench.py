@@ -48,6 +48,7 @@ def run_bench(tmp_path, netlist, header_text=HEADER):
         "SIGNOFF_VDD": "1.2",
         "SIGNOFF_TEMP": "25",
         "SIGNOFF_VDDIO": "3.3",
+        "PYTHONPATH": str(ROOT),
     }
     environment.pop("SPICE_USERINIT_DIR", None)
     return subprocess.run([sys.executable, "benches/filler.py"], cwd=ROOT, env=environment, capture_output=True, text=True)

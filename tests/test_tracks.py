@@ -1,0 +1,108 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from talshift.layers import Layers
+from talshift.render import render_filler
+from talshift.rules import Rules
+from talshift.template import derive, read_io_lef
+from talshift.tracks import TrackError, broken_tracks, unported_tracks
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def template():
+    return derive(Rules(), read_io_lef())
+
+
+def filler_with_cuts(path, template, cuts):
+    """The filler with a notch (layer, x, width in um) cut across the full height of each named layer."""
+    cell = render_filler(template)
+    layers = Layers()
+    for layer, x, width in cuts:
+        index = cell.layout.find_layer(*layers[layer])
+        kept = db.Region(cell.top.shapes(index)) - db.Region(
+            db.DBox(x, 0, x + width, template.height).to_itype(cell.layout.dbu))
+        cell.top.shapes(index).clear()
+        cell.top.shapes(index).insert(kept)
+    cell.write(path)
+    return path
+
+
+def test_intact_filler(tmp_path, template):
+    assert broken_tracks(filler_with_cuts(tmp_path / "f.gds", template, []), "pitch_filler", template) == []
+
+
+def test_five_nm_notch(tmp_path, template):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal3.drawing", 40.0, 0.005)])
+    broken = broken_tracks(gds, "pitch_filler", template)
+    assert len(broken) == 1
+    assert broken[0].startswith("POC on Metal3") and "x 40.000 to 40.005" in broken[0]
+
+
+def test_short_of_the_slice_edge(tmp_path, template):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal1.drawing", template.width - 0.005, 0.005)])
+    assert len(broken_tracks(gds, "pitch_filler", template)) == 3
+
+
+@pytest.mark.parametrize("cuts", [
+    [("Metal4.drawing", 10.0, 1.0), ("Metal3.drawing", 20.0, 1.0)],
+    [("Metal3.drawing", 20.0, 1.0), ("Metal4.drawing", 10.0, 1.0)],
+])
+def test_counts_every_broken_track(tmp_path, template, cuts):
+    assert len(broken_tracks(filler_with_cuts(tmp_path / "f.gds", template, cuts), "pitch_filler", template)) == 4
+
+
+def test_missing_layout(tmp_path, template):
+    with pytest.raises(TrackError, match="not found"):
+        broken_tracks(tmp_path / "none.gds", "pitch_filler", template)
+
+
+def test_garbled_layout(tmp_path, template):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"not a stream file")
+    with pytest.raises(TrackError, match="cannot be read"):
+        broken_tracks(gds, "pitch_filler", template)
+
+
+def test_wrong_cell(tmp_path, template):
+    with pytest.raises(TrackError, match="no cell"):
+        broken_tracks(filler_with_cuts(tmp_path / "f.gds", template, []), "lsup_x1", template)
+
+
+def test_script_prints_the_count_and_fails_without_layout(tmp_path, template):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal4.drawing", 10.0, 1.0)])
+    environment = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"],
+                   "SIGNOFF_NETLIST": str(ROOT / "cells/pitch_filler.spice")}
+    done = subprocess.run([sys.executable, "benches/tracks.py", str(gds), "pitch_filler"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.strip() == "broken_tracks = 3"
+    assert done.stderr.count("broken track of pitch_filler") == 3
+    done = subprocess.run([sys.executable, "benches/tracks.py", str(tmp_path / "none.gds"), "pitch_filler"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and "broken_tracks" not in done.stdout
+
+
+def test_every_track_net_is_a_port():
+    assert unported_tracks(ROOT / "cells/pitch_filler.spice", "pitch_filler") == []
+
+
+def test_track_net_missing_from_ports(tmp_path):
+    netlist = tmp_path / "cut.spice"
+    netlist.write_text(".subckt pitch_filler IOVDD VDD\n+ VSS\n.ends\n")
+    assert unported_tracks(netlist, "pitch_filler") == ["POC"]
+
+
+def test_netlist_without_the_cell(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(TrackError, match="no .subckt pitch_filler"):
+        unported_tracks(netlist, "pitch_filler")
+    with pytest.raises(TrackError, match="not found"):
+        unported_tracks(tmp_path / "none.spice", "pitch_filler")

@@ -19,5 +19,5 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 
 | cell | status |
 |---|---|
-| pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs; no Liberty or Verilog yet |
+| pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Liberty or Verilog yet |
 | every other cell of the plan | not built, listed in `signoff/pending` |
