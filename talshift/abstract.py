@@ -41,7 +41,7 @@ def read_pins(layout, cell, layers):
             if not shape.is_text():
                 continue
             point = shape.text.trans.disp
-            hits = [polygon for polygon in boxes if polygon.inside(point) or polygon.bbox().contains(point)]
+            hits = [polygon for polygon in boxes if polygon.inside(point)]
             if not hits:
                 raise AbstractError(f"label {shape.text.string} on {metal}.pin lies on no pin shape")
             region = db.Region(hits)

@@ -349,13 +349,11 @@ def validate(template, rules):
     pad_top = s["band_pad_n"].high
     at_least(pad_top - s["row_pad_n"].high, 0.0, "band order", "pad-side N row inside its band")
     at_least(pad_top - block["height"], 0.0, "band order", "output block inside the pad-side half")
-    tracks = template.tracks["channel_pad"] + template.tracks["channel_core"]
-    for track in tracks:
-        at_least(track.width, r["V1_a"] + 2 * r["V1_c"], "V1.c", "channel track width")
-    for lower, upper in zip(tracks, tracks[1:]):
-        if upper.low < s["vss_m1"].low < lower.high or lower.high <= s["vss_m1"].low <= upper.low:
-            continue
-        at_least(upper.low - lower.high, r["M1_b"], "M1.b", "channel track space")
+    for channel in template.tracks.values():
+        for track in channel:
+            at_least(track.width, r["V1_a"] + 2 * r["V1_c"], "V1.c", "channel track width")
+        for lower, upper in zip(channel, channel[1:]):
+            at_least(upper.low - lower.high, r["M1_b"], "M1.b", "channel track space")
     at_least(template.tracks["channel_pad"][0].low - pad_top, r["M1_b"], "M1.b", "pad-side channel")
     at_least(s["vss_m1"].low - template.tracks["channel_pad"][-1].high, r["M1_e"], "M1.e", "ground rail")
     at_least(template.tracks["channel_core"][0].low - s["vss_m1"].high, r["M1_e"], "M1.e", "ground rail")
@@ -393,7 +391,7 @@ def validate(template, rules):
     at_least(s["row_pad_p"].low + r["Cnt_c"] - r["M1_c1"] - s["iovdd_m1"].high, r["M1_b"], "M1.b",
              "IOVDD strap to the pad-side P row")
     at_least(s["poc_m3"].low - (s["via_iovdd"].high + r["Vn_c1"]), r["Mn_b"], "Mn.b", "POC track to the via stack")
-    at_least(s["poc_m3"].high - s["iovdd_m4"].high, -s["iovdd_m4"].width, "band order", "POC track")
+    at_least(s["band_pad_n"].high - s["poc_m3"].high, 0.0, "band order", "POC track inside the pad-side half")
     at_least(s["vss_m4"].low - s["iovdd_m4"].high, r["Mn_e"], "Mn.e", "IOVDD to VSS track")
     at_least(s["vdd_m4"].low - s["vss_m4"].high, r["Mn_e"], "Mn.e", "VSS to VDD track")
     at_least(template.height - s["vdd_m4"].high, 0.0, "band order", "VDD track inside the slice")
