@@ -1,21 +1,33 @@
 PYTHON ?= .venv/bin/python
+HDL_PYTHON ?= .venv-hdl21/bin/python
 SIGNOFF ?= signoff
 
-CELLS = pitch_filler
-VIEWS = $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) doc/template_derivation.rst
-BUILT = $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) build/doc/template_derivation.rst
-SOURCES = $(wildcard talshift/*.py) $(wildcard cells/*.py)
+DRAWN = pitch_filler
+DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
+STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
+FRAME = $(DRAWN:%=build/cells/%.spice) $(DRAWN:%=build/lef/%.lef) $(DRAWN:%=build/gds/%.gds) build/doc/template_derivation.rst
+FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
+	talshift/netlist.py talshift/cells.py talshift/__main__.py
 
 .PHONY: all views test unit signoff
 
-all: $(BUILT)
+all: $(FRAME) $(SCHEMATICS) $(STICKS)
 
-$(BUILT) &: $(SOURCES)
+$(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build
 
+build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
+	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
+
+build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py
+	$(PYTHON) -m talshift stick $* --out build
+
 views: all
-	for cell in $(CELLS); do cp build/cells/$$cell.spice cells/ && cp build/lef/$$cell.lef lef/; done
+	for cell in $(DRAWN) $(DESCRIBED); do cp build/cells/$$cell.spice cells/; done
+	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
 	cp build/doc/template_derivation.rst doc/
+	mkdir -p doc/cells && cp $(STICKS) doc/cells/
 
 unit:
 	$(PYTHON) -m pytest -q tests

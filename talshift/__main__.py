@@ -7,6 +7,8 @@ from .abstract import write_lef
 from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
+from .stick import build as build_stick
+from .stick import describe
 from .template import derivation_rst, derive, read_io_lef
 
 DIRECTIONS = {"pitch_filler": {"IOVDD": "INOUT", "VDD": "INOUT", "VSS": "INOUT", "POC": "INPUT"}}
@@ -29,12 +31,24 @@ def build(out):
     print(f"slice height {template.height:.3f} um, pitch_filler built in {time.process_time() - start:.1f} s of CPU")
 
 
+def stick(name, out):
+    text = describe(build_stick(Path(out) / "cells" / f"{name}.spice", name))
+    path = Path(out) / "doc" / "cells" / f"{name}_stick.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="talshift")
-    parser.add_argument("command", choices=["build"])
+    parser.add_argument("command", choices=["build", "stick"])
+    parser.add_argument("cell", nargs="?")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    build(args.out)
+    if args.command == "build":
+        build(args.out)
+    else:
+        stick(args.cell, args.out)
     return 0
 
 

@@ -1,0 +1,189 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+CONTENTION = {"lv": "mos_ss", "hv": "mos_sf", "temp": -40, "vdd": 1.08, "vddio": 3.6}
+BISECTION_STEPS = 8
+VDD_FLOOR = 0.5
+
+
+class SizingError(Exception):
+    pass
+
+
+def sized_netlist(text, pull_down_w, load_l):
+    """The schematic with the pull-down width and the load length replaced."""
+    def replace(name, key, value, body):
+        pattern = rf"(x{name}\n(?:\+[^\n]*\n)*?\+[^\n]*\b{key}=)[^\s]+"
+        body, count = re.subn(pattern, rf"\g<1>{value}u", body)
+        if count != 1:
+            raise SizingError(f"x{name} has no {key}= in the schematic")
+        return body
+
+    for name in ("pull_down_a", "pull_down_b"):
+        text = replace(name, "w", pull_down_w, text)
+    for name in ("load_a", "load_b"):
+        text = replace(name, "l", load_l, text)
+    return text
+
+
+EDGE_NS = 20
+RAMP_NS = 0.1
+LOAD_F = 10e-15
+
+
+def deck(netlist, point, vdd):
+    root = os.environ["PDK_ROOT"]
+    rise, fall = 2.0, 2.0 + EDGE_NS
+    end = fall + EDGE_NS
+    return "\n".join([
+        "* lsup_x1 flip at one contention point",
+        f".lib {root}/{MODELS}/cornerMOSlv.lib {point['lv']}",
+        f".lib {root}/{MODELS}/cornerMOShv.lib {point['hv']}",
+        f".temp {point['temp']}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"vdd vdd 0 {vdd}",
+        f"viovdd iovdd 0 {point['vddio']}",
+        f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd} {fall}n {vdd} {fall + RAMP_NS}n 0)",
+        "xdut a y iovdd vdd 0 0 lsup_x1",
+        f"cload y 0 {LOAD_F}",
+        # start in the state that the rising edge must overturn
+        f".nodeset v(xdut.latch)=0 v(xdut.y_n)={point['vddio']}",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {end + 1}n",
+        f"let y_start = y[0]",
+        f"meas tran y_high find v(y) at={fall}n",
+        f"meas tran y_low find v(y) at={end}n",
+        "print y_start",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_levels(text):
+    found = {}
+    for name in ("y_start", "y_high", "y_low"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise SizingError(f"ngspice printed no value for {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def flips(netlist, point, vdd):
+    """True when Y follows a rising and then a falling edge of A within EDGE_NS each."""
+    vddio = point["vddio"]
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+        Path(folder, "flip.sp").write_text(deck(netlist, point, vdd))
+        done = subprocess.run(["ngspice", "-b", "flip.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+        if done.returncode or re.search(r"^\s*(error|fatal)", done.stdout + done.stderr, re.I | re.M):
+            raise SizingError(f"ngspice failed at vdd {vdd}: {done.stdout[-400:]}{done.stderr[-400:]}")
+        levels = read_levels(done.stdout)
+    if levels["y_start"] > 0.1 * vddio:
+        raise SizingError(f"the latch did not start low at vdd {vdd}: {levels}")
+    return levels["y_high"] > 0.9 * vddio and levels["y_low"] < 0.1 * vddio
+
+
+def lowest_vdd(netlist, point):
+    """Lowest VDD that flips, by a bisection of a fixed count of steps; None when the point itself fails."""
+    if not flips(netlist, point, point["vdd"]):
+        return None
+    low, high = VDD_FLOOR, point["vdd"]
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        if flips(netlist, point, middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+PAD_LOAD_F = 10.26e-12
+CORNERS = {
+    "typ_1p2V_3p3V_25C": {"lv": "mos_tt", "hv": "mos_tt", "temp": 25, "vdd": 1.2, "vddio": 3.3},
+    "slow_1p08V_3p0V_125C": {"lv": "mos_ss", "hv": "mos_ss", "temp": 125, "vdd": 1.08, "vddio": 3.0},
+    "fast_1p32V_3p6V_m40C": {"lv": "mos_ff", "hv": "mos_ff", "temp": -40, "vdd": 1.32, "vddio": 3.6},
+}
+
+
+def pad_delays(netlist, point, window_ns=200):
+    """Delay from A to Y at 50% of each rail into the pad load, rising and falling, in ns."""
+    root = os.environ["PDK_ROOT"]
+    vdd, vddio = point["vdd"], point["vddio"]
+    rise, fall = 2.0, 2.0 + window_ns / 2
+    text = "\n".join([
+        "* lsup_x1 into the pad load",
+        f".lib {root}/{MODELS}/cornerMOSlv.lib {point['lv']}",
+        f".lib {root}/{MODELS}/cornerMOShv.lib {point['hv']}",
+        f".temp {point['temp']}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"vdd vdd 0 {vdd}",
+        f"viovdd iovdd 0 {vddio}",
+        f"va a 0 pwl(0 0 {rise}n 0 {rise + 0.02}n {vdd} {fall}n {vdd} {fall + 0.02}n 0)",
+        "xdut a y iovdd vdd 0 0 lsup_x1",
+        f"cload y 0 {PAD_LOAD_F}",
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {fall + window_ns / 2}n",
+        f"meas tran rise_s trig v(a) val={vdd / 2} rise=1 targ v(y) val={vddio / 2} rise=1",
+        f"meas tran fall_s trig v(a) val={vdd / 2} fall=1 targ v(y) val={vddio / 2} fall=1",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copy(Path(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+        Path(folder, "pad.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+    found = {}
+    for name in ("rise_s", "fall_s"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M)
+        if done.returncode or not match:
+            raise SizingError(f"pad delay {name} not measured: {done.stdout[-400:]}")
+        found[name] = float(match.group(1)) * 1e9
+    return found["rise_s"], found["fall_s"]
+
+
+def candidate(arguments):
+    schematic, pull_down_w, load_l, folder = arguments
+    path = Path(folder) / f"lsup_x1_{pull_down_w}_{load_l}.spice"
+    path.write_text(sized_netlist(Path(schematic).read_text(), pull_down_w, load_l))
+    return pull_down_w, load_l, lowest_vdd(path, CONTENTION)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", default="build/cells/lsup_x1.spice")
+    parser.add_argument("--pull-down", type=float, nargs="+", default=[0.8, 1.2, 1.6, 2.0, 2.4, 3.0, 4.0])
+    parser.add_argument("--load-l", type=float, nargs="+", default=[0.5, 0.7, 1.0])
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args()
+
+    with tempfile.TemporaryDirectory() as folder:
+        jobs = [(args.schematic, w, l, folder) for l in args.load_l for w in args.pull_down]
+        with ProcessPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(candidate, jobs))
+
+    print("| corner | A to Y rising, ns | A to Y falling, ns |")
+    print("|---|---|---|")
+    for name, point in CORNERS.items():
+        rise, fall = pad_delays(args.schematic, point)
+        print(f"| {name} | {rise:.2f} | {fall:.2f} |")
+    print()
+    print("| pull-down W (um) | load L (um) | lowest VDD that flips (V) |")
+    print("|---|---|---|")
+    for w, l, vdd in results:
+        print(f"| {w} | {l} | {'does not flip at 1.08' if vdd is None else f'{vdd:.3f}'} |")
+
+
+if __name__ == "__main__":
+    main()

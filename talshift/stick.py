@@ -1,0 +1,233 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cells import CELLS
+from .euler import breaks, common_order, cover, covers
+
+MODELS = {
+    "sg13_lv_nmos": ("n", "lv"),
+    "sg13_lv_pmos": ("p", "lv"),
+    "sg13_hv_nmos": ("n", "hv"),
+    "sg13_hv_pmos": ("p", "hv"),
+}
+# least gate length, in um, of an hv device whose gate sees IOVDD
+IOVDD_GATE_L = {"n": 0.6, "p": 0.5}
+# the N and P regions whose shared gates line up on one poly line
+PAIRS = [("pad_n", "pad_p"), ("core_n", "core_p")]
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def polarity(self):
+        return MODELS[self.model][0]
+
+    @property
+    def oxide(self):
+        return MODELS[self.model][1]
+
+
+def _value(text, name, where):
+    try:
+        match = re.fullmatch(r"([-+0-9.eE]+)(u)?", text)
+        value = float(match.group(1))
+        return value if match.group(2) else value * 1e6
+    except (AttributeError, ValueError):
+        raise StickError(f"{where}: {name}={text} is not a length") from None
+
+
+def read_netlist(path, name):
+    """Devices of subcircuit name, from a SPICE file with '+' continuation lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise StickError(f"netlist not found: {path}")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line.strip() and not line.startswith("*"):
+            lines.append((number, line))
+
+    devices, inside, ports = [], False, None
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, words[2:]
+        elif keyword == ".ends" and inside:
+            break
+        elif inside:
+            where = f"{path}:{number}"
+            if not keyword.startswith("x"):
+                raise StickError(f"{where}: cannot read '{line.strip()}'")
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if len(plain) != 5:
+                raise StickError(f"{where}: {words[0]} needs four nets and a model")
+            d, g, s, b, model = plain
+            if model not in MODELS:
+                raise StickError(f"{where}: {words[0]} uses unknown device {model}")
+            for key in ("w", "l"):
+                if key not in params:
+                    raise StickError(f"{where}: {words[0]} has no {key}=")
+            fingers = params.get("ng", "1")
+            if not re.fullmatch(r"[1-9][0-9]*", fingers):
+                raise StickError(f"{where}: {words[0]} has ng={fingers}")
+            if params.get("m", "1") != "1":
+                raise StickError(f"{where}: {words[0]} has m={params['m']}; use fingers or repeat the instance")
+            devices.append(Device(words[0][1:], model, d, g, s, b, _value(params["w"], "w", where),
+                                  _value(params["l"], "l", where), int(fingers)))
+    if ports is None:
+        raise StickError(f"{path} has no .subckt {name}")
+    if not devices:
+        raise StickError(f"{path}: {name} has no devices")
+    return ports, devices
+
+
+def iovdd_nets(devices, cell):
+    """Nets that swing to IOVDD: IOVDD-level pins and the diffusion nets of PMOS on IOVDD."""
+    nets = {"IOVDD"} | set(cell.iovdd_pins)
+    for device in devices:
+        if device.polarity == "p" and device.b == "IOVDD":
+            nets |= {device.d, device.s}
+    return nets
+
+
+def region_of(device, cell, high_nets):
+    if cell.pad_pin and cell.pad_pin in (device.d, device.s):
+        return f"output_{device.polarity}"
+    if device.polarity == "p":
+        if device.b == "IOVDD":
+            return "pad_p"
+        if device.b == "VDD":
+            return "core_p"
+        raise StickError(f"{device.name}: PMOS bulk {device.b} has no well band (IOVDD or VDD)")
+    if device.b != "VSS":
+        raise StickError(f"{device.name}: NMOS bulk {device.b} is not VSS")
+    return "pad_n" if {device.d, device.s} & (high_nets - {"IOVDD"}) else "core_n"
+
+
+def check_gates(devices, high_nets):
+    for device in devices:
+        if device.g not in high_nets:
+            continue
+        if device.oxide == "lv":
+            raise StickError(f"{device.name}: lv gate on {device.g}, which swings to IOVDD")
+        least = IOVDD_GATE_L[device.polarity]
+        if device.l < least - 1e-9:
+            raise StickError(f"{device.name}: gate on {device.g} swings to IOVDD and needs L of {least} um "
+                             f"or more, not {device.l}")
+
+
+def edges_of(devices):
+    """One edge per finger; fingers alternate source and drain, so a device gives parallel edges."""
+    edges = []
+    for device in devices:
+        for finger in range(device.fingers):
+            ends = (device.s, device.d) if finger % 2 == 0 else (device.d, device.s)
+            edges.append(((device.name, finger), *ends))
+    return edges
+
+
+def gate_order(trails, gates):
+    return [gates[key[0]] for trail in trails for key, _, _ in trail]
+
+
+def columns(trails, devices):
+    by_name = {device.name: device for device in devices}
+    result = []
+    for index, trail in enumerate(trails):
+        if index:
+            result.append(("break",))
+        result.append(("diffusion", trail[0][1]))
+        for (name, finger), _, to in trail:
+            device = by_name[name]
+            result.append(("gate", device.g, name, finger))
+            result.append(("diffusion", to))
+    return result
+
+
+@dataclass
+class Stick:
+    cell: str
+    regions: dict
+
+    def breaks(self, region):
+        return breaks(self.regions[region]["trails"])
+
+
+def build(path, name):
+    if name not in CELLS:
+        raise StickError(f"{name} is not a cell of the library")
+    cell = CELLS[name]
+    ports, devices = read_netlist(path, name)
+    if ports != cell.ports:
+        raise StickError(f"{path}: {name} has ports {' '.join(ports)}, the LEF order is {' '.join(cell.ports)}")
+    high_nets = iovdd_nets(devices, cell)
+    check_gates(devices, high_nets)
+
+    grouped = {}
+    for device in devices:
+        grouped.setdefault((region_of(device, cell, high_nets), device.oxide), []).append(device)
+
+    regions = {}
+    for (region, oxide), members in grouped.items():
+        edges = edges_of(members)
+        regions[(region, oxide)] = {"devices": members, "edges": edges, "trails": cover(edges)}
+
+    # line up the gates that an N and a P region of one half share
+    for lower, upper in PAIRS:
+        for oxide in ("lv", "hv"):
+            if (lower, oxide) not in regions or (upper, oxide) not in regions:
+                continue
+            bottom, top = regions[(lower, oxide)], regions[(upper, oxide)]
+            gates = {device.name: device.g for device in bottom["devices"] + top["devices"]}
+            best, choice = -1, None
+            for first in covers(bottom["edges"]):
+                for second in covers(top["edges"]):
+                    score = common_order(gate_order(first, gates), gate_order(second, gates))
+                    if score > best:
+                        best, choice = score, (first, second)
+            bottom["trails"], top["trails"] = choice
+            bottom["aligned"] = top["aligned"] = best
+
+    for region in regions.values():
+        region["columns"] = columns(region["trails"], region["devices"])
+    return Stick(name, regions)
+
+
+ORDER = ["pad_p", "pad_n", "core_n", "core_p", "output_p", "output_n"]
+
+
+def describe(stick):
+    lines = [f"* stick description of {stick.cell}, generated by talshift.stick; do not edit"]
+    for key in sorted(stick.regions, key=lambda key: (ORDER.index(key[0]), key[1])):
+        region = stick.regions[key]
+        count = breaks(region["trails"])
+        aligned = f", {region['aligned']} shared gates in line" if "aligned" in region else ""
+        lines.append(f"{key[0]} {key[1]}: {len(region['devices'])} devices, {count} breaks{aligned}")
+        text = []
+        for column in region["columns"]:
+            if column[0] == "break":
+                text.append("||")
+            elif column[0] == "diffusion":
+                text.append(column[1])
+            else:
+                text.append(f"[{column[1]}:{column[2]}.{column[3]}]")
+        lines.append("  " + " ".join(text))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,127 @@
+from pathlib import Path
+
+import pytest
+
+from talshift.stick import StickError, build, describe, read_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS_LSUP = "A Y IOVDD VDD VSS POC"
+
+
+def lsup(tmp_path, lines):
+    path = tmp_path / "lsup_x1.spice"
+    path.write_text("\n".join([f".subckt lsup_x1 {PORTS_LSUP}"] + lines + [".ends", ""]))
+    return path
+
+
+LATCH = [
+    "xpd_a Y_N A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1",
+    "xpd_b LATCH A_N VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1",
+    "xload_a Y_N LATCH IOVDD IOVDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1",
+    "xload_b LATCH Y_N IOVDD IOVDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1",
+    "xin_n A_N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    "xin_p A_N A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+]
+
+
+def test_inverter_lines_up():
+    stick = build(ROOT / "tests/cases/stick_inverter.spice", "iso_hi_x1")
+    assert set(stick.regions) == {("core_n", "lv"), ("core_p", "lv")}
+    assert stick.regions[("core_n", "lv")]["aligned"] == 1
+    assert stick.breaks(("core_n", "lv")) == 0
+
+
+def test_latch_bands(tmp_path):
+    output = ["xout_p Y Y_N IOVDD IOVDD sg13_hv_pmos w=6u l=0.5u ng=3 m=1",
+              "xout_n Y Y_N VSS VSS sg13_hv_nmos w=2.4u l=0.6u ng=2 m=1"]
+    stick = build(lsup(tmp_path, LATCH + output), "lsup_x1")
+    names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
+    assert names == {
+        ("pad_n", "hv"): ["pd_a", "pd_b"],
+        ("pad_p", "hv"): ["load_a", "load_b"],
+        ("core_n", "lv"): ["in_n"],
+        ("core_p", "lv"): ["in_p"],
+        ("output_p", "hv"): ["out_p"],
+        ("output_n", "hv"): ["out_n"],
+    }
+    gates = [column for column in stick.regions[("output_p", "hv")]["columns"] if column[0] == "gate"]
+    assert len(gates) == 3
+    assert "breaks" in describe(stick)
+
+
+def test_pmos_without_a_well_is_named(tmp_path):
+    lines = LATCH + ["xodd Y_N A VSS POC sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1"]
+    with pytest.raises(StickError, match="odd: PMOS bulk POC has no well band"):
+        build(lsup(tmp_path, lines), "lsup_x1")
+
+
+@pytest.mark.parametrize("length, fails", [(0.595, True), (0.6, False)])
+def test_hv_nmos_gate_on_iovdd_just_past_the_limit(tmp_path, length, fails):
+    lines = LATCH + [f"xout_n Y Y_N VSS VSS sg13_hv_nmos w=2.4u l={length}u ng=2 m=1"]
+    if fails:
+        with pytest.raises(StickError, match="out_n: gate on Y_N swings to IOVDD and needs L of 0.6"):
+            build(lsup(tmp_path, lines), "lsup_x1")
+    else:
+        build(lsup(tmp_path, lines), "lsup_x1")
+
+
+@pytest.mark.parametrize("length, fails", [(0.495, True), (0.5, False)])
+def test_hv_pmos_gate_on_iovdd_just_past_the_limit(tmp_path, length, fails):
+    lines = LATCH + [f"xout_p Y Y_N IOVDD IOVDD sg13_hv_pmos w=6u l={length}u ng=3 m=1"]
+    if fails:
+        with pytest.raises(StickError, match="out_p: gate on Y_N swings to IOVDD and needs L of 0.5"):
+            build(lsup(tmp_path, lines), "lsup_x1")
+    else:
+        build(lsup(tmp_path, lines), "lsup_x1")
+
+
+def test_lv_gate_on_iovdd_refused(tmp_path):
+    lines = LATCH + ["xout_n Y Y_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
+    with pytest.raises(StickError, match="out_n: lv gate on Y_N"):
+        build(lsup(tmp_path, lines), "lsup_x1")
+
+
+def test_multiplier_refused(tmp_path):
+    lines = ["xin_n A_N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2"]
+    with pytest.raises(StickError, match="m=2"):
+        build(lsup(tmp_path, lines), "lsup_x1")
+
+
+def test_port_order_checked(tmp_path):
+    path = tmp_path / "lsup_x1.spice"
+    path.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS POC\n" + "\n".join(LATCH) + "\n.ends\n")
+    with pytest.raises(StickError, match="LEF order"):
+        build(path, "lsup_x1")
+
+
+def test_garbled_netlist():
+    with pytest.raises(StickError, match="cannot read 'r1 Y A 1k'"):
+        read_netlist(ROOT / "tests/cases/stick_garbled.spice", "iso_hi_x1")
+
+
+def test_unknown_device():
+    with pytest.raises(StickError, match="unknown device sg13_nokit_nmos"):
+        read_netlist(ROOT / "tests/cases/stick_unknown.spice", "iso_hi_x1")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(StickError, match="not found"):
+        read_netlist(tmp_path / "none.spice", "iso_hi_x1")
+
+
+def test_missing_subcircuit():
+    with pytest.raises(StickError, match="no .subckt lsdn_x1"):
+        read_netlist(ROOT / "tests/cases/stick_inverter.spice", "lsdn_x1")
+
+
+def test_garbled_length(tmp_path):
+    with pytest.raises(StickError, match="is not a length"):
+        build(lsup(tmp_path, ["xin_n A_N A VSS VSS sg13_lv_nmos w=0.5q l=0.13u"]), "lsup_x1")
+
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+def test_committed_schematics(cell):
+    stick = build(ROOT / f"cells/{cell}.spice", cell)
+    assert stick.regions
+    devices = [device for region in stick.regions.values() for device in region["devices"]]
+    assert {device.model for device in devices} <= {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
