@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -38,7 +39,7 @@ RAMP_NS = 0.1
 LOAD_F = 10e-15
 
 
-def deck(netlist, point, vdd):
+def deck(netlist, point, vdd, step_ps=10):
     root = os.environ["PDK_ROOT"]
     rise, fall = 2.0, 2.0 + EDGE_NS
     end = fall + EDGE_NS
@@ -57,7 +58,7 @@ def deck(netlist, point, vdd):
         f".nodeset v(xdut.latch)=0 v(xdut.y_n)={point['vddio']}",
         ".control",
         "set num_threads=1",
-        f"tran 10p {end + 1}n",
+        f"tran {step_ps}p {end + 1}n",
         f"let y_start = y[0]",
         f"meas tran y_high find v(y) at={fall}n",
         f"meas tran y_low find v(y) at={end}n",
@@ -73,21 +74,31 @@ def read_levels(text):
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if not match:
             raise SizingError(f"ngspice printed no value for {name}")
-        found[name] = float(match.group(1))
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            found[name] = math.nan
+        if not math.isfinite(found[name]):
+            raise SizingError(f"ngspice printed {name} = {match.group(1)}")
     return found
 
 
-def flips(netlist, point, vdd):
+def flips(netlist, point, vdd, step_ps=10):
     """True when Y follows a rising and then a falling edge of A within EDGE_NS each."""
     vddio = point["vddio"]
     with tempfile.TemporaryDirectory() as folder:
         shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-        Path(folder, "flip.sp").write_text(deck(netlist, point, vdd))
+        Path(folder, "flip.sp").write_text(deck(netlist, point, vdd, step_ps))
         done = subprocess.run(["ngspice", "-b", "flip.sp"], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
         if done.returncode or re.search(r"^\s*(error|fatal)", done.stdout + done.stderr, re.I | re.M):
             raise SizingError(f"ngspice failed at vdd {vdd}: {done.stdout[-400:]}{done.stderr[-400:]}")
         levels = read_levels(done.stdout)
+    return classify(levels, vddio, vdd)
+
+
+def classify(levels, vddio, vdd):
+    """A flip: Y within 10% of IOVDD after the rising edge and within 10% of 0 V after the falling one."""
     if levels["y_start"] > 0.1 * vddio:
         raise SizingError(f"the latch did not start low at vdd {vdd}: {levels}")
     return levels["y_high"] > 0.9 * vddio and levels["y_low"] < 0.1 * vddio

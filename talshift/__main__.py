@@ -8,7 +8,7 @@ from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
 from .stick import build as build_stick
-from .stick import describe
+from .stick import check_fit, describe
 from .template import derivation_rst, derive, read_io_lef
 
 DIRECTIONS = {"pitch_filler": {"IOVDD": "INOUT", "VDD": "INOUT", "VSS": "INOUT", "POC": "INPUT"}}
@@ -32,7 +32,9 @@ def build(out):
 
 
 def stick(name, out):
-    text = describe(build_stick(Path(out) / "cells" / f"{name}.spice", name))
+    result = build_stick(Path(out) / "cells" / f"{name}.spice", name)
+    check_fit(result, derive(Rules(), read_io_lef()))
+    text = describe(result)
     path = Path(out) / "doc" / "cells" / f"{name}_stick.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -231,3 +231,28 @@ def describe(stick):
                 text.append(f"[{column[1]}:{column[2]}.{column[3]}]")
         lines.append("  " + " ".join(text))
     return "\n".join(lines) + "\n"
+
+
+ROWS = {
+    ("pad_p", "hv"): "row_pad_p",
+    ("pad_n", "hv"): "row_pad_n",
+    ("core_n", "lv"): "row_core_n",
+    ("core_n", "hv"): "row_core_n_hv",
+    ("core_p", "lv"): "row_core_p",
+    ("core_p", "hv"): "row_core_p_hv",
+}
+
+
+def check_fit(stick, template):
+    """Every finger fits the height of its row, or of the output block's finger."""
+    for key, region in stick.regions.items():
+        if key[0].startswith("output"):
+            height, row = template.block["finger"], "output block finger"
+        elif key in ROWS:
+            height, row = template.spans[ROWS[key]].width, ROWS[key]
+        else:
+            raise StickError(f"{stick.cell}: no row of the template takes {key[1]} devices in {key[0]}")
+        for device in region["devices"]:
+            finger = device.w / device.fingers
+            if finger > height + 1e-9:
+                raise StickError(f"{device.name}: finger of {finger:.3f} um is wider than {row} ({height:.3f} um)")

@@ -125,3 +125,28 @@ def test_committed_schematics(cell):
     assert stick.regions
     devices = [device for region in stick.regions.values() for device in region["devices"]]
     assert {device.model for device in devices} <= {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+@pytest.fixture(scope="module")
+def template():
+    from talshift.rules import Rules
+    from talshift.template import derive, read_io_lef
+    return derive(Rules(), read_io_lef())
+
+
+@pytest.mark.parametrize("finger, fails", [(2.405, True), (2.4, False)])
+def test_finger_fits_its_row(tmp_path, template, finger, fails):
+    from talshift.stick import check_fit
+    lines = LATCH[1:] + [f"xpd_a Y_N A VSS VSS sg13_hv_nmos w={2 * finger}u l=0.45u ng=2 m=1"]
+    stick = build(lsup(tmp_path, lines), "lsup_x1")
+    if fails:
+        with pytest.raises(StickError, match="pd_a: finger of 2.405 um is wider than row_pad_n"):
+            check_fit(stick, template)
+    else:
+        check_fit(stick, template)
+
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+def test_committed_schematics_fit_the_template(cell, template):
+    from talshift.stick import check_fit
+    check_fit(build(ROOT / f"cells/{cell}.spice", cell), template)

@@ -1,0 +1,136 @@
+lsup_x1
+=======
+
+lsup_x1 takes A at VDD level to Y at IOVDD level (Y = A). Y has its pin at the
+pad edge under the ``pad`` pin of ``sg13g2_IOPadAnalog``, so an abutted
+lsup_x1 drives the bond pad.
+
+Ports
+-----
+
+=======  =========  ===========  ==========================================
+port     direction  level        use
+=======  =========  ===========  ==========================================
+A        input      VDD          data from the core, pin at the core edge
+Y        output     IOVDD        to the pad, pin at the pad edge
+IOVDD    inout      3.3 V        supply track, Metal4
+VDD      inout      1.2 V        supply track, Metal4
+VSS      inout      0 V          strap track, Metal4
+POC      input      IOVDD        passed on, not used
+=======  =========  ===========  ==========================================
+
+Circuit
+-------
+
+An lv inverter on VDD makes A_N. Two hv NMOS pull-downs, driven by A and
+A_N, fight a cross-coupled pair of hv PMOS loads on IOVDD (a DCVS latch, as
+in the Logic Families lecture slides, section on DCVS logic). The latch node
+Y_N is low while A is high. An hv inverter on IOVDD, placed in the output
+block, drives Y from Y_N. The description is ``cells/lsup_x1.py`` (Hdl21 with
+ihp-hdl21), and ``cells/lsup_x1.spice`` is generated from it.
+
+================  ==============  ==========  ============  =======  ==========
+device            model           W (um)      L (um)        fingers  band
+================  ==============  ==========  ============  =======  ==========
+input_n           sg13_lv_nmos    0.5         0.13          1        core-side N
+input_p           sg13_lv_pmos    1.0         0.13          1        core-side P
+pull_down_a, _b   sg13_hv_nmos    3.0         0.45          2        pad-side N
+load_a, _b        sg13_hv_pmos    0.3         1.0           1        pad-side P
+output_p          sg13_hv_pmos    6.0         0.5           3        output block
+output_n          sg13_hv_nmos    2.4         0.6           2        output block
+================  ==============  ==========  ============  =======  ==========
+
+The gates of the loads and of the output inverter see the full IOVDD, so they
+use the lengths that the SG13G2 Process Specification qualifies for 3.3 V
+(0.5 um for the PMOS, 0.6 um for the NMOS). The pull-down gates see VDD only
+and use the minimum hv length of 0.45 um. The stick step checks both rules and
+stops the build when a device breaks them.
+
+Sizing at the contention point
+------------------------------
+
+The latch is ratioed. The weakest pull-down (hv NMOS slow, gate at the lowest
+VDD) must overpower the strongest load (hv PMOS fast, at the highest IOVDD).
+``benches/size_lsup.py`` sweeps the pull-down width and the load length on the
+schematic at lv ss with hv sf, -40 C and IOVDD 3.6 V. For each pair it finds
+the lowest VDD at which Y follows a rising and then a falling edge of A,
+within 10% of each rail 20 ns after each edge, with 10 fF on Y. It starts in
+the state that the rising edge must overturn and bisects VDD from 0.5 V to
+1.08 V in 8 steps (2.3 mV).
+
+A DC sweep of A cannot decide this. Once A_N falls, the node that the second
+pull-down held low floats, and in DC it settles at the leakage balance of the
+off devices. At hv sf the load leaks more than the pull-down, so the node
+drifts to IOVDD and releases the latch. An earlier form of the same script,
+with DC sweeps of A from a latch held by ``.nodeset``, reported a flip at
+0.75 V for a 0.4 um pull-down that the transient shows cannot flip at 1.08 V.
+The sizing therefore uses the transient criterion of the flip bench.
+
+Result of ``.venv/bin/python benches/size_lsup.py --pull-down 1.6 2.0 2.4 3.0
+4.0 --load-l 0.5 0.7 1.0`` on the schematic with two pull-down fingers, run
+on 2026-12-22:
+
+================  ===========  ==========================
+pull-down W (um)  load L (um)  lowest VDD that flips (V)
+================  ===========  ==========================
+1.6               0.5          1.028
+2.0               0.5          0.980
+2.4               0.5          0.944
+3.0               0.5          0.906
+4.0               0.5          0.865
+1.6               0.7          0.980
+2.0               0.7          0.940
+2.4               0.7          0.908
+3.0               0.7          0.874
+4.0               0.7          0.826
+1.6               1.0          0.930
+2.0               1.0          0.881
+2.4               1.0          0.869
+3.0               1.0          0.840
+4.0               1.0          0.808
+================  ===========  ==========================
+
+The chosen pair is a 3.0 um pull-down in two fingers with 0.3/1.0 um loads.
+It flips down to 0.840 V, 60 mV under the 0.90 V target of the locked stretch
+row, and the two fingers of 1.5 um fit the pad-side N row. A longer load
+also weakens the pull-up of the latch node, which charges the output
+inverter's gates. The pad delays below are taken with the chosen loads. The
+same script with the
+kit's sizes (1.9 um pull-downs, 0.3/0.45 um loads) gives 0.996 V, and a 1.2 um
+pull-down does not flip at 1.08 V, as the plan found. A second run with half
+the time step (5 ps) flips at 0.845 V and not at 0.825 V
+(``tests/test_size_lsup.py``).
+
+Output stage
+------------
+
+The output inverter is the x1 quarter of the drive that the design review
+estimated for lsup_x4 (about 24 um of hv PMOS and 10 um of hv NMOS for the
+8.6 ns row): 6.0 um of PMOS in three fingers and 2.4 um of NMOS in two, which
+take about 5.2 um of the 16.04 um of device room in the output block. Delay
+from A to Y at 50% of each rail into the pad load, taken as 10.26 pF (the
+0.26 pF pad node of the design review plus 10 pF), from the same run of
+``benches/size_lsup.py``:
+
+======================  =====================  ======================
+corner                  A to Y rising (ns)     A to Y falling (ns)
+======================  =====================  ======================
+typ_1p2V_3p3V_25C       15.95                  18.65
+slow_1p08V_3p0V_125C    25.10                  28.98
+fast_1p32V_3p6V_m40C    10.90                  13.18
+======================  =====================  ======================
+
+These are schematic figures with an assumed pad node. The characteriser will
+measure the pad node and give the extracted figures.
+
+Stick description
+-----------------
+
+The stick step reads ``build/cells/lsup_x1.spice`` and builds one device graph
+for each band and oxide, with nets as vertices and fingers as edges between
+source and drain. The output devices, whose drains are on Y, form the output
+block's own regions. Every band is covered by a single trail, so lsup_x1 needs
+no diffusion break. The N and P rows of the core side share the gate of A.
+
+.. include:: lsup_x1_stick.txt
+   :literal:

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import size_lsup  # noqa: E402
+from size_lsup import CONTENTION, SizingError, classify, flips, read_levels, sized_netlist  # noqa: E402
+
+GOOD = "y_start = 1.2e-09\ny_high = 3.55\ny_low = 2.0e-3\n"
+
+
+def test_read_levels():
+    assert read_levels(GOOD) == {"y_start": 1.2e-09, "y_high": 3.55, "y_low": 2.0e-3}
+
+
+@pytest.mark.parametrize("text", [GOOD.replace("y_low = 2.0e-3\n", ""), GOOD.replace("3.55", "nan"),
+                                  GOOD.replace("3.55", "3.5.5")])
+def test_missing_or_garbled_levels_fail(text):
+    with pytest.raises(SizingError):
+        read_levels(text)
+
+
+@pytest.mark.parametrize("high, low, expected", [
+    (3.241, 0.359, True),
+    (3.239, 0.359, False),
+    (3.241, 0.361, False),
+])
+def test_classify_just_past_each_limit(high, low, expected):
+    assert classify({"y_start": 0.0, "y_high": high, "y_low": low}, 3.6, 1.08) is expected
+
+
+def test_classify_refuses_a_latch_that_did_not_start_low():
+    with pytest.raises(SizingError, match="did not start low"):
+        classify({"y_start": 0.361, "y_high": 3.6, "y_low": 0.0}, 3.6, 1.08)
+
+
+def test_sized_netlist_changes_only_the_latch():
+    text = (ROOT / "cells/lsup_x1.spice").read_text()
+    sized = sized_netlist(text, 2.5, 0.8)
+    assert sized.count("w=2.5u") == 2 and sized.count("l=0.8u") == 2
+    assert sized.count("w=6u l=0.5u") == 1
+
+
+def test_sized_netlist_needs_the_latch():
+    with pytest.raises(SizingError, match="xpull_down_a"):
+        sized_netlist("* empty\n.subckt lsup_x1 A Y IOVDD VDD VSS POC\n.ends\n", 2.5, 0.8)
+
+
+def test_lowest_vdd_brackets_a_finer_run():
+    # the sizing record gives 0.840 V; a run with half the time step must flip above it and not well below
+    netlist = ROOT / "cells/lsup_x1.spice"
+    assert flips(netlist, CONTENTION, 0.845, step_ps=5)
+    assert not flips(netlist, CONTENTION, 0.825, step_ps=5)
+    assert size_lsup.BISECTION_STEPS == 8

@@ -1,6 +1,6 @@
 # talshift
 
-talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in `doc/template.rst`. The first slice, `pitch_filler`, is built and signed off as far as its views go. No cell with devices is drawn yet.
+talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in `doc/template.rst`. The first slice, `pitch_filler`, is built and signed off as far as its views go. The four central cells with devices (lsup_x1, lsdn_x1, iso_lo_x1, iso_hi_x1) have Hdl21 descriptions in `cells/`, generated schematics and stick descriptions, but no layout yet.
 
 ## Set-up and use
 
@@ -8,10 +8,10 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 | command | what it does |
 |---|---|
-| `make` | builds every view under `build/`: schematic, GDS and LEF of each cell, and the template's derivation tables |
+| `make` | builds every view under `build/`: the schematics (Hdl21 in `.venv-hdl21`), the stick descriptions, GDS and LEF of each drawn cell, and the template's derivation tables |
 | `make test` | runs the unit tests and `signoff run signoff/talshift.toml`, prints `signoff/pending`, and fails when either fails |
 
-`make views` copies the built schematic, LEF and derivation tables to their committed paths (`cells/`, `lef/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx and pytest, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
+`make views` copies the built schematics, LEF, stick descriptions and derivation tables to their committed paths (`cells/`, `lef/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx and pytest, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
 ## Sign-off
 
@@ -20,4 +20,6 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | cell | status |
 |---|---|
 | pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Liberty or Verilog yet |
+| lsup_x1 | Hdl21 description, schematic, sizing at the contention point (`doc/cells/lsup_x1.rst`) and stick description; no layout yet |
+| lsdn_x1, iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic and stick description; no layout yet |
 | every other cell of the plan | not built, listed in `signoff/pending` |
