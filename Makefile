@@ -2,17 +2,19 @@ PYTHON ?= .venv/bin/python
 HDL_PYTHON ?= .venv-hdl21/bin/python
 SIGNOFF ?= signoff
 
-DRAWN = pitch_filler
+DRAWN = pitch_filler lsup_x1
 DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+RENDERED = lsup_x1
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
-FRAME = $(DRAWN:%=build/cells/%.spice) $(DRAWN:%=build/lef/%.lef) $(DRAWN:%=build/gds/%.gds) build/doc/template_derivation.rst
+FRAME = build/cells/pitch_filler.spice build/lef/pitch_filler.lef build/gds/pitch_filler.gds build/doc/template_derivation.rst
+LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
-	talshift/netlist.py talshift/cells.py talshift/__main__.py
+	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/layouts.py
 
 .PHONY: all views test unit signoff
 
-all: $(FRAME) $(SCHEMATICS) $(STICKS)
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS)
 
 $(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build
@@ -22,6 +24,9 @@ build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
 
 build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py
 	$(PYTHON) -m talshift stick $* --out build
+
+build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift/stick.py talshift/euler.py talshift/layouts.py
+	$(PYTHON) -m talshift layout $* --out build
 
 views: all
 	for cell in $(DRAWN) $(DESCRIBED); do cp build/cells/$$cell.spice cells/; done

@@ -4,6 +4,8 @@ import time
 from pathlib import Path
 
 from .abstract import write_lef
+from .cells import CELLS
+from .layouts import render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
@@ -11,7 +13,7 @@ from .stick import build as build_stick
 from .stick import check_fit, describe
 from .template import derivation_rst, derive, read_io_lef
 
-DIRECTIONS = {"pitch_filler": {"IOVDD": "INOUT", "VDD": "INOUT", "VSS": "INOUT", "POC": "INPUT"}}
+LAYOUTS = {"lsup_x1": render_lsup_x1}
 
 
 def build(out):
@@ -25,10 +27,23 @@ def build(out):
     write_deviceless("pitch_filler", FILLER_PORTS, out / "cells" / "pitch_filler.spice")
     (out / "gds").mkdir(parents=True, exist_ok=True)
     render_filler(template).write(out / "gds" / "pitch_filler.gds")
-    write_lef(out / "gds" / "pitch_filler.gds", "pitch_filler", DIRECTIONS["pitch_filler"],
+    write_lef(out / "gds" / "pitch_filler.gds", "pitch_filler", CELLS["pitch_filler"].directions,
               out / "lef" / "pitch_filler.lef")
 
     print(f"slice height {template.height:.3f} um, pitch_filler built in {time.process_time() - start:.1f} s of CPU")
+
+
+def layout(name, out):
+    start = time.process_time()
+    out = Path(out)
+    template = derive(Rules(), read_io_lef())
+    result = build_stick(out / "cells" / f"{name}.spice", name)
+    check_fit(result, template)
+    cell, _ = LAYOUTS[name](template, result)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    cell.write(out / "gds" / f"{name}.gds")
+    write_lef(out / "gds" / f"{name}.gds", name, CELLS[name].directions, out / "lef" / f"{name}.lef")
+    print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
 def stick(name, out):
@@ -43,12 +58,14 @@ def stick(name, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="talshift")
-    parser.add_argument("command", choices=["build", "stick"])
+    parser.add_argument("command", choices=["build", "stick", "layout"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     if args.command == "build":
         build(args.out)
+    elif args.command == "layout":
+        layout(args.cell, args.out)
     else:
         stick(args.cell, args.out)
     return 0

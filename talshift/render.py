@@ -1,9 +1,13 @@
+import math
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from .layers import Layers
 from .rules import Rules
 
 DBU = 0.001
+GRID = 0.005
 
 
 class RenderError(Exception):
@@ -52,25 +56,42 @@ class Slice:
         if count < 1:
             raise RenderError(f"no room for a contact between x {x1} and {x2}")
         used = (count - 1) * pitch + size
-        start = round(x1 + (x2 - x1 - used) / 2, 3)
+        start = on_grid(x1 + (x2 - x1 - used) / 2)
         y = span.center
         for index in range(count):
             x = round(start + index * pitch, 3)
             self.box("Cont.drawing", x, round(y - size / 2, 3), round(x + size, 3), round(y + size / 2, 3))
 
-    def via_stack(self, span, x1, top_metal, count=2):
+    def contacts_vertical(self, span, y1, y2):
+        """One column of Cont between y1 and y2 along a vertical tie."""
+        r = self.rules
+        size = r["Cnt_a"]
+        pitch = round(size + r["Cnt_b"], 3) * 2
+        count = int((y2 - y1 - size) // pitch) + 1
+        if count < 1:
+            raise RenderError(f"no room for a contact between y {y1} and {y2}")
+        used = (count - 1) * pitch + size
+        start = on_grid(y1 + (y2 - y1 - used) / 2)
+        x = span.center
+        for index in range(count):
+            y = round(start + index * pitch, 3)
+            self.box("Cont.drawing", round(x - size / 2, 3), y, round(x + size / 2, 3), round(y + size, 3))
+
+    def via_stack(self, span, x1, top_metal, count=2, width=None):
         """Vias from Metal1 up to top_metal over span, with Metal2 and Metal3 pads between."""
         r = self.rules
         size, space, end = r["Vn_a"], r["Vn_b"], r["Vn_c1"]
-        width = count * size + (count - 1) * space
+        used = count * size + (count - 1) * space
+        width = width or round(used + 2 * end, 3)
+        start = x1 + (width - used) / 2
         for level in range(1, top_metal):
             for index in range(count):
-                x = round(x1 + end + index * (size + space), 3)
+                x = on_grid(start + index * (size + space))
                 self.box(f"Via{level}.drawing", x, span.low, round(x + size, 3), span.high)
             if level >= 2:
-                self.box(f"Metal{level}.drawing", x1, round(span.low - end, 3),
-                         round(x1 + width + 2 * end, 3), round(span.high + end, 3))
-        return round(width + 2 * end, 3)
+                self.box(f"Metal{level}.drawing", x1, round(span.low - end, 3), round(x1 + width, 3),
+                         round(span.high + end, 3))
+        return width
 
     def boundary(self):
         self.box("prBoundary.boundary", 0.0, 0.0, self.template.width, self.template.height)
@@ -79,25 +100,43 @@ class Slice:
         self.layout.write(str(path))
 
 
-def draw_frame(cell):
-    """Wells, implants, ties, supply straps and tracks, POC track and pins common to every slice."""
+def draw_frame(cell, block=None):
+    """Wells, implants, ties, supply straps and tracks, POC track and pins common to every slice.
+
+    block is the x range of an output block, where the pad-side P band gives way to the block's own
+    wells and rings. Its IOVDD tie and strap run on into the N+ isolator at each end of the block.
+    """
     t = cell.template
     s = t.spans
     width = t.width
+    inset = t.tie_inset
+    end = cell.rules["Cnt_c"]
+    if block is None:
+        pad_side = [(0.0, width)]
+        ties = [(inset, width - inset)]
+    else:
+        reach = t.block["isolator_well"] - t.spans["ntap_iovdd"].low
+        pad_side = [(0.0, block[0]), (block[1], width)]
+        ties = [(inset, _um(block[0] + reach)), (_um(block[1] - reach), width - inset)]
 
     # wells and implants
-    cell.strip("NWell.drawing", s["nwell_iovdd"])
+    for x1, x2 in pad_side:
+        cell.strip("NWell.drawing", s["nwell_iovdd"], x1, x2)
+        cell.strip("pSD.drawing", s["psd_pad"], x1, x2)
     cell.strip("NWell.drawing", s["nwell_vdd"])
-    cell.strip("pSD.drawing", s["psd_pad"])
     cell.strip("pSD.drawing", s["psd_rail"])
     cell.strip("pSD.drawing", s["psd_core"])
 
     # ties and their straps
-    inset = t.tie_inset
-    for tie in ("ntap_iovdd", "ptap_vss", "ntap_vdd"):
+    for x1, x2 in ties:
+        cell.strip("Activ.drawing", s["ntap_iovdd"], x1, x2)
+        first = x1 + end if x1 <= inset else block[1] + cell.rules["Cnt_b"]
+        last = x2 - end if x2 >= width - inset else block[0] - cell.rules["Cnt_b"]
+        cell.contacts(s["ntap_iovdd"], first, last)
+        cell.strip("Metal1.drawing", s["iovdd_m1"], x1 if x1 > inset else 0.0, x2 if x2 < width - inset else width)
+    for tie in ("ptap_vss", "ntap_vdd"):
         cell.strip("Activ.drawing", s[tie], inset, width - inset)
-        cell.contacts(s[tie], inset + cell.rules["Cnt_c"], width - inset - cell.rules["Cnt_c"])
-    cell.strip("Metal1.drawing", s["iovdd_m1"])
+        cell.contacts(s[tie], inset + end, width - inset - end)
     cell.strip("Metal1.drawing", s["vss_m1"])
     cell.strip("Metal1.drawing", s["vdd_m1"])
 
@@ -119,3 +158,274 @@ def render_filler(template, name="pitch_filler"):
     cell = Slice(name, template)
     draw_frame(cell)
     return cell
+
+
+@dataclass
+class Terminal:
+    net: str
+    kind: str
+    x: float
+    y_low: float
+    y_high: float
+
+
+def _um(value):
+    return round(value, 3)
+
+
+def on_grid(value):
+    """Nearest point of the 5 nm drawing grid at or below value."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 3)
+
+
+class Region:
+    """The columns of one stick region, placed left to right from x0 at the contacted pitch of each device."""
+
+    def __init__(self, cell, region, x0, activ_span, align, gate_span, pad_shift=0.0):
+        self.cell, self.region = cell, region
+        self.x0 = x0
+        self.activ_span, self.align, self.gate_span = activ_span, align, gate_span
+        self.pad_shift = pad_shift
+        self.devices = {device.name: device for device in region["devices"]}
+        self.terminals = []
+        self.activ = []
+        self.place()
+
+    def place(self):
+        r = self.cell.rules
+        contact, to_gate, end = r["Cnt_a"], r["Cnt_f"], r["Cnt_c"]
+        self.positions = []
+        x = self.x0
+        previous = None
+        for column in self.region["columns"]:
+            kind = column[0]
+            if kind == "break":
+                x = _um(previous + end + r["Act_b"])
+                previous = None
+                continue
+            if kind == "diffusion":
+                left = x + end if previous is None else previous + to_gate
+                self.positions.append(("diffusion", column[1], _um(left), _um(left + contact)))
+                previous = left + contact
+            else:
+                device = self.devices[column[2]]
+                left = previous + to_gate
+                self.positions.append(("gate", column, _um(left), _um(left + device.l)))
+                previous = left + device.l
+        self.x1 = _um(previous + end)
+
+    def finger_span(self, device):
+        height = device.w / device.fingers
+        span = self.activ_span
+        if self.align == "low":
+            return span.low, _um(span.low + height)
+        return _um(span.high - height), span.high
+
+    def draw(self):
+        cell, r = self.cell, self.cell.rules
+        end, contact = r["Cnt_c"], r["Cnt_a"]
+        entries = self.positions
+
+        # diffusion and gates, finger by finger
+        for index, entry in enumerate(entries):
+            if entry[0] != "gate":
+                continue
+            device = self.devices[entry[1][2]]
+            low, high = self.finger_span(device)
+            left, right = entries[index - 1][2] - end, entries[index + 1][3] + end
+            cell.box("Activ.drawing", _um(left), low, _um(right), high)
+            self.activ.append((left, low, right, high))
+            reach_low = low - r["Gat_c"] if self.gate_span.low > low else self.gate_span.low - r["Cnt_d"]
+            reach_high = high + r["Gat_c"] if self.gate_span.high < high else self.gate_span.high + r["Cnt_d"]
+            cell.box("GatPoly.drawing", entry[2], _um(reach_low), entry[3], _um(reach_high))
+
+        # contacts and Metal1 stripes over each diffusion column
+        for index, entry in enumerate(entries):
+            if entry[0] != "diffusion":
+                continue
+            spans = [self.finger_span(self.devices[entries[side][1][2]]) for side in (index - 1, index + 1)
+                     if 0 <= side < len(entries) and entries[side][0] == "gate"]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            pitch = contact + r["Cnt_b"]
+            count = int((high - low - 2 * end - contact) // pitch + 1e-9) + 1
+            used = (count - 1) * pitch + contact
+            bottom = on_grid(low + (high - low - used) / 2)
+            for number in range(count):
+                y = _um(bottom + number * pitch)
+                cell.box("Cont.drawing", entry[2], y, entry[3], _um(y + contact))
+            stripe = (_um(bottom - r["M1_c1"]), _um(bottom + used + r["M1_c1"]))
+            cell.box("Metal1.drawing", entry[2], stripe[0], entry[3], stripe[1])
+            self.terminals.append(Terminal(entry[1], "diffusion", _um((entry[2] + entry[3]) / 2), *stripe))
+
+        # gate contacts, one for each run of fingers on one gate net
+        runs, run = [], []
+        for entry in entries:
+            if entry[0] == "break":
+                continue
+            if entry[0] == "gate":
+                if run and run[-1][1][1] != entry[1][1]:
+                    runs.append(run)
+                    run = []
+                run.append(entry)
+        if run:
+            runs.append(run)
+        for run in runs:
+            self.gate_contact(run)
+
+    def gate_contact(self, run):
+        cell, r = self.cell, self.cell.rules
+        contact = r["Cnt_a"]
+        half_pad = contact / 2 + r["Cnt_d"]
+        center = (run[0][2] + run[0][3]) / 2 + self.pad_shift
+        y = self.gate_span
+        cell.box("GatPoly.drawing", _um(min(run[0][2], center - half_pad)), _um(y.low - r["Cnt_d"]),
+                 _um(max(run[-1][3], center + half_pad)), _um(y.high + r["Cnt_d"]))
+        cell.box("Cont.drawing", _um(center - contact / 2), y.low, _um(center + contact / 2), y.high)
+        # widen the pad across the gate line until it meets the least Metal1 area
+        tall = contact + 2 * r["M1_c1"]
+        pad = max(contact / 2 + r["M1_c1"], math.ceil(r["M1_d"] / tall / 2 / GRID) * GRID)
+        cell.box("Metal1.drawing", _um(center - pad), _um(y.low - r["M1_c1"]), _um(center + pad),
+                 _um(y.high + r["M1_c1"]))
+        self.terminals.append(Terminal(run[0][1][1], "gate", _um(center), _um(y.low - r["M1_c1"]),
+                                       _um(y.high + r["M1_c1"])))
+
+    def bbox(self):
+        return (min(box[0] for box in self.activ), min(box[1] for box in self.activ),
+                max(box[2] for box in self.activ), max(box[3] for box in self.activ))
+
+    def terminal(self, net, kind=None, index=0):
+        found = [t for t in self.terminals if t.net == net and (kind is None or t.kind == kind)]
+        if len(found) <= index:
+            raise RenderError(f"no {kind or ''} terminal {index} of {net} in this region")
+        return found[index]
+
+
+def left_edge(intervals, tracks, gap=0.0):
+    """Track index for each (name, low, high) interval; intervals on one track keep gap between them."""
+    order = sorted(range(len(intervals)), key=lambda index: (intervals[index][1], intervals[index][2]))
+    ends = []
+    assigned = [None] * len(intervals)
+    for index in order:
+        name, low, high = intervals[index]
+        if high < low:
+            raise RenderError(f"interval {name} ends before it starts")
+        for track, last in enumerate(ends):
+            if last + gap < low:
+                ends[track] = high
+                assigned[index] = track
+                break
+        else:
+            if len(ends) >= tracks:
+                raise RenderError(f"channel needs more than {tracks} tracks at {name}")
+            ends.append(high)
+            assigned[index] = len(ends) - 1
+    return assigned
+
+
+def _ring(cell, tie, x1, y1, x2, y2, width, contacts=True):
+    """A closed ring of tie diffusion with Metal1 over it, outer edge x1 y1 x2 y2."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+    for side in sides:
+        _tie_stripe(cell, tie, *map(_um, side), contacts)
+
+
+def _tie_stripe(cell, tie, x1, y1, x2, y2, contacts=True):
+    r = cell.rules
+    cell.box("Activ.drawing", x1, y1, x2, y2)
+    cell.box("Metal1.drawing", x1, y1, x2, y2)
+    if tie == "p":
+        grow = cell.template.spans["ptap_vss"].low - cell.template.spans["psd_rail"].low
+        cell.box("pSD.drawing", _um(x1 - grow), _um(y1 - grow), _um(x2 + grow), _um(y2 + grow))
+    if not contacts:
+        return
+    # contacts keep a contact space from the ends, where stripes of a ring or an isolator meet
+    end = r["Cnt_c"] + r["Cnt_b"]
+    if x2 - x1 >= y2 - y1:
+        cell.contacts(Span_(y1, y2), x1 + end, x2 - end)
+    else:
+        cell.contacts_vertical(Span_(x1, x2), y1 + end, y2 - end)
+
+
+class Span_:
+    def __init__(self, low, high):
+        self.low, self.high = low, high
+
+    @property
+    def center(self):
+        return round((self.low + self.high) / 2, 4)
+
+
+def draw_output_block(cell, x1, place_pmos, place_nmos):
+    """The output block of the Layout Rules' Figure 7.3 from x1, with the output devices placed by callbacks.
+
+    place_pmos and place_nmos take an Activ start x and return a drawn Region. Returns the block's right
+    edge and a dict of the shapes that routing needs.
+    """
+    t, r = cell.template, cell.rules
+    y = t.block["y"]
+    tie, well = t.block["ring_width"], t.block["isolator_well"]
+    enclosure = r["NW_e"]
+    to_ptap = r["NW_f"]
+    end_gap = r["TGO_a"] + r["TGO_b"]
+    top = t.block["height"]
+    shapes = {}
+
+    # outer N+ isolator and inner P+ isolator, left side
+    cell.box("NWell.drawing", x1, 0.0, _um(x1 + well), top)
+    _tie_stripe(cell, "n", _um(x1 + enclosure), y["ring_low"].low, _um(x1 + enclosure + tie),
+                _um(y["n_isolator"].high - enclosure))
+    p_left = _um(x1 + well + to_ptap)
+    _tie_stripe(cell, "p", p_left, y["ring_low"].low, _um(p_left + tie), y["p_isolator"].high)
+
+    # PMOS well with its N+ ring
+    well_left = _um(p_left + tie + to_ptap)
+    pmos = place_pmos(_um(well_left + enclosure + tie + end_gap))
+    ring_right = _um(pmos.x1 + end_gap + tie)
+    well_right = _um(ring_right + enclosure)
+    cell.box("NWell.drawing", well_left, 0.0, well_right, y["pmos_well"].high)
+    _ring(cell, "n", _um(well_left + enclosure), y["ring_low"].low, ring_right, y["ring_high"].high, tie)
+    shapes["pmos_ring"] = (_um(well_left + enclosure), y["ring_low"].low, ring_right, y["ring_high"].high)
+    box = pmos.bbox()
+    cell.box("pSD.drawing", _um(box[0] - r["pSD_c"]), _um(box[1] - r["pSD_i1"]), _um(box[2] + r["pSD_c"]),
+             _um(box[3] + r["pSD_i1"]))
+
+    # middle P+ and N+ isolators
+    p_middle = _um(well_right + to_ptap)
+    _tie_stripe(cell, "p", p_middle, y["ring_low"].low, _um(p_middle + tie), y["p_isolator"].high)
+    n_middle = _um(p_middle + tie + to_ptap)
+    cell.box("NWell.drawing", n_middle, 0.0, _um(n_middle + well), y["pmos_well"].high)
+    _tie_stripe(cell, "n", _um(n_middle + enclosure), y["ring_low"].low, _um(n_middle + enclosure + tie),
+                _um(y["pmos_well"].high - enclosure))
+    shapes["n_middle"] = _um(n_middle + enclosure + tie / 2)
+
+    # NMOS with its P+ ring
+    ring_left = _um(n_middle + well + to_ptap)
+    nmos = place_nmos(_um(ring_left + tie + end_gap))
+    ring_right_n = _um(nmos.x1 + end_gap + tie)
+    _ring(cell, "p", ring_left, y["ring_low"].low, ring_right_n, y["ring_high"].high, tie)
+    shapes["nmos_ring"] = (ring_left, y["ring_low"].low, ring_right_n, y["ring_high"].high)
+
+    # right side: P+ isolator joined to the NMOS ring, then the outer N+ isolator
+    p_right = _um(ring_right_n + r["Act_b"])
+    _tie_stripe(cell, "p", p_right, y["ring_low"].low, _um(p_right + tie), y["p_isolator"].high)
+    cell.box("Metal1.drawing", _um(ring_right_n - tie), y["ring_low"].low, p_right, y["ring_high"].high)
+    grow = t.spans["ptap_vss"].low - t.spans["psd_rail"].low
+    cell.box("pSD.drawing", _um(ring_right_n - tie), _um(y["ring_low"].low - grow), _um(p_right + tie),
+             _um(y["ring_high"].high + grow))
+    cell.box("pSD.drawing", _um(ring_left - grow), y["ring_high"].high, _um(p_right + tie + grow),
+             y["p_isolator"].low)
+    n_right = _um(p_right + tie + to_ptap)
+    x2 = _um(n_right + well)
+    cell.box("NWell.drawing", n_right, 0.0, x2, top)
+    _tie_stripe(cell, "n", _um(n_right + enclosure), y["ring_low"].low, _um(n_right + enclosure + tie),
+                _um(y["n_isolator"].high - enclosure))
+
+    # upper rows of the double ring
+    _tie_stripe(cell, "p", _um(p_left + tie), y["p_isolator"].low, p_right, y["p_isolator"].high)
+    cell.box("NWell.drawing", x1, y["n_isolator"].low, x2, top)
+    _tie_stripe(cell, "n", _um(x1 + enclosure + tie), _um(y["n_isolator"].low + enclosure), _um(n_right + enclosure),
+                _um(y["n_isolator"].high - enclosure))
+    shapes["p_isolator"] = y["p_isolator"]
+    shapes["x"] = (x1, x2)
+    return x2, pmos, nmos, shapes

@@ -95,7 +95,7 @@ CHOICES = {
     "block_finger": (2.10, "finger height of the output devices"),
     "tracks_pad": (2, "Metal1 tracks in the pad-side channel"),
     "tracks_core": (2, "Metal1 tracks in the core-side channel"),
-    "vss_rail": (0.50, "Metal1 ground rail width"),
+    "vss_rail": (0.40, "Metal1 ground rail width"),
     "poc_width": (0.40, "Metal3 POC track width"),
     "supply_width": (2.00, "Metal4 IOVDD and VDD track width"),
     "vss_strap": (1.20, "Metal4 VSS strap width"),
@@ -178,7 +178,8 @@ def derive(rules, frame, height_limit=None):
     tie = b.gap("tie Activ height (one Cont)", ("Cnt_a", "Cnt_c", "Cnt_c"))
     tie_enclosure = b.gap("NWell enclosure of a tie", ("NW_e",))
     lv_tie_gap = b.gap("tie to lv P+ row", ("Act_b",), ("pSD_d1", "pSD_i"))
-    hv_tie_gap = b.gap("tie to hv row", ("TGO_a", "TGO_b"), ("pSD_d1", "pSD_i1"))
+    hv_tie_gap = b.gap("tie to hv row, along the gates", ("TGO_c", "TGO_b"), ("pSD_d1", "pSD_i1"))
+    hv_end_gap = b.gap("tie to hv diffusion end, across the gates", ("TGO_a", "TGO_b"), ("pSD_d1", "pSD_i1"))
     hv_well_p = b.gap("NWell enclosure of hv P+ row", ("NW_c1",))
     hv_well_n = b.gap("NWell space to hv N+ row", ("NW_d1",))
     lv_well_p = b.gap("NWell enclosure of lv P+ row", ("NW_c",))
@@ -203,7 +204,7 @@ def derive(rules, frame, height_limit=None):
     spans["psd_pad"] = Span(spans["row_pad_p"].low - psd_hv, spans["row_pad_p"].high + psd_hv)
 
     # output block, stacked from the pad edge
-    block = _block(b, frame, tie, tie_enclosure, hv_tie_gap, well_to_ptap)
+    block = _block(b, frame, tie, tie_enclosure, hv_tie_gap, hv_end_gap, well_to_ptap)
     pad_top = max(spans["row_pad_n"].high, block["height"])
     spans["band_pad_p"] = Span(0.0, spans["nwell_iovdd"].high)
     spans["band_pad_n"] = Span(spans["nwell_iovdd"].high, pad_top)
@@ -275,7 +276,7 @@ def derive(rules, frame, height_limit=None):
     return template
 
 
-def _block(b, frame, tie, tie_enclosure, hv_tie_gap, well_to_ptap):
+def _block(b, frame, tie, tie_enclosure, hv_tie_gap, hv_end_gap, well_to_ptap):
     isolator_well = round(2 * tie_enclosure + tie, 3)
     ptap_space = b.gap("ptap to ptap", ("Act_b",))
     finger = b.choice("block_finger")
@@ -292,11 +293,11 @@ def _block(b, frame, tie, tie_enclosure, hv_tie_gap, well_to_ptap):
     # left to right, widths in um; "pmos" and "nmos" take the room that is left
     stripes = [
         ("n_isolator", isolator_well), ("space", well_to_ptap), ("p_isolator", tie), ("space", well_to_ptap),
-        ("pmos_well_edge", tie_enclosure), ("n_ring", tie), ("space", hv_tie_gap), ("pmos", None),
-        ("space", hv_tie_gap), ("n_ring", tie), ("pmos_well_edge", tie_enclosure),
+        ("pmos_well_edge", tie_enclosure), ("n_ring", tie), ("space", hv_end_gap), ("pmos", None),
+        ("space", hv_end_gap), ("n_ring", tie), ("pmos_well_edge", tie_enclosure),
         ("space", well_to_ptap), ("p_isolator", tie), ("space", well_to_ptap), ("n_isolator", isolator_well),
-        ("space", well_to_ptap), ("p_ring", tie), ("space", hv_tie_gap), ("nmos", None),
-        ("space", hv_tie_gap), ("p_ring", tie), ("space", ptap_space), ("p_isolator", tie),
+        ("space", well_to_ptap), ("p_ring", tie), ("space", hv_end_gap), ("nmos", None),
+        ("space", hv_end_gap), ("p_ring", tie), ("space", ptap_space), ("p_isolator", tie),
         ("space", well_to_ptap), ("n_isolator", isolator_well),
     ]
     x = Span(*frame.pins["pad"])
@@ -327,14 +328,14 @@ def validate(template, rules):
     s = template.spans
     r = rules
     eps = 1e-6
-    hv_gap = r["TGO_a"] + r["TGO_b"]
+    hv_gap = r["TGO_c"] + r["TGO_b"]
 
     def at_least(distance, rule_value, rule, what):
         _need(round(distance, 4) + eps >= rule_value, rule, f"{what} ({distance:.3f} um)")
 
     at_least(s["ntap_iovdd"].low - s["nwell_iovdd"].low, r["NW_e"], "NW.e", "IOVDD tie enclosure")
     at_least(s["ntap_iovdd"].width, r["Cnt_a"] + 2 * r["Cnt_c"], "Cnt.c", "IOVDD tie height")
-    at_least(s["row_pad_p"].low - s["ntap_iovdd"].high, hv_gap, "TGO.a + TGO.b", "pad-side P row to its tie")
+    at_least(s["row_pad_p"].low - s["ntap_iovdd"].high, hv_gap, "TGO.c + TGO.b", "pad-side P row to its tie")
     at_least(s["nwell_iovdd"].high - s["row_pad_p"].high, r["NW_c1"], "NW.c1", "pad-side P band")
     at_least(s["row_pad_n"].low - s["nwell_iovdd"].high, r["NW_d1"], "NW.d1", "pad-side N band")
     at_least(s["psd_pad"].low - s["ntap_iovdd"].high, r["pSD_d1"], "pSD.d1", "pad-side pSD to the IOVDD tie")
@@ -357,11 +358,11 @@ def validate(template, rules):
     at_least(template.tracks["channel_pad"][0].low - pad_top, r["M1_b"], "M1.b", "pad-side channel")
     at_least(s["vss_m1"].low - template.tracks["channel_pad"][-1].high, r["M1_e"], "M1.e", "ground rail")
     at_least(template.tracks["channel_core"][0].low - s["vss_m1"].high, r["M1_e"], "M1.e", "ground rail")
-    at_least(s["ptap_vss"].low - s["row_pad_n"].high, hv_gap, "TGO.a + TGO.b", "ground rail tie")
+    at_least(s["ptap_vss"].low - s["row_pad_n"].high, hv_gap, "TGO.c + TGO.b", "ground rail tie")
     at_least(s["ptap_vss"].low - block["height"], r["NW_f"], "NW.f", "ground rail tie to the output block")
     at_least(s["ptap_vss"].low - s["psd_rail"].low, r["pSD_c1"], "pSD.c1", "ground rail pSD")
     at_least(s["row_core_n"].low - s["psd_rail"].high, r["pSD_j1"], "pSD.j1", "core-side N row to the rail pSD")
-    at_least(s["row_core_n"].low - s["ptap_vss"].high, hv_gap, "TGO.a + TGO.b", "core-side N row to the rail tie")
+    at_least(s["row_core_n"].low - s["ptap_vss"].high, hv_gap, "TGO.c + TGO.b", "core-side N row to the rail tie")
     at_least(s["row_core_n"].low - template.tracks["channel_core"][-1].high, r["M1_b"], "M1.b", "core-side channel")
 
     at_least(s["nwell_vdd"].low - s["row_core_n"].high, r["NW_d"], "NW.d", "core-side N band")
@@ -375,7 +376,7 @@ def validate(template, rules):
     at_least(s["psd_core"].low - s["row_core_n"].high, r["pSD_j"], "pSD.j", "core-side pSD to the N row")
     at_least(s["psd_core"].low - s["row_core_n_hv"].high, r["pSD_j1"], "pSD.j1", "core-side pSD to the hv N row")
     at_least(s["ntap_vdd"].low - s["psd_core"].high, r["pSD_d1"], "pSD.d1", "core-side pSD to the VDD tie")
-    at_least(s["ntap_vdd"].low - s["row_core_p_hv"].high, hv_gap, "TGO.a + TGO.b", "core-side hv row to its tie")
+    at_least(s["ntap_vdd"].low - s["row_core_p_hv"].high, hv_gap, "TGO.c + TGO.b", "core-side hv row to its tie")
     at_least(s["ntap_vdd"].low - s["row_core_p"].high, r["pSD_d1"] + r["pSD_i"], "pSD.d1 + pSD.i",
              "core-side P row to its tie")
     at_least(s["nwell_vdd"].high - s["ntap_vdd"].high, r["NW_e"], "NW.e", "VDD tie enclosure")

@@ -1,0 +1,205 @@
+import math
+
+from .render import Region, Slice, draw_frame, draw_output_block, left_edge
+from .template import Span
+
+# placement hints of lsup_x1, in um from the slice's left edge
+LSUP_X1 = {"core": 3.0, "pad_n": 5.0, "pad_p": 10.5}
+
+
+def _via1(cell, x, y, landing=True):
+    """Via1 centred at x, y, with a Metal2 landing and, on a vertical Metal1 stripe, a Metal1 one."""
+    r = cell.rules
+    half = r["V1_a"] / 2
+    side, cap = r["V1_c"], r["V1_c1"]
+    cell.box("Via1.drawing", round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
+    if landing:
+        # a landing on a one-contact stripe is most of the shape, so it is drawn tall enough for M1.d
+        width = 2 * (half + side)
+        tall = max(2 * (half + cap), math.ceil(r["M1_d"] / width / 0.01) * 0.01)
+        cell.box("Metal1.drawing", round(x - width / 2, 3), round(y - tall / 2, 3), round(x + width / 2, 3),
+                 round(y + tall / 2, 3))
+    m2 = max(r["Mn_a"] / 2, half + r["Mn_c"])
+    cell.box("Metal2.drawing", round(x - m2, 3), round(y - half - cap, 3), round(x + m2, 3), round(y + half + cap, 3))
+
+
+# the deck keeps the Metal2 endcap of Via1 (Mn.c1) under the equal value Vn_c1
+def _m2(cell, x, y1, y2):
+    r = cell.rules
+    half = r["Mn_a"] / 2
+    cap = r["V1_a"] / 2 + r["Vn_c1"]
+    low, high = min(y1, y2) - cap, max(y1, y2) + cap
+    cell.box("Metal2.drawing", round(x - half, 3), round(low, 3), round(x + half, 3), round(high, 3))
+
+
+def _m1_track(cell, span, x1, x2):
+    r = cell.rules
+    cap = r["V1_a"] / 2 + r["V1_c1"]
+    cell.box("Metal1.drawing", round(min(x1, x2) - cap, 3), span.low, round(max(x1, x2) + cap, 3), span.high)
+
+
+def render_lsup_x1(template, stick, name="lsup_x1"):
+    cell = Slice(name, template)
+    s, r = template.spans, cell.rules
+    regions = stick.regions
+    hv_end = r["TGO_a"]
+    hv_side = r["TGO_c"]
+
+    # core-side input inverter, gate contact shifted over the source column
+    half_pitch = (r["Cnt_a"] + r["Cnt_f"] * 2 + 0.13) / 2
+    core_n = Region(cell, regions[("core_n", "lv")], LSUP_X1["core"], s["row_core_n"], "high", s["gate_core"],
+                    pad_shift=-half_pitch)
+    core_p = Region(cell, regions[("core_p", "lv")], LSUP_X1["core"], s["row_core_p"], "low", s["gate_core"],
+                    pad_shift=-half_pitch)
+    core_n.draw()
+    core_p.draw()
+
+    # pad-side latch, one thick-oxide island each
+    pad_n = Region(cell, regions[("pad_n", "hv")], LSUP_X1["pad_n"], s["row_pad_n"], "low", s["gate_pad_n"])
+    pad_p = Region(cell, regions[("pad_p", "hv")], LSUP_X1["pad_p"], s["row_pad_p"], "high", s["gate_pad_p"])
+    for region in (pad_n, pad_p):
+        region.draw()
+        box = region.bbox()
+        cell.box("ThickGateOx.drawing", round(box[0] - hv_end, 3), round(box[1] - hv_side, 3),
+                 round(box[2] + hv_end, 3), round(box[3] + hv_side, 3))
+
+    # output block under the pad pin
+    block_y = template.block["y"]
+    finger = Span(block_y["finger"].low, block_y["finger"].high)
+    gate = Span(round(finger.high + r["Cnt_e"], 3), round(finger.high + r["Cnt_e"] + r["Cnt_a"], 3))
+
+    def placed(key):
+        def place(x0):
+            region = Region(cell, regions[key], x0, finger, "high", gate)
+            region.draw()
+            box = region.bbox()
+            cell.box("ThickGateOx.drawing", round(box[0] - hv_end, 3), round(box[1] - hv_side, 3),
+                     round(box[2] + hv_end, 3), round(box[3] + hv_side, 3))
+            return region
+        return place
+
+    x1 = template.block["x"].low
+    x2, out_p, out_n, shapes = draw_output_block(cell, x1, placed(("output_p", "hv")), placed(("output_n", "hv")))
+    draw_frame(cell, block=(x1, x2))
+    parts = {"core_n": core_n, "core_p": core_p, "pad_n": pad_n, "pad_p": pad_p, "output_p": out_p,
+             "output_n": out_n, "block": shapes}
+    route_lsup_x1(cell, parts)
+    return cell, parts
+
+
+def _stripe_via(cell, terminal, end):
+    """A Via1 on a diffusion stripe, near its upper or lower end; returns its y."""
+    r = cell.rules
+    inset = r["V1_a"] / 2 + r["V1_c1"]
+    if terminal.y_high - terminal.y_low < 2 * inset + r["V1_a"]:
+        inset = (terminal.y_high - terminal.y_low) / 2
+    y = terminal.y_high - inset if end == "high" else terminal.y_low + inset
+    y = round(y, 3)
+    _via1(cell, terminal.x, y)
+    return y
+
+
+def route_lsup_x1(cell, parts):
+    t, r = cell.template, cell.rules
+    s = t.spans
+    height = t.height
+    rail = s["vss_m1"].center
+    core_n, core_p, pad_n, pad_p = parts["core_n"], parts["core_p"], parts["pad_n"], parts["pad_p"]
+    out_p, out_n, block = parts["output_p"], parts["output_n"], parts["block"]
+
+    # supplies on Metal1 straight to their straps and rings
+    for region, net, target in ((core_n, "VSS", s["vss_m1"].high), (core_p, "VDD", s["vdd_m1"].low),
+                                (pad_p, "IOVDD", s["iovdd_m1"].high)):
+        for terminal in region.terminals:
+            if terminal.net == net and terminal.kind == "diffusion":
+                half = r["Cnt_a"] / 2
+                low, high = sorted((target, terminal.y_low if target < terminal.y_low else terminal.y_high))
+                cell.box("Metal1.drawing", round(terminal.x - half, 3), low, round(terminal.x + half, 3), high)
+    ring_low = t.block["y"]["ring_low"]
+    for region, net in ((out_p, "IOVDD"), (out_n, "VSS")):
+        for terminal in region.terminals:
+            if terminal.net == net and terminal.kind == "diffusion":
+                half = r["Cnt_a"] / 2
+                cell.box("Metal1.drawing", round(terminal.x - half, 3), ring_low.low, round(terminal.x + half, 3),
+                         terminal.y_low)
+
+    # input inverter output joins its N and P drains through the gate gap
+    drain_n, drain_p = core_n.terminal("A_N", "diffusion"), core_p.terminal("A_N", "diffusion")
+    half = r["Cnt_a"] / 2
+    cell.box("Metal1.drawing", round(drain_n.x - half, 3), drain_n.y_low, round(drain_n.x + half, 3), drain_p.y_high)
+
+    # pad-side VSS to the ground rail on Metal2
+    for terminal in pad_n.terminals:
+        if terminal.net == "VSS":
+            y = _stripe_via(cell, terminal, "high")
+            _m2(cell, terminal.x, y, rail)
+            _via1(cell, terminal.x, rail, landing=False)
+
+    # A: pin bar at the core edge, down to the inverter gate and to the pull-down gate
+    gate_core = core_n.terminal("A", "gate")
+    gate_pad = pad_n.terminal("A", "gate")
+    bar_low = round(height - r["Mn_a"] - r["Mn_b"], 3)
+    cell.pin("A", "Metal2", round(gate_core.x - r["Mn_a"] / 2, 3), bar_low, round(gate_pad.x + r["Mn_a"] / 2, 3),
+             height)
+    for terminal in (gate_core, gate_pad):
+        y = round((terminal.y_low + terminal.y_high) / 2, 3)
+        _via1(cell, terminal.x, y, landing=False)
+        _m2(cell, terminal.x, y, height - r["V1_a"] / 2 - r["Vn_c1"])
+
+    # channel tracks
+    pad_nets = {"Y_N": [], "LATCH": []}
+    for region in (pad_n, pad_p):
+        for terminal in region.terminals:
+            if terminal.net in pad_nets:
+                pad_nets[terminal.net].append(terminal)
+    pad_nets["Y_N"] += [out_p.terminal("Y_N", "gate"), out_n.terminal("Y_N", "gate")]
+    intervals = [(net, min(t.x for t in terms), max(t.x for t in terms)) for net, terms in pad_nets.items()]
+    pitch = r["V1_a"] + 2 * r["V1_c1"] + r["M1_b"]
+    tracks = left_edge(intervals, len(t.tracks["channel_pad"]), gap=pitch)
+    for (net, low, high), track in zip(intervals, tracks):
+        span = t.tracks["channel_pad"][track]
+        _m1_track(cell, span, low, high)
+        for terminal in pad_nets[net]:
+            if terminal.kind == "diffusion":
+                y = _stripe_via(cell, terminal, "high")
+            else:
+                y = round((terminal.y_low + terminal.y_high) / 2, 3)
+                _via1(cell, terminal.x, y, landing=False)
+            _m2(cell, terminal.x, y, span.center)
+            _via1(cell, terminal.x, span.center, landing=False)
+
+    # A_N through the core-side channel to the second pull-down
+    source = core_n.terminal("A_N", "diffusion")
+    target = pad_n.terminal("A_N", "gate")
+    span = t.tracks["channel_core"][0]
+    _m1_track(cell, span, source.x, target.x)
+    y = _stripe_via(cell, source, "low")
+    _m2(cell, source.x, y, span.center)
+    _via1(cell, source.x, span.center, landing=False)
+    y = round((target.y_low + target.y_high) / 2, 3)
+    _via1(cell, target.x, y, landing=False)
+    _m2(cell, target.x, y, span.center)
+    _via1(cell, target.x, span.center, landing=False)
+
+    # Y: drains down to the pin bar at the pad edge
+    drains = [terminal for region in (out_p, out_n) for terminal in region.terminals if terminal.net == "Y"]
+    bar_high = round(t.spans["via_iovdd"].low - r["Vn_c1"] - r["Mn_b"], 3)
+    for terminal in drains:
+        y = _stripe_via(cell, terminal, "low")
+        _m2(cell, terminal.x, y, bar_high)
+    cell.pin("Y", "Metal2", round(min(d.x for d in drains) - r["Mn_a"] / 2, 3), 0.0,
+             round(max(d.x for d in drains) + r["Mn_a"] / 2, 3), bar_high)
+
+    # output block supplies: ring and middle isolator to the IOVDD track, P+ isolators to the rail
+    via = s["via_iovdd"]
+    pad_width = r["Vn_a"] + 2 * r["Vn_c1"]
+    landing = max(pad_width, round(r["Mn_d"] / (via.high - via.low + 2 * r["Vn_c1"]) + 0.005, 2))
+    ring = block["pmos_ring"]
+    for left in (ring[0], round(block["n_middle"] - landing / 2, 3)):
+        cell.box("Metal1.drawing", left, ring_low.low, round(left + landing, 3), round(via.high + r["V1_c1"], 3))
+        cell.via_stack(via, left, 4, count=1, width=landing)
+    isolator = block["p_isolator"]
+    for x in (round((ring[2] + block["n_middle"]) / 2, 3), round(block["nmos_ring"][2] - r["Cnt_a"], 3)):
+        _via1(cell, x, isolator.center, landing=False)
+        _m2(cell, x, isolator.center, rail)
+        _via1(cell, x, rail, landing=False)
