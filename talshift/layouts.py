@@ -1,6 +1,6 @@
 import math
 
-from .render import Region, Slice, draw_frame, draw_output_block, left_edge
+from .render import Region, RenderError, Slice, draw_frame, draw_output_block, left_edge
 from .template import Span
 
 # placement hints of lsup_x1, in um from the slice's left edge
@@ -42,11 +42,15 @@ def render_lsup_x1(template, stick, name="lsup_x1"):
     cell = Slice(name, template)
     s, r = template.spans, cell.rules
     regions = stick.regions
-    hv_end = r["TGO_a"]
-    hv_side = r["TGO_c"]
+    needed = [("core_n", "lv"), ("core_p", "lv"), ("pad_n", "hv"), ("pad_p", "hv"), ("output_p", "hv"),
+              ("output_n", "hv")]
+    missing = [f"{band} {oxide}" for band, oxide in needed if (band, oxide) not in regions]
+    if missing or len(regions) != len(needed):
+        raise RenderError(f"{name} is drawn from six regions; the stick has {sorted(regions)}")
 
     # core-side input inverter, gate contact shifted over the source column
-    half_pitch = (r["Cnt_a"] + r["Cnt_f"] * 2 + 0.13) / 2
+    inverter = regions[("core_n", "lv")]["devices"][0]
+    half_pitch = (r["Cnt_a"] + r["Cnt_f"] * 2 + inverter.l) / 2
     core_n = Region(cell, regions[("core_n", "lv")], LSUP_X1["core"], s["row_core_n"], "high", s["gate_core"],
                     pad_shift=-half_pitch)
     core_p = Region(cell, regions[("core_p", "lv")], LSUP_X1["core"], s["row_core_p"], "low", s["gate_core"],
@@ -59,9 +63,7 @@ def render_lsup_x1(template, stick, name="lsup_x1"):
     pad_p = Region(cell, regions[("pad_p", "hv")], LSUP_X1["pad_p"], s["row_pad_p"], "high", s["gate_pad_p"])
     for region in (pad_n, pad_p):
         region.draw()
-        box = region.bbox()
-        cell.box("ThickGateOx.drawing", round(box[0] - hv_end, 3), round(box[1] - hv_side, 3),
-                 round(box[2] + hv_end, 3), round(box[3] + hv_side, 3))
+        region.thick_oxide()
 
     # output block under the pad pin
     block_y = template.block["y"]
@@ -72,9 +74,7 @@ def render_lsup_x1(template, stick, name="lsup_x1"):
         def place(x0):
             region = Region(cell, regions[key], x0, finger, "high", gate)
             region.draw()
-            box = region.bbox()
-            cell.box("ThickGateOx.drawing", round(box[0] - hv_end, 3), round(box[1] - hv_side, 3),
-                     round(box[2] + hv_end, 3), round(box[3] + hv_side, 3))
+            region.thick_oxide()
             return region
         return place
 

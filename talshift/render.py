@@ -199,6 +199,10 @@ class Region:
         previous = None
         for column in self.region["columns"]:
             kind = column[0]
+            if kind not in ("break", "diffusion", "gate"):
+                raise RenderError(f"unknown column {column!r}")
+            if kind == "gate" and (previous is None or column[2] not in self.devices):
+                raise RenderError(f"gate column {column!r} has no diffusion before it or no device")
             if kind == "break":
                 x = _um(previous + end + r["Act_b"])
                 previous = None
@@ -290,8 +294,21 @@ class Region:
                                        _um(y.high + r["M1_c1"])))
 
     def bbox(self):
+        if not self.activ:
+            raise RenderError("the region has no diffusion drawn yet")
         return (min(box[0] for box in self.activ), min(box[1] for box in self.activ),
                 max(box[2] for box in self.activ), max(box[3] for box in self.activ))
+
+    def thick_oxide(self):
+        """One ThickGateOx island around the region: TGO.a past the diffusion ends, TGO.c past the gates."""
+        oxides = {device.oxide for device in self.devices.values()}
+        if oxides != {"hv"}:
+            raise RenderError(f"a ThickGateOx island covers hv devices only, not {sorted(oxides)}")
+        r = self.cell.rules
+        box = self.bbox()
+        island = (_um(box[0] - r["TGO_a"]), _um(box[1] - r["TGO_c"]), _um(box[2] + r["TGO_a"]), _um(box[3] + r["TGO_c"]))
+        self.cell.box("ThickGateOx.drawing", *island)
+        return island
 
     def terminal(self, net, kind=None, index=0):
         found = [t for t in self.terminals if t.net == net and (kind is None or t.kind == kind)]
