@@ -14,39 +14,42 @@ that an edge breaks. The tables of rule values, choices and edges are written
 by the generator into ``doc/template_derivation.rst`` and are included at the
 end of this page.
 
-The slice height H is 11.810 um, against the locked limit of 12 um.
+The slice height H is 11.850 um, against the locked limit of 12 um.
 
 Bands
 -----
 
 The bands are named by well and polarity, from the pad edge upwards. A
 device's band follows from its polarity and bulk net, and its oxide from its
-device class. Thick-oxide devices keep the hv spacings (NW.c1, NW.d1, TGO.a
-and TGO.b), so the hv rows of the core side are narrower than the lv rows that
-share their band.
+device class. Thick-oxide devices keep the hv spacings (NW.c1, NW.d1, TGO.a,
+TGO.b and TGO.c), so the hv rows of the core side are narrower than the lv
+rows that share their band. Along the gates an hv row keeps 0.61 um (TGO.c
+plus TGO.b) from a tie, because the ThickGateOx island must pass every gate by
+TGO.c. Across the gates, where the diffusion ends, 0.54 um (TGO.a plus TGO.b)
+is enough.
 
 ==============  ==============  ==============  =============================================  ==========================
 band            y (um)          well            device rows (y, um)                            tie
 ==============  ==============  ==============  =============================================  ==========================
-pad-side P      0 to 2.70       NWell on IOVDD  hv PMOS 1.08 to 2.08                           ntap1 0.24 to 0.54, IOVDD
-pad-side N      2.70 to 5.82    substrate       hv NMOS 3.32 to 5.72                           ground rail
-ground rail     5.82 to 8.32    substrate       none, two Metal1 channels                      ptap1 6.92 to 7.22, VSS
-core-side N     8.32 to 9.43    substrate       lv NMOS 8.32 to 9.12, hv NMOS 8.32 to 8.81     ground rail
-core-side P     9.43 to 11.81   NWell on VDD    lv PMOS 9.74 to 10.94, hv PMOS 10.05 to 10.73  ntap1 11.27 to 11.57, VDD
+pad-side P      0 to 2.77       NWell on IOVDD  hv PMOS 1.15 to 2.15                           ntap1 0.24 to 0.54, IOVDD
+pad-side N      2.77 to 5.96    substrate       hv NMOS 3.39 to 5.79                           ground rail
+ground rail     5.96 to 8.36    substrate       none, two Metal1 channels                      ptap1 7.01 to 7.31, VSS
+core-side N     8.36 to 9.47    substrate       lv NMOS 8.36 to 9.16, hv NMOS 8.36 to 8.85     ground rail
+core-side P     9.47 to 11.85   NWell on VDD    lv PMOS 9.78 to 10.98, hv PMOS 10.09 to 10.70  ntap1 11.31 to 11.61, VDD
 ==============  ==============  ==============  =============================================  ==========================
 
 Both NWells run the full slice width at fixed y, so slices abut in R0 and MY
-and merge wells of one net only. They are 6.73 um apart (NW.b1 asks for
+and merge wells of one net only. They are 6.70 um apart (NW.b1 asks for
 1.80 um) and each is less than 3 um high, so the DRC deck generates no nBuLay
-inside them. The pSD edges are fixed as well: 0.68 to 2.48 um over the
-pad-side PMOS row, 6.83 to 7.31 um over the ground rail and 9.44 to 11.24 um
+inside them. The pSD edges are fixed as well: 0.75 to 2.55 um over the
+pad-side PMOS row, 6.92 to 7.40 um over the ground rail and 9.48 to 11.28 um
 over the core-side PMOS rows. Ties stop 0.24 um short of the slice's left and
 right edges (NW.e), so a slice is clean on its own and abutted ties are 0.48 um
 apart. Every slice carries its own ntap1 and ptap1, with a Cont every 0.68 um.
 
 Gate contacts land outside the diffusion. The pad-side rows take them on two
-lines between the PMOS and NMOS rows (2.22 and 3.02 um), the core side on one
-line at 9.35 um. The ground rail band holds two Metal1 channel tracks on each
+lines between the PMOS and NMOS rows (2.29 and 3.09 um), the core side on one
+line at 9.39 um. The ground rail band holds two Metal1 channel tracks on each
 side of the rail, 0.21 um wide at a 0.39 um pitch.
 
 Supplies, POC and pins
@@ -58,10 +61,10 @@ net          shape                                  y (um)            layer
 IOVDD        track, full width                      0.500 to 2.500    Metal4
 IOVDD        tie strap over the ntap1 strip         0.240 to 0.790    Metal1
 POC          track, full width                      1.240 to 1.640    Metal3
-VSS          strap track, full width                6.470 to 7.670    Metal4
-VSS          ground rail over the ptap1 strip       6.820 to 7.320    Metal1
-VDD          track, full width                      9.565 to 11.565   Metal4
-VDD          tie strap over the ntap1 strip         11.270 to 11.570  Metal1
+VSS          strap track, full width                6.560 to 7.760    Metal4
+VSS          ground rail over the ptap1 strip       6.960 to 7.360    Metal1
+VDD          track, full width                      9.605 to 11.605   Metal4
+VDD          tie strap over the ntap1 strip         11.310 to 11.610  Metal1
 ===========  =====================================  ================  ================
 
 Each Metal1 strap reaches its Metal4 track through a stack of two Via1, Via2
@@ -83,7 +86,7 @@ Output block
 ------------
 
 Every lsup cell drives a bond pad, so its output devices sit in an output
-block under the ``pad`` pin, x 26.105 to 50.875 um and y 0 to 5.82 um. The
+block under the ``pad`` pin, x 26.105 to 50.875 um and y 0 to 5.96 um. The
 output PMOS and NMOS stand side by side in x, in the order of the Layout
 Rules' Figure 7.3 (SG13G2 Layout Rules, section 7.2.1): an N+ ring on IOVDD
 around the PMOS, a P+ isolator on VSS, an N+ isolator (an NWell stripe on
@@ -101,14 +104,16 @@ P+ isolator (ptap1 Activ)     0.30
 N+ isolator (NWell stripe)    0.78
 ============================  =============
 
-The rings and isolators take 8.73 um of the block's 24.77 um in x and 3.72 um
+The rings and isolators take 8.73 um of the block's 24.77 um in x and 3.86 um
 in y. That leaves 16.04 um of x for the PMOS and NMOS fingers, each 2.10 um
 high. The design review's estimate for lsup_x4 (about 24 um of hv PMOS at
 0.5 um and 10 um of hv NMOS at 0.6 um) needs about 16.1 um at that finger
 height, so lsup_x4 will need slightly narrower devices or a finger height
 traded against the pad-side rows when it is sized. Within the block the wells
 and pSD follow the rings. The band edges at the slice's left and right edges
-keep their template values.
+keep their template values. The pad-side P band's NWell, pSD, IOVDD tie and
+strap stop at the block's x range, and the tie and strap run on into the
+block's outer N+ isolators, so IOVDD stays joined on Metal1 across the block.
 
 pitch_filler
 ------------
@@ -140,8 +145,8 @@ check                      result
 drc                        no violation (density rules not run)
 lvs                        0 devices and 4 ports match
 pex                        29.9 fF of wiring, no resistors
-lef                        80 by 11.81 um, 4 pins, all metal covered
-pitch_filler_height        11.81 um
+lef                        80 by 11.85 um, 4 pins, all metal covered
+pitch_filler_height        11.85 um
 filler currents            0 nA from IOVDD, VDD and POC
 broken tracks              0
 =========================  =====================================

@@ -123,6 +123,54 @@ fast_1p32V_3p6V_m40C    10.90                  13.18
 These are schematic figures with an assumed pad node. The characteriser will
 measure the pad node and give the extracted figures.
 
+Layout
+------
+
+``talshift.layouts.render_lsup_x1`` draws the cell from its stick description
+and the slice template. Its placement hints put the input inverter at x 3.0 um,
+the pull-downs at x 5.0 um and the loads at x 10.5 um. The output PMOS and
+NMOS stand side by side in the output block from x 26.105 um, each with its
+ring, and the isolators of the Layout Rules' Figure 7.3 between and around
+them. The block uses 13.93 um of the 24.77 um under the ``pad`` pin.
+
+=========  ===========================================================================
+net        wiring
+=========  ===========================================================================
+A          Metal2 pin bar at the core edge, down to the inverter gate and straight to
+           the gate of the first pull-down
+A_N        inverter drains joined on Metal1, then Metal2 and the first core-side
+           channel track to the gate of the second pull-down
+Y_N        Metal2 from the pull-down and load terminals and from both output gate
+           combs to one pad-side channel track
+LATCH      Metal2 from the pull-down and load terminals to the other pad-side track
+Y          Metal2 from each output drain down to the pin bar at the pad edge
+VSS        Metal2 from the pull-down sources and the P+ isolators to the ground rail,
+           Metal1 from the inverter source and inside the NMOS ring
+IOVDD      Metal1 from the load source to the IOVDD strap and inside the PMOS ring,
+           via stacks from the ring and the middle N+ isolator to the Metal4 track
+VDD        Metal1 from the inverter source to the VDD strap
+=========  ===========================================================================
+
+Sign-off results, from ``signoff run signoff/talshift.toml`` in ``make test``
+on 2026-12-22:
+
+=========  =============================================================
+check      result
+=========  =============================================================
+drc        no violation (density and antenna rules not run)
+lvs        8 devices and 6 ports match
+pex        52.5 fF of wiring, no resistors
+lef        80 by 11.85 um, 6 pins, all metal covered
+original   differs from all 168 kit cells
+height     11.85 um (``lsup_x1_height``, at most 12 um)
+area       948 um2
+=========  =============================================================
+
+The kit's DRC does not check the rings of the Layout Rules, section 7.2.1.
+The project's ring check comes with the next cells and stands in
+``signoff/pending`` until then. Logic and arcs wait for the corner Liberty
+files.
+
 Stick description
 -----------------
 

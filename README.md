@@ -1,6 +1,6 @@
 # talshift
 
-talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in `doc/template.rst`. The first slice, `pitch_filler`, is built and signed off as far as its views go. The four central cells with devices (lsup_x1, lsdn_x1, iso_lo_x1, iso_hi_x1) have Hdl21 descriptions in `cells/`, generated schematics and stick descriptions, but no layout yet.
+talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in `doc/template.rst`. `pitch_filler` and `lsup_x1` are drawn and pass the layout checks of sign-off. The other central cells (lsdn_x1, iso_lo_x1, iso_hi_x1) have Hdl21 descriptions in `cells/`, generated schematics and stick descriptions, but no layout yet.
 
 ## Set-up and use
 
@@ -20,6 +20,6 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | cell | status |
 |---|---|
 | pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Liberty or Verilog yet |
-| lsup_x1 | Hdl21 description, schematic, sizing at the contention point (`doc/cells/lsup_x1.rst`) and stick description; no layout yet |
+| lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF and Verilog function model; drc, lvs, pex, lef and original pass; no Liberty yet |
 | lsdn_x1, iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic and stick description; no layout yet |
 | every other cell of the plan | not built, listed in `signoff/pending` |
