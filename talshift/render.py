@@ -114,10 +114,14 @@ def draw_frame(cell, block=None):
     if block is None:
         pad_side = [(0.0, width)]
         ties = [(inset, width - inset)]
+        straps = [(0.0, width)]
     else:
-        reach = t.block["isolator_well"] - t.spans["ntap_iovdd"].low
-        pad_side = [(0.0, block[0]), (block[1], width)]
-        ties = [(inset, _um(block[0] + reach)), (_um(block[1] - reach), width - inset)]
+        # the band's well stops a same-net well space short of the block, so each N+ isolator is a well of
+        # its own; the IOVDD strap alone bridges the gap
+        space, reach = cell.rules["NW_b"], t.block["isolator_well"] - t.spans["ntap_iovdd"].low
+        pad_side = [(0.0, _um(block[0] - space)), (_um(block[1] + space), width)]
+        ties = [(inset, _um(block[0] - space - inset)), (_um(block[1] + space + inset), width - inset)]
+        straps = [(0.0, _um(block[0] + reach)), (_um(block[1] - reach), width)]
 
     # wells and implants
     for x1, x2 in pad_side:
@@ -130,10 +134,9 @@ def draw_frame(cell, block=None):
     # ties and their straps
     for x1, x2 in ties:
         cell.strip("Activ.drawing", s["ntap_iovdd"], x1, x2)
-        first = x1 + end if x1 <= inset else block[1] + cell.rules["Cnt_b"]
-        last = x2 - end if x2 >= width - inset else block[0] - cell.rules["Cnt_b"]
-        cell.contacts(s["ntap_iovdd"], first, last)
-        cell.strip("Metal1.drawing", s["iovdd_m1"], x1 if x1 > inset else 0.0, x2 if x2 < width - inset else width)
+        cell.contacts(s["ntap_iovdd"], x1 + end, x2 - end)
+    for x1, x2 in straps:
+        cell.strip("Metal1.drawing", s["iovdd_m1"], x1, x2)
     for tie in ("ptap_vss", "ntap_vdd"):
         cell.strip("Activ.drawing", s[tie], inset, width - inset)
         cell.contacts(s[tie], inset + end, width - inset - end)
@@ -347,7 +350,8 @@ def _ring(cell, tie, x1, y1, x2, y2, width, contacts=True):
         _tie_stripe(cell, tie, *map(_um, side), contacts)
 
 
-def _tie_stripe(cell, tie, x1, y1, x2, y2, contacts=True):
+def _tie_stripe(cell, tie, x1, y1, x2, y2, contacts=True, contacts_below=None):
+    """A tie stripe; contacts_below keeps the contacts of a vertical stripe under a row that it joins."""
     r = cell.rules
     cell.box("Activ.drawing", x1, y1, x2, y2)
     cell.box("Metal1.drawing", x1, y1, x2, y2)
@@ -361,7 +365,7 @@ def _tie_stripe(cell, tie, x1, y1, x2, y2, contacts=True):
     if x2 - x1 >= y2 - y1:
         cell.contacts(Span_(y1, y2), x1 + end, x2 - end)
     else:
-        cell.contacts_vertical(Span_(x1, x2), y1 + end, y2 - end)
+        cell.contacts_vertical(Span_(x1, x2), y1 + end, min(y2, contacts_below or y2) - end)
 
 
 class Span_:
@@ -392,8 +396,11 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
     cell.box("NWell.drawing", x1, 0.0, _um(x1 + well), top)
     _tie_stripe(cell, "n", _um(x1 + enclosure), y["ring_low"].low, _um(x1 + enclosure + tie),
                 _um(y["n_isolator"].high - enclosure))
+    # P+ isolators run down to the pad edge, less their pSD enclosure, so they close against it
+    grow = t.spans["ptap_vss"].low - t.spans["psd_rail"].low
     p_left = _um(x1 + well + to_ptap)
-    _tie_stripe(cell, "p", p_left, y["ring_low"].low, _um(p_left + tie), y["p_isolator"].high)
+    _tie_stripe(cell, "p", p_left, grow, _um(p_left + tie), y["p_isolator"].high,
+                contacts_below=y["p_isolator"].low)
 
     # PMOS well with its N+ ring
     well_left = _um(p_left + tie + to_ptap)
@@ -409,7 +416,8 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
 
     # middle P+ and N+ isolators
     p_middle = _um(well_right + to_ptap)
-    _tie_stripe(cell, "p", p_middle, y["ring_low"].low, _um(p_middle + tie), y["p_isolator"].high)
+    _tie_stripe(cell, "p", p_middle, grow, _um(p_middle + tie), y["p_isolator"].high,
+                contacts_below=y["p_isolator"].low)
     n_middle = _um(p_middle + tie + to_ptap)
     cell.box("NWell.drawing", n_middle, 0.0, _um(n_middle + well), y["pmos_well"].high)
     _tie_stripe(cell, "n", _um(n_middle + enclosure), y["ring_low"].low, _um(n_middle + enclosure + tie),
@@ -425,9 +433,9 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
 
     # right side: P+ isolator joined to the NMOS ring, then the outer N+ isolator
     p_right = _um(ring_right_n + r["Act_b"])
-    _tie_stripe(cell, "p", p_right, y["ring_low"].low, _um(p_right + tie), y["p_isolator"].high)
+    _tie_stripe(cell, "p", p_right, grow, _um(p_right + tie), y["p_isolator"].high,
+                contacts_below=y["p_isolator"].low)
     cell.box("Metal1.drawing", _um(ring_right_n - tie), y["ring_low"].low, p_right, y["ring_high"].high)
-    grow = t.spans["ptap_vss"].low - t.spans["psd_rail"].low
     cell.box("pSD.drawing", _um(ring_right_n - tie), _um(y["ring_low"].low - grow), _um(p_right + tie),
              _um(y["ring_high"].high + grow))
     cell.box("pSD.drawing", _um(ring_left - grow), y["ring_high"].high, _um(p_right + tie + grow),
