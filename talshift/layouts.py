@@ -199,7 +199,8 @@ def route_lsup_x1(cell, parts):
         cell.box("Metal1.drawing", left, ring_low.low, round(left + landing, 3), round(via.high + r["V1_c1"], 3))
         cell.via_stack(via, left, 4, count=1, width=landing)
     isolator = block["p_isolator"]
-    for x in (round((ring[2] + block["n_middle"]) / 2, 3), round(block["nmos_ring"][2] - r["Cnt_a"], 3)):
+    for left, right in block["p_rows"]:
+        x = round((left + right) / 2, 3)
         _via1(cell, x, isolator.center, landing=False)
         _m2(cell, x, isolator.center, rail)
         _via1(cell, x, rail, landing=False)

@@ -418,14 +418,20 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
     p_middle = _um(well_right + to_ptap)
     _tie_stripe(cell, "p", p_middle, grow, _um(p_middle + tie), y["p_isolator"].high,
                 contacts_below=y["p_isolator"].low)
+    # the middle N+ isolator runs up into the upper N+ row, so it parts the PMOS from the NMOS entirely
     n_middle = _um(p_middle + tie + to_ptap)
-    cell.box("NWell.drawing", n_middle, 0.0, _um(n_middle + well), y["pmos_well"].high)
+    cell.box("NWell.drawing", n_middle, 0.0, _um(n_middle + well), top)
     _tie_stripe(cell, "n", _um(n_middle + enclosure), y["ring_low"].low, _um(n_middle + enclosure + tie),
-                _um(y["pmos_well"].high - enclosure))
+                _um(y["n_isolator"].low + enclosure), contacts_below=y["p_isolator"].low)
     shapes["n_middle"] = _um(n_middle + enclosure + tie / 2)
 
+    # a second P+ isolator closes the NMOS side, since the middle N+ isolator cuts the upper P+ row
+    p_inner = _um(n_middle + well + to_ptap)
+    _tie_stripe(cell, "p", p_inner, grow, _um(p_inner + tie), y["p_isolator"].high,
+                contacts_below=y["p_isolator"].low)
+
     # NMOS with its P+ ring
-    ring_left = _um(n_middle + well + to_ptap)
+    ring_left = _um(p_inner + tie + r["Act_b"])
     nmos = place_nmos(_um(ring_left + tie + end_gap))
     ring_right_n = _um(nmos.x1 + end_gap + tie)
     _ring(cell, "p", ring_left, y["ring_low"].low, ring_right_n, y["ring_high"].high, tie)
@@ -435,10 +441,10 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
     p_right = _um(ring_right_n + r["Act_b"])
     _tie_stripe(cell, "p", p_right, grow, _um(p_right + tie), y["p_isolator"].high,
                 contacts_below=y["p_isolator"].low)
-    cell.box("Metal1.drawing", _um(ring_right_n - tie), y["ring_low"].low, p_right, y["ring_high"].high)
-    cell.box("pSD.drawing", _um(ring_right_n - tie), _um(y["ring_low"].low - grow), _um(p_right + tie),
-             _um(y["ring_high"].high + grow))
-    cell.box("pSD.drawing", _um(ring_left - grow), y["ring_high"].high, _um(p_right + tie + grow),
+    for left, right in ((p_inner, _um(ring_left + tie)), (_um(ring_right_n - tie), _um(p_right + tie))):
+        cell.box("Metal1.drawing", left, y["ring_low"].low, right, y["ring_high"].high)
+        cell.box("pSD.drawing", left, _um(y["ring_low"].low - grow), right, _um(y["ring_high"].high + grow))
+    cell.box("pSD.drawing", _um(p_inner - grow), y["ring_high"].high, _um(p_right + tie + grow),
              y["p_isolator"].low)
     n_right = _um(p_right + tie + to_ptap)
     x2 = _um(n_right + well)
@@ -447,7 +453,9 @@ def draw_output_block(cell, x1, place_pmos, place_nmos):
                 _um(y["n_isolator"].high - enclosure))
 
     # upper rows of the double ring
-    _tie_stripe(cell, "p", _um(p_left + tie), y["p_isolator"].low, p_right, y["p_isolator"].high)
+    _tie_stripe(cell, "p", _um(p_left + tie), y["p_isolator"].low, _um(p_middle + tie), y["p_isolator"].high)
+    _tie_stripe(cell, "p", _um(p_inner + tie), y["p_isolator"].low, p_right, y["p_isolator"].high)
+    shapes["p_rows"] = ((_um(p_left + tie), _um(p_middle + tie)), (_um(p_inner + tie), p_right))
     cell.box("NWell.drawing", x1, y["n_isolator"].low, x2, top)
     _tie_stripe(cell, "n", _um(x1 + enclosure + tie), _um(y["n_isolator"].low + enclosure), _um(n_right + enclosure),
                 _um(y["n_isolator"].high - enclosure))

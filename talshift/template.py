@@ -296,7 +296,8 @@ def _block(b, frame, tie, tie_enclosure, hv_tie_gap, hv_end_gap, well_to_ptap):
         ("pmos_well_edge", tie_enclosure), ("n_ring", tie), ("space", hv_end_gap), ("pmos", None),
         ("space", hv_end_gap), ("n_ring", tie), ("pmos_well_edge", tie_enclosure),
         ("space", well_to_ptap), ("p_isolator", tie), ("space", well_to_ptap), ("n_isolator", isolator_well),
-        ("space", well_to_ptap), ("p_ring", tie), ("space", hv_end_gap), ("nmos", None),
+        ("space", well_to_ptap), ("p_isolator", tie), ("space", ptap_space),
+        ("p_ring", tie), ("space", hv_end_gap), ("nmos", None),
         ("space", hv_end_gap), ("p_ring", tie), ("space", ptap_space), ("p_isolator", tie),
         ("space", well_to_ptap), ("n_isolator", isolator_well),
     ]
