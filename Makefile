@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 DRAWN = pitch_filler lsup_x1
 DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 RENDERED = lsup_x1
+ARRAYS = abut_lsup_filler
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
 FRAME = build/cells/pitch_filler.spice build/lef/pitch_filler.lef build/gds/pitch_filler.gds build/doc/template_derivation.rst
@@ -14,7 +15,12 @@ FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshi
 
 .PHONY: all views test unit signoff
 
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS)
+ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
+
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS)
+
+build/gds/abut_lsup_filler.gds build/cells/abut_lsup_filler.spice &: build/gds/lsup_x1.gds build/gds/pitch_filler.gds talshift/array.py
+	$(PYTHON) -m talshift array abut_lsup_filler --out build
 
 $(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build
@@ -29,7 +35,7 @@ build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift
 	$(PYTHON) -m talshift layout $* --out build
 
 views: all
-	for cell in $(DRAWN) $(DESCRIBED); do cp build/cells/$$cell.spice cells/; done
+	for cell in $(DRAWN) $(DESCRIBED) $(ARRAYS); do cp build/cells/$$cell.spice cells/; done
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
 	cp build/doc/template_derivation.rst doc/
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/

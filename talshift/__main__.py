@@ -4,6 +4,7 @@ import time
 from pathlib import Path
 
 from .abstract import write_lef
+from .array import array_netlist, render_array
 from .cells import CELLS
 from .layouts import render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
@@ -46,6 +47,20 @@ def layout(name, out):
     print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
+ARRAYS = {"abut_lsup_filler": ["lsup_x1", "pitch_filler"]}
+
+
+def array(name, out):
+    out = Path(out)
+    template = derive(Rules(), read_io_lef())
+    layout, top, order, ports = render_array(name, ARRAYS[name], out / "gds", template.width)
+    layout.write(str(out / "gds" / f"{name}.gds"))
+    path = out / "cells" / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(array_netlist(name, order, ports, "talshift.array"))
+    print(f"{name}: {len(order)} slices, ports {' '.join(ports)}")
+
+
 def stick(name, out):
     result = build_stick(Path(out) / "cells" / f"{name}.spice", name)
     check_fit(result, derive(Rules(), read_io_lef()))
@@ -58,7 +73,7 @@ def stick(name, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="talshift")
-    parser.add_argument("command", choices=["build", "stick", "layout"])
+    parser.add_argument("command", choices=["build", "stick", "layout", "array"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
@@ -66,6 +81,8 @@ def main(argv=None):
         build(args.out)
     elif args.command == "layout":
         layout(args.cell, args.out)
+    elif args.command == "array":
+        array(args.cell, args.out)
     else:
         stick(args.cell, args.out)
     return 0

@@ -5,15 +5,18 @@ import klayout.db as db
 from .layers import Layers
 from .netlist import NetlistError, subckt_ports
 
+# the IOVDD strap gives way to an output block, so it need only reach across each slice edge to the via
+# stack that joins it to its Metal4 track
 TRACKS = [
-    ("IOVDD", "Metal4.drawing", "iovdd_m4"),
-    ("VSS", "Metal4.drawing", "vss_m4"),
-    ("VDD", "Metal4.drawing", "vdd_m4"),
-    ("POC", "Metal3.drawing", "poc_m3"),
-    ("IOVDD strap", "Metal1.drawing", "iovdd_m1"),
-    ("VSS rail", "Metal1.drawing", "vss_m1"),
-    ("VDD strap", "Metal1.drawing", "vdd_m1"),
+    ("IOVDD", "Metal4.drawing", "iovdd_m4", "full"),
+    ("VSS", "Metal4.drawing", "vss_m4", "full"),
+    ("VDD", "Metal4.drawing", "vdd_m4", "full"),
+    ("POC", "Metal3.drawing", "poc_m3", "full"),
+    ("IOVDD strap", "Metal1.drawing", "iovdd_m1", "edges"),
+    ("VSS rail", "Metal1.drawing", "vss_m1", "full"),
+    ("VDD strap", "Metal1.drawing", "vdd_m1", "full"),
 ]
+EDGE_REACH = 1.0
 
 
 class TrackError(Exception):
@@ -35,10 +38,23 @@ def broken_tracks(gds, name, template, layers=None):
     if cell is None:
         raise TrackError(f"{gds} has no cell {name}")
 
+    # an array of slices is as wide as its boundary
+    boundary = layout.find_layer(*layers["prBoundary.boundary"])
+    width = template.width
+    if boundary is not None and not cell.shapes(boundary).is_empty():
+        width = cell.dbbox_per_layer(boundary).width()
+
     broken = []
-    for net, layer, span_name in TRACKS:
+    edges = [index * template.width for index in range(int(round(width / template.width)) + 1)]
+    for net, layer, span_name, reach in TRACKS:
         span = template.spans[span_name]
-        band = db.Region(db.DBox(0.0, span.low, template.width, span.high).to_itype(layout.dbu))
+        if reach == "full":
+            band = db.Region(db.DBox(0.0, span.low, width, span.high).to_itype(layout.dbu))
+        else:
+            band = db.Region()
+            for edge in edges:
+                low, high = max(edge - EDGE_REACH, 0.0), min(edge + EDGE_REACH, width)
+                band.insert(db.DBox(low, span.low, high, span.high).to_itype(layout.dbu))
         index = layout.find_layer(*layers[layer])
         drawn = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         gaps = band - drawn
@@ -55,4 +71,4 @@ def unported_tracks(netlist, name):
         ports = subckt_ports(netlist, name)
     except NetlistError as error:
         raise TrackError(str(error)) from None
-    return sorted({net.split()[0] for net, _, _ in TRACKS} - set(ports))
+    return sorted({track[0].split()[0] for track in TRACKS} - set(ports))

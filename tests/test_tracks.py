@@ -106,3 +106,16 @@ def test_netlist_without_the_cell(tmp_path):
         unported_tracks(netlist, "pitch_filler")
     with pytest.raises(TrackError, match="not found"):
         unported_tracks(tmp_path / "none.spice", "pitch_filler")
+
+
+def test_iovdd_strap_may_give_way_inside_the_slice(tmp_path, template):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal1.drawing", 40.0, 1.0)])
+    broken = broken_tracks(gds, "pitch_filler", template)
+    assert len(broken) == 2
+    assert not any(line.startswith("IOVDD strap") for line in broken)
+
+
+@pytest.mark.parametrize("x, count", [(0.995, 3), (1.0, 2)])
+def test_iovdd_strap_must_reach_its_via_stack(tmp_path, template, x, count):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal1.drawing", x, 0.5)])
+    assert len(broken_tracks(gds, "pitch_filler", template)) == count

@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from talshift.array import ArrayError, array_netlist, every_pair, render_array, slots
+from talshift.layers import Layers
+from talshift.layouts import render_lsup_x1
+from talshift.render import render_filler
+from talshift.rules import Rules
+from talshift.stick import build
+from talshift.template import derive, read_io_lef
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 5])
+def test_every_ordered_pair_once(count):
+    sequence = every_pair(count)
+    pairs = list(zip(sequence, sequence[1:]))
+    assert len(pairs) == count * count
+    assert len(set(pairs)) == count * count
+
+
+def test_no_symbols_refused():
+    with pytest.raises(ArrayError):
+        every_pair(0)
+
+
+def test_slots_of_two_cells():
+    order = slots(["lsup_x1", "pitch_filler"])
+    assert len(order) == 17
+    assert len(set(zip(order, order[1:]))) == 16
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    template = derive(Rules(), read_io_lef())
+    path = tmp_path_factory.mktemp("array")
+    render_filler(template).write(path / "pitch_filler.gds")
+    cell, _ = render_lsup_x1(template, build(ROOT / "cells/lsup_x1.spice", "lsup_x1"))
+    cell.write(path / "lsup_x1.gds")
+    return path, template
+
+
+def test_array_labels_and_netlist(folder):
+    path, template = folder
+    layout, top, order, ports = render_array("abut_test", ["lsup_x1", "pitch_filler"], path, template.width)
+    assert top.child_cells() == 0
+    texts = []
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        index = layout.find_layer(*Layers()[f"{metal}.pin"])
+        if index is not None:
+            texts += [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
+    assert sorted(texts) == sorted(ports)
+    lsups = sum(1 for name, _ in order if name == "lsup_x1")
+    assert len(ports) == 2 * lsups + 4
+    text = array_netlist("abut_test", order, ports, "test")
+    assert text.count(" lsup_x1\n") == lsups and text.count(" pitch_filler\n") == len(order) - lsups
+    assert top.dbbox().width() == pytest.approx(len(order) * template.width)
+
+
+def test_array_needs_each_layout(folder, tmp_path):
+    _, template = folder
+    with pytest.raises(ArrayError, match="not found"):
+        render_array("abut_test", ["lsup_x1"], tmp_path, template.width)
