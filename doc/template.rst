@@ -90,10 +90,23 @@ block under the ``pad`` pin, x 26.105 to 50.875 um and y 0 to 5.96 um. The
 output PMOS and NMOS stand side by side in x, in the order of the Layout
 Rules' Figure 7.3 (SG13G2 Layout Rules, section 7.2.1): an N+ ring on IOVDD
 around the PMOS, a P+ isolator on VSS, an N+ isolator (an NWell stripe on
-IOVDD with its own ntap1) and a P+ ring on VSS around the NMOS. A double ring
-of a P+ isolator inside an N+ isolator closes the block on its left, right and
-upper sides, which face other devices. The pad side faces only the pad's pin
-stubs.
+IOVDD with its own ntap1) and a P+ ring on VSS around the NMOS. From left to
+right the block holds:
+
+- an N+ isolator and a P+ isolator,
+- the PMOS in its NWell and N+ ring,
+- a P+ isolator, an N+ isolator and a second P+ isolator,
+- the NMOS in its P+ ring,
+- a P+ isolator and an N+ isolator.
+
+Above the rings a P+ isolator row and an N+ isolator row close the block. The
+middle N+ isolator runs up into the N+ row and parts the P+ row, so the PMOS
+lies inside a P+ isolator of its own and the NMOS inside another, and both lie
+inside the N+ isolators. Every path from an output device to any other device
+then crosses a P+ isolator and an N+ isolator. The pad side faces only the
+pad's pin stubs. The N+ isolator wells start at the pad edge, and the P+
+isolators stop 0.09 um above it, their pSD enclosure, so the pad edge closes
+each isolator.
 
 ============================  =============
 ring or isolator              width (um)
@@ -104,16 +117,39 @@ P+ isolator (ptap1 Activ)     0.30
 N+ isolator (NWell stripe)    0.78
 ============================  =============
 
-The rings and isolators take 8.73 um of the block's 24.77 um in x and 3.86 um
-in y. That leaves 16.04 um of x for the PMOS and NMOS fingers, each 2.10 um
+The rings and isolators take 9.24 um of the block's 24.77 um in x and 3.86 um
+in y. That leaves 15.53 um of x for the PMOS and NMOS fingers, each 2.10 um
 high. The design review's estimate for lsup_x4 (about 24 um of hv PMOS at
 0.5 um and 10 um of hv NMOS at 0.6 um) needs about 16.1 um at that finger
-height, so lsup_x4 will need slightly narrower devices or a finger height
-traded against the pad-side rows when it is sized. Within the block the wells
-and pSD follow the rings. The band edges at the slice's left and right edges
-keep their template values. The pad-side P band's NWell, pSD, IOVDD tie and
-strap stop at the block's x range, and the tie and strap run on into the
-block's outer N+ isolators, so IOVDD stays joined on Metal1 across the block.
+height, so lsup_x4 will need slightly narrower devices, a finger height traded
+against the pad-side rows, or block rings that reach past the pad pin when it
+is sized. Within the block the wells and pSD follow the rings. The band edges
+at the slice's left and right edges keep their template values. The pad-side P
+band's NWell and pSD stop a same-net NWell space (0.62 um) short of the block,
+so each N+ isolator is a well of its own. Its IOVDD tie stops inside the band
+well, and the IOVDD strap alone runs on into the block's outer N+ isolators, so
+IOVDD stays joined on Metal1 across the block edge.
+
+Ring check
+----------
+
+The kit's DRC does not check these rings, so ``talshift.rings`` does. It
+extracts the layout with KLayout (MOS devices, ties, wells and Metal1 to
+Metal4 with their pin labels) and takes every device with a source or drain on
+the pad pin's net. For each it asks for a closed tie ring (N+ on IOVDD around a
+PMOS, P+ on VSS around an NMOS), and for a P+ isolator on VSS and an N+
+isolator well on IOVDD between it and every device that is not an output
+device of its own polarity. A device's own ring does not count as an
+isolator. An isolator that reaches within 0.09 um of the pad edge is closed by
+it. The bench ``rings_lsup_x1`` prints each device that lacks something, with
+its position and what is missing, and the count as ``unringed_devices``, which
+the locked row ``lsup_x1_rings`` binds to 0.
+
+The cases of ``tests/test_rings.py`` are drawn by ``tests/cases/ring_cases.py``
+at test time: a complete set (0), a ring with a gap of one contact pitch (1),
+no N+ isolator (1), an N+ isolator on VDD (1), and two output NMOS of which one
+is ringed, in both orders (1 each). The rendered lsup_x1 gives 0, and the same
+layout with the pad-edge allowance 5 nm short gives 2.
 
 pitch_filler
 ------------

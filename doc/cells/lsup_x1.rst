@@ -131,7 +131,7 @@ and the slice template. Its placement hints put the input inverter at x 3.0 um,
 the pull-downs at x 5.0 um and the loads at x 10.5 um. The output PMOS and
 NMOS stand side by side in the output block from x 26.105 um, each with its
 ring, and the isolators of the Layout Rules' Figure 7.3 between and around
-them. The block uses 13.93 um of the 24.77 um under the ``pad`` pin.
+them. The block uses 14.44 um of the 24.77 um under the ``pad`` pin.
 
 =========  ===========================================================================
 net        wiring
@@ -162,14 +162,18 @@ lvs        8 devices and 6 ports match
 pex        52.5 fF of wiring, no resistors
 lef        80 by 11.85 um, 6 pins, all metal covered
 original   differs from all 168 kit cells
+rings      0 output devices without their rings and isolators
 height     11.85 um (``lsup_x1_height``, at most 12 um)
 area       948 um2
 =========  =============================================================
 
-The kit's DRC does not check the rings of the Layout Rules, section 7.2.1.
-The project's ring check comes with the next cells and stands in
-``signoff/pending`` until then. Logic and arcs wait for the corner Liberty
-files.
+The kit's DRC does not check the rings of the Layout Rules, section 7.2.1, so
+the project's ring check (described in the template reference) runs as the
+bench ``rings_lsup_x1``. The array ``abut_lsup_filler`` holds lsup_x1 and
+pitch_filler in R0 and MY, 17 slices with every ordered pair of the four
+variants side by side once. Its DRC passes, its LVS matches 72 devices and 22
+ports, and its track bench finds every track and strap joined. Logic and arcs
+wait for the corner Liberty files.
 
 Stick description
 -----------------

@@ -20,6 +20,7 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | cell | status |
 |---|---|
 | pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Liberty or Verilog yet |
-| lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF and Verilog function model; drc, lvs, pex, lef and original pass; no Liberty yet |
+| lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF and Verilog function model; drc, lvs, pex, lef, original and its ring check pass; no Liberty yet |
+| abut_lsup_filler | abutment array of lsup_x1 and pitch_filler in R0 and MY; drc, lvs and its track bench pass |
 | lsdn_x1, iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic and stick description; no layout yet |
 | every other cell of the plan | not built, listed in `signoff/pending` |
