@@ -16,8 +16,18 @@ FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshi
 .PHONY: all views test unit signoff
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
+CHARACTERISED = lsup_x1 pitch_filler
+EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
+CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
+LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) build/verilog/lsup_x1.v build/characterise/lsup_x1.json
 
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS)
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/talshift.toml $*
+
+$(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift/verilog.py
+	$(PYTHON) -m talshift characterise --out build
 
 build/gds/abut_lsup_filler.gds build/cells/abut_lsup_filler.spice &: build/gds/lsup_x1.gds build/gds/pitch_filler.gds talshift/array.py
 	$(PYTHON) -m talshift array abut_lsup_filler --out build
@@ -39,6 +49,7 @@ views: all
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
 	cp build/doc/template_derivation.rst doc/
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/
+	mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/
 
 unit:
 	$(PYTHON) -m pytest -q tests

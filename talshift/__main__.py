@@ -1,10 +1,14 @@
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
 
 from .abstract import write_lef
-from .array import array_netlist, render_array
+from .array import array_netlist, render_array, slots
+from .characterise import LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, read_corners, shifter_table
+from .liberty import library_text, passive_cell, shifter_cell
+from .verilog import shifter_model
 from .cells import CELLS
 from .layouts import render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
@@ -61,6 +65,53 @@ def array(name, out):
     print(f"{name}: {len(order)} slices, ports {' '.join(ports)}")
 
 
+def characterise_library(out):
+    out = Path(out)
+    corners = read_corners()
+    measured = ["lsup_x1", "pitch_filler"]
+    netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in measured}
+    for cell, path in netlists.items():
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing: signoff extract writes it")
+    jobs, seconds = characterise(measured, corners, netlists)
+    minutes = {cell: sum(job.seconds for job in jobs if job.cell == cell) / 60 for cell in measured}
+    for cell, value in minutes.items():
+        print(f"characterise {cell}: {value:.2f} core-minutes at {len(corners)} corners")
+    total = sum(minutes.values())
+    print(f"characterise total: {total:.2f} core-minutes, limit {LIMIT_CORE_MINUTES:g}, {seconds:.0f} s of wall time")
+
+    template = derive(Rules(), read_io_lef())
+    area = template.width * template.height
+    order = slots(ARRAYS["abut_lsup_filler"])
+    (out / "lib").mkdir(parents=True, exist_ok=True)
+    (out / "characterise").mkdir(parents=True, exist_ok=True)
+    record = {}
+    for corner in corners:
+        at = [job for job in jobs if job.corner == corner.name]
+        table = shifter_table([job for job in at if job.cell == "lsup_x1"], corner)
+        filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
+        lsups = sum(1 for name, _ in order if name == "lsup_x1")
+        array_poc = lsups * table["capacitance"]["POC"] + (len(order) - lsups) * filler_poc
+        signals = {}
+        for index, (name, _) in enumerate(order):
+            if name == "lsup_x1":
+                signals[f"A_{index}"] = ("input", table["capacitance"]["A"])
+                signals[f"Y_{index}"] = ("output", 0.0)
+        cells = [shifter_cell("lsup_x1", area, corner, table, SLEWS_NS, LOADS_PF),
+                 passive_cell("pitch_filler", area, filler_poc),
+                 passive_cell("abut_lsup_filler", area * len(order), array_poc, signals)]
+        name = f"talshift_{corner.name}"
+        (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, LOADS_PF, cells))
+        record[corner.name] = dict(table, vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
+    summary = {"slews_ns": SLEWS_NS, "loads_pf": LOADS_PF, "core_minutes": minutes, "corners": record}
+    (out / "characterise" / "lsup_x1.json").write_text(json.dumps(summary, indent=1))
+    (out / "verilog").mkdir(parents=True, exist_ok=True)
+    typical = out / "lib" / f"talshift_{next(corner for corner in corners if corner.process == 'tt').name}.lib"
+    (out / "verilog" / "lsup_x1.v").write_text(shifter_model("lsup_x1", typical))
+    if total > LIMIT_CORE_MINUTES:
+        raise SystemExit(f"characterisation took {total:.2f} core-minutes, past the limit of {LIMIT_CORE_MINUTES:g}")
+
+
 def stick(name, out):
     result = build_stick(Path(out) / "cells" / f"{name}.spice", name)
     check_fit(result, derive(Rules(), read_io_lef()))
@@ -73,7 +124,7 @@ def stick(name, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="talshift")
-    parser.add_argument("command", choices=["build", "stick", "layout", "array"])
+    parser.add_argument("command", choices=["build", "stick", "layout", "array", "characterise"])
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
@@ -83,6 +134,8 @@ def main(argv=None):
         layout(args.cell, args.out)
     elif args.command == "array":
         array(args.cell, args.out)
+    elif args.command == "characterise":
+        characterise_library(args.out)
     else:
         stick(args.cell, args.out)
     return 0

@@ -1,0 +1,274 @@
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import tempfile
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cells import CELLS
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+LIMIT_CORE_MINUTES = 25.0
+
+# table grid of the lsup cells: input slews (20% to 80%) and loads past the pad load, in ns and pF
+SLEWS_NS = [0.01, 0.05, 0.2, 0.6, 1.5]
+LOADS_PF = [0.002, 0.01, 0.05, 0.25, 1.0, 4.0, 12.0]
+# the latch takes a few ns to release the output on a falling edge; the output stage resistance is a first
+# guess that only sets each load's window and time step
+OUTPUT_OHMS = 4000.0
+POINTS_PER_WINDOW = 2500
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vddio: float
+
+
+def read_corners(path="signoff/talshift.limits.toml"):
+    data = tomllib.loads(Path(path).read_text())
+    found = []
+    for corner in data.get("corner", []):
+        try:
+            found.append(Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]),
+                                float(corner["params"]["vddio"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"{path}: corner {corner.get('name')} is incomplete ({error})") from None
+    if not found:
+        raise CharacteriseError(f"{path} has no corner")
+    return found
+
+
+def header(corner):
+    root = Path(os.environ["PDK_ROOT"]) / MODELS
+    process = corner.process
+    return "\n".join([
+        f".lib {root}/cornerMOSlv.lib mos_{process}",
+        f".lib {root}/cornerMOShv.lib mos_{process}",
+        f".lib {root}/cornerRES.lib res_typ",
+        f".lib {root}/cornerCAP.lib cap_typ",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g} vddio={corner.vddio:g}",
+    ])
+
+
+@dataclass
+class Job:
+    """One ngspice deck and the names of the values that it must print."""
+    cell: str
+    corner: str
+    kind: str
+    slew: float
+    deck: str
+    expected: list
+    result: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def _window(load_pf):
+    return 10.0 + 8.0 * OUTPUT_OHMS * load_pf * 1e-3
+
+
+def arc_deck(cell, corner, netlist, slew_ns):
+    """Both edges of A to Y at one input slew, stepped through every load with alterparam."""
+    ports = CELLS[cell].ports
+    nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
+    ramp = slew_ns / 0.6
+    lines = [f"* {cell} A to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
+             f'.include "{Path(netlist).resolve()}"',
+             f".param cload={LOADS_PF[0]}p rise={1.0}n fall={1.0 + _window(LOADS_PF[0])}n ramp={ramp}n",
+             f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
+             "va a 0 pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {vdd} {fall - ramp/2} {vdd} {fall + ramp/2} 0)",
+             "cload y 0 {cload}", ".control", "set num_threads=1"]
+    expected = []
+    for index, load in enumerate(LOADS_PF):
+        window = _window(load)
+        rise, fall = 1.0 + ramp, 1.0 + ramp + window
+        stop = fall + window
+        step = window / POINTS_PER_WINDOW
+        lines += [f"alterparam cload={load}p", f"alterparam rise={rise:.6g}n", f"alterparam fall={fall:.6g}n",
+                  "reset", f"tran {step:.4g}n {stop:.6g}n"]
+        half_in, half_out = corner.vdd / 2, corner.vddio / 2
+        low, high = 0.2 * corner.vddio, 0.8 * corner.vddio
+        quiet = f"from={rise - ramp - 0.5:.6g}n to={rise - ramp - 0.1:.6g}n"
+        measures = {
+            "delay_rise": f"trig v(a) val={half_in:.6g} rise=1 targ v(y) val={half_out:.6g} rise=1",
+            "delay_fall": f"trig v(a) val={half_in:.6g} fall=1 targ v(y) val={half_out:.6g} fall=1",
+            "slew_rise": f"trig v(y) val={low:.6g} rise=1 targ v(y) val={high:.6g} rise=1",
+            "slew_fall": f"trig v(y) val={high:.6g} fall=1 targ v(y) val={low:.6g} fall=1",
+            "q_iovdd_rise": f"integ i(viovdd) from={rise - ramp:.6g}n to={fall - ramp:.6g}n",
+            "q_vdd_rise": f"integ i(vvdd) from={rise - ramp:.6g}n to={fall - ramp:.6g}n",
+            "q_iovdd_fall": f"integ i(viovdd) from={fall - ramp:.6g}n to={stop:.6g}n",
+            "q_vdd_fall": f"integ i(vvdd) from={fall - ramp:.6g}n to={stop:.6g}n",
+            "q_a_rise": f"integ i(va) from={rise - ramp:.6g}n to={rise + window / 2:.6g}n",
+            "q_a_fall": f"integ i(va) from={fall - ramp:.6g}n to={fall + window / 2:.6g}n",
+            "i_iovdd_low": f"avg i(viovdd) {quiet}",
+            "i_vdd_low": f"avg i(vvdd) {quiet}",
+        }
+        for name, text in measures.items():
+            lines.append(f"meas tran {name}_{index} {text}")
+            expected.append(f"{name}_{index}")
+        lines.append(f"let window_{index} = {(stop - rise + ramp) * 1e-9 / 2:.6g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), expected
+
+
+def static_deck(cell, corner, netlist):
+    """Leakage of each supply in both input states, and the charge that A and POC draw over a swing."""
+    ports = CELLS[cell].ports
+    nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
+    lines = [f"* {cell} leakage and pin charge at {corner.name}", header(corner),
+             f'.include "{Path(netlist).resolve()}"',
+             f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "cload y 0 10f",
+             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})",
+             ".control", "set num_threads=1"]
+    expected = []
+    # the pull-down that is on sets the latch, so each operating point is the held state
+    for state, level in enumerate((0.0, corner.vdd)):
+        lines += [f"alter va dc={level:.6g}", "op", f"let i_vdd_a{state} = i(vvdd)",
+                  f"let i_iovdd_a{state} = i(viovdd)", f"print i_vdd_a{state} i_iovdd_a{state}"]
+        expected += [f"i_vdd_a{state}", f"i_iovdd_a{state}"]
+    lines += ["alter va dc=0", "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n"]
+    expected.append("q_poc")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), expected
+
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+def read_values(text, expected, where):
+    """The printed values a deck must give; a missing, repeated or garbled one fails and names the deck."""
+    found = {}
+    for name, value in VALUE.findall(text):
+        key = name.lower()
+        if key not in expected:
+            continue
+        if key in found:
+            raise CharacteriseError(f"{where}: {key} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise CharacteriseError(f"{where}: {key} = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise CharacteriseError(f"{where}: {key} = {value} is not a number")
+        found[key] = number
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise CharacteriseError(f"{where}: no value for {', '.join(missing[:5])}")
+    return found
+
+
+def run_job(job):
+    """Run one deck in a folder of its own, with the kit's spice init beside it."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = Path(tempfile.mkdtemp(prefix="talshift_"))
+    try:
+        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+        (folder / "deck.sp").write_text(job.deck)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+        output = done.stdout + done.stderr
+        where = f"deck {job.kind} of {job.cell} at {job.corner}, slew {job.slew} ns"
+        if done.returncode or re.search(r"^\s*(error|fatal)\b", output, re.I | re.M):
+            line = next((line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)), "")
+            raise CharacteriseError(f"{where}: ngspice failed (exit {done.returncode}) {line.strip()}")
+        job.result = read_values(done.stdout, job.expected, where)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    job.seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return job
+
+
+def jobs_for(cell, corners, netlist):
+    jobs = []
+    for corner in corners:
+        if "A" not in CELLS[cell].signals:
+            deck, expected = poc_deck(cell, corner, netlist)
+            jobs.append(Job(cell, corner.name, "poc", 0.0, deck, expected))
+            continue
+        for slew in SLEWS_NS:
+            deck, expected = arc_deck(cell, corner, netlist, slew)
+            jobs.append(Job(cell, corner.name, "arc", slew, deck, expected))
+        deck, expected = static_deck(cell, corner, netlist)
+        jobs.append(Job(cell, corner.name, "static", 0.0, deck, expected))
+    return jobs
+
+
+def characterise(cells, corners, netlists, executor=None):
+    """Tables of each cell at each corner; any concurrent.futures.Executor runs the decks."""
+    jobs = [job for cell in cells for job in jobs_for(cell, corners, netlists[cell])]
+    own = executor is None
+    executor = executor or ProcessPoolExecutor(os.cpu_count())
+    started = time.time()
+    try:
+        finished = list(executor.map(run_job, jobs))
+    finally:
+        if own:
+            executor.shutdown()
+    return finished, time.time() - started
+
+
+def poc_deck(cell, corner, netlist):
+    """The charge that the POC track draws over a swing, for a cell with no other input."""
+    ports = CELLS[cell].ports
+    nodes = {"IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
+    lines = [f"* {cell} POC charge at {corner.name}", header(corner), f'.include "{Path(netlist).resolve()}"',
+             f"xdut {' '.join(nodes[port] for port in ports)} {cell}", "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
+             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1", "tran 1p 3n",
+             "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
+    return "\n".join(lines), ["q_poc"]
+
+
+def shifter_table(jobs, corner):
+    """Liberty tables of one level shifter at one corner from its decks' values, in SI units."""
+    static = next((job for job in jobs if job.kind == "static"), None)
+    arcs = sorted((job for job in jobs if job.kind == "arc"), key=lambda job: job.slew)
+    if static is None or [job.slew for job in arcs] != SLEWS_NS:
+        raise CharacteriseError(f"{corner.name}: decks are missing")
+    vdd, vddio = corner.vdd, corner.vddio
+    value = static.result
+    # a leakage current this small can come out with either sign, so its size is taken
+    leakage = {state: {"VDD": abs(value[f"i_vdd_a{state}"]) * vdd, "IOVDD": abs(value[f"i_iovdd_a{state}"]) * vddio}
+               for state in (0, 1)}
+    table = {key: [] for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_iovdd_rise",
+                                 "energy_iovdd_fall", "energy_vdd_rise", "energy_vdd_fall")}
+    for job in arcs:
+        rows = {key: [] for key in table}
+        for index, load in enumerate(LOADS_PF):
+            result = {name[: -len(f"_{index}")]: number for name, number in job.result.items()
+                      if name.endswith(f"_{index}")}
+            for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+                rows[key].append(result[key])
+            window = (_window(load) + job.slew / 0.6) * 1e-9
+            charge = load * 1e-12 * vddio
+            # supply energy of each edge, less leakage and the load's charge where IOVDD charges it
+            rows["energy_iovdd_rise"].append(-result["q_iovdd_rise"] * vddio - charge * vddio
+                                             - leakage[1]["IOVDD"] * window)
+            rows["energy_vdd_rise"].append(-result["q_vdd_rise"] * vdd - leakage[1]["VDD"] * window)
+            rows["energy_iovdd_fall"].append(-result["q_iovdd_fall"] * vddio - leakage[0]["IOVDD"] * window)
+            rows["energy_vdd_fall"].append(-result["q_vdd_fall"] * vdd - leakage[0]["VDD"] * window)
+        for key in table:
+            table[key].append(rows[key])
+    smallest = arcs[0].result
+    table["capacitance"] = {"A_rise": abs(smallest["q_a_rise_0"]) / vdd, "A_fall": abs(smallest["q_a_fall_0"]) / vdd,
+                            "POC": abs(value["q_poc"]) / vddio}
+    table["capacitance"]["A"] = (table["capacitance"]["A_rise"] + table["capacitance"]["A_fall"]) / 2
+    table["leakage"] = leakage
+    return table

@@ -1,0 +1,130 @@
+from pathlib import Path
+
+import pytest
+
+from talshift.characterise import (LOADS_PF, SLEWS_NS, CharacteriseError, Corner, Job, arc_deck, characterise,
+                                   read_corners, read_values, run_job, shifter_table)
+from talshift.liberty import library_text, passive_cell, shifter_cell
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
+
+
+def test_corners_from_the_locked_limits():
+    corners = read_corners(ROOT / "signoff/talshift.limits.toml")
+    assert [corner.name for corner in corners] == ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C",
+                                                    "fast_1p32V_3p6V_m40C"]
+    assert (corners[1].process, corners[1].vdd, corners[1].vddio, corners[1].temp) == ("ss", 1.08, 3.0, 125.0)
+
+
+def test_corner_without_vddio(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(CharacteriseError, match="incomplete"):
+        read_corners(path)
+
+
+def test_read_values():
+    text = "delay_rise_0        =  3.945e-10 targ=  1.47e-09 trig=  1.08e-09\nq_poc = -3.8e-14\n"
+    assert read_values(text, ["delay_rise_0", "q_poc"], "deck") == {"delay_rise_0": 3.945e-10, "q_poc": -3.8e-14}
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("delay_rise_0 = 3.9e-10\n", "no value for q_poc"),
+    ("delay_rise_0 = 3.9e-10\nq_poc = nan\n", "not a number"),
+    ("delay_rise_0 = 3.9e-10\nq_poc = failed\n", "not a number"),
+    ("delay_rise_0 = 3.9e-10\nq_poc = 1e-14\nq_poc = 2e-14\n", "printed twice"),
+])
+def test_missing_garbled_or_repeated_values_fail(text, problem):
+    with pytest.raises(CharacteriseError, match=f"deck arc at typ.*{problem}"):
+        read_values(text, ["delay_rise_0", "q_poc"], "deck arc at typ")
+
+
+def test_failed_deck_names_itself(tmp_path):
+    job = Job("lsup_x1", "typ", "arc", 0.05, "* broken\nv1 a 0 1\nx1 a nosuchcell\n.end\n", ["q"])
+    with pytest.raises(CharacteriseError, match="deck arc of lsup_x1 at typ, slew 0.05 ns"):
+        run_job(job)
+
+
+def test_one_deck_steps_every_load():
+    deck, expected = arc_deck("lsup_x1", TYPICAL, ROOT / "build/extracted/lsup_x1.spice", 0.05)
+    assert deck.count("alterparam cload=") == len(LOADS_PF)
+    assert deck.count("\ntran ") == len(LOADS_PF)
+    assert "set num_threads=1" in deck
+    assert len(expected) == 12 * len(LOADS_PF)
+
+
+def fake_jobs(delay):
+    jobs = []
+    for slew in SLEWS_NS:
+        result = {}
+        for index, _ in enumerate(LOADS_PF):
+            for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+                result[f"{name}_{index}"] = delay
+            for name in ("q_iovdd_rise", "q_vdd_rise", "q_iovdd_fall", "q_vdd_fall", "q_a_rise", "q_a_fall"):
+                result[f"{name}_{index}"] = -1e-13
+            result[f"i_iovdd_low_{index}"] = result[f"i_vdd_low_{index}"] = 0.0
+        job = Job("lsup_x1", TYPICAL.name, "arc", slew, "", [])
+        job.result = result
+        jobs.append(job)
+    static = Job("lsup_x1", TYPICAL.name, "static", 0.0, "", [])
+    static.result = {"i_vdd_a0": -2e-11, "i_iovdd_a0": -1e-12, "i_vdd_a1": -4e-11, "i_iovdd_a1": 5e-13,
+                     "q_poc": -3.3e-14}
+    return jobs + [static]
+
+
+def test_table_units_and_charge_over_swing():
+    table = shifter_table(fake_jobs(1e-9), TYPICAL)
+    assert table["capacitance"]["A"] == pytest.approx(1e-13 / 1.2)
+    assert table["capacitance"]["POC"] == pytest.approx(1e-14)
+    assert table["leakage"][1]["IOVDD"] == pytest.approx(5e-13 * 3.3)
+    # rising output: IOVDD's energy less the charge it puts on the load
+    load = LOADS_PF[-1] * 1e-12
+    assert table["energy_iovdd_rise"][0][-1] == pytest.approx(1e-13 * 3.3 - load * 3.3 * 3.3, rel=1e-3)
+    assert table["energy_iovdd_fall"][0][-1] == pytest.approx(1e-13 * 3.3, rel=1e-3)
+
+
+def test_table_needs_every_slew():
+    with pytest.raises(CharacteriseError, match="decks are missing"):
+        shifter_table(fake_jobs(1e-9)[1:], TYPICAL)
+
+
+def test_liberty_round_trip():
+    from liberty.parser import parse_liberty
+    table = shifter_table(fake_jobs(1e-9), TYPICAL)
+    text = library_text("talshift_test", TYPICAL, SLEWS_NS, LOADS_PF,
+                        [shifter_cell("lsup_x1", 948.0, TYPICAL, table, SLEWS_NS, LOADS_PF),
+                         passive_cell("pitch_filler", 948.0, 3.3e-14)])
+    library = parse_liberty(text)
+    cell = library.get_group("cell", "lsup_x1")
+    assert str(cell["level_shifter_type"]) == "LH"
+    timing = cell.get_group("pin", "Y").get_groups("timing")[0]
+    values = timing.get_group("cell_rise").get_array("values")
+    assert values.shape == (len(SLEWS_NS), len(LOADS_PF))
+    assert values[0][0] == pytest.approx(1.0)
+    assert len(cell.get_group("pin", "Y").get_groups("internal_power")) == 2
+    assert library.get_group("cell", "pitch_filler").get_group("pin", "POC")["capacitance"] == pytest.approx(0.033)
+
+
+@pytest.mark.parametrize("name", ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C", "fast_1p32V_3p6V_m40C"])
+def test_committed_liberty_reads_back(name):
+    from liberty.parser import parse_liberty
+    library = parse_liberty((ROOT / f"lib/talshift_{name}.lib").read_text())
+    pins = library.get_group("cell", "lsup_x1").get_group("pin", "A")
+    assert str(pins["related_power_pin"]) == "VDD"
+    assert float(library.get_group("cell", "lsup_x1").get_group("pin", "Y")["max_capacitance"]) >= 10.3
+
+
+def test_small_grid_on_a_dask_cluster(monkeypatch):
+    import dask.distributed as distributed
+
+    import talshift.characterise as characterise_module
+    monkeypatch.setattr(characterise_module, "SLEWS_NS", [0.05])
+    monkeypatch.setattr(characterise_module, "LOADS_PF", [0.01])
+    netlists = {"lsup_x1": ROOT / "build/extracted/lsup_x1.spice"}
+    with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None) as cluster:
+        with distributed.Client(cluster) as client:
+            jobs, _ = characterise(["lsup_x1"], [TYPICAL], netlists, executor=client.get_executor())
+    arc = next(job for job in jobs if job.kind == "arc")
+    assert 1e-10 < arc.result["delay_rise_0"] < 2e-9
+    assert arc.result["delay_fall_0"] > arc.result["delay_rise_0"]
