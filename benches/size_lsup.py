@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import shutil
@@ -8,10 +7,7 @@ import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-CONTENTION = {"lv": "mos_ss", "hv": "mos_sf", "temp": -40, "vdd": 1.08, "vddio": 3.6}
-BISECTION_STEPS = 8
-VDD_FLOOR = 0.5
+from talshift.flip import CONTENTION, MODELS, lowest_vdd
 
 
 class SizingError(Exception):
@@ -34,91 +30,7 @@ def sized_netlist(text, pull_down_w, load_l):
     return text
 
 
-EDGE_NS = 20
-RAMP_NS = 0.1
-LOAD_F = 10e-15
-
-
-def deck(netlist, point, vdd, step_ps=10):
-    root = os.environ["PDK_ROOT"]
-    rise, fall = 2.0, 2.0 + EDGE_NS
-    end = fall + EDGE_NS
-    return "\n".join([
-        "* lsup_x1 flip at one contention point",
-        f".lib {root}/{MODELS}/cornerMOSlv.lib {point['lv']}",
-        f".lib {root}/{MODELS}/cornerMOShv.lib {point['hv']}",
-        f".temp {point['temp']}",
-        f'.include "{Path(netlist).resolve()}"',
-        f"vdd vdd 0 {vdd}",
-        f"viovdd iovdd 0 {point['vddio']}",
-        f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd} {fall}n {vdd} {fall + RAMP_NS}n 0)",
-        "xdut a y iovdd vdd 0 0 lsup_x1",
-        f"cload y 0 {LOAD_F}",
-        # start in the state that the rising edge must overturn
-        f".nodeset v(xdut.latch)=0 v(xdut.y_n)={point['vddio']}",
-        ".control",
-        "set num_threads=1",
-        f"tran {step_ps}p {end + 1}n",
-        f"let y_start = y[0]",
-        f"meas tran y_high find v(y) at={fall}n",
-        f"meas tran y_low find v(y) at={end}n",
-        "print y_start",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def read_levels(text):
-    found = {}
-    for name in ("y_start", "y_high", "y_low"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not match:
-            raise SizingError(f"ngspice printed no value for {name}")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            found[name] = math.nan
-        if not math.isfinite(found[name]):
-            raise SizingError(f"ngspice printed {name} = {match.group(1)}")
-    return found
-
-
-def flips(netlist, point, vdd, step_ps=10):
-    """True when Y follows a rising and then a falling edge of A within EDGE_NS each."""
-    vddio = point["vddio"]
-    with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-        Path(folder, "flip.sp").write_text(deck(netlist, point, vdd, step_ps))
-        done = subprocess.run(["ngspice", "-b", "flip.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-        if done.returncode or re.search(r"^\s*(error|fatal)", done.stdout + done.stderr, re.I | re.M):
-            raise SizingError(f"ngspice failed at vdd {vdd}: {done.stdout[-400:]}{done.stderr[-400:]}")
-        levels = read_levels(done.stdout)
-    return classify(levels, vddio, vdd)
-
-
-def classify(levels, vddio, vdd):
-    """A flip: Y within 10% of IOVDD after the rising edge and within 10% of 0 V after the falling one."""
-    if levels["y_start"] > 0.1 * vddio:
-        raise SizingError(f"the latch did not start low at vdd {vdd}: {levels}")
-    return levels["y_high"] > 0.9 * vddio and levels["y_low"] < 0.1 * vddio
-
-
-def lowest_vdd(netlist, point):
-    """Lowest VDD that flips, by a bisection of a fixed count of steps; None when the point itself fails."""
-    if not flips(netlist, point, point["vdd"]):
-        return None
-    low, high = VDD_FLOOR, point["vdd"]
-    for _ in range(BISECTION_STEPS):
-        middle = (low + high) / 2
-        if flips(netlist, point, middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-PAD_LOAD_F = 10.26e-12
+PAD_LOAD_F = 10.30e-12
 CORNERS = {
     "typ_1p2V_3p3V_25C": {"lv": "mos_tt", "hv": "mos_tt", "temp": 25, "vdd": 1.2, "vddio": 3.3},
     "slow_1p08V_3p0V_125C": {"lv": "mos_ss", "hv": "mos_ss", "temp": 125, "vdd": 1.08, "vddio": 3.0},

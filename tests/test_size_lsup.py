@@ -6,35 +6,45 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import size_lsup  # noqa: E402
-from size_lsup import CONTENTION, SizingError, classify, flips, read_levels, sized_netlist  # noqa: E402
+from size_lsup import SizingError, sized_netlist  # noqa: E402
 
-GOOD = "y_start = 1.2e-09\ny_high = 3.55\ny_low = 2.0e-3\n"
+from talshift import flip  # noqa: E402
+from talshift.flip import CONTENTION, FlipError, classify, flips, read_levels  # noqa: E402
+
+GOOD = "y_start = 1.2e-09\ny_high = 3.55\ny_low = 2.0e-3\ni_high = -3e-12\ni_low = 2e-12\n"
 
 
 def test_read_levels():
-    assert read_levels(GOOD) == {"y_start": 1.2e-09, "y_high": 3.55, "y_low": 2.0e-3}
+    assert read_levels(GOOD) == {"y_start": 1.2e-09, "y_high": 3.55, "y_low": 2.0e-3, "i_high": -3e-12,
+                                 "i_low": 2e-12}
 
 
 @pytest.mark.parametrize("text", [GOOD.replace("y_low = 2.0e-3\n", ""), GOOD.replace("3.55", "nan"),
-                                  GOOD.replace("3.55", "3.5.5")])
-def test_missing_or_garbled_levels_fail(text):
-    with pytest.raises(SizingError):
+                                  GOOD.replace("3.55", "3.5.5"), GOOD + "y_low = 1e-3\n"])
+def test_missing_garbled_or_repeated_levels_fail(text):
+    with pytest.raises(FlipError):
         read_levels(text)
 
 
-@pytest.mark.parametrize("high, low, expected", [
-    (3.241, 0.359, True),
-    (3.239, 0.359, False),
-    (3.241, 0.361, False),
+def levels(high, low, i_high=0.0, i_low=0.0):
+    return {"y_start": 0.0, "y_high": high, "y_low": low, "i_high": i_high, "i_low": i_low}
+
+
+@pytest.mark.parametrize("case, misses", [
+    (levels(3.241, 0.359), 0),
+    (levels(3.239, 0.359), 1),
+    (levels(3.241, 0.361), 1),
+    (levels(3.241, 0.359, i_high=-1.001e-6), 1),
+    (levels(3.241, 0.359, i_low=-0.999e-6), 0),
+    (levels(3.239, 0.361, i_high=-2e-6, i_low=1e-6), 4),
 ])
-def test_classify_just_past_each_limit(high, low, expected):
-    assert classify({"y_start": 0.0, "y_high": high, "y_low": low}, 3.6, 1.08) is expected
+def test_classify_just_past_each_limit(case, misses):
+    assert len(classify(case, 3.6, 1.08)) == misses
 
 
 def test_classify_refuses_a_latch_that_did_not_start_low():
-    with pytest.raises(SizingError, match="did not start low"):
-        classify({"y_start": 0.361, "y_high": 3.6, "y_low": 0.0}, 3.6, 1.08)
+    with pytest.raises(FlipError, match="did not start low"):
+        classify({"y_start": 0.361, "y_high": 3.6, "y_low": 0.0, "i_high": 0.0, "i_low": 0.0}, 3.6, 1.08)
 
 
 def test_sized_netlist_changes_only_the_latch():
@@ -50,8 +60,8 @@ def test_sized_netlist_needs_the_latch():
 
 
 def test_lowest_vdd_brackets_a_finer_run():
-    # the sizing record gives 0.840 V; a run with half the time step must flip above it and not well below
+    # the sizing record gives 0.844 V; a run with half the time step must flip above it and not well below
     netlist = ROOT / "cells/lsup_x1.spice"
-    assert flips(netlist, CONTENTION, 0.845, step_ps=5)
-    assert not flips(netlist, CONTENTION, 0.825, step_ps=5)
-    assert size_lsup.BISECTION_STEPS == 8
+    assert flips(netlist, CONTENTION, 0.850, step_ps=5)
+    assert not flips(netlist, CONTENTION, 0.835, step_ps=5)
+    assert flip.BISECTION_STEPS == 8

@@ -53,10 +53,11 @@ The latch is ratioed. The weakest pull-down (hv NMOS slow, gate at the lowest
 VDD) must overpower the strongest load (hv PMOS fast, at the highest IOVDD).
 ``benches/size_lsup.py`` sweeps the pull-down width and the load length on the
 schematic at lv ss with hv sf, -40 C and IOVDD 3.6 V. For each pair it finds
-the lowest VDD at which Y follows a rising and then a falling edge of A,
-within 10% of each rail 20 ns after each edge, with 10 fF on Y. It starts in
-the state that the rising edge must overturn and bisects VDD from 0.5 V to
-1.08 V in 8 steps (2.3 mV).
+the lowest VDD at which Y follows a rising and then a falling edge of A with
+the criterion of the flip bench (``talshift.flip``): within 10% of each rail
+20 ns after each edge, with 10 fF on Y, and IOVDD drawing less than 1 uA over
+the last 2 ns before the next edge. It starts in the state that the rising
+edge must overturn and bisects VDD from 0.5 V to 1.08 V in 8 steps (2.3 mV).
 
 A DC sweep of A cannot decide this. Once A_N falls, the node that the second
 pull-down held low floats, and in DC it settles at the leakage balance of the
@@ -66,40 +67,39 @@ with DC sweeps of A from a latch held by ``.nodeset``, reported a flip at
 0.75 V for a 0.4 um pull-down that the transient shows cannot flip at 1.08 V.
 The sizing therefore uses the transient criterion of the flip bench.
 
-Result of ``.venv/bin/python benches/size_lsup.py --pull-down 1.6 2.0 2.4 3.0
-4.0 --load-l 0.5 0.7 1.0`` on the schematic with two pull-down fingers, run
-on 2026-12-22:
+Result of ``PYTHONPATH=. .venv/bin/python benches/size_lsup.py --pull-down 1.6
+2.0 2.4 3.0 4.0 --load-l 0.5 0.7 1.0`` on the schematic with two pull-down
+fingers, run on 2026-12-22:
 
 ================  ===========  ==========================
 pull-down W (um)  load L (um)  lowest VDD that flips (V)
 ================  ===========  ==========================
-1.6               0.5          1.028
-2.0               0.5          0.980
-2.4               0.5          0.944
-3.0               0.5          0.906
-4.0               0.5          0.865
-1.6               0.7          0.980
-2.0               0.7          0.940
-2.4               0.7          0.908
-3.0               0.7          0.874
-4.0               0.7          0.826
-1.6               1.0          0.930
-2.0               1.0          0.881
-2.4               1.0          0.869
-3.0               1.0          0.840
-4.0               1.0          0.808
+1.6               0.5          1.032
+2.0               0.5          0.983
+2.4               0.5          0.946
+3.0               0.5          0.908
+4.0               0.5          0.867
+1.6               0.7          0.985
+2.0               0.7          0.942
+2.4               0.7          0.910
+3.0               0.7          0.878
+4.0               0.7          0.840
+1.6               1.0          0.935
+2.0               1.0          0.899
+2.4               1.0          0.872
+3.0               1.0          0.844
+4.0               1.0          0.813
 ================  ===========  ==========================
 
 The chosen pair is a 3.0 um pull-down in two fingers with 0.3/1.0 um loads.
-It flips down to 0.840 V, 60 mV under the 0.90 V target of the locked stretch
-row, and the two fingers of 1.5 um fit the pad-side N row. A longer load
-also weakens the pull-up of the latch node, which charges the output
-inverter's gates. The pad delays below are taken with the chosen loads. The
-same script with the
-kit's sizes (1.9 um pull-downs, 0.3/0.45 um loads) gives 0.996 V, and a 1.2 um
-pull-down does not flip at 1.08 V, as the plan found. A second run with half
-the time step (5 ps) flips at 0.845 V and not at 0.825 V
-(``tests/test_size_lsup.py``).
+It flips down to 0.844 V, 56 mV under the 0.90 V target of the locked stretch
+row, and the two fingers of 1.5 um fit the pad-side N row. A longer load also
+weakens the pull-up of the latch node, which charges the output inverter's
+gates, so the falling edge of Y is the slow one (see the datasheet). The same
+script with the kit's sizes (1.9 um pull-downs, 0.3/0.45 um loads) gives
+1.005 V, and a 1.2 um pull-down does not flip at 1.08 V, as the plan found.
+A second run with half the time step (5 ps) flips at 0.850 V and not at
+0.835 V (``tests/test_size_lsup.py``).
 
 Output stage
 ------------
@@ -107,21 +107,20 @@ Output stage
 The output inverter is the x1 quarter of the drive that the design review
 estimated for lsup_x4 (about 24 um of hv PMOS and 10 um of hv NMOS for the
 8.6 ns row): 6.0 um of PMOS in three fingers and 2.4 um of NMOS in two, which
-take about 5.2 um of the 16.04 um of device room in the output block. Delay
-from A to Y at 50% of each rail into the pad load, taken as 10.26 pF (the
-0.26 pF pad node of the design review plus 10 pF), from the same run of
-``benches/size_lsup.py``:
+take about 5.2 um of the 15.53 um of device room in the output block. Delay
+from A to Y at 50% of each rail into the pad load of 10.30 pF (the 0.296 pF
+pad node measured in the characterisation reference, plus 10 pF), from the
+same run of ``benches/size_lsup.py``:
 
 ======================  =====================  ======================
 corner                  A to Y rising (ns)     A to Y falling (ns)
 ======================  =====================  ======================
-typ_1p2V_3p3V_25C       15.95                  18.65
-slow_1p08V_3p0V_125C    25.10                  28.98
-fast_1p32V_3p6V_m40C    10.90                  13.18
+typ_1p2V_3p3V_25C       16.01                  18.71
+slow_1p08V_3p0V_125C    25.19                  29.08
+fast_1p32V_3p6V_m40C    10.94                  13.22
 ======================  =====================  ======================
 
-These are schematic figures with an assumed pad node. The characteriser will
-measure the pad node and give the extracted figures.
+These are schematic figures. The datasheet gives the extracted ones.
 
 Layout
 ------

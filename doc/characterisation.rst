@@ -1,0 +1,142 @@
+Characterisation
+================
+
+The lsup cells drive a bond pad, so each of them is characterised at loads
+beyond the pad load, which is the capacitance of the pad node plus an
+allowance for package and board.
+
+Pad load
+--------
+
+The pad node is the ``pad`` net of the kit cell ``sg13g2_IOPadAnalog``, which
+carries the ESD clamps and the secondary protection of an analog pad. The kit
+netlist of this cell holds devices only, so the capacitance of the bond pad
+metal and of the wiring inside the pad cell is not part of the measured value.
+
+Measurement
+~~~~~~~~~~~
+
+The testbench ``benches/pad_node.py`` reads the SPICE netlist of the kit's
+sg13g2_io library in place and runs ngspice with the typical models (mos_tt
+for lv and hv devices, res_typ, dio_tt, cap_typ) at 25 C. VSS and IOVSS are
+at 0 V, VDD is at 1.2 V and IOVDD at 3.3 V. The ``padres`` pin is left open,
+so it reaches the pad through the kit's own resistor only. A source on
+``pad`` sets each DC level in turn and carries an AC magnitude of 1. At each
+level a small-signal analysis at 1 MHz gives C = Im(I) / (2 pi f), where I is
+the current into the pad.
+
+Note that the kit netlist uses the substrate node ``sub!`` in its resistors
+without declaring it global. The testbench declares it with ``.global`` and
+ties it to 0 V with a source. Without the declaration every subcircuit keeps
+a floating ``sub!`` of its own, and ngspice still prints a result after a
+failed gmin stepping (0.268 pF at 0 V). The testbench therefore fails on a
+singular-matrix warning as well as on an error line, a missing or repeated
+value and a value that is not a positive finite number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20
+
+   * - DC level of ``pad``
+     - Printed as
+     - C (pF)
+   * - 0 V
+     - ``pad_node_pf_0v``
+     - 0.272
+   * - 1.65 V
+     - ``pad_node_pf_mid``
+     - 0.256
+   * - 3.3 V
+     - ``pad_node_pf_iovdd``
+     - 0.296
+
+The pad node is the largest of the three values, printed as ``pad_node_pf``,
+0.296 pF at 3.3 V. The PMOS clamp and the dpantenna diodes hold more junction
+area than the NMOS side, and their junctions lose their reverse bias as the
+pad rises to IOVDD. Half way the junctions of both sides are reverse-biased,
+which gives the lowest value.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+The hand estimate at 0 V adds the junction, overlap and fringe capacitance of
+every device with a terminal on the pad net. The kit netlist gives the clamp
+transistors no diffusion areas, so the ``sg13_hv_nmos`` and ``sg13_hv_pmos``
+subcircuits of the kit models compute them for a single finger with the
+default extension of 0.34 um. A drain or source of width W then has an area
+of 0.34 um times W and a perimeter of 2 (W + 0.34 um). PSP (SWJUNCAP 3)
+counts W of this perimeter as gate edge and the rest as STI edge. The overlap
+capacitance per um of width is 3.9 eps0 LOV / TOXOVO.
+
+A junction under a reverse bias VR has C = C0 (1 + VR / VBI)^-P, with the
+built-in voltage and grading coefficient of its own model. At 0 V on the pad
+the NMOS junctions and the dantenna diodes have no bias, while the PMOS
+junctions and the dpantenna diodes are reverse-biased by 3.3 V. The gates of
+both clamps are held off through rppd resistors (NMOS gates at IOVSS, PMOS
+gates at IOVDD), so every gate-to-pad overlap counts in full. The resistor of
+the secondary protection is about 0.6 kOhm, and the diodes behind it are seen
+in full at 1 MHz. Temperature corrections between the reference temperature
+of each model and 25 C are left out, because they are well below 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 36 10 12
+
+   * - Devices
+     - Geometry on the pad
+     - Capacitance per unit (model and parameter)
+     - Reverse bias
+     - Estimate (fF)
+   * - hv NMOS of ``sg13g2_Clamp_N20N0D``
+     - 20 drains or sources of W 4.4 um (L 0.6 um), each with 1.50 um2 of
+       area, 5.08 um of STI edge and 4.4 um of gate edge
+     - sg13g2_hv_nmos_psp: CJORBOT 0.859 fF/um2, CJORSTI 0.0246 fF/um,
+       CJORGAT 0.0138 fF/um, overlap 0.297 fF/um (LOV 63.9 nm, TOXOVO
+       7.43 nm), outer fringe CFRW 0.12 fF/um
+     - 0 V
+     - 66.1
+   * - hv PMOS of ``sg13g2_Clamp_P20N0D``
+     - 40 drains or sources of W 6.66 um (L 0.6 um), each with 2.26 um2 of
+       area, 7.34 um of STI edge and 6.66 um of gate edge
+     - sg13g2_hv_pmos_psp: CJORBOT 0.810 fF/um2 (VBIRBOT 0.726 V, PBOT
+       0.331), CJORSTI 0.0426 fF/um (VBIRSTI 0.698 V, PSTI 0.224), CJORGAT
+       0.0310 fF/um (VBIRGAT 1.199 V, PGAT 0.447), overlap 0.173 fF/um (LOV
+       34.7 nm, TOXOVO 6.95 nm), CFRW 0
+     - 3.3 V
+     - 100.6
+   * - dantenna of ``sg13g2_DCNDiode``
+     - 2 diodes of 1.26 um by 27.78 um with the anode on IOVSS, 70.0 um2
+       and 116.2 um of perimeter in all
+     - darea CJ0 0.937 fF/um2, dperim CJ 0.0182 fF/um
+     - 0 V
+     - 67.7
+   * - dpantenna of ``sg13g2_DCPDiode``
+     - 2 diodes of 1.26 um by 27.78 um with the cathode on IOVDD, 70.0 um2
+       and 116.2 um of perimeter in all
+     - dparea CJ 0.825 fF/um2 (VJ 0.663 V, M 0.317), dpperim CJ
+       0.0366 fF/um (VJ 0.524 V, M 0.151)
+     - 3.3 V
+     - 35.9
+   * - ``sg13g2_SecondaryProtection`` behind rppd of 2 um by 1 um
+     - dantenna of 3.1 um by 0.64 um to IOVSS (2.0 fF), dpantenna of
+       0.64 um by 4.98 um to IOVDD (1.8 fF), rppd body to ``sub!`` at both
+       ends (0.45 fF)
+     - diode models as above, res_rppd CA 0.09 fF/um2 and CP 0.025 fF/um
+       on 1.43 um2 and 3.86 um at each end
+     - 0 V and 3.3 V
+     - 4.2
+   * - Total
+     -
+     -
+     -
+     - 274.6
+
+Each NMOS terminal contributes 3.30 fF (1.47 fF of junction, 1.31 fF of
+overlap and 0.53 fF of fringe), and each PMOS terminal 2.52 fF (1.37 fF of
+junction and 1.15 fF of overlap). The hand estimate of 0.275 pF lies 1.1 %
+above the 0.272 pF measured at 0 V and 7 % below the largest measured value.
+The unit test of the testbench requires both measured values to lie within a
+factor of 1.5 of the hand estimate.
+
+The pad load is the largest measured value plus 10 pF for package and board,
+0.296 pF + 10 pF = 10.30 pF.
