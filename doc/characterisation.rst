@@ -140,3 +140,49 @@ factor of 1.5 of the hand estimate.
 
 The pad load is the largest measured value plus 10 pF for package and board,
 0.296 pF + 10 pF = 10.30 pF.
+
+Tables
+------
+
+``talshift.characterise`` writes the Liberty tables of each cell from the
+netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``),
+with the kit's models of each corner of the locked limits. Thresholds are 50%
+of each pin's own rail, and slews run from 20% to 80%. The input is a straight
+ramp, 1/0.6 times the slew long.
+
+==============================  =================================================
+grid                            values
+==============================  =================================================
+input slew (ns)                 0.01, 0.05, 0.2, 0.6, 1.5
+load of an lsup cell (pF)       0.002, 0.01, 0.05, 0.25, 1, 4, 12
+==============================  =================================================
+
+The largest load lies past the pad load of 10.30 pF, and it is the Liberty
+``max_capacitance`` of Y. One deck holds both edges of the arc at one input
+slew and steps through every load with ``alterparam``. The window of each edge
+is 10 ns plus eight times the load times 4 kOhm, a first guess of the output
+stage, and the time step is a 2500th of the window, so one deck serves the
+whole row and the pad-load points do not set the step of the small ones. The
+10 ns floor covers the falling edge, on which the latch's weak load must pull
+the latch node up before the output moves.
+
+Each deck also integrates the current of every source over each edge. The
+internal energy of an edge is the charge that each supply gives times its
+voltage, less its leakage over the window and, on a rising edge, less the
+load's charge times IOVDD. Liberty keeps it per supply, as two
+``internal_power`` groups with ``related_pg_pin`` IOVDD and VDD. The pin
+capacitance of A is its charge over the swing at the smallest slew and load,
+rise and fall apart. A static deck takes the operating point in each input
+state for the leakage of each supply (the pull-down that is on sets the
+latch, so each state is the held one) and the charge of POC over a swing.
+
+The decks run on any ``concurrent.futures.Executor``, a local process pool by
+default, each in a folder of its own with ``set num_threads=1``. A Dask
+distributed client serves as well (``client.get_executor()``), which
+``tests/test_characterise.py`` runs on a local cluster of two workers. A
+deck that fails, and a value that is missing, repeated or not a number, stops
+the run with the deck named.
+
+The characteriser prints the core-minutes of each cell (the CPU time of its
+ngspice runs) and the total against the limit of 25 core-minutes for the whole
+library at three corners, and it fails past that limit.

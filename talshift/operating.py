@@ -1,0 +1,162 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+LV_LIMIT = 1.65
+HV_GATE_LIMIT = 3.3
+# a supply rail sits exactly at a limit in some states; the solver's last microvolt is no stress
+RESOLUTION = 1e-6
+
+
+class OperatingError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+
+    @property
+    def oxide(self):
+        return "hv" if "_hv_" in self.model else "lv"
+
+
+def read_devices(netlist, cell):
+    """Ports and MOS devices of the cell's subcircuit in an extracted or schematic netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise OperatingError(f"netlist not found: {path}")
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
+    inside, ports, devices = False, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, [word for word in words[2:] if "=" not in word]
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) == 5 and re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", plain[4]):
+                devices.append(Device(words[0], *plain))
+            else:
+                raise OperatingError(f"{path}: cannot read device {words[0]}")
+    if ports is None:
+        raise OperatingError(f"{path} has no .subckt {cell}")
+    if not devices:
+        raise OperatingError(f"{path}: {cell} has no MOS device")
+    return ports, devices
+
+
+def _node(net, ports):
+    return net.lower() if net in ports else f"xdut.{net.lower()}"
+
+
+def _name(net):
+    return "v_" + re.sub(r"\W", "_", net.lower())
+
+
+def deck(header_lines, netlist, cell, ports, devices, states, held=None):
+    """Operating points of the cell in each state: {state: {port: volts}} with POC and VSS at 0."""
+    nets = sorted({net for device in devices for net in (device.d, device.g, device.s, device.b)})
+    lines = [f"* {cell} operating points", header_lines, f'.include "{Path(netlist).resolve()}"',
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvss vss 0 0", "vpoc poc 0 0",
+             "cload y 0 10f"]
+    first = next(iter(states.values()))
+    for port in ("A", "VDD", "IOVDD"):
+        lines.append(f"v{port.lower()} {port.lower()} 0 {first[port]:.6g}")
+    if held:
+        lines.append(".nodeset " + " ".join(f"v({_node(net, ports)})={volts:.6g}" for net, volts in held.items()))
+    lines += [".control", "set num_threads=1"]
+    expected = []
+    for state, levels in states.items():
+        for port in ("A", "VDD", "IOVDD"):
+            lines.append(f"alter v{port.lower()} dc={levels[port]:.6g}")
+        lines.append("op")
+        for net in nets:
+            lines.append(f"let {state}_{_name(net)} = v({_node(net, ports)})")
+            expected.append(f"{state}_{_name(net)}")
+        for supply in ("vdd", "iovdd"):
+            lines.append(f"let {state}_i_{supply} = i(v{supply})")
+            expected.append(f"{state}_i_{supply}")
+        lines.append("print " + " ".join(name for name in expected if name.startswith(f"{state}_")))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), expected, nets
+
+
+def read_values(text, expected, where):
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
+        key = name.lower()
+        if key not in expected:
+            continue
+        if key in found:
+            raise OperatingError(f"{where}: {key} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise OperatingError(f"{where}: {key} = {value} is not a number")
+        found[key] = number
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise OperatingError(f"{where}: no value for {', '.join(missing[:4])}")
+    return found
+
+
+def run(header_path, netlist, cell, states, folder, held=None):
+    header_path = Path(header_path)
+    if not header_path.is_file():
+        raise OperatingError(f"header not found: {header_path}")
+    ports, devices = read_devices(netlist, cell)
+    text, expected, nets = deck(header_path.read_text(), netlist, cell, ports, devices, states, held)
+    folder = Path(folder or tempfile.mkdtemp(prefix="talshift_op_"))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+    (folder / "operating.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "operating.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    output = done.stdout + done.stderr
+    where = f"deck {folder / 'operating.sp'}"
+    if done.returncode or re.search(r"^\s*(error|fatal)", output, re.I | re.M):
+        raise OperatingError(f"{where}: ngspice failed (exit {done.returncode})")
+    values = read_values(done.stdout, expected, where)
+    return devices, {state: {net: values[f"{state}_{_name(net)}"] for net in nets}
+                     | {"I_VDD": values[f"{state}_i_vdd"], "I_IOVDD": values[f"{state}_i_iovdd"]}
+                     for state in states}
+
+
+PAIRS = [("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"), ("d", "b"), ("s", "b")]
+
+
+def stress(devices, voltages):
+    """Largest lv terminal-pair voltage and hv gate voltage, with every pair above its limit."""
+    lv_worst, hv_worst, over = 0.0, 0.0, []
+    for state, nets in voltages.items():
+        for device in devices:
+            for first, second in PAIRS:
+                volts = abs(nets[getattr(device, first)] - nets[getattr(device, second)])
+                if device.oxide == "lv":
+                    if volts > lv_worst:
+                        lv_worst = volts
+                    if volts > LV_LIMIT + RESOLUTION:
+                        over.append(f"{device.name} (lv) {first}{second} {volts:.3f} V in {state}")
+                elif first == "g" and second in ("s", "d"):
+                    if volts > hv_worst:
+                        hv_worst = volts
+                    if volts > HV_GATE_LIMIT + RESOLUTION:
+                        over.append(f"{device.name} (hv) {first}{second} {volts:.3f} V in {state}")
+    return lv_worst, hv_worst, over
