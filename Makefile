@@ -21,7 +21,18 @@ EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
 LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) build/verilog/lsup_x1.v build/characterise/lsup_x1.json
 
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY)
+DATASHEETS = build/doc/datasheets/lsup_x1.rst build/doc/datasheets/lsup_x1_delay.png
+
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(DATASHEETS)
+
+build/compare/lsup_x1.json: build/extracted/lsup_x1.spice benches/compare.py
+	PYTHONPATH=. $(PYTHON) benches/compare.py
+
+build/doc/datasheets/lsup_x1.rst: build/characterise/lsup_x1.json build/compare/lsup_x1.json talshift/datasheet.py
+	$(PYTHON) -m talshift.datasheet
+
+build/doc/datasheets/lsup_x1_delay.png: build/characterise/lsup_x1.json doc/datasheets/plot_delay.py
+	$(PYTHON) doc/datasheets/plot_delay.py
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/talshift.toml $*
@@ -50,6 +61,7 @@ views: all
 	cp build/doc/template_derivation.rst doc/
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/
 	mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
 
 unit:
 	$(PYTHON) -m pytest -q tests

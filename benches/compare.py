@@ -1,0 +1,235 @@
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from datetime import date
+from pathlib import Path
+
+from talshift.netlist import NetlistError, subckt_ports
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+LOAD_F = 10e-15
+SLEW_NS = 0.05
+RISE_NS = 1.0
+EDGE_NS = 20.0
+STEP_PS = 2.0
+
+# bench node of each subcircuit port; POC is tied low with VSS
+NODES = {
+    "lsup_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
+    "sg13g2_LevelUp": {"I": "a", "O": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0"},
+}
+EDGES = ("rise", "fall")
+STATES = ("a0", "a1")
+SUPPLIES = ("vdd", "iovdd")
+MEASURED = (["tplh", "tphl"]
+            + [f"{name}_{edge}" for edge in EDGES for name in ("start", "end", "avg", "max", "min")]
+            + [f"{supply}_{state}" for state in STATES for supply in SUPPLIES])
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_corners(path):
+    data = tomllib.loads(Path(path).read_text())
+    corners = []
+    for corner in data.get("corner", []):
+        try:
+            corners.append({"name": corner["name"], "process": corner["process"], "vdd": float(corner["vdd"]),
+                            "vddio": float(corner["params"]["vddio"]), "temp": float(corner["temp"])})
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{path}: corner {corner.get('name')} is incomplete ({error})") from None
+    if not corners:
+        raise BenchError(f"{path} has no corner")
+    return corners
+
+
+def deck(cell, netlist, ports, corner):
+    root = Path(os.environ["PDK_ROOT"]) / MODELS
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    ramp = SLEW_NS / 0.6
+    rise, fall = RISE_NS, RISE_NS + EDGE_NS
+    half_in, half_out = vdd / 2, vddio / 2
+    lines = [
+        f"* {cell} edges, contention and standby at {corner['name']}",
+        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
+        f".lib {root}/cornerRES.lib res_typ",
+        f".lib {root}/cornerCAP.lib cap_typ",
+        f".temp {corner['temp']:g}",
+        f'.include "{netlist}"',
+        "",
+        f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
+        f"vvdd vdd 0 {vdd:g}",
+        f"viovdd iovdd 0 {vddio:g}",
+        f"va a 0 dc 0 pwl(0 0 {rise:g}n 0 {rise + ramp:.6g}n {vdd:g} {fall:g}n {vdd:g} {fall + ramp:.6g}n 0)",
+        f"cload y 0 {LOAD_F:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+
+    # standby
+    for state, level in zip(STATES, (0.0, vdd)):
+        lines += [f"alter va dc={level:g}", "op"]
+        lines += [f"let {supply}_{state} = -i(v{supply})" for supply in SUPPLIES]
+        lines += [f"print {' '.join(f'{supply}_{state}' for supply in SUPPLIES)}"]
+
+    # edges
+    lines += ["alter va dc=0", f"tran {STEP_PS:g}p {fall + EDGE_NS:g}n", "let drawn = -i(viovdd)",
+              f"meas tran tplh trig v(a) val={half_in:g} rise=1 targ v(y) val={half_out:g} rise=1",
+              f"meas tran tphl trig v(a) val={half_in:g} fall=1 targ v(y) val={half_out:g} fall=1"]
+    for edge, end in zip(EDGES, (0.9 * vddio, 0.1 * vddio)):
+        window = f"from=$&start_{edge} to=$&end_{edge}"
+        lines += [f"meas tran start_{edge} when v(a)={half_in:g} {edge}=1",
+                  f"meas tran end_{edge} when v(y)={end:.6g} {edge}=1",
+                  f"meas tran avg_{edge} avg drawn {window}",
+                  f"meas tran max_{edge} max drawn {window}",
+                  f"meas tran min_{edge} min drawn {window}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+def parse(text, where):
+    found = {}
+    for name, value in VALUE.findall(text):
+        name = name.lower()
+        if name not in MEASURED:
+            continue
+        if name in found:
+            raise BenchError(f"{where}: {name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BenchError(f"{where}: {name} = {value} is not a number")
+        found[name] = number
+    missing = [name for name in MEASURED if name not in found]
+    if missing:
+        raise BenchError(f"{where}: no value for {', '.join(missing)}")
+    return found
+
+
+def largest(first, second):
+    """Whichever of the two has the larger magnitude, with its sign."""
+    return first if abs(first) >= abs(second) else second
+
+
+def figures(values):
+    result = {"tplh": values["tplh"], "tphl": values["tphl"], "dcd": values["tphl"] - values["tplh"]}
+    for edge in EDGES:
+        window = values[f"end_{edge}"] - values[f"start_{edge}"]
+        if window <= 0:
+            raise BenchError(f"the {edge} edge ends before it starts ({window:.3g} s)")
+        result[f"window_{edge}"] = window
+        result[f"iovdd_avg_{edge}"] = values[f"avg_{edge}"]
+        result[f"iovdd_peak_{edge}"] = largest(values[f"max_{edge}"], values[f"min_{edge}"])
+    for state in STATES:
+        for supply in SUPPLIES:
+            result[f"standby_{supply}_{state}"] = values[f"{supply}_{state}"]
+    return result
+
+
+def run(job):
+    cell, netlist, corner, failed = job
+    where = f"deck {cell} at {corner['name']}"
+    try:
+        ports = subckt_ports(netlist, cell)
+    except NetlistError as error:
+        raise BenchError(f"{where}: {error}") from None
+    if sorted(ports) != sorted(NODES[cell]):
+        raise BenchError(f"{where}: {netlist} gives {cell} the ports {' '.join(ports)}")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = deck(cell, Path(netlist).resolve(), ports, corner)
+    with tempfile.TemporaryDirectory(prefix="compare_") as folder:
+        shutil.copy(Path(os.environ["PDK_ROOT"], SPICEINIT), folder)
+        Path(folder, "compare.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "compare.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+    output = done.stdout + done.stderr
+
+    # ngspice exits 0 after a failed meas or a missing osdi library, so its log is searched as well
+    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    try:
+        if done.returncode or errors:
+            raise BenchError(f"{where}: ngspice failed (exit {done.returncode}){': ' + errors[0] if errors else ''}")
+        result = figures(parse(done.stdout, where))
+    except BenchError as error:
+        kept = Path(failed) / f"{cell}_{corner['name']}"
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.with_suffix(".sp").write_text(text)
+        kept.with_suffix(".log").write_text(output)
+        raise BenchError(f"{error}, deck and log kept as {kept}.sp and .log") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return cell, corner["name"], result, seconds
+
+
+UNITS = {"tplh": ("ns", 1e9), "tphl": ("ns", 1e9), "dcd": ("ns", 1e9), "window": ("ns", 1e9),
+         "iovdd": ("ua", 1e6), "standby": ("pa", 1e12)}
+
+
+def printed(cell, corner, result):
+    lines = []
+    for name, value in result.items():
+        unit, scale = UNITS[name.split("_")[0]]
+        lines.append(f"{cell}.{corner}.{name}_{unit} = {value * scale:.6g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="compare.py")
+    parser.add_argument("--netlist", default="build/extracted/lsup_x1.spice")
+    parser.add_argument("--limits", default="signoff/talshift.limits.toml")
+    parser.add_argument("--out", default="build/compare/lsup_x1.json")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    try:
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set")
+        corners = read_corners(args.limits)
+        netlists = {"lsup_x1": args.netlist, "sg13g2_LevelUp": Path(os.environ["PDK_ROOT"], KIT_NETLIST)}
+        failed = Path(args.out).parent / "failed"
+        jobs = [(cell, netlist, corner, failed) for corner in corners for cell, netlist in netlists.items()]
+        with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:
+            results = list(pool.map(run, jobs))
+    except (BenchError, OSError) as error:
+        sys.exit(f"compare bench: {error}")
+
+    record = {"date": date.today().isoformat(), "tool": "benches/compare.py",
+              "core_minutes": sum(seconds for *_, seconds in results) / 60,
+              "load_pf": LOAD_F * 1e12, "slew_ns": SLEW_NS,
+              "netlists": {cell: str(path) for cell, path in netlists.items()},
+              "corners": {corner["name"]: {key: value for key, value in corner.items() if key != "name"}
+                          for corner in corners},
+              "cells": {}}
+    for cell, corner, result, _ in results:
+        record["cells"].setdefault(cell, {})[corner] = result
+        print("\n".join(printed(cell, corner, result)))
+    print(f"core_minutes = {record['core_minutes']:.3g}")
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

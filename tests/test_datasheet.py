@@ -1,0 +1,416 @@
+import copy
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.compare import BenchError, figures as bench_figures, largest, parse, run
+from talshift.datasheet import (CELL, KIT, DatasheetError, characterised_figures, compared_figures, figures,
+                                grid_index, kit_pad_delays, read_json, render)
+
+ROOT = Path(__file__).resolve().parents[1]
+CHARACTERISED = ROOT / "build/characterise/lsup_x1.json"
+COMPARED = ROOT / "build/compare/lsup_x1.json"
+EXTRACTED = ROOT / "build/extracted/lsup_x1.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/lib")
+TYPICAL = "typ_1p2V_3p3V_25C"
+SLOW = "slow_1p08V_3p0V_125C"
+
+
+# bench output
+
+PRINTED = {"tplh": 4.29e-10, "tphl": 2.26e-9, "start_rise": 1.04e-9, "end_rise": 1.54e-9, "avg_rise": 2.25e-4,
+           "max_rise": 4.57e-4, "min_rise": -1.2e-6, "start_fall": 2.10e-8, "end_fall": 2.34e-8,
+           "avg_fall": 9.9e-5, "max_fall": 2.32e-4, "min_fall": -3.0e-6, "vdd_a0": 2.3e-11,
+           "iovdd_a0": 9.5e-13, "vdd_a1": 4.1e-11, "iovdd_a1": 4.3e-13}
+
+
+def bench_output(values=PRINTED, extra=""):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+    for name, value in values.items():
+        tail = f" from=  1.0e-09 to=  1.5e-09" if name.startswith(("avg", "max", "min")) else ""
+        lines.append(f"{name:<20}=  {value:.6e}{tail}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_bench_output_reads_back():
+    values = parse(bench_output(), "deck lsup_x1 at typ")
+    assert values == pytest.approx(PRINTED)
+    result = bench_figures(values)
+    assert result["dcd"] == pytest.approx(2.26e-9 - 4.29e-10)
+    assert result["window_fall"] == pytest.approx(2.4e-9)
+    assert result["standby_iovdd_a1"] == 4.3e-13
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda values: values.pop("avg_fall"), "no value for avg_fall"),
+    (lambda values: values.update(tphl=math.nan), "not a number"),
+])
+def test_missing_or_garbled_bench_value_fails(change, problem):
+    values = dict(PRINTED)
+    change(values)
+    with pytest.raises(BenchError, match=f"deck lsup_x1 at typ: .*{problem}"):
+        parse(bench_output(values), "deck lsup_x1 at typ")
+
+
+def test_bench_value_that_is_not_a_number_fails():
+    text = bench_output().replace("vdd_a1              =  4.100000e-11", "vdd_a1 = failed")
+    with pytest.raises(BenchError, match="vdd_a1 = failed is not a number"):
+        parse(text, "deck lsup_x1 at typ")
+
+
+def test_repeated_bench_value_fails():
+    with pytest.raises(BenchError, match="tplh is printed twice"):
+        parse(bench_output(extra="tplh = 4.3e-10\n"), "deck lsup_x1 at typ")
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (4.57e-4, -1.2e-6, 4.57e-4),
+    (1.2e-6, -4.57e-4, -4.57e-4),
+    (-1.2e-6, 4.57e-4, 4.57e-4),
+    (-4.57e-4, 1.2e-6, -4.57e-4),
+])
+def test_peak_is_the_larger_magnitude_in_either_order(first, second, expected):
+    assert largest(first, second) == expected
+    values = dict(PRINTED, max_rise=max(first, second), min_rise=min(first, second))
+    assert bench_figures(values)["iovdd_peak_rise"] == expected
+
+
+def test_edge_that_ends_before_it_starts_fails():
+    with pytest.raises(BenchError, match="rise edge ends before it starts"):
+        bench_figures(dict(PRINTED, end_rise=1.0e-9))
+
+
+def test_failed_run_names_its_deck(tmp_path):
+    netlist = tmp_path / "lsup_x1.spice"
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
+    with pytest.raises(BenchError, match=f"deck lsup_x1 at {TYPICAL}: ngspice failed"):
+        run(("lsup_x1", netlist, corner, tmp_path / "failed"))
+    assert str(netlist) in (tmp_path / f"failed/lsup_x1_{TYPICAL}.sp").read_text()
+
+
+def test_bench_exits_with_the_failed_deck(tmp_path):
+    netlist = tmp_path / "lsup_x1.spice"
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    done = subprocess.run([sys.executable, "benches/compare.py", "--netlist", str(netlist), "--out",
+                           str(tmp_path / "compare.json")], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
+    assert done.returncode != 0
+    assert re.search(r"compare bench: deck lsup_x1 at \w+: ngspice failed", done.stderr)
+    assert not (tmp_path / "compare.json").exists()
+    assert (tmp_path / f"failed/lsup_x1_{TYPICAL}.log").is_file()
+
+
+def test_bench_refuses_a_cell_with_other_ports(tmp_path):
+    netlist = tmp_path / "lsup_x1.spice"
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\n.ends\n")
+    corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
+    with pytest.raises(BenchError, match=f"deck lsup_x1 at {TYPICAL}: .* gives lsup_x1 the ports"):
+        run(("lsup_x1", netlist, corner, tmp_path / "failed"))
+
+
+# datasheet inputs
+
+SLEWS = [0.01, 0.05, 0.2]
+LOADS = [0.002, 0.01, 0.05, 12.0]
+CONDITIONS = {TYPICAL: {"process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}}
+
+
+def characterised(loads=LOADS):
+    def table(base):
+        return [[base * (1 + slew) * (1 + load) for load in loads] for slew in SLEWS]
+
+    corner = {"delay_rise": table(4e-10), "delay_fall": table(2e-9), "slew_rise": table(1e-10),
+              "slew_fall": table(3e-10), "energy_iovdd_rise": table(4.8e-13), "energy_iovdd_fall": table(1e-12),
+              "energy_vdd_rise": table(-8e-16), "energy_vdd_fall": table(1.9e-14),
+              "capacitance": {"A": 1.25e-14, "A_rise": 1.27e-14, "A_fall": 1.24e-14, "POC": 1.18e-14},
+              "leakage": {"0": {"VDD": 2.4e-11, "IOVDD": 3.3e-12}, "1": {"VDD": 4.8e-11, "IOVDD": 6.6e-12}},
+              "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
+    return {"slews_ns": SLEWS, "loads_pf": loads, "core_minutes": {CELL: 1.2, "pitch_filler": 0.01},
+            "corners": {TYPICAL: corner}}
+
+
+def compared():
+    cell = {"tplh": 4.3e-10, "tphl": 2.26e-9, "dcd": 1.83e-9, "window_rise": 5e-10, "iovdd_avg_rise": 2.25e-4,
+            "iovdd_peak_rise": 4.57e-4, "window_fall": 2.43e-9, "iovdd_avg_fall": 9.9e-5,
+            "iovdd_peak_fall": 2.32e-4, "standby_vdd_a0": 2.3e-11, "standby_iovdd_a0": 9.5e-13,
+            "standby_vdd_a1": 4.1e-11, "standby_iovdd_a1": -4.3e-13}
+    return {"date": "2026-12-22", "tool": "benches/compare.py", "core_minutes": 0.3, "load_pf": 0.01,
+            "slew_ns": 0.05, "corners": copy.deepcopy(CONDITIONS),
+            "cells": {CELL: {TYPICAL: dict(cell)}, KIT: {TYPICAL: dict(cell, tphl=6.3e-10, dcd=8.6e-11)}}}
+
+
+def write(tmp_path, name, data):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_datasheet_from_small_runs(tmp_path):
+    ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
+    theirs = compared_figures(write(tmp_path, "compared.json", compared()))
+    table = figures(ours, theirs)[TYPICAL]
+    assert table["tplh"][CELL] == (pytest.approx(4e-10 * 1.05 * 1.01), "characterisation")
+    assert table["dcd"][KIT] == (8.6e-11, "comparison")
+    assert table["standby_iovdd_a1"][CELL][0] == pytest.approx(6.6e-12 / 3.3)
+    assert table["standby_vdd_a0"][CELL][0] == pytest.approx(2.4e-11 / 1.2)
+    assert table["standby_iovdd_a1"][KIT][0] == 4.3e-13
+    pads = {TYPICAL: {"rise": 5.38e-9, "fall": 5.18e-9, "transition_rise_ns": 0.02, "transition_fall_ns": 0.02}}
+    text = render(ours, theirs, pads, ("characterised.json", "compared.json"))
+    assert text.startswith(".. generated by talshift.datasheet from characterised.json (talshift.characterise in make")
+    assert "benches/compare.py in make" in text.splitlines()[0]
+    # a date or a run time in the view would fail sign-off's rebuilt check on another day
+    assert not re.search(r"\d{4}-\d{2}-\d{2}|core-minutes", text)
+    assert "doc/characterisation.rst" in text and "ring check" in text
+
+
+def test_pad_delay_is_taken_at_the_largest_load_in_either_order(tmp_path):
+    forward = characterised()
+    backward = characterised(list(reversed(LOADS)))
+    for data in (forward, backward):
+        path = write(tmp_path, "characterised.json", data)
+        corners, points, _ = characterised_figures(path)
+        assert points["pad_load_pf"] == 12.0 and points["pad_slew_ns"] == 0.01
+        assert corners[TYPICAL]["pad_delay_rise"] == pytest.approx(4e-10 * 1.01 * 13.0)
+        assert corners[TYPICAL]["delay_fall"] == pytest.approx(2e-9 * 1.05 * 1.01)
+
+
+def test_load_off_the_grid_is_not_interpolated():
+    with pytest.raises(DatasheetError, match="0.01 is not a grid point"):
+        grid_index([0.002, 0.02, 0.05], 0.01, "load (pF)")
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data["corners"][TYPICAL].pop("delay_fall"), "has no delay_fall"),
+    (lambda data: data["corners"][TYPICAL]["leakage"]["1"].pop("IOVDD"), "has no IOVDD"),
+    (lambda data: data["corners"][TYPICAL]["delay_rise"][1].pop(), "not a table of 3 by 4"),
+    (lambda data: data["corners"][TYPICAL]["delay_rise"][1].__setitem__(1, "0.4n"), r"\[1\]\[1\] is not a number"),
+    (lambda data: data["corners"][TYPICAL]["leakage"]["0"].__setitem__("VDD", None), "is not a number"),
+    (lambda data: data.__setitem__("loads_pf", [0.002, 0.02, 0.05, 12.0]), "0.01 is not a grid point"),
+])
+def test_missing_or_garbled_characterisation_fails(tmp_path, change, problem):
+    data = characterised()
+    change(data)
+    with pytest.raises(DatasheetError, match=problem):
+        characterised_figures(write(tmp_path, "characterised.json", data))
+
+
+def test_repeated_or_nan_json_value_fails(tmp_path):
+    text = json.dumps(compared())
+    repeated = tmp_path / "repeated.json"
+    repeated.write_text(text.replace('"tplh": 4.3e-10,', '"tplh": 4.3e-10, "tplh": 4.4e-10,', 1))
+    with pytest.raises(DatasheetError, match="tplh is given twice"):
+        read_json(repeated)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(text.replace('"tplh": 4.3e-10', '"tplh": NaN', 1))
+    with pytest.raises(DatasheetError, match="NaN is not a number"):
+        read_json(garbled)
+    with pytest.raises(DatasheetError, match="is missing"):
+        read_json(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data["cells"][KIT][TYPICAL].pop("iovdd_peak_fall"), "has no iovdd_peak_fall"),
+    (lambda data: data["cells"][CELL][TYPICAL].__setitem__("dcd", "1.8n"), "dcd is not a number"),
+    (lambda data: data.__setitem__("load_pf", 0.02), "load_pf is 0.02"),
+])
+def test_missing_or_garbled_comparison_fails(tmp_path, change, problem):
+    data = compared()
+    change(data)
+    with pytest.raises(DatasheetError, match=problem):
+        compared_figures(write(tmp_path, "compared.json", data))
+
+
+def test_runs_at_other_conditions_fail(tmp_path):
+    data = compared()
+    data["corners"][TYPICAL]["vddio"] = 3.6
+    ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
+    with pytest.raises(DatasheetError, match="disagree on the conditions"):
+        figures(ours, compared_figures(write(tmp_path, "compared.json", data)))
+
+
+# kit Liberty
+
+def pad_library(transitions=(0.02, 0.1), arcs=1, values=None):
+    rows = values or [[1.5, 5.38], [1.6, 5.5]]
+    if transitions[0] > transitions[1]:
+        rows = list(reversed(rows))
+    table = "\n".join([
+        '        index_1 ("{}");'.format(", ".join(str(value) for value in transitions)),
+        '        index_2 ("1, 10");',
+        '        values ({});'.format(", ".join('"{}"'.format(", ".join(str(value) for value in row))
+                                               for row in rows)),
+    ])
+    arc = f"""      timing () {{
+        related_pin : "c2p";
+        cell_rise (delay_template) {{
+{table}
+        }}
+        cell_fall (delay_template) {{
+{table}
+        }}
+      }}
+"""
+    return f"""library (sg13g2_io_typ_1p2V_3p3V_25C) {{
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  cell (sg13g2_IOPadOut4mA) {{
+    pin (pad) {{
+      direction : output;
+{arc * arcs}    }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("transitions", [(0.02, 0.1), (0.1, 0.02)])
+def test_kit_pad_at_the_smallest_transition_in_either_order(tmp_path, transitions):
+    path = tmp_path / "pads.lib"
+    path.write_text(pad_library(transitions))
+    delays = kit_pad_delays(path)
+    assert delays["rise"] == pytest.approx(5.38e-9)
+    assert delays["fall"] == pytest.approx(5.38e-9)
+    assert delays["transition_rise_ns"] == 0.02
+
+
+@pytest.mark.parametrize("text, problem", [
+    (pad_library(arcs=2), "2 groups for the c2p arc"),
+    (pad_library(arcs=0), "0 groups for the c2p arc"),
+    (pad_library(values=[[1.5, 5.38], [1.6, "x"]]), "cannot be read"),
+    (pad_library().replace("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"), "0 groups for cell sg13g2_IOPadOut4mA"),
+    (pad_library().replace('"1ns"', '"1ps"'), "not in ns and pF"),
+    (pad_library().replace('"1, 10"', '"1, 7"'), "10 is not a grid point"),
+])
+def test_missing_garbled_or_repeated_kit_arc_fails(tmp_path, text, problem):
+    path = tmp_path / "pads.lib"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=problem):
+        kit_pad_delays(path)
+
+
+def test_kit_pad_delay_from_the_kit():
+    delays = kit_pad_delays(KIT_LIBERTY / f"sg13g2_io_{TYPICAL}.lib")
+    assert delays["rise"] == pytest.approx(5.37987e-9)
+    assert delays["fall"] == pytest.approx(5.18261e-9)
+
+
+# second opinions on the built runs
+
+@pytest.fixture(scope="module")
+def built():
+    for path in (CHARACTERISED, COMPARED):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: talshift characterise and benches/compare.py write it")
+    ours, theirs = characterised_figures(CHARACTERISED), compared_figures(COMPARED)
+    return read_json(CHARACTERISED), ours[0], figures(ours, theirs)
+
+
+def test_duty_cycle_distortion_against_the_characterised_tables(built):
+    data, _, table = built
+    slew, load = data["slews_ns"].index(0.05), data["loads_pf"].index(0.01)
+    corner = data["corners"][TYPICAL]
+    expected = corner["delay_fall"][slew][load] - corner["delay_rise"][slew][load]
+    value, run = table[TYPICAL]["dcd"][CELL]
+    assert run == "comparison"
+    assert value == pytest.approx(expected, rel=0.05)
+    assert (value > 0) == (corner["delay_fall"][slew][load] > corner["delay_rise"][slew][load])
+
+
+def ngspice(tmp_path, deck):
+    shutil.copy(MODELS.parent / ".spiceinit", tmp_path)
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def models(process, temp):
+    return "\n".join([f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+                      f".lib {MODELS}/cornerRES.lib res_typ", f".lib {MODELS}/cornerCAP.lib cap_typ",
+                      f".temp {temp}"])
+
+
+def crossing(time, wave, level, after, rising):
+    sign = 1 if rising else -1
+    above = sign * (wave - level) >= 0
+    index = np.nonzero((time > after) & above)[0][0]
+    fraction = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def test_contention_current_by_a_second_simulation(tmp_path, built):
+    _, corners, table = built
+    corner = corners[TYPICAL]
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    load = 0.01e-12
+    deck = "\n".join([
+        "* lsup_x1 edges written out for integration",
+        models("tt", 25),
+        f'.include "{EXTRACTED}"',
+        "xcell a y iovdd vdd 0 0 lsup_x1",
+        f"vvdd vdd 0 {vdd}", f"vio iovdd 0 {vddio}",
+        f"vin a 0 pulse(0 {vdd} 2n {0.05 / 0.6}n {0.05 / 0.6}n 15n 40n)",
+        f"cy y 0 {load}",
+        ".control", "set num_threads=1", "tran 1p 34n", "wrdata edges.txt v(a) v(y) i(vio)", ".endc", ".end", ""])
+    ngspice(tmp_path, deck)
+    columns = np.loadtxt(tmp_path / "edges.txt")
+    time, a, y, drawn = columns[:, 0], columns[:, 1], columns[:, 3], -columns[:, 5]
+
+    for edge, after, rising, end in (("rise", 0.0, True, 0.9 * vddio), ("fall", 10e-9, False, 0.1 * vddio)):
+        start, stop = crossing(time, a, vdd / 2, after, rising), crossing(time, y, end, after, rising)
+        inside = (time >= start) & (time <= stop)
+        average = np.trapezoid(drawn[inside], time[inside]) / (stop - start)
+        peak = drawn[inside][np.argmax(np.abs(drawn[inside]))]
+        assert table[TYPICAL][f"iovdd_avg_{edge}"][CELL][0] == pytest.approx(average, rel=0.1)
+        assert table[TYPICAL][f"iovdd_peak_{edge}"][CELL][0] == pytest.approx(peak, rel=0.1)
+
+        # the whole edge's IOVDD charge is what the characteriser turned into internal energy
+        whole = (time >= after + 1.5e-9) & (time <= after + 16.5e-9)
+        charge = np.trapezoid(drawn[whole], time[whole])
+        expected = corner[f"energy_iovdd_{edge}"] / vddio + (load * vddio if rising else 0.0)
+        assert charge == pytest.approx(expected, rel=0.1)
+        assert average * (stop - start) < charge
+
+
+def test_standby_currents_by_a_dc_sweep(tmp_path, built):
+    _, corners, table = built
+    corner = corners[SLOW]
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    deck = "\n".join([
+        "* standby currents of lsup_x1 and sg13g2_LevelUp, A swept over its two levels",
+        models("ss", 125),
+        f'.include "{EXTRACTED}"',
+        f'.include "{KIT_NETLIST}"',
+        "xcell a y1 iovdd1 vdd1 0 0 lsup_x1",
+        "xkit vdd2 iovdd2 0 a y2 sg13g2_LevelUp",
+        f"vcore1 vdd1 0 {vdd}", f"vpad1 iovdd1 0 {vddio}", f"vcore2 vdd2 0 {vdd}", f"vpad2 iovdd2 0 {vddio}",
+        "vin a 0 0",
+        ".control", "set num_threads=1", f"dc vin 0 {vdd} {vdd}",
+        "let low_vdd1 = i(vcore1)[0]", "let high_vdd1 = i(vcore1)[1]",
+        "let low_iovdd1 = i(vpad1)[0]", "let high_iovdd1 = i(vpad1)[1]",
+        "let low_vdd2 = i(vcore2)[0]", "let high_vdd2 = i(vcore2)[1]",
+        "let low_iovdd2 = i(vpad2)[0]", "let high_iovdd2 = i(vpad2)[1]",
+        "print low_vdd1 high_vdd1 low_iovdd1 high_iovdd1 low_vdd2 high_vdd2 low_iovdd2 high_iovdd2",
+        ".endc", ".end", ""])
+    output = ngspice(tmp_path, deck)
+    swept = {name.strip(): abs(float(value)) for name, value in
+             (line.split("=") for line in output.splitlines() if line.startswith(("low_", "high_")))}
+    assert len(swept) == 8
+
+    for cell, index in ((CELL, 1), (KIT, 2)):
+        for supply in ("vdd", "iovdd"):
+            for state, level in (("a0", "low"), ("a1", "high")):
+                value = table[SLOW][f"standby_{supply}_{state}"][cell][0]
+                expected = swept[f"{level}_{supply}{index}"]
+                assert abs(value - expected) <= max(0.1 * expected, 1e-12), (cell, supply, state, value, expected)
