@@ -8,10 +8,10 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 | command | what it does |
 |---|---|
-| `make` | builds every view under `build/`: the schematics (Hdl21 in `.venv-hdl21`), the stick descriptions, GDS and LEF of each drawn cell, and the template's derivation tables |
+| `make` | builds every view under `build/`: the schematics (Hdl21 in `.venv-hdl21`), the stick descriptions, GDS and LEF of each drawn cell, the extracted netlists (`signoff extract`), the Liberty files of the three corners, the Verilog models, the datasheets and the template's derivation tables |
 | `make test` | runs the unit tests and `signoff run signoff/talshift.toml`, prints `signoff/pending`, and fails when either fails |
 
-`make views` copies the built schematics, LEF, stick descriptions and derivation tables to their committed paths (`cells/`, `lef/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx and pytest, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
+`make views` copies the built schematics, LEF, Liberty, Verilog, stick descriptions, datasheets and derivation tables to their committed paths (`cells/`, `lef/`, `lib/`, `verilog/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx, pytest, liberty-parser, dask[distributed] and matplotlib, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
 ## Sign-off
 
@@ -19,8 +19,8 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 
 | cell | status |
 |---|---|
-| pitch_filler | drc, lvs, pex, lef and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Liberty or Verilog yet |
-| lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF and Verilog function model; drc, lvs, pex, lef, original and its ring check pass; no Liberty yet |
+| pitch_filler | drc, lvs, pex, lef, liberty and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Verilog yet |
+| lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF, Liberty at three corners, Verilog with specify delays and datasheet (`doc/datasheets/lsup_x1.rst`); drc, lvs, pex, lef, original, logic, liberty, arcs and its ring check pass |
 | abut_lsup_filler | abutment array of lsup_x1 and pitch_filler in R0 and MY; drc, lvs and its track bench pass |
 | lsdn_x1, iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic and stick description; no layout yet |
 | every other cell of the plan | not built, listed in `signoff/pending` |
