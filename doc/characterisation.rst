@@ -186,3 +186,7 @@ the run with the deck named.
 The characteriser prints the core-minutes of each cell (the CPU time of its
 ngspice runs) and the total against the limit of 25 core-minutes for the whole
 library at three corners, and it fails past that limit.
+
+In the run of ``.ci/run`` on a clean clone on 2026-12-22 (8 cores), the
+characteriser printed 2.32 core-minutes for lsup_x1 and pitch_filler at three
+corners, against the limit of 25, in 20 s of wall time.
