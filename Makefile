@@ -13,7 +13,7 @@ LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
 	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/layouts.py
 
-.PHONY: all views test unit signoff
+.PHONY: all views test unit signoff cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
 CHARACTERISED = lsup_x1 pitch_filler
@@ -62,6 +62,16 @@ views: all
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/
 	mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
+
+# remake one cell's schematic and layout alone, as a fault's build does
+cell-%:
+	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
+	cp build/cells/$*.spice cells/$*.spice
+	$(PYTHON) -m talshift layout $* --out build
+
+stick-%:
+	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
+	$(PYTHON) -m talshift stick $* --out build
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -27,6 +27,10 @@ class FlipError(Exception):
     pass
 
 
+# how each cell is instantiated in the flip deck, by its ports
+INSTANCES = {"sg13g2_LevelUp": "xdut vdd iovdd 0 a y sg13g2_LevelUp"}
+
+
 def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
     """One rising and one falling edge of A, each given EDGE_NS, with the point's lv and hv sections apart."""
     root = os.environ["PDK_ROOT"]
@@ -43,7 +47,7 @@ def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
         f"vdd vdd 0 {vdd}",
         f"viovdd iovdd 0 {point['vddio']}",
         f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd} {fall}n {vdd} {fall + RAMP_NS}n 0)",
-        f"xdut a y iovdd vdd 0 0 {cell}",
+        INSTANCES.get(cell, f"xdut a y iovdd vdd 0 0 {cell}"),
         f"cload y 0 {LOAD_F}",
         ".control",
         "set num_threads=1",

@@ -174,6 +174,68 @@ variants side by side once. Its DRC passes, its LVS matches 72 devices and 22
 ports, and its track bench finds every track and strap joined. Logic and arcs
 wait for the corner Liberty files.
 
+Proof at the contention point
+-----------------------------
+
+The benches run on the netlist that ``signoff extract`` writes. Results from
+``signoff run signoff/talshift.toml`` in ``make test`` on 2026-12-22:
+
+==============================  ===============  ===========  ==========================
+row                             lsup_x1          limit        corners
+==============================  ===============  ===========  ==========================
+lsup_x1_flip                    1                at least 1   its own two points
+lsup_x1_flip_vdd_min (stretch)  0.856 V          at most 0.9  lv ss, hv sf, -40 C, 3.6 V
+lsup_x1_lv_stress               1.32 V           1.65 V       every corner (fast worst)
+lsup_x1_hv_gate_stress          3.3 V            3.3 V        typ and slow
+lsup_x1_sequence_current        0.87 nA          1 uA         every corner (slow worst)
+lsup_x1_iddq                    0.13 nA          1 uA         every corner (slow worst)
+==============================  ===============  ===========  ==========================
+
+``flip_lsup_x1`` (``benches/flip.py``) writes its own model lines, the
+``cornerMOSlv`` and ``cornerMOShv`` sections apart, for two points: tt with tt
+at 27 C and nominal supplies, and lv ss with hv sf at -40 C, VDD 1.08 V and
+IOVDD 3.6 V. A point flips when Y comes within 10% of each rail 20 ns after
+each edge of A and IOVDD draws less than 1 uA over the 2 ns before the next
+edge. The lowest VDD that flips is bisected in 8 steps from 0.5 V. The same
+bench gives the kit's ``sg13g2_LevelUp``, read in place from the kit's
+netlist, 0.989 V at that point (``benches/flip.py sg13g2_LevelUp`` with
+``SIGNOFF_NETLIST`` set to the kit's sg13g2_io netlist, run on 2026-12-22),
+so lsup_x1 keeps 133 mV more margin. The plan quotes 0.95 V for the kit cell, from
+a run with a criterion of its own.
+
+``stress_lsup_x1`` (``benches/stress.py``) takes the operating points in both
+input states and in three supply sequences (VDD at 0 V with IOVDD on, and
+IOVDD at 0 V with A at 0 and at VDD). The hv loads and the output inverter see
+the full IOVDD across gate and source, exactly the 3.3 V of the Process
+Specification at the typical corner, and the fast corner's 3.6 V is reported
+beyond the rating, not bound. ``iddq_lsup_x1`` (``benches/iddq.py``) takes
+the IOVDD current of both held input states.
+
+Three faults are planted by ``signoff run`` in a copy of the project, each a
+patch of ``cells/lsup_x1.py``:
+
+===========================  ===========================================  ==============================================
+fault                        patch                                        caught by
+===========================  ===========================================  ==============================================
+lsup_narrow_pulldown         pull-downs narrowed from 3.0 um to 0.7 um    spec:lsup_x1_flip (0.5, the contention point
+                                                                          fails while the library corners still flip)
+lsup_gate_to_drain           load_a's gate tied to its own drain          spec:lsup_x1_iddq (16.8 to 53.6 uA)
+lsup_lv_pmos                 load_a made an sg13_lv_pmos                  the stick step, ``make stick-lsup_x1``
+===========================  ===========================================  ==============================================
+
+The lv PMOS fault never reaches a layout. The stick step refuses an lv device
+whose gate swings to IOVDD, so the fault stops the build with "load_a: lv gate
+on LATCH, which swings to IOVDD" before the stress row could see it. The plan
+expected the stress row's lv figure to catch it. That row stays bound and is
+tested at 1 mV on each side of its limit in ``tests/test_operating.py``.
+
+Second opinions (``tests/test_second_opinions.py``): at the contention point
+the 3.0 um pull-down alone draws 121 uA against 48 uA of the fully on load at
+mid swing, and the 0.7 um pull-down of the fault 27 uA, which agrees with the
+flip share of each. The stress figures of the held states equal the rails
+(1.2 V across the lv devices and 3.3 V across the hv gates at the typical
+corner) within 1 mV.
+
 Stick description
 -----------------
 
