@@ -1,6 +1,7 @@
 import os
 import sys
 
+from talshift.cells import CELLS
 from talshift.operating import OperatingError, run
 
 
@@ -13,7 +14,8 @@ def main(argv):
             if not os.environ.get(name):
                 raise OperatingError(f"{name} is not set")
         vdd, vddio = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDIO"])
-        states = {"a0": {"A": 0.0, "VDD": vdd, "IOVDD": vddio}, "a1": {"A": vdd, "VDD": vdd, "IOVDD": vddio}}
+        high = vddio if "A" in CELLS[cell].iovdd_pins else vdd
+        states = {"a0": {"A": 0.0, "VDD": vdd, "IOVDD": vddio}, "a1": {"A": high, "VDD": vdd, "IOVDD": vddio}}
         _, voltages = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell, states,
                           os.environ["SIGNOFF_DIR"])
     except (OperatingError, OSError, ValueError) as error:

@@ -1,20 +1,25 @@
 import os
 import sys
 
+from talshift.cells import CELLS
 from talshift.operating import OperatingError, run, stress
 
 
-def states(vdd, vddio):
-    return {
+def states(cell, vdd, vddio):
+    """Held input states and supply sequences; A swings on its own rail and is 0 V while that rail is off."""
+    pad_side = "A" in CELLS[cell].iovdd_pins
+    high = vddio if pad_side else vdd
+    found = {
         "a0": {"A": 0.0, "VDD": vdd, "IOVDD": vddio},
-        "a1": {"A": vdd, "VDD": vdd, "IOVDD": vddio},
-        "vdd_off": {"A": 0.0, "VDD": 0.0, "IOVDD": vddio},
+        "a1": {"A": high, "VDD": vdd, "IOVDD": vddio},
+        "vdd_off_a0": {"A": 0.0, "VDD": 0.0, "IOVDD": vddio},
         "iovdd_off_a0": {"A": 0.0, "VDD": vdd, "IOVDD": 0.0},
-        "iovdd_off_a1": {"A": vdd, "VDD": vdd, "IOVDD": 0.0},
     }
-
-
-SEQUENCES = ("vdd_off", "iovdd_off_a0", "iovdd_off_a1")
+    if pad_side:
+        found["vdd_off_a1"] = {"A": high, "VDD": 0.0, "IOVDD": vddio}
+    else:
+        found["iovdd_off_a1"] = {"A": high, "VDD": vdd, "IOVDD": 0.0}
+    return found
 
 
 def main(argv):
@@ -27,13 +32,14 @@ def main(argv):
                 raise OperatingError(f"{name} is not set")
         vdd, vddio = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDIO"])
         devices, voltages = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell,
-                                states(vdd, vddio), os.environ["SIGNOFF_DIR"])
+                                states(cell, vdd, vddio), os.environ["SIGNOFF_DIR"])
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"stress bench of {cell}: {error}")
     lv_worst, hv_worst, over = stress(devices, voltages)
     for line in over:
         print(f"{cell} over its limit: {line}", file=sys.stderr)
-    current = max(abs(voltages[state][supply]) for state in SEQUENCES for supply in ("I_VDD", "I_IOVDD"))
+    current = max(abs(values[supply]) for state, values in voltages.items() if "_off_" in state
+                  for supply in ("I_VDD", "I_IOVDD"))
     print(f"lv_worst_v = {lv_worst:.4f}")
     print(f"hv_gate_worst_v = {hv_worst:.4f}")
     print(f"sequence_current_ua = {current * 1e6:.6g}")

@@ -6,11 +6,12 @@ from pathlib import Path
 
 from .abstract import write_lef
 from .array import array_netlist, render_array, slots
-from .characterise import LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, read_corners, shifter_table
+from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, loads,
+                           read_corners, shifter_table)
 from .liberty import library_text, passive_cell, shifter_cell
 from .verilog import shifter_model
 from .cells import CELLS
-from .layouts import render_lsup_x1
+from .layouts import render_lsdn_x1, render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
@@ -18,7 +19,7 @@ from .stick import build as build_stick
 from .stick import check_fit, describe
 from .template import derivation_rst, derive, read_io_lef
 
-LAYOUTS = {"lsup_x1": render_lsup_x1}
+LAYOUTS = {"lsup_x1": render_lsup_x1, "lsdn_x1": render_lsdn_x1}
 
 
 def build(out):
@@ -65,10 +66,13 @@ def array(name, out):
     print(f"{name}: {len(order)} slices, ports {' '.join(ports)}")
 
 
+SHIFTERS = ["lsup_x1", "lsdn_x1"]
+
+
 def characterise_library(out):
     out = Path(out)
     corners = read_corners()
-    measured = ["lsup_x1", "pitch_filler"]
+    measured = SHIFTERS + ["pitch_filler"]
     netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in measured}
     for cell, path in netlists.items():
         if not path.is_file():
@@ -85,29 +89,33 @@ def characterise_library(out):
     order = slots(ARRAYS["abut_lsup_filler"])
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "characterise").mkdir(parents=True, exist_ok=True)
-    record = {}
+    records = {cell: {} for cell in SHIFTERS}
     for corner in corners:
         at = [job for job in jobs if job.corner == corner.name]
-        table = shifter_table([job for job in at if job.cell == "lsup_x1"], corner)
+        tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
         filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
+        lsup = tables["lsup_x1"]
         lsups = sum(1 for name, _ in order if name == "lsup_x1")
-        array_poc = lsups * table["capacitance"]["POC"] + (len(order) - lsups) * filler_poc
+        array_poc = lsups * lsup["capacitance"]["POC"] + (len(order) - lsups) * filler_poc
         signals = {}
         for index, (name, _) in enumerate(order):
             if name == "lsup_x1":
-                signals[f"A_{index}"] = ("input", table["capacitance"]["A"])
+                signals[f"A_{index}"] = ("input", lsup["capacitance"]["A"])
                 signals[f"Y_{index}"] = ("output", 0.0)
-        cells = [shifter_cell("lsup_x1", area, corner, table, SLEWS_NS, LOADS_PF),
-                 passive_cell("pitch_filler", area, filler_poc),
-                 passive_cell("abut_lsup_filler", area * len(order), array_poc, signals)]
+        cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
+        cells += [passive_cell("pitch_filler", area, filler_poc),
+                  passive_cell("abut_lsup_filler", area * len(order), array_poc, signals)]
         name = f"talshift_{corner.name}"
-        (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, LOADS_PF, cells))
-        record[corner.name] = dict(table, vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
-    summary = {"slews_ns": SLEWS_NS, "loads_pf": LOADS_PF, "core_minutes": minutes, "corners": record}
-    (out / "characterise" / "lsup_x1.json").write_text(json.dumps(summary, indent=1))
+        grids = [LOADS_PF, CHIP_LOADS_PF]
+        (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))
+        for cell in SHIFTERS:
+            records[cell][corner.name] = dict(tables[cell], vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
     (out / "verilog").mkdir(parents=True, exist_ok=True)
     typical = out / "lib" / f"talshift_{next(corner for corner in corners if corner.process == 'tt').name}.lib"
-    (out / "verilog" / "lsup_x1.v").write_text(shifter_model("lsup_x1", typical))
+    for cell in SHIFTERS:
+        summary = {"slews_ns": SLEWS_NS, "loads_pf": loads(cell), "core_minutes": minutes, "corners": records[cell]}
+        (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
+        (out / "verilog" / f"{cell}.v").write_text(shifter_model(cell, typical))
     if total > LIMIT_CORE_MINUTES:
         raise SystemExit(f"characterisation took {total:.2f} core-minutes, past the limit of {LIMIT_CORE_MINUTES:g}")
 

@@ -16,9 +16,15 @@ from .cells import CELLS
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 LIMIT_CORE_MINUTES = 25.0
 
-# table grid of the lsup cells: input slews (20% to 80%) and loads past the pad load, in ns and pF
+# table grids: input slews (20% to 80%) and loads, in ns and pF; an lsup cell's output meets a bond pad, so
+# its loads run past the pad load, while every other output stays on chip
 SLEWS_NS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS_PF = [0.002, 0.01, 0.05, 0.25, 1.0, 4.0, 12.0]
+CHIP_LOADS_PF = [0.002, 0.01, 0.03, 0.08, 0.2]
+
+
+def loads(cell):
+    return LOADS_PF if CELLS[cell].pad_pin == "Y" else CHIP_LOADS_PF
 # the latch takes a few ns to release the output on a falling edge; the output stage resistance is a first
 # guess that only sets each load's window and time step
 OUTPUT_OHMS = 4000.0
@@ -65,6 +71,12 @@ def header(corner):
     ])
 
 
+def rails(cell, corner):
+    """The swing of A and of Y: IOVDD for a pin that the cell lists at IOVDD level, else VDD."""
+    levels = CELLS[cell].iovdd_pins
+    return (corner.vddio if "A" in levels else corner.vdd), (corner.vddio if "Y" in levels else corner.vdd)
+
+
 @dataclass
 class Job:
     """One ngspice deck and the names of the values that it must print."""
@@ -87,23 +99,25 @@ def arc_deck(cell, corner, netlist, slew_ns):
     ports = CELLS[cell].ports
     nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
     ramp = slew_ns / 0.6
+    swing_in, swing_out = rails(cell, corner)
     lines = [f"* {cell} A to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
              f'.include "{Path(netlist).resolve()}"',
-             f".param cload={LOADS_PF[0]}p rise={1.0}n fall={1.0 + _window(LOADS_PF[0])}n ramp={ramp}n",
+             f".param cload={loads(cell)[0]}p rise={1.0}n fall={1.0 + _window(loads(cell)[0])}n ramp={ramp}n",
              f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
-             "va a 0 pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {vdd} {fall - ramp/2} {vdd} {fall + ramp/2} 0)",
+             f".param swing={swing_in:g}",
+             "va a 0 pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {swing} {fall - ramp/2} {swing} {fall + ramp/2} 0)",
              "cload y 0 {cload}", ".control", "set num_threads=1"]
     expected = []
-    for index, load in enumerate(LOADS_PF):
+    for index, load in enumerate(loads(cell)):
         window = _window(load)
         rise, fall = 1.0 + ramp, 1.0 + ramp + window
         stop = fall + window
         step = window / POINTS_PER_WINDOW
         lines += [f"alterparam cload={load}p", f"alterparam rise={rise:.6g}n", f"alterparam fall={fall:.6g}n",
                   "reset", f"tran {step:.4g}n {stop:.6g}n"]
-        half_in, half_out = corner.vdd / 2, corner.vddio / 2
-        low, high = 0.2 * corner.vddio, 0.8 * corner.vddio
+        half_in, half_out = swing_in / 2, swing_out / 2
+        low, high = 0.2 * swing_out, 0.8 * swing_out
         quiet = f"from={rise - ramp - 0.5:.6g}n to={rise - ramp - 0.1:.6g}n"
         measures = {
             "delay_rise": f"trig v(a) val={half_in:.6g} rise=1 targ v(y) val={half_out:.6g} rise=1",
@@ -139,7 +153,7 @@ def static_deck(cell, corner, netlist):
              ".control", "set num_threads=1"]
     expected = []
     # the pull-down that is on sets the latch, so each operating point is the held state
-    for state, level in enumerate((0.0, corner.vdd)):
+    for state, level in enumerate((0.0, rails(cell, corner)[0])):
         lines += [f"alter va dc={level:.6g}", "op", f"let i_vdd_a{state} = i(vvdd)",
                   f"let i_iovdd_a{state} = i(viovdd)", f"print i_vdd_a{state} i_iovdd_a{state}"]
         expected += [f"i_vdd_a{state}", f"i_iovdd_a{state}"]
@@ -236,13 +250,15 @@ def poc_deck(cell, corner, netlist):
     return "\n".join(lines), ["q_poc"]
 
 
-def shifter_table(jobs, corner):
+def shifter_table(jobs, corner, cell="lsup_x1"):
     """Liberty tables of one level shifter at one corner from its decks' values, in SI units."""
     static = next((job for job in jobs if job.kind == "static"), None)
     arcs = sorted((job for job in jobs if job.kind == "arc"), key=lambda job: job.slew)
     if static is None or [job.slew for job in arcs] != SLEWS_NS:
         raise CharacteriseError(f"{corner.name}: decks are missing")
     vdd, vddio = corner.vdd, corner.vddio
+    swing_in, swing_out = rails(cell, corner)
+    output_supply = "iovdd" if "Y" in CELLS[cell].iovdd_pins else "vdd"
     value = static.result
     # a leakage current this small can come out with either sign, so its size is taken
     leakage = {state: {"VDD": abs(value[f"i_vdd_a{state}"]) * vdd, "IOVDD": abs(value[f"i_iovdd_a{state}"]) * vddio}
@@ -251,23 +267,25 @@ def shifter_table(jobs, corner):
                                  "energy_iovdd_fall", "energy_vdd_rise", "energy_vdd_fall")}
     for job in arcs:
         rows = {key: [] for key in table}
-        for index, load in enumerate(LOADS_PF):
+        for index, load in enumerate(loads(cell)):
             result = {name[: -len(f"_{index}")]: number for name, number in job.result.items()
                       if name.endswith(f"_{index}")}
             for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
                 rows[key].append(result[key])
             window = (_window(load) + job.slew / 0.6) * 1e-9
-            charge = load * 1e-12 * vddio
-            # supply energy of each edge, less leakage and the load's charge where IOVDD charges it
-            rows["energy_iovdd_rise"].append(-result["q_iovdd_rise"] * vddio - charge * vddio
-                                             - leakage[1]["IOVDD"] * window)
-            rows["energy_vdd_rise"].append(-result["q_vdd_rise"] * vdd - leakage[1]["VDD"] * window)
+            charge = load * 1e-12 * swing_out
+            # supply energy of each edge, less leakage and the load's charge where the output supply charges it
+            rows["energy_iovdd_rise"].append(-result["q_iovdd_rise"] * vddio - leakage[1]["IOVDD"] * window
+                                             - (charge * vddio if output_supply == "iovdd" else 0.0))
+            rows["energy_vdd_rise"].append(-result["q_vdd_rise"] * vdd - leakage[1]["VDD"] * window
+                                           - (charge * vdd if output_supply == "vdd" else 0.0))
             rows["energy_iovdd_fall"].append(-result["q_iovdd_fall"] * vddio - leakage[0]["IOVDD"] * window)
             rows["energy_vdd_fall"].append(-result["q_vdd_fall"] * vdd - leakage[0]["VDD"] * window)
         for key in table:
             table[key].append(rows[key])
     smallest = arcs[0].result
-    table["capacitance"] = {"A_rise": abs(smallest["q_a_rise_0"]) / vdd, "A_fall": abs(smallest["q_a_fall_0"]) / vdd,
+    table["capacitance"] = {"A_rise": abs(smallest["q_a_rise_0"]) / swing_in,
+                            "A_fall": abs(smallest["q_a_fall_0"]) / swing_in,
                             "POC": abs(value["q_poc"]) / vddio}
     table["capacitance"]["A"] = (table["capacitance"]["A_rise"] + table["capacitance"]["A_fall"]) / 2
     table["leakage"] = leakage

@@ -204,3 +204,83 @@ def route_lsup_x1(cell, parts):
         _via1(cell, x, isolator.center, landing=False)
         _m2(cell, x, isolator.center, rail)
         _via1(cell, x, rail, landing=False)
+
+
+# placement hint of lsdn_x1: its lv inverter stands this far right of the thick-oxide one
+LSDN_X1_GAP = 1.0
+
+
+def render_lsdn_x1(template, stick, name="lsdn_x1"):
+    cell = Slice(name, template)
+    s, r = template.spans, cell.rules
+    regions = stick.regions
+    needed = [("core_n", "hv"), ("core_p", "hv"), ("core_n", "lv"), ("core_p", "lv")]
+    if sorted(regions) != sorted(needed):
+        raise RenderError(f"{name} is drawn from four regions; the stick has {sorted(regions)}")
+
+    # thick-oxide inverter with its first gate over the middle of padres, so A drops straight to the pad edge
+    first = regions[("core_n", "hv")]["devices"][0]
+    pad_low, pad_high = template.pins["padres"]
+    gate_offset = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"] + first.l / 2
+    x0 = round((pad_low + pad_high) / 2 - gate_offset, 3)
+    hv_n = Region(cell, regions[("core_n", "hv")], x0, s["row_core_n_hv"], "high", s["gate_core"])
+    hv_p = Region(cell, regions[("core_p", "hv")], x0, s["row_core_p_hv"], "low", s["gate_core"])
+    for region in (hv_n, hv_p):
+        region.draw()
+    island = (min(hv_n.bbox()[0], hv_p.bbox()[0]) - r["TGO_a"], hv_n.bbox()[1] - r["TGO_c"],
+              max(hv_n.bbox()[2], hv_p.bbox()[2]) + r["TGO_a"], hv_p.bbox()[3] + r["TGO_c"])
+    cell.box("ThickGateOx.drawing", *(round(value, 3) for value in island))
+
+    # lv output inverter, gate contact over its source column
+    inverter = regions[("core_n", "lv")]["devices"][0]
+    half_pitch = (r["Cnt_a"] + r["Cnt_f"] * 2 + inverter.l) / 2
+    x1 = round(max(hv_n.x1, hv_p.x1) + LSDN_X1_GAP, 3)
+    lv_n = Region(cell, regions[("core_n", "lv")], x1, s["row_core_n"], "high", s["gate_core"], pad_shift=-half_pitch)
+    lv_p = Region(cell, regions[("core_p", "lv")], x1, s["row_core_p"], "low", s["gate_core"], pad_shift=-half_pitch)
+    lv_n.draw()
+    lv_p.draw()
+    draw_frame(cell)
+    parts = {"hv_n": hv_n, "hv_p": hv_p, "lv_n": lv_n, "lv_p": lv_p}
+    route_lsdn_x1(cell, parts)
+    return cell, parts
+
+
+def route_lsdn_x1(cell, parts):
+    t, r = cell.template, cell.rules
+    s = t.spans
+    hv_n, hv_p, lv_n, lv_p = parts["hv_n"], parts["hv_p"], parts["lv_n"], parts["lv_p"]
+    half = r["Cnt_a"] / 2
+
+    # supplies on Metal1 to the ground rail and the VDD strap
+    for region, net, target in ((hv_n, "VSS", s["vss_m1"].high), (lv_n, "VSS", s["vss_m1"].high),
+                                (hv_p, "VDD", s["vdd_m1"].low), (lv_p, "VDD", s["vdd_m1"].low)):
+        for terminal in region.terminals:
+            if terminal.net == net and terminal.kind == "diffusion":
+                low, high = sorted((target, terminal.y_low if target < terminal.y_low else terminal.y_high))
+                cell.box("Metal1.drawing", round(terminal.x - half, 3), low, round(terminal.x + half, 3), high)
+
+    # each inverter's drains join through the gate gap
+    for lower, upper, net in ((hv_n, hv_p, "A_N"), (lv_n, lv_p, "Y")):
+        drain_n, drain_p = lower.terminal(net, "diffusion"), upper.terminal(net, "diffusion")
+        cell.box("Metal1.drawing", round(drain_n.x - half, 3), drain_n.y_low, round(drain_n.x + half, 3),
+                 drain_p.y_high)
+
+    # A_N along the gate line to the output inverter's gate
+    drain = hv_n.terminal("A_N", "diffusion")
+    gate = lv_n.terminal("A_N", "gate")
+    cell.box("Metal1.drawing", round(drain.x - half, 3), gate.y_low, gate.x, gate.y_high)
+
+    # A from the pad edge under padres up to the thick-oxide gate
+    gate = hv_n.terminal("A", "gate")
+    y = round((gate.y_low + gate.y_high) / 2, 3)
+    _via1(cell, gate.x, y, landing=False)
+    _m2(cell, gate.x, 0.0 + r["V1_a"] / 2 + r["Vn_c1"], y)
+    stub = round(t.spans["via_iovdd"].low - r["Vn_c1"], 3)
+    cell.pin("A", "Metal2", round(gate.x - r["Mn_a"] / 2, 3), 0.0, round(gate.x + r["Mn_a"] / 2, 3), stub)
+
+    # Y up to the core edge
+    drain = lv_p.terminal("Y", "diffusion")
+    y = _stripe_via(cell, drain, "high")
+    _m2(cell, drain.x, y, t.height - r["V1_a"] / 2 - r["Vn_c1"])
+    cell.pin("Y", "Metal2", round(drain.x - r["Mn_a"] / 2, 3), round(t.height - 0.5, 3),
+             round(drain.x + r["Mn_a"] / 2, 3), t.height)

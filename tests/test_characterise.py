@@ -92,7 +92,7 @@ def test_table_needs_every_slew():
 def test_liberty_round_trip():
     from liberty.parser import parse_liberty
     table = shifter_table(fake_jobs(1e-9), TYPICAL)
-    text = library_text("talshift_test", TYPICAL, SLEWS_NS, LOADS_PF,
+    text = library_text("talshift_test", TYPICAL, SLEWS_NS, [LOADS_PF],
                         [shifter_cell("lsup_x1", 948.0, TYPICAL, table, SLEWS_NS, LOADS_PF),
                          passive_cell("pitch_filler", 948.0, 3.3e-14)])
     library = parse_liberty(text)

@@ -69,3 +69,15 @@ def test_garbled_and_missing_netlists(tmp_path):
 def test_missing_garbled_or_repeated_values(text, problem):
     with pytest.raises(OperatingError, match=problem):
         read_values(text, ["a0_v_y", "a0_i_vdd", "a0_i_iovdd"], "deck")
+
+
+def test_sequence_states_follow_the_input_rail():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    from stress import states
+    up = states("lsup_x1", 1.2, 3.3)
+    down = states("lsdn_x1", 1.2, 3.3)
+    assert up["a1"]["A"] == 1.2 and down["a1"]["A"] == 3.3
+    assert "iovdd_off_a1" in up and "vdd_off_a1" not in up
+    assert "vdd_off_a1" in down and "iovdd_off_a1" not in down
+    assert all(values["A"] == 0.0 for name, values in down.items() if name.startswith("iovdd_off"))
