@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 DRAWN = pitch_filler lsup_x1 lsdn_x1
 DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 RENDERED = lsup_x1 lsdn_x1
-ARRAYS = abut_lsup_filler
+ARRAYS = abut_central
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
 FRAME = build/cells/pitch_filler.spice build/lef/pitch_filler.lef build/gds/pitch_filler.gds build/doc/template_derivation.rst
@@ -41,8 +41,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 $(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift/verilog.py
 	$(PYTHON) -m talshift characterise --out build
 
-build/gds/abut_lsup_filler.gds build/cells/abut_lsup_filler.spice &: build/gds/lsup_x1.gds build/gds/pitch_filler.gds talshift/array.py
-	$(PYTHON) -m talshift array abut_lsup_filler --out build
+build/gds/abut_central.gds build/cells/abut_central.spice &: build/gds/lsup_x1.gds build/gds/lsdn_x1.gds \
+		build/gds/pitch_filler.gds talshift/array.py
+	$(PYTHON) -m talshift array abut_central --out build
 
 $(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build

@@ -52,7 +52,7 @@ def layout(name, out):
     print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
-ARRAYS = {"abut_lsup_filler": ["lsup_x1", "pitch_filler"]}
+ARRAYS = {"abut_central": ["lsup_x1", "lsdn_x1", "pitch_filler"]}
 
 
 def array(name, out):
@@ -86,7 +86,7 @@ def characterise_library(out):
 
     template = derive(Rules(), read_io_lef())
     area = template.width * template.height
-    order = slots(ARRAYS["abut_lsup_filler"])
+    order = slots(ARRAYS["abut_central"])
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "characterise").mkdir(parents=True, exist_ok=True)
     records = {cell: {} for cell in SHIFTERS}
@@ -94,17 +94,16 @@ def characterise_library(out):
         at = [job for job in jobs if job.corner == corner.name]
         tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
         filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
-        lsup = tables["lsup_x1"]
-        lsups = sum(1 for name, _ in order if name == "lsup_x1")
-        array_poc = lsups * lsup["capacitance"]["POC"] + (len(order) - lsups) * filler_poc
+        array_poc = sum(tables[name]["capacitance"]["POC"] if name in tables else filler_poc for name, _ in order)
         signals = {}
         for index, (name, _) in enumerate(order):
-            if name == "lsup_x1":
-                signals[f"A_{index}"] = ("input", lsup["capacitance"]["A"])
-                signals[f"Y_{index}"] = ("output", 0.0)
+            if name in tables:
+                up = "Y" in CELLS[name].iovdd_pins
+                signals[f"A_{index}"] = ("input", tables[name]["capacitance"]["A"], "VDD" if up else "IOVDD")
+                signals[f"Y_{index}"] = ("output", 0.0, "IOVDD" if up else "VDD")
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [passive_cell("pitch_filler", area, filler_poc),
-                  passive_cell("abut_lsup_filler", area * len(order), array_poc, signals)]
+                  passive_cell("abut_central", area * len(order), array_poc, signals)]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))

@@ -148,11 +148,10 @@ def passive_cell(name, area, poc_capacitance, signals=None):
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};", "    dont_use : true;"]
     lines += pg_pins()
     lines += poc_pin(poc_capacitance / CAP_UNIT)
-    for signal, (direction, capacitance) in (signals or {}).items():
+    for signal, (direction, capacitance, power) in (signals or {}).items():
         lines += [f"    pin ({signal}) {{", f"      direction : {direction};"]
         if direction == "input":
             lines += [f"      capacitance : {capacitance / CAP_UNIT:.6g};"]
-        power = "VDD" if signal.startswith("A") else "IOVDD"
         lines += [f"      related_power_pin : {power};", "      related_ground_pin : VSS;", "    }"]
     lines += ["  }"]
     return lines
