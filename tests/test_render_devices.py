@@ -146,3 +146,23 @@ def test_stick_without_output_region_refused(template, tmp_path):
     del stick.regions[("output_n", "hv")]
     with pytest.raises(RenderError, match="six regions"):
         render_lsup_x1(template, stick)
+
+
+def test_lsdn_pins_under_padres_and_at_the_core_edge(template):
+    from talshift.layouts import render_lsdn_x1
+    cell, parts = render_lsdn_x1(template, build(ROOT / "cells/lsdn_x1.spice", "lsdn_x1"))
+    found = pins(cell)
+    dbu = cell.layout.dbu
+    low, high = template.pins["padres"]
+    assert found["A"].bottom == 0
+    assert low <= found["A"].left * dbu and found["A"].right * dbu <= high
+    assert found["Y"].top * dbu == pytest.approx(template.height)
+    assert parts["lv_n"].bbox()[0] - parts["hv_n"].bbox()[2] >= 2 * 0.27
+
+
+def test_lsdn_needs_its_four_regions(template):
+    from talshift.layouts import render_lsdn_x1
+    stick = build(ROOT / "cells/lsdn_x1.spice", "lsdn_x1")
+    del stick.regions[("core_p", "lv")]
+    with pytest.raises(RenderError, match="four regions"):
+        render_lsdn_x1(template, stick)
