@@ -11,7 +11,7 @@ from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS
 from .liberty import library_text, passive_cell, shifter_cell
 from .verilog import shifter_model
 from .cells import CELLS
-from .layouts import render_lsdn_x1, render_lsup_x1
+from .layouts import render_iso, render_lsdn_x1, render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
@@ -19,7 +19,9 @@ from .stick import build as build_stick
 from .stick import check_fit, describe
 from .template import derivation_rst, derive, read_io_lef
 
-LAYOUTS = {"lsup_x1": render_lsup_x1, "lsdn_x1": render_lsdn_x1}
+LAYOUTS = {"lsup_x1": render_lsup_x1, "lsdn_x1": render_lsdn_x1,
+           "iso_lo_x1": lambda template, stick: render_iso(template, stick, "iso_lo_x1"),
+           "iso_hi_x1": lambda template, stick: render_iso(template, stick, "iso_hi_x1")}
 
 
 def build(out):

@@ -1,6 +1,7 @@
 import math
 
-from .render import Region, RenderError, Slice, draw_frame, draw_output_block, left_edge
+from .cells import CELLS
+from .render import GRID, Region, RenderError, Slice, align_gates, draw_frame, draw_output_block, left_edge, on_grid
 from .template import Span
 
 # placement hints of lsup_x1, in um from the slice's left edge
@@ -284,3 +285,108 @@ def route_lsdn_x1(cell, parts):
     _m2(cell, drain.x, y, t.height - r["V1_a"] / 2 - r["Vn_c1"])
     cell.pin("Y", "Metal2", round(drain.x - r["Mn_a"] / 2, 3), round(t.height - 0.5, 3),
              round(drain.x + r["Mn_a"] / 2, 3), t.height)
+
+
+# placement hint of the isolation cells, and the Metal1 tracks that they route on in the empty pad-side half
+ISO_X0 = 3.0
+ISO_TRACK_STEP = 0.5
+
+
+def render_iso(template, stick, name):
+    """An isolation cell of lv gates on VDD, with every terminal on a Metal2 column of its own."""
+    cell = Slice(name, template)
+    s, r = template.spans, cell.rules
+    regions = stick.regions
+    if sorted(regions) != [("core_n", "lv"), ("core_p", "lv")]:
+        raise RenderError(f"{name} is drawn from the core-side lv rows; the stick has {sorted(regions)}")
+
+    # a gate and the diffusion beside it stand one Metal2 pitch apart
+    length = max(device.l for region in regions.values() for device in region["devices"])
+    pitch = r["Mn_a"] + r["Mn_b"]
+    to_gate = on_grid(pitch - r["Cnt_a"] / 2 - length / 2 + GRID * 0.999)
+    below = Span(round(s["row_core_n"].low - r["Cnt_e"] - r["Cnt_a"], 3), round(s["row_core_n"].low - r["Cnt_e"], 3))
+    lower = Region(cell, regions[("core_n", "lv")], ISO_X0, s["row_core_n"], "high", below, to_gate=to_gate,
+                   pad_down=True)
+    upper = Region(cell, regions[("core_p", "lv")], ISO_X0, s["row_core_p"], "low", None, to_gate=to_gate)
+    align_gates(lower, upper)
+    lower.draw()
+    upper.draw()
+
+    # shared gates run as one poly line through the gap between the rows
+    for entry in lower.positions:
+        if entry[0] == "gate":
+            cell.box("GatPoly.drawing", entry[2], s["row_core_n"].high, entry[3], s["row_core_p"].low)
+    draw_frame(cell)
+    parts = {"lower": lower, "upper": upper}
+    route_iso(cell, parts, CELLS[name])
+    return cell, parts
+
+
+def route_iso(cell, parts, description):
+    t, r = cell.template, cell.rules
+    s = t.spans
+    lower, upper = parts["lower"], parts["upper"]
+    half = r["Cnt_a"] / 2
+    height = t.height
+
+    # supplies on Metal1
+    for region, net, target in ((lower, "VSS", s["vss_m1"].high), (upper, "VDD", s["vdd_m1"].low)):
+        for terminal in region.terminals:
+            if terminal.net == net and terminal.kind == "diffusion":
+                low, high = sorted((target, terminal.y_low if target < terminal.y_low else terminal.y_high))
+                cell.box("Metal1.drawing", round(terminal.x - half, 3), low, round(terminal.x + half, 3), high)
+
+    # aligned drains of one net join through the gap
+    joined = set()
+    for bottom in lower.terminals:
+        for top in upper.terminals:
+            same = bottom.kind == top.kind == "diffusion" and bottom.net == top.net
+            if same and abs(bottom.x - top.x) < 1e-6 and bottom.net not in ("VSS", "VDD"):
+                cell.box("Metal1.drawing", round(bottom.x - half, 3), bottom.y_low, round(bottom.x + half, 3),
+                         top.y_high)
+                joined.add((bottom.net, bottom.x))
+
+    # each signal's terminals, one Metal2 column each; an upper terminal joined to a lower one needs none
+    terminals = {}
+    for region in (lower, upper):
+        for terminal in region.terminals:
+            if terminal.net in ("VSS", "VDD") or (region is upper and (terminal.net, terminal.x) in joined):
+                continue
+            terminals.setdefault(terminal.net, []).append(terminal)
+
+    # pins rise to the core edge from a gate contact, or from the upper end of an output's drain
+    bar_low = round(height - 0.5, 3)
+    for pin in description.signals:
+        found = terminals.get(pin)
+        if not found:
+            raise RenderError(f"{pin} has no terminal to leave from")
+        terminal = next((t for t in found if t.kind == "gate"), None)
+        if terminal is None:
+            drain = next(t for t in upper.terminals if t.net == pin and t.kind == "diffusion")
+            y = _stripe_via(cell, drain, "high")
+            x = drain.x
+        else:
+            y = round((terminal.y_low + terminal.y_high) / 2, 3)
+            _via1(cell, terminal.x, y, landing=False)
+            x = terminal.x
+        _m2(cell, x, y, height - r["V1_a"] / 2 - r["Vn_c1"])
+        cell.pin(pin, "Metal2", round(x - r["Mn_a"] / 2, 3), bar_low, round(x + r["Mn_a"] / 2, 3), height)
+
+    # inner nets drop to Metal1 tracks in the empty pad-side half
+    inner = {net: found for net, found in terminals.items() if net not in description.signals and len(found) > 1}
+    intervals = [(net, min(t.x for t in found), max(t.x for t in found)) for net, found in sorted(inner.items())]
+    top_track = s["band_pad_n"].high - r["M1_b"] - 0.105
+    count = int((top_track - s["band_pad_n"].low) // ISO_TRACK_STEP)
+    gap = r["V1_a"] + 2 * r["V1_c1"] + r["M1_b"]
+    for (net, low, high), track in zip(intervals, left_edge(intervals, count, gap=gap)):
+        centre = round(top_track - track * ISO_TRACK_STEP, 3)
+        span = Span(round(centre - 0.105, 3), round(centre + 0.105, 3))
+        _m1_track(cell, span, low, high)
+        for terminal in inner[net]:
+            if terminal.kind == "gate":
+                y = round((terminal.y_low + terminal.y_high) / 2, 3)
+                _via1(cell, terminal.x, y, landing=False)
+            else:
+                y = _stripe_via(cell, terminal, "high" if terminal in lower.terminals else "low")
+            _m2(cell, terminal.x, y, span.center)
+            _via1(cell, terminal.x, span.center, landing=False)

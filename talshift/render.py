@@ -184,11 +184,13 @@ def on_grid(value):
 class Region:
     """The columns of one stick region, placed left to right from x0 at the contacted pitch of each device."""
 
-    def __init__(self, cell, region, x0, activ_span, align, gate_span, pad_shift=0.0):
+    def __init__(self, cell, region, x0, activ_span, align, gate_span, pad_shift=0.0, to_gate=None, pad_down=False):
         self.cell, self.region = cell, region
+        self.pad_down = pad_down
         self.x0 = x0
         self.activ_span, self.align, self.gate_span = activ_span, align, gate_span
         self.pad_shift = pad_shift
+        self.to_gate = to_gate
         self.devices = {device.name: device for device in region["devices"]}
         self.terminals = []
         self.activ = []
@@ -196,7 +198,7 @@ class Region:
 
     def place(self):
         r = self.cell.rules
-        contact, to_gate, end = r["Cnt_a"], r["Cnt_f"], r["Cnt_c"]
+        contact, to_gate, end = r["Cnt_a"], self.to_gate or r["Cnt_f"], r["Cnt_c"]
         self.positions = []
         x = self.x0
         previous = None
@@ -242,8 +244,9 @@ class Region:
             left, right = entries[index - 1][2] - end, entries[index + 1][3] + end
             cell.box("Activ.drawing", _um(left), low, _um(right), high)
             self.activ.append((left, low, right, high))
-            reach_low = low - r["Gat_c"] if self.gate_span.low > low else self.gate_span.low - r["Cnt_d"]
-            reach_high = high + r["Gat_c"] if self.gate_span.high < high else self.gate_span.high + r["Cnt_d"]
+            gate_span = self.gate_span or Span_(low, high)
+            reach_low = low - r["Gat_c"] if gate_span.low >= low else gate_span.low - r["Cnt_d"]
+            reach_high = high + r["Gat_c"] if gate_span.high <= high else gate_span.high + r["Cnt_d"]
             cell.box("GatPoly.drawing", entry[2], _um(reach_low), entry[3], _um(reach_high))
 
         # contacts and Metal1 stripes over each diffusion column
@@ -264,7 +267,9 @@ class Region:
             cell.box("Metal1.drawing", entry[2], stripe[0], entry[3], stripe[1])
             self.terminals.append(Terminal(entry[1], "diffusion", _um((entry[2] + entry[3]) / 2), *stripe))
 
-        # gate contacts, one for each run of fingers on one gate net
+        # gate contacts, one for each run of fingers on one gate net; none where another region contacts them
+        if self.gate_span is None:
+            return
         runs, run = [], []
         for entry in entries:
             if entry[0] == "break":
@@ -288,13 +293,17 @@ class Region:
         cell.box("GatPoly.drawing", _um(min(run[0][2], center - half_pad)), _um(y.low - r["Cnt_d"]),
                  _um(max(run[-1][3], center + half_pad)), _um(y.high + r["Cnt_d"]))
         cell.box("Cont.drawing", _um(center - contact / 2), y.low, _um(center + contact / 2), y.high)
-        # widen the pad across the gate line until it meets the least Metal1 area
+        # grow the pad until it meets the least Metal1 area: across the gate line, or down, away from the row
         tall = contact + 2 * r["M1_c1"]
-        pad = max(contact / 2 + r["M1_c1"], math.ceil(r["M1_d"] / tall / 2 / GRID) * GRID)
-        cell.box("Metal1.drawing", _um(center - pad), _um(y.low - r["M1_c1"]), _um(center + pad),
-                 _um(y.high + r["M1_c1"]))
-        self.terminals.append(Terminal(run[0][1][1], "gate", _um(center), _um(y.low - r["M1_c1"]),
-                                       _um(y.high + r["M1_c1"])))
+        if self.pad_down:
+            pad = contact / 2 + r["M1_c1"]
+            tall = max(tall, math.ceil(r["M1_d"] / (2 * pad) / GRID) * GRID)
+            low, high = _um(y.high + r["M1_c1"] - tall), _um(y.high + r["M1_c1"])
+        else:
+            pad = max(contact / 2 + r["M1_c1"], math.ceil(r["M1_d"] / tall / 2 / GRID) * GRID)
+            low, high = _um(y.low - r["M1_c1"]), _um(y.high + r["M1_c1"])
+        cell.box("Metal1.drawing", _um(center - pad), low, _um(center + pad), high)
+        self.terminals.append(Terminal(run[0][1][1], "gate", _um(center), low, high))
 
     def bbox(self):
         if not self.activ:
@@ -318,6 +327,28 @@ class Region:
         if len(found) <= index:
             raise RenderError(f"no {kind or ''} terminal {index} of {net} in this region")
         return found[index]
+
+
+def align_gates(lower, upper):
+    """Shift the later columns of one region or the other until every pair of shared gates stands in line."""
+    def gates(region):
+        return [index for index, entry in enumerate(region.positions) if entry[0] == "gate"]
+
+    lower_gates, upper_gates = gates(lower), gates(upper)
+    nets = [[region.positions[index][1][1] for index in found] for region, found in ((lower, lower_gates),
+                                                                                   (upper, upper_gates))]
+    if nets[0] != nets[1]:
+        raise RenderError(f"the gates of the two rows differ: {nets[0]} against {nets[1]}")
+    for lower_index, upper_index in zip(lower_gates, upper_gates):
+        shift = _um(lower.positions[lower_index][2] - upper.positions[upper_index][2])
+        region, start = (upper, upper_index) if shift > 0 else (lower, lower_index)
+        if shift == 0:
+            continue
+        # the diffusion before the gate moves with it, so the wider gap opens on its other side
+        for index in range(start - 1, len(region.positions)):
+            kind, data, left, right = region.positions[index]
+            region.positions[index] = (kind, data, _um(left + abs(shift)), _um(right + abs(shift)))
+        region.x1 = _um(region.x1 + abs(shift))
 
 
 def left_edge(intervals, tracks, gap=0.0):
