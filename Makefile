@@ -2,9 +2,9 @@ PYTHON ?= .venv/bin/python
 HDL_PYTHON ?= .venv-hdl21/bin/python
 SIGNOFF ?= signoff
 
-DRAWN = pitch_filler lsup_x1 lsdn_x1
+DRAWN = pitch_filler lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
-RENDERED = lsup_x1 lsdn_x1
+RENDERED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 ARRAYS = abut_central
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
@@ -16,11 +16,11 @@ FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshi
 .PHONY: all views test unit signoff cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
-CHARACTERISED = lsup_x1 lsdn_x1 pitch_filler
+CHARACTERISED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 pitch_filler
 EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
-LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) build/verilog/lsup_x1.v build/verilog/lsdn_x1.v \
-	build/characterise/lsup_x1.json build/characterise/lsdn_x1.json
+MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(MODELLED:%=build/characterise/%.json)
 
 DATASHEETS = build/doc/datasheets/lsup_x1.rst build/doc/datasheets/lsup_x1_delay.png
 

@@ -7,9 +7,9 @@ from pathlib import Path
 from .abstract import write_lef
 from .array import array_netlist, render_array, slots
 from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, loads,
-                           read_corners, shifter_table)
-from .liberty import library_text, passive_cell, shifter_cell
-from .verilog import shifter_model
+                           gate_table, read_corners, shifter_table)
+from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
+from .verilog import gate_model, shifter_model
 from .cells import CELLS
 from .layouts import render_iso, render_lsdn_x1, render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
@@ -69,12 +69,13 @@ def array(name, out):
 
 
 SHIFTERS = ["lsup_x1", "lsdn_x1"]
+GATES = ["iso_lo_x1", "iso_hi_x1"]
 
 
 def characterise_library(out):
     out = Path(out)
     corners = read_corners()
-    measured = SHIFTERS + ["pitch_filler"]
+    measured = SHIFTERS + GATES + ["pitch_filler"]
     netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in measured}
     for cell, path in netlists.items():
         if not path.is_file():
@@ -95,6 +96,7 @@ def characterise_library(out):
     for corner in corners:
         at = [job for job in jobs if job.corner == corner.name]
         tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
+        gates = {cell: gate_table([job for job in at if job.cell == cell], corner, cell) for cell in GATES}
         filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
         array_poc = sum(tables[name]["capacitance"]["POC"] if name in tables else filler_poc for name, _ in order)
         signals = {}
@@ -104,6 +106,7 @@ def characterise_library(out):
                 signals[f"A_{index}"] = ("input", tables[name]["capacitance"]["A"], "VDD" if up else "IOVDD")
                 signals[f"Y_{index}"] = ("output", 0.0, "IOVDD" if up else "VDD")
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
+        cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
         cells += [passive_cell("pitch_filler", area, filler_poc),
                   passive_cell("abut_central", area * len(order), array_poc, signals)]
         name = f"talshift_{corner.name}"
@@ -111,12 +114,16 @@ def characterise_library(out):
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))
         for cell in SHIFTERS:
             records[cell][corner.name] = dict(tables[cell], vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
+        for cell in GATES:
+            records.setdefault(cell, {})[corner.name] = dict(gates[cell], vdd=corner.vdd, vddio=corner.vddio,
+                                                             temp=corner.temp)
     (out / "verilog").mkdir(parents=True, exist_ok=True)
     typical = out / "lib" / f"talshift_{next(corner for corner in corners if corner.process == 'tt').name}.lib"
-    for cell in SHIFTERS:
+    for cell in SHIFTERS + GATES:
         summary = {"slews_ns": SLEWS_NS, "loads_pf": loads(cell), "core_minutes": minutes, "corners": records[cell]}
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
-        (out / "verilog" / f"{cell}.v").write_text(shifter_model(cell, typical))
+        model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
+        (out / "verilog" / f"{cell}.v").write_text(model)
     if total > LIMIT_CORE_MINUTES:
         raise SystemExit(f"characterisation took {total:.2f} core-minutes, past the limit of {LIMIT_CORE_MINUTES:g}")
 

@@ -94,20 +94,31 @@ def _window(load_pf):
     return 10.0 + 8.0 * OUTPUT_OHMS * load_pf * 1e-3
 
 
-def arc_deck(cell, corner, netlist, slew_ns):
-    """Both edges of A to Y at one input slew, stepped through every load with alterparam."""
+def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive"):
+    """Both edges of pin to Y at one input slew, stepped through every load with alterparam.
+
+    held gives the level of each other input. delay_rise and slew_rise belong to Y rising, which a positive
+    arc's rising input makes and a negative arc's falling input. The charges are taken over the window of
+    the input's rising edge (rise) and of its falling edge (fall).
+    """
     ports = CELLS[cell].ports
-    nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
+    held = held or {}
+    node = pin.lower()
+    nodes = {"Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
+    nodes.update({signal: signal.lower() for signal in CELLS[cell].signals if signal != "Y"})
     ramp = slew_ns / 0.6
     swing_in, swing_out = rails(cell, corner)
-    lines = [f"* {cell} A to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
+    lines = [f"* {cell} {pin} to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
              f'.include "{Path(netlist).resolve()}"',
              f".param cload={loads(cell)[0]}p rise={1.0}n fall={1.0 + _window(loads(cell)[0])}n ramp={ramp}n",
              f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
              f".param swing={swing_in:g}",
-             "va a 0 pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {swing} {fall - ramp/2} {swing} {fall + ramp/2} 0)",
-             "cload y 0 {cload}", ".control", "set num_threads=1"]
+             f"v{node} {node} 0 " + "pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {swing} {fall - ramp/2} {swing} "
+             "{fall + ramp/2} 0)"]
+    lines += [f"v{other.lower()} {other.lower()} 0 {level:.6g}" for other, level in held.items()]
+    lines += ["cload y 0 {cload}", ".control", "set num_threads=1"]
+    out_rise, out_fall = ("rise", "fall") if sense == "positive" else ("fall", "rise")
     expected = []
     for index, load in enumerate(loads(cell)):
         window = _window(load)
@@ -120,16 +131,16 @@ def arc_deck(cell, corner, netlist, slew_ns):
         low, high = 0.2 * swing_out, 0.8 * swing_out
         quiet = f"from={rise - ramp - 0.5:.6g}n to={rise - ramp - 0.1:.6g}n"
         measures = {
-            "delay_rise": f"trig v(a) val={half_in:.6g} rise=1 targ v(y) val={half_out:.6g} rise=1",
-            "delay_fall": f"trig v(a) val={half_in:.6g} fall=1 targ v(y) val={half_out:.6g} fall=1",
+            "delay_rise": f"trig v({node}) val={half_in:.6g} {out_rise}=1 targ v(y) val={half_out:.6g} rise=1",
+            "delay_fall": f"trig v({node}) val={half_in:.6g} {out_fall}=1 targ v(y) val={half_out:.6g} fall=1",
             "slew_rise": f"trig v(y) val={low:.6g} rise=1 targ v(y) val={high:.6g} rise=1",
             "slew_fall": f"trig v(y) val={high:.6g} fall=1 targ v(y) val={low:.6g} fall=1",
             "q_iovdd_rise": f"integ i(viovdd) from={rise - ramp:.6g}n to={fall - ramp:.6g}n",
             "q_vdd_rise": f"integ i(vvdd) from={rise - ramp:.6g}n to={fall - ramp:.6g}n",
             "q_iovdd_fall": f"integ i(viovdd) from={fall - ramp:.6g}n to={stop:.6g}n",
             "q_vdd_fall": f"integ i(vvdd) from={fall - ramp:.6g}n to={stop:.6g}n",
-            "q_a_rise": f"integ i(va) from={rise - ramp:.6g}n to={rise + window / 2:.6g}n",
-            "q_a_fall": f"integ i(va) from={fall - ramp:.6g}n to={fall + window / 2:.6g}n",
+            "q_a_rise": f"integ i(v{node}) from={rise - ramp:.6g}n to={rise + window / 2:.6g}n",
+            "q_a_fall": f"integ i(v{node}) from={fall - ramp:.6g}n to={fall + window / 2:.6g}n",
             "i_iovdd_low": f"avg i(viovdd) {quiet}",
             "i_vdd_low": f"avg i(vvdd) {quiet}",
         }
@@ -211,6 +222,8 @@ def run_job(job):
 
 
 def jobs_for(cell, corners, netlist):
+    if cell in GATE_ARCS:
+        return gate_jobs(cell, corners, netlist)
     jobs = []
     for corner in corners:
         if "A" not in CELLS[cell].signals:
@@ -290,3 +303,84 @@ def shifter_table(jobs, corner, cell="lsup_x1"):
     table["capacitance"]["A"] = (table["capacitance"]["A_rise"] + table["capacitance"]["A_fall"]) / 2
     table["leakage"] = leakage
     return table
+
+
+# the arcs of each isolation cell: input pin, the level of the other input (in units of VDD), and the sense
+GATE_ARCS = {
+    "iso_lo_x1": [("A", {"ISO": 0.0}, "positive"), ("ISO", {"A": 1.0}, "negative")],
+    "iso_hi_x1": [("A", {"ISO": 0.0}, "positive"), ("ISO", {"A": 0.0}, "positive")],
+}
+GATE_STATES = {"!A & !ISO": (0, 0), "!A & ISO": (0, 1), "A & !ISO": (1, 0), "A & ISO": (1, 1)}
+
+
+def gate_static_deck(cell, corner, netlist):
+    """Leakage of each supply in every input state of an isolation cell, and the charge of POC."""
+    ports = CELLS[cell].ports
+    nodes = {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
+    lines = [f"* {cell} leakage and POC charge at {corner.name}", header(corner),
+             f'.include "{Path(netlist).resolve()}"', f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "viso iso 0 0", "cload y 0 10f",
+             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1"]
+    expected = []
+    for index, (a, iso) in enumerate(GATE_STATES.values()):
+        lines += [f"alter va dc={a * corner.vdd:.6g}", f"alter viso dc={iso * corner.vdd:.6g}", "op",
+                  f"let i_vdd_s{index} = i(vvdd)", f"let i_iovdd_s{index} = i(viovdd)",
+                  f"print i_vdd_s{index} i_iovdd_s{index}"]
+        expected += [f"i_vdd_s{index}", f"i_iovdd_s{index}"]
+    lines += ["alter va dc=0", "alter viso dc=0", "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n",
+              ".endc", ".end", ""]
+    expected.append("q_poc")
+    return "\n".join(lines), expected
+
+
+def gate_jobs(cell, corners, netlist):
+    jobs = []
+    for corner in corners:
+        for pin, held, sense in GATE_ARCS[cell]:
+            levels = {other: level * corner.vdd for other, level in held.items()}
+            for slew in SLEWS_NS:
+                deck, expected = arc_deck(cell, corner, netlist, slew, pin, levels, sense)
+                jobs.append(Job(cell, corner.name, f"arc {pin}", slew, deck, expected))
+        deck, expected = gate_static_deck(cell, corner, netlist)
+        jobs.append(Job(cell, corner.name, "static", 0.0, deck, expected))
+    return jobs
+
+
+def gate_table(jobs, corner, cell):
+    """Liberty tables of an isolation cell at one corner: one set of tables for each arc, in SI units."""
+    static = next((job for job in jobs if job.kind == "static"), None)
+    if static is None:
+        raise CharacteriseError(f"{cell} at {corner.name}: the static deck is missing")
+    vdd, vddio = corner.vdd, corner.vddio
+    leakage = {label: {"VDD": abs(static.result[f"i_vdd_s{index}"]) * vdd,
+                       "IOVDD": abs(static.result[f"i_iovdd_s{index}"]) * vddio}
+               for index, label in enumerate(GATE_STATES)}
+    average = sum(state["VDD"] for state in leakage.values()) / len(leakage)
+    arcs, capacitance = {}, {"POC": abs(static.result["q_poc"]) / vddio}
+    for pin, _, sense in GATE_ARCS[cell]:
+        decks = sorted((job for job in jobs if job.kind == f"arc {pin}"), key=lambda job: job.slew)
+        if [job.slew for job in decks] != SLEWS_NS:
+            raise CharacteriseError(f"{cell} at {corner.name}: decks of {pin} are missing")
+        table = {key: [] for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_vdd_rise",
+                                     "energy_vdd_fall")}
+        # a negative arc's rising output follows the input's falling edge, whose window holds its charge
+        windows = {"rise": "rise", "fall": "fall"} if sense == "positive" else {"rise": "fall", "fall": "rise"}
+        for job in decks:
+            rows = {key: [] for key in table}
+            for index, load in enumerate(loads(cell)):
+                result = {name[: -len(f"_{index}")]: number for name, number in job.result.items()
+                          if name.endswith(f"_{index}")}
+                for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+                    rows[key].append(result[key])
+                window = (_window(load) + job.slew / 0.6) * 1e-9
+                charge = load * 1e-12 * vdd
+                rows["energy_vdd_rise"].append(-result[f"q_vdd_{windows['rise']}"] * vdd - charge * vdd
+                                               - average * window)
+                rows["energy_vdd_fall"].append(-result[f"q_vdd_{windows['fall']}"] * vdd - average * window)
+            for key in table:
+                table[key].append(rows[key])
+        table["sense"] = sense
+        arcs[pin] = table
+        smallest = decks[0].result
+        capacitance[pin] = (abs(smallest["q_a_rise_0"]) + abs(smallest["q_a_fall_0"])) / 2 / vdd
+    return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}

@@ -164,3 +164,45 @@ def library_text(name, corner, slews, loads, cells):
         lines += cell_lines
     lines += ["}", ""]
     return "\n".join(lines)
+
+
+FUNCTIONS = {"iso_lo_x1": "A & !ISO", "iso_hi_x1": "A | ISO"}
+
+
+def isolation_cell(name, area, corner, table, slews, loads):
+    """An isolation cell on VDD: ISO is its enable, A its data, with one arc from each."""
+    grid = f"{len(slews)}x{len(loads)}_{loads[-1]:g}"
+    template, energy = f"delay_{grid}", f"energy_{grid}"
+    leakage = table["leakage"]
+    average = sum(state["VDD"] + state["IOVDD"] for state in leakage.values()) / len(leakage)
+    lines = [f"  cell ({name}) {{", f"    area : {area:.4f};", "    is_isolation_cell : true;",
+             f"    cell_leakage_power : {average / LEAKAGE_UNIT:.6g};"]
+    lines += pg_pins()
+    for when, powers in leakage.items():
+        for supply in ("VDD", "IOVDD"):
+            lines += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {supply};",
+                      f"      value : {powers[supply] / LEAKAGE_UNIT:.6g};", "    }"]
+    capacitance = table["capacitance"]
+    for pin, role in (("A", "isolation_cell_data_pin"), ("ISO", "isolation_cell_enable_pin")):
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      {role} : true;",
+                  f"      capacitance : {capacitance[pin] / CAP_UNIT:.6g};", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;", "    }"]
+    lines += poc_pin(capacitance["POC"] / CAP_UNIT)
+    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{FUNCTIONS[name]}";',
+              f"      max_capacitance : {max(loads):g};", "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;", '      power_down_function : "!VDD + VSS";']
+    for pin, arc in table["arcs"].items():
+        lines += ["      timing () {", f'        related_pin : "{pin}";',
+                  f"        timing_sense : {arc['sense']}_unate;", "        timing_type : combinational;"]
+        for key, group in (("delay_rise", "cell_rise"), ("slew_rise", "rise_transition"),
+                           ("delay_fall", "cell_fall"), ("slew_fall", "fall_transition")):
+            lines += _table(group, template, slews, loads, [[value / TIME_UNIT for value in row] for row in arc[key]], 8)
+        lines += ["      }"]
+    for pin, arc in table["arcs"].items():
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";', "        related_pg_pin : VDD;"]
+        for edge in ("rise", "fall"):
+            rows = [[value / ENERGY_UNIT for value in row] for row in arc[f"energy_vdd_{edge}"]]
+            lines += _table(f"{edge}_power", energy, slews, loads, rows, 8)
+        lines += ["      }"]
+    lines += ["    }", "  }"]
+    return lines
