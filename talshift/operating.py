@@ -69,20 +69,22 @@ def _name(net):
 
 
 def deck(header_lines, netlist, cell, ports, devices, states, held=None):
-    """Operating points of the cell in each state: {state: {port: volts}} with POC and VSS at 0."""
+    """Operating points of the cell in each state: {state: {port: volts}}, every state naming the same ports,
+    with POC and VSS at 0."""
     nets = sorted({net for device in devices for net in (device.d, device.g, device.s, device.b)})
     lines = [f"* {cell} operating points", header_lines, f'.include "{Path(netlist).resolve()}"',
              f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvss vss 0 0", "vpoc poc 0 0",
              "cload y 0 10f"]
     first = next(iter(states.values()))
-    for port in ("A", "VDD", "IOVDD"):
+    driven = list(first)
+    for port in driven:
         lines.append(f"v{port.lower()} {port.lower()} 0 {first[port]:.6g}")
     if held:
         lines.append(".nodeset " + " ".join(f"v({_node(net, ports)})={volts:.6g}" for net, volts in held.items()))
     lines += [".control", "set num_threads=1"]
     expected = []
     for state, levels in states.items():
-        for port in ("A", "VDD", "IOVDD"):
+        for port in driven:
             lines.append(f"alter v{port.lower()} dc={levels[port]:.6g}")
         lines.append("op")
         for net in nets:
