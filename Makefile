@@ -42,7 +42,7 @@ $(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift
 	$(PYTHON) -m talshift characterise --out build
 
 build/gds/abut_central.gds build/cells/abut_central.spice &: build/gds/lsup_x1.gds build/gds/lsdn_x1.gds \
-		build/gds/pitch_filler.gds talshift/array.py
+		build/gds/iso_lo_x1.gds build/gds/iso_hi_x1.gds build/gds/pitch_filler.gds talshift/array.py
 	$(PYTHON) -m talshift array abut_central --out build
 
 $(FRAME) &: $(FRAME_SOURCES)

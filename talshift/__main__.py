@@ -54,7 +54,7 @@ def layout(name, out):
     print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
-ARRAYS = {"abut_central": ["lsup_x1", "lsdn_x1", "pitch_filler"]}
+ARRAYS = {"abut_central": ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1", "pitch_filler"]}
 
 
 def array(name, out):
@@ -98,13 +98,19 @@ def characterise_library(out):
         tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
         gates = {cell: gate_table([job for job in at if job.cell == cell], corner, cell) for cell in GATES}
         filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
-        array_poc = sum(tables[name]["capacitance"]["POC"] if name in tables else filler_poc for name, _ in order)
+        measured_tables = {**tables, **gates}
+        array_poc = sum(measured_tables[name]["capacitance"]["POC"] if name in measured_tables else filler_poc
+                        for name, _ in order)
         signals = {}
         for index, (name, _) in enumerate(order):
-            if name in tables:
-                up = "Y" in CELLS[name].iovdd_pins
-                signals[f"A_{index}"] = ("input", tables[name]["capacitance"]["A"], "VDD" if up else "IOVDD")
-                signals[f"Y_{index}"] = ("output", 0.0, "IOVDD" if up else "VDD")
+            if name not in measured_tables:
+                continue
+            for signal in CELLS[name].signals:
+                power = "IOVDD" if signal in CELLS[name].iovdd_pins else "VDD"
+                if signal == "Y":
+                    signals[f"Y_{index}"] = ("output", 0.0, power)
+                else:
+                    signals[f"{signal}_{index}"] = ("input", measured_tables[name]["capacitance"][signal], power)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
         cells += [passive_cell("pitch_filler", area, filler_poc),
