@@ -1,0 +1,76 @@
+iso_hi_x1
+=========
+
+iso_hi_x1 clamps a signal that enters the core from a domain that may be off.
+Y = A | ISO, and ISO is active high. While ISO is asserted Y is held high
+whatever A does, including a floating A anywhere between the rails. All pins
+are at VDD level and leave at the core edge.
+
+Ports
+-----
+
+=======  =========  ===========  ==========================================
+port     direction  level        use
+=======  =========  ===========  ==========================================
+A        input      VDD          data from the domain that may be off
+ISO      input      VDD          isolation enable, active high
+Y        output     VDD          to the core
+IOVDD    inout      3.3 V        supply track, Metal4 (passed on)
+VDD      inout      1.2 V        supply track, Metal4
+VSS      inout      0 V          strap track, Metal4
+POC      input      IOVDD        passed on, not used
+=======  =========  ===========  ==========================================
+
+All three signal pins are Metal2 stubs at the core edge (y = 11.85 um). The
+Liberty files mark the cell with ``is_isolation_cell``, ISO with
+``isolation_cell_enable_pin`` and A with ``isolation_cell_data_pin``.
+
+Circuit
+-------
+
+A NOR2 of A and ISO makes Y_N, and an output inverter drives Y. The ISO PMOS
+sits at the VDD end of the NOR's series PMOS stack. While ISO is high that
+device is off, so the stack is open and an A at VDD/2 draws no crossbar
+current through it. Y_N is then held at VSS by the ISO NMOS. The series PMOS
+are 1.1 um wide to make up for the stack.
+
+================  ==============  ==========  ============  =======
+device            model           W (um)      L (um)        fingers
+================  ==============  ==========  ============  =======
+nor_iso_p         sg13_lv_pmos    1.1         0.13          1
+nor_a_p           sg13_lv_pmos    1.1         0.13          1
+nor_a_n           sg13_lv_nmos    0.5         0.13          1
+nor_iso_n         sg13_lv_nmos    0.5         0.13          1
+output_n          sg13_lv_nmos    0.7         0.13          1
+output_p          sg13_lv_pmos    1.1         0.13          1
+================  ==============  ==========  ============  =======
+
+Layout
+------
+
+``talshift.layouts.render_iso`` draws iso_hi_x1 exactly as iso_lo_x1, from the
+core-side lv rows, with shared gate lines one Metal2 pitch from their
+diffusion and gate contacts below the N row. STACK is a shared diffusion
+and needs no wire, and Y_N drops on Metal2 to a Metal1 track in the empty
+pad-side half. A, ISO and Y rise on Metal2 to their pins at the core edge.
+
+Sign-off results, from ``signoff run signoff/talshift.toml`` on 2026-12-22:
+
+=========================  =====================================================
+check                      result
+=========================  =====================================================
+drc                        no violation (density and antenna rules not run)
+lvs                        6 devices and 7 ports match
+lef, original              pass
+logic, liberty, arcs       pass at the three corners
+iso_hi_x1_clamp_level      2.6e-07 of VDD (at most 0.1, slow worst), with ISO
+                           asserted and A at 0, VDD/2 and VDD
+iso_hi_x1_clamp_current    0.68 nA (at most 1 uA, slow worst) in the same states
+height                     11.85 um
+=========================  =====================================================
+
+Stick description
+-----------------
+
+.. include:: iso_hi_x1_stick.txt
+   :literal:
