@@ -22,7 +22,8 @@ CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
 MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(MODELLED:%=build/characterise/%.json)
 
-DATASHEETS = build/doc/datasheets/lsup_x1.rst build/doc/datasheets/lsup_x1_delay.png
+DATASHEETS = build/doc/datasheets/lsup_x1.rst build/doc/datasheets/lsup_x1_delay.png \
+	build/doc/datasheets/lsdn_x1.rst build/doc/datasheets/lsdn_x1_delay.png
 
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(DATASHEETS)
 
@@ -34,6 +35,15 @@ build/doc/datasheets/lsup_x1.rst: build/characterise/lsup_x1.json build/compare/
 
 build/doc/datasheets/lsup_x1_delay.png: build/characterise/lsup_x1.json doc/datasheets/plot_delay.py
 	$(PYTHON) doc/datasheets/plot_delay.py
+
+build/compare/lsdn_x1.json: build/extracted/lsdn_x1.spice benches/compare.py
+	PYTHONPATH=. $(PYTHON) benches/compare.py --cell lsdn_x1
+
+build/doc/datasheets/lsdn_x1.rst: build/characterise/lsdn_x1.json build/compare/lsdn_x1.json talshift/datasheet.py
+	$(PYTHON) -m talshift.datasheet --cell lsdn_x1
+
+build/doc/datasheets/lsdn_x1_delay.png: build/characterise/lsdn_x1.json doc/datasheets/plot_delay.py
+	$(PYTHON) doc/datasheets/plot_delay.py --cell lsdn_x1
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/talshift.toml $*

@@ -29,13 +29,28 @@ STEP_PS = 2.0
 NODES = {
     "lsup_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
     "sg13g2_LevelUp": {"I": "a", "O": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0"},
+    "lsdn_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
 }
+
+# sg13g2_LevelDown is left out because the dantenna diode of its secondary protection stops this deck's
+# transient at every corner (timestep too small)
+KITS = {"lsup_x1": ["sg13g2_LevelUp"], "lsdn_x1": []}
+
+# cells whose A swings to IOVDD and Y to VDD
+DOWN = {"lsdn_x1"}
+
 EDGES = ("rise", "fall")
 STATES = ("a0", "a1")
 SUPPLIES = ("vdd", "iovdd")
+STANDBY = [f"{supply}_{state}" for state in STATES for supply in SUPPLIES]
 MEASURED = (["tplh", "tphl"]
             + [f"{name}_{edge}" for edge in EDGES for name in ("start", "end", "avg", "max", "min")]
-            + [f"{supply}_{state}" for state in STATES for supply in SUPPLIES])
+            + STANDBY)
+MEASURED_DOWN = ["tplh", "tphl", "threshold"] + STANDBY
+
+
+def measured(cell):
+    return MEASURED_DOWN if cell in DOWN else MEASURED
 
 
 class BenchError(Exception):
@@ -61,9 +76,11 @@ def deck(cell, netlist, ports, corner):
     vdd, vddio = corner["vdd"], corner["vddio"]
     ramp = SLEW_NS / 0.6
     rise, fall = RISE_NS, RISE_NS + EDGE_NS
-    half_in, half_out = vdd / 2, vddio / 2
+    down = cell in DOWN
+    swing = vddio if down else vdd
+    half_in, half_out = swing / 2, (vdd if down else vddio) / 2
     lines = [
-        f"* {cell} edges, contention and standby at {corner['name']}",
+        f"* {cell} edges, {'input threshold' if down else 'contention'} and standby at {corner['name']}",
         f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
         f".lib {root}/cornerRES.lib res_typ",
@@ -74,7 +91,7 @@ def deck(cell, netlist, ports, corner):
         f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
         f"vvdd vdd 0 {vdd:g}",
         f"viovdd iovdd 0 {vddio:g}",
-        f"va a 0 dc 0 pwl(0 0 {rise:g}n 0 {rise + ramp:.6g}n {vdd:g} {fall:g}n {vdd:g} {fall + ramp:.6g}n 0)",
+        f"va a 0 dc 0 pwl(0 0 {rise:g}n 0 {rise + ramp:.6g}n {swing:g} {fall:g}n {swing:g} {fall + ramp:.6g}n 0)",
         f"cload y 0 {LOAD_F:g}",
         "",
         ".control",
@@ -82,15 +99,24 @@ def deck(cell, netlist, ports, corner):
     ]
 
     # standby
-    for state, level in zip(STATES, (0.0, vdd)):
+    for state, level in zip(STATES, (0.0, swing)):
         lines += [f"alter va dc={level:g}", "op"]
         lines += [f"let {supply}_{state} = -i(v{supply})" for supply in SUPPLIES]
         lines += [f"print {' '.join(f'{supply}_{state}' for supply in SUPPLIES)}"]
 
+    # input threshold
+    if down:
+        lines += [f"dc va 0 {swing:g} 1m", f"meas dc threshold when v(y)={half_out:g} rise=1"]
+
     # edges
-    lines += ["alter va dc=0", f"tran {STEP_PS:g}p {fall + EDGE_NS:g}n", "let drawn = -i(viovdd)",
-              f"meas tran tplh trig v(a) val={half_in:g} rise=1 targ v(y) val={half_out:g} rise=1",
-              f"meas tran tphl trig v(a) val={half_in:g} fall=1 targ v(y) val={half_out:g} fall=1"]
+    lines += ["alter va dc=0", f"tran {STEP_PS:g}p {fall + EDGE_NS:g}n"] + ([] if down else ["let drawn = -i(viovdd)"])
+    lines += [f"meas tran tplh trig v(a) val={half_in:g} rise=1 targ v(y) val={half_out:g} rise=1",
+             f"meas tran tphl trig v(a) val={half_in:g} fall=1 targ v(y) val={half_out:g} fall=1"]
+    if down:
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    # contention
     for edge, end in zip(EDGES, (0.9 * vddio, 0.1 * vddio)):
         window = f"from=$&start_{edge} to=$&end_{edge}"
         lines += [f"meas tran start_{edge} when v(a)={half_in:g} {edge}=1",
@@ -105,11 +131,11 @@ def deck(cell, netlist, ports, corner):
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
-def parse(text, where):
+def parse(text, where, names=MEASURED):
     found = {}
     for name, value in VALUE.findall(text):
         name = name.lower()
-        if name not in MEASURED:
+        if name not in names:
             continue
         if name in found:
             raise BenchError(f"{where}: {name} is printed twice")
@@ -120,7 +146,7 @@ def parse(text, where):
         if not math.isfinite(number):
             raise BenchError(f"{where}: {name} = {value} is not a number")
         found[name] = number
-    missing = [name for name in MEASURED if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{where}: no value for {', '.join(missing)}")
     return found
@@ -131,15 +157,18 @@ def largest(first, second):
     return first if abs(first) >= abs(second) else second
 
 
-def figures(values):
+def figures(values, down=False):
     result = {"tplh": values["tplh"], "tphl": values["tphl"], "dcd": values["tphl"] - values["tplh"]}
-    for edge in EDGES:
-        window = values[f"end_{edge}"] - values[f"start_{edge}"]
-        if window <= 0:
-            raise BenchError(f"the {edge} edge ends before it starts ({window:.3g} s)")
-        result[f"window_{edge}"] = window
-        result[f"iovdd_avg_{edge}"] = values[f"avg_{edge}"]
-        result[f"iovdd_peak_{edge}"] = largest(values[f"max_{edge}"], values[f"min_{edge}"])
+    if down:
+        result["threshold"] = values["threshold"]
+    else:
+        for edge in EDGES:
+            window = values[f"end_{edge}"] - values[f"start_{edge}"]
+            if window <= 0:
+                raise BenchError(f"the {edge} edge ends before it starts ({window:.3g} s)")
+            result[f"window_{edge}"] = window
+            result[f"iovdd_avg_{edge}"] = values[f"avg_{edge}"]
+            result[f"iovdd_peak_{edge}"] = largest(values[f"max_{edge}"], values[f"min_{edge}"])
     for state in STATES:
         for supply in SUPPLIES:
             result[f"standby_{supply}_{state}"] = values[f"{supply}_{state}"]
@@ -170,7 +199,7 @@ def run(job):
     try:
         if done.returncode or errors:
             raise BenchError(f"{where}: ngspice failed (exit {done.returncode}){': ' + errors[0] if errors else ''}")
-        result = figures(parse(done.stdout, where))
+        result = figures(parse(done.stdout, where, measured(cell)), cell in DOWN)
     except BenchError as error:
         kept = Path(failed) / f"{cell}_{corner['name']}"
         kept.parent.mkdir(parents=True, exist_ok=True)
@@ -183,7 +212,7 @@ def run(job):
 
 
 UNITS = {"tplh": ("ns", 1e9), "tphl": ("ns", 1e9), "dcd": ("ns", 1e9), "window": ("ns", 1e9),
-         "iovdd": ("ua", 1e6), "standby": ("pa", 1e12)}
+         "iovdd": ("ua", 1e6), "standby": ("pa", 1e12), "threshold": ("v", 1.0)}
 
 
 def printed(cell, corner, result):
@@ -196,17 +225,21 @@ def printed(cell, corner, result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="compare.py")
-    parser.add_argument("--netlist", default="build/extracted/lsup_x1.spice")
+    parser.add_argument("--cell", choices=sorted(KITS), default="lsup_x1")
+    parser.add_argument("--netlist", help="extracted netlist, build/extracted/CELL.spice unless given")
     parser.add_argument("--limits", default="signoff/talshift.limits.toml")
-    parser.add_argument("--out", default="build/compare/lsup_x1.json")
+    parser.add_argument("--out", help="results, build/compare/CELL.json unless given")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
+    args.netlist = args.netlist or f"build/extracted/{args.cell}.spice"
+    args.out = args.out or f"build/compare/{args.cell}.json"
 
     try:
         if not os.environ.get("PDK_ROOT"):
             raise BenchError("PDK_ROOT is not set")
         corners = read_corners(args.limits)
-        netlists = {"lsup_x1": args.netlist, "sg13g2_LevelUp": Path(os.environ["PDK_ROOT"], KIT_NETLIST)}
+        netlists = {args.cell: args.netlist}
+        netlists.update({kit: Path(os.environ["PDK_ROOT"], KIT_NETLIST) for kit in KITS[args.cell]})
         failed = Path(args.out).parent / "failed"
         jobs = [(cell, netlist, corner, failed) for corner in corners for cell, netlist in netlists.items()]
         with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:

@@ -9,6 +9,9 @@ from liberty.parser import parse_liberty
 
 CELL = "lsup_x1"
 KIT = "sg13g2_LevelUp"
+DOWN = "lsdn_x1"
+DOWN_KIT = "sg13g2_LevelDown"
+KITS = {CELL: KIT, DOWN: None}
 PAD = "sg13g2_IOPadOut4mA"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_io/lib"
 
@@ -33,7 +36,21 @@ ROWS = [
     ("standby_iovdd_a0", "IOVDD standby current, A low", "pA"),
     ("standby_iovdd_a1", "IOVDD standby current, A high", "pA"),
 ]
-SCALE = {"ns": 1e9, "uA": 1e6, "pA": 1e12}
+DOWN_ROWS = [
+    ("tplh", "tpLH", "ns"),
+    ("tphl", "tpHL", "ns"),
+    ("dcd", "duty-cycle distortion", "ns"),
+    ("threshold", "input threshold", "V"),
+    ("energy_vdd_rise", "VDD internal energy, rising edge", "fJ"),
+    ("energy_vdd_fall", "VDD internal energy, falling edge", "fJ"),
+    ("energy_iovdd_rise", "IOVDD internal energy, rising edge", "fJ"),
+    ("energy_iovdd_fall", "IOVDD internal energy, falling edge", "fJ"),
+    ("standby_vdd_a0", "VDD standby current, A low", "pA"),
+    ("standby_vdd_a1", "VDD standby current, A high", "pA"),
+    ("standby_iovdd_a0", "IOVDD standby current, A low", "pA"),
+    ("standby_iovdd_a1", "IOVDD standby current, A high", "pA"),
+]
+SCALE = {"ns": 1e9, "uA": 1e6, "pA": 1e12, "fJ": 1e15, "V": 1.0}
 
 
 class DatasheetError(Exception):
@@ -94,7 +111,7 @@ def table_point(table, slew, load, where, shape):
     return number(table[slew][load], f"{where} [{slew}][{load}]")
 
 
-def characterised_figures(path):
+def characterised_figures(path, cell=CELL):
     data = read_json(path)
     where = str(path)
     slews, loads = grid(data, "slews_ns", where), grid(data, "loads_pf", where)
@@ -102,7 +119,7 @@ def characterised_figures(path):
     slew, load = grid_index(slews, SLEW_NS, "input slew (ns)"), grid_index(loads, LOAD_PF, "load (pF)")
     fastest = slews.index(min(slews))
     heaviest = loads.index(max(loads))
-    run = "talshift.characterise in make, on build/extracted/lsup_x1.spice"
+    run = f"talshift.characterise in make, on build/extracted/{cell}.spice"
 
     corners = {}
     for name, corner in field(data, "corners", where).items():
@@ -114,8 +131,13 @@ def characterised_figures(path):
             delay = field(corner, f"delay_{edge}", at)
             values[f"delay_{edge}"] = table_point(delay, slew, load, f"{at}: delay_{edge}", shape)
             values[f"pad_delay_{edge}"] = table_point(delay, fastest, heaviest, f"{at}: delay_{edge}", shape)
-            energy = field(corner, f"energy_iovdd_{edge}", at)
-            values[f"energy_iovdd_{edge}"] = table_point(energy, slew, load, f"{at}: energy_iovdd_{edge}", shape)
+            for supply in ("iovdd", "vdd"):
+                key = f"energy_{supply}_{edge}"
+                values[key] = table_point(field(corner, key, at), slew, load, f"{at}: {key}", shape)
+        rise, fall = (field(corner, f"delay_{edge}", at) for edge in EDGES)
+        values["slew_delays"] = [(slews[row], table_point(rise, row, load, f"{at}: delay_rise", shape),
+                                  table_point(fall, row, load, f"{at}: delay_fall", shape))
+                                 for row in range(len(slews))]
         leakage = field(corner, "leakage", at)
         for state, label in STATES.items():
             powers = field(leakage, state, f"{at}: leakage")
@@ -130,30 +152,37 @@ def characterised_figures(path):
     return corners, grid_points, run
 
 
+STANDBY = [f"standby_{supply}_{state}" for state in STATES.values() for supply in ("vdd", "iovdd")]
 COMPARED = (["tplh", "tphl", "dcd"]
             + [f"{kind}_{edge}" for edge in EDGES for kind in ("window", "iovdd_avg", "iovdd_peak")]
-            + [f"standby_{supply}_{state}" for state in STATES.values() for supply in ("vdd", "iovdd")])
+            + STANDBY)
+DOWN_COMPARED = ["tplh", "tphl", "dcd", "threshold"] + STANDBY
 
 
-def compared_figures(path):
+def compared_figures(path, cell=CELL):
     data = read_json(path)
     where = str(path)
     for key, wanted in (("load_pf", LOAD_PF), ("slew_ns", SLEW_NS)):
         value = number(field(data, key, where), f"{where}: {key}")
         if not math.isclose(value, wanted, rel_tol=1e-6):
             raise DatasheetError(f"{where}: {key} is {value:g}, the datasheet is written at {wanted:g}")
-    run = "benches/compare.py in make, on the same netlist and the kit's sg13g2_io netlist"
+    kit = KITS[cell]
+    if kit:
+        run = "benches/compare.py in make, on the same netlist and the kit's sg13g2_io netlist"
+    else:
+        run = f"benches/compare.py --cell {cell} in make, on the same netlist"
     corners = {}
     for corner, values in field(data, "corners", where).items():
         at = f"{where}: corners: {corner}"
         corners[corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
         corners[corner]["process"] = str(field(values, "process", at))
     cells = {}
-    for cell in (CELL, KIT):
-        cells[cell] = {}
-        for corner, values in field(field(data, "cells", where), cell, where).items():
-            at = f"{where}: {cell} at {corner}"
-            cells[cell][corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in COMPARED}
+    keys = COMPARED if kit else DOWN_COMPARED
+    for name in (cell, kit) if kit else (cell,):
+        cells[name] = {}
+        for corner, values in field(field(data, "cells", where), name, where).items():
+            at = f"{where}: {name} at {corner}"
+            cells[name][corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in keys}
     return cells, run, corners
 
 
@@ -197,19 +226,24 @@ def kit_pad_delays(path, cell=PAD, load_pf=PAD_LOAD_PF):
     return delays
 
 
+def same_corner(corner, values, compared, cells):
+    theirs, _, conditions = compared
+    for cell in cells:
+        if corner not in theirs[cell]:
+            raise DatasheetError(f"the comparison run has no {cell} at {corner}")
+    if corner not in conditions or any(not math.isclose(conditions[corner][key], values[key], abs_tol=1e-9)
+                                       for key in ("vdd", "vddio", "temp")):
+        raise DatasheetError(f"the two runs disagree on the conditions of {corner}")
+
+
 def figures(characterised, compared):
     """Per corner, each figure of each cell as (value in SI units, name of its run)."""
     ours = characterised[0]
-    theirs, _, conditions = compared
+    theirs = compared[0]
     characterised_run, compared_run = "characterisation", "comparison"
     result = {}
     for corner, values in ours.items():
-        for cell in (CELL, KIT):
-            if corner not in theirs[cell]:
-                raise DatasheetError(f"the comparison run has no {cell} at {corner}")
-        if corner not in conditions or any(not math.isclose(conditions[corner][key], values[key], abs_tol=1e-9)
-                                           for key in ("vdd", "vddio", "temp")):
-            raise DatasheetError(f"the two runs disagree on the conditions of {corner}")
+        same_corner(corner, values, compared, (CELL, KIT))
         bench, kit = theirs[CELL][corner], theirs[KIT][corner]
         rows = {"tplh": {CELL: (values["delay_rise"], characterised_run)},
                 "tphl": {CELL: (values["delay_fall"], characterised_run)}}
@@ -220,6 +254,20 @@ def figures(characterised, compared):
         for key, row in rows.items():
             value = abs(kit[key]) if key.startswith("standby") else kit[key]
             row[KIT] = (value, compared_run)
+        result[corner] = rows
+    return result
+
+
+def down_figures(characterised, compared):
+    """Per corner, each figure of lsdn_x1 as (value in SI units, name of its run)."""
+    result = {}
+    for corner, values in characterised[0].items():
+        same_corner(corner, values, compared, (DOWN,))
+        bench = compared[0][DOWN][corner]
+        rows = {"tplh": (values["delay_rise"], "characterisation"), "tphl": (values["delay_fall"], "characterisation"),
+                "dcd": (bench["dcd"], "comparison"), "threshold": (bench["threshold"], "comparison")}
+        for key in ["energy_vdd_rise", "energy_vdd_fall", "energy_iovdd_rise", "energy_iovdd_fall"] + STANDBY:
+            rows[key] = (values[key], "characterisation")
         result[corner] = rows
     return result
 
@@ -240,10 +288,14 @@ def window_share(characterised, compared, corner):
 
 def show(value, unit):
     value *= SCALE[unit]
-    if unit == "ns":
+    if value == 0:
+        return "0"
+    if unit in ("ns", "V"):
         return f"{value:.3f}"
     if unit == "uA":
         return f"{value:.0f}"
+    if unit == "fJ":
+        return f"{value:.2f}"
     digits = next((places for places, floor in ((0, 100), (1, 10), (2, 1)) if abs(value) >= floor), 3)
     return f"{value:.{digits}f}"
 
@@ -260,6 +312,12 @@ def rst_table(header, rows):
 
 def heading(text, mark):
     return f"{text}\n{mark * len(text)}\n"
+
+
+def conditions_table(ours, conditions):
+    return rst_table(["corner", "process", "VDD (V)", "IOVDD (V)", "temperature (C)"],
+                     [[name, conditions[name]["process"], f"{values['vdd']:.2f}", f"{values['vddio']:.2f}",
+                       f"{values['temp']:g}"] for name, values in ours.items()])
 
 
 def render(characterised, compared, kit_pads, sources):
@@ -285,9 +343,7 @@ def render(characterised, compared, kit_pads, sources):
         "stands beside it, read in place from the kit's netlist and simulated by the same testbench.",
         "",
         heading("Conditions", "-"),
-        rst_table(["corner", "process", "VDD (V)", "IOVDD (V)", "temperature (C)"],
-                  [[name, conditions[name]["process"], f"{ours[name]['vdd']:.2f}", f"{ours[name]['vddio']:.2f}",
-                    f"{ours[name]['temp']:g}"] for name in corners]),
+        conditions_table(ours, conditions),
         "Delays run from 50% of VDD at A to 50% of IOVDD at Y. The input is a straight ramp whose slew is "
         f"given from 20% to 80%. Unless stated otherwise, Y carries {load_ff:g} fF and the input slew is "
         f"{points['slew_ns']:g} ns, which is a point of the characterisation grid, so no figure is interpolated.",
@@ -370,31 +426,140 @@ def render(characterised, compared, kit_pads, sources):
     return "\n".join(parts)
 
 
+def render_down(characterised, compared, sources):
+    ours, points, characterised_run = characterised
+    _, compared_run, conditions = compared
+    table = down_figures(characterised, compared)
+    corners = list(ours)
+    typical = next((name for name in corners if name.startswith("typ")), corners[0])
+    load_ff = points["load_pf"] * 1e3
+
+    parts = [
+        f".. generated by talshift.datasheet from {sources[0]} ({characterised_run}) and {sources[1]} "
+        f"({compared_run}); edits are overwritten",
+        "",
+        heading(f"{DOWN} datasheet", "="),
+        f"{DOWN} is a level shifter with Y = A. It takes A from the pad supply IOVDD (3.3 V) down to Y on the "
+        "core supply VDD (1.2 V). A thick-oxide inverter on VDD makes A_N, and an lv inverter on VDD drives Y. "
+        "A has its pin under the ``padres`` pin of ``sg13g2_IOPadAnalog``, so the cell reads the pad through the "
+        "pad's own series resistor. Ports, circuit and device sizes are described in doc/cells/lsdn_x1.rst.",
+        "",
+        f"Every figure of {DOWN} is simulated on its extracted netlist. The kit's own down shifter {DOWN_KIT} is "
+        "not shown beside it, because the dantenna diode of its secondary protection makes ngspice abort the "
+        "transient of the same testbench at every corner (timestep too small).",
+        "",
+        heading("Conditions", "-"),
+        conditions_table(ours, conditions),
+        "Delays run from 50% of IOVDD at A to 50% of VDD at Y. The input is a straight ramp from 0 V to IOVDD "
+        f"whose slew is given from 20% to 80%. Unless stated otherwise, Y carries {load_ff:g} fF and the input "
+        f"slew is {points['slew_ns']:g} ns, which is a point of the characterisation grid, so no figure is "
+        "interpolated.",
+        "",
+        "The duty-cycle distortion is tpHL minus tpLH, so it is positive when the falling edge is the slower one. "
+        "The input threshold is the voltage of A at which Y crosses 50% of VDD in a DC sweep. The internal energy "
+        "of an edge is the energy drawn from a supply from just before that edge to just before the next, less "
+        "the leakage over that time and, for VDD on a rising edge, less the energy that charges the load. "
+        "Standby currents are DC operating points with A held at 0 V or at IOVDD, and their magnitude is given.",
+        "",
+        heading("Runs", "-"),
+        "Each figure names the run that made it.",
+        "",
+        rst_table(["run", "source"], [["characterisation", characterised_run], ["comparison", compared_run]]),
+    ]
+
+    for corner in corners:
+        rows = []
+        for key, label, unit in DOWN_ROWS:
+            value, run = table[corner][key]
+            rows.append([label, show(value, unit), run, unit])
+        parts += [heading(corner, "-"), rst_table(["figure", DOWN, "run", "unit"], rows)]
+
+    # threshold share of the distortion at the datasheet slew
+    vddio = ours[typical]["vddio"]
+    threshold, dcd = table[typical]["threshold"][0], table[typical]["dcd"][0]
+    if not 0 < threshold < vddio / 2:
+        raise DatasheetError(f"the input threshold at {typical} is {threshold:.3g} V, not between 0 V and 50% of "
+                             "IOVDD")
+    early = (vddio / 2 - threshold) / vddio * points["slew_ns"] * 1e-9 / 0.6
+    parts += [
+        heading("Duty-cycle distortion", "-"),
+        "The input threshold lies near VDD/2, well below the 50% point of the IOVDD swing from which the delays "
+        f"are measured, so a rising input reaches it early and a falling input late. At {typical} the threshold "
+        f"is {threshold:.3f} V, and a {points['slew_ns']:g} ns input ramp crosses it {show(early, 'ns')} ns "
+        "before its 50% point on a rising edge and as long after it on a falling edge. That accounts for "
+        f"{show(2 * early, 'ns')} ns of the {show(dcd, 'ns')} ns of duty-cycle distortion. The rest comes from "
+        "the input inverter, whose hv NMOS pulls A_N low with the full IOVDD swing on its gate while its hv PMOS "
+        "pulls A_N high with no more than VDD of gate drive.",
+        "",
+        "The threshold's share grows with the input slew. The table gives both delays and the distortion at "
+        f"every input slew of the characterisation grid, with Y at {load_ff:g} fF (characterisation run).",
+        "",
+    ]
+    rows, worst = [], None
+    for corner in corners:
+        for slew, rise, fall in sorted(ours[corner]["slew_delays"]):
+            rows.append([corner, f"{slew:g}", show(rise, "ns"), show(fall, "ns"), show(fall - rise, "ns")])
+            if worst is None or fall - rise > worst[0]:
+                worst = (fall - rise, corner, slew)
+    parts.append(rst_table(["corner", "input slew (ns)", "tpLH (ns)", "tpHL (ns)", "distortion (ns)"], rows))
+    text = (f"The largest distortion of the grid is {show(worst[0], 'ns')} ns, at {worst[1]} with a {worst[2]:g} ns "
+            "input.")
+    if any(rise < 0 for corner in corners for _, rise, _ in ours[corner]["slew_delays"]):
+        text += " A negative tpLH means that Y has risen before A reaches 50% of IOVDD."
+    parts += [text, ""]
+
+    energy = table[typical]["energy_vdd_rise"][0] + table[typical]["energy_vdd_fall"][0]
+    parts += [
+        heading("Supplies", "-"),
+        f"IOVDD reaches no device of {DOWN} and passes over the cell as a supply track only. Its standby current "
+        "is therefore zero, and its internal energy is the charge of the wiring capacitance between A and the "
+        "IOVDD track, drawn on a falling edge of A and returned on a rising one. The VDD energy of a rising edge "
+        "is negative for a similar reason, because A couples charge into VDD through the gate of the input PMOS "
+        "and the wiring, and the falling edge draws it back. Only the sum of both edges, "
+        f"{show(energy, 'fJ')} fJ from VDD at {typical}, is the internal energy of a full cycle.",
+        "",
+        heading("Delay against load", "-"),
+        ".. figure:: lsdn_x1_delay.png",
+        "",
+        f"   Delay from A to Y against the load on Y at an input slew of {points['slew_ns']:g} ns, rising and "
+        "falling, at each corner (characterisation run).",
+        "",
+    ]
+    return "\n".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m talshift.datasheet")
-    parser.add_argument("--characterised", default="build/characterise/lsup_x1.json")
-    parser.add_argument("--compared", default="build/compare/lsup_x1.json")
-    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files")
-    parser.add_argument("--out", default="build/doc/datasheets/lsup_x1.rst")
+    parser.add_argument("--cell", choices=sorted(KITS), default=CELL)
+    parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
+    parser.add_argument("--compared", help="build/compare/CELL.json unless given")
+    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files, for lsup_x1")
+    parser.add_argument("--out", help="build/doc/datasheets/CELL.rst unless given")
     args = parser.parse_args(argv)
+    cell = args.cell
+    sources = (args.characterised or f"build/characterise/{cell}.json", args.compared or f"build/compare/{cell}.json")
 
     try:
-        folder = args.kit_liberty
-        if folder is None:
-            if not os.environ.get("PDK_ROOT"):
-                raise DatasheetError("PDK_ROOT is not set")
-            folder = Path(os.environ["PDK_ROOT"], KIT_LIBERTY)
-        characterised = characterised_figures(args.characterised)
-        compared = compared_figures(args.compared)
-        kit_pads = {corner: kit_pad_delays(Path(folder, f"sg13g2_io_{corner}.lib")) for corner in characterised[0]}
-        text = render(characterised, compared, kit_pads, (args.characterised, args.compared))
+        characterised = characterised_figures(sources[0], cell)
+        compared = compared_figures(sources[1], cell)
+        if cell == DOWN:
+            text = render_down(characterised, compared, sources)
+        else:
+            folder = args.kit_liberty
+            if folder is None:
+                if not os.environ.get("PDK_ROOT"):
+                    raise DatasheetError("PDK_ROOT is not set")
+                folder = Path(os.environ["PDK_ROOT"], KIT_LIBERTY)
+            kit_pads = {corner: kit_pad_delays(Path(folder, f"sg13g2_io_{corner}.lib"))
+                        for corner in characterised[0]}
+            text = render(characterised, compared, kit_pads, sources)
     except DatasheetError as error:
-        sys.exit(f"datasheet of {CELL}: {error}")
+        sys.exit(f"datasheet of {cell}: {error}")
 
-    out = Path(args.out)
+    out = Path(args.out or f"build/doc/datasheets/{cell}.rst")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    print(f"datasheet of {CELL} written to {out}")
+    print(f"datasheet of {cell} written to {out}")
 
 
 if __name__ == "__main__":

@@ -11,14 +11,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.compare import BenchError, figures as bench_figures, largest, parse, run
-from talshift.datasheet import (CELL, KIT, DatasheetError, characterised_figures, compared_figures, figures,
-                                grid_index, kit_pad_delays, read_json, render)
+from benches.compare import MEASURED_DOWN, BenchError, deck, figures as bench_figures, largest, parse, run
+from talshift.datasheet import (CELL, DOWN, DOWN_KIT, KIT, DatasheetError, characterised_figures, compared_figures,
+                                down_figures, figures, grid_index, kit_pad_delays, main, read_json, render,
+                                render_down)
 
 ROOT = Path(__file__).resolve().parents[1]
 CHARACTERISED = ROOT / "build/characterise/lsup_x1.json"
 COMPARED = ROOT / "build/compare/lsup_x1.json"
 EXTRACTED = ROOT / "build/extracted/lsup_x1.spice"
+DOWN_CHARACTERISED = ROOT / "build/characterise/lsdn_x1.json"
+DOWN_COMPARED = ROOT / "build/compare/lsdn_x1.json"
+DOWN_EXTRACTED = ROOT / "build/extracted/lsdn_x1.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
 KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/lib")
@@ -414,3 +418,267 @@ def test_standby_currents_by_a_dc_sweep(tmp_path, built):
                 value = table[SLOW][f"standby_{supply}_{state}"][cell][0]
                 expected = swept[f"{level}_{supply}{index}"]
                 assert abs(value - expected) <= max(0.1 * expected, 1e-12), (cell, supply, state, value, expected)
+
+
+# lsdn_x1 bench
+
+DOWN_PRINTED = {"tplh": 8.49e-11, "tphl": 4.87e-10, "threshold": 0.6005, "vdd_a0": 6.34e-11, "iovdd_a0": 0.0,
+                "vdd_a1": 2.99e-11, "iovdd_a1": -0.0}
+
+
+def test_down_bench_output_reads_back():
+    values = parse(bench_output(DOWN_PRINTED), "deck lsdn_x1 at typ", MEASURED_DOWN)
+    assert values == pytest.approx(DOWN_PRINTED)
+    result = bench_figures(values, down=True)
+    assert result["dcd"] == pytest.approx(4.87e-10 - 8.49e-11)
+    assert result["threshold"] == 0.6005
+    assert result["standby_vdd_a1"] == 2.99e-11
+    assert not any(key.startswith(("window", "iovdd_")) for key in result)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (bench_output({key: value for key, value in DOWN_PRINTED.items() if key != "threshold"}),
+     "no value for threshold"),
+    (bench_output(DOWN_PRINTED).replace("threshold           =  6.005000e-01", "threshold = failed"),
+     "threshold = failed is not a number"),
+    (bench_output(DOWN_PRINTED, extra="threshold = 5.9e-01\n"), "threshold is printed twice"),
+])
+def test_missing_garbled_or_repeated_threshold_fails(text, problem):
+    with pytest.raises(BenchError, match=f"deck lsdn_x1 at typ: {problem}"):
+        parse(text, "deck lsdn_x1 at typ", MEASURED_DOWN)
+
+
+def test_down_deck_swings_a_to_iovdd():
+    corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
+    text = deck(DOWN, Path("lsdn_x1.spice"), ["A", "Y", "IOVDD", "VDD", "VSS", "POC"], corner)
+    assert "xdut a y iovdd vdd 0 0 lsdn_x1" in text
+    assert " 1.08333n 3.3 21n 3.3 " in text and "alter va dc=3.3" in text
+    assert "trig v(a) val=1.65 rise=1 targ v(y) val=0.6 rise=1" in text
+    assert "trig v(a) val=1.65 fall=1 targ v(y) val=0.6 fall=1" in text
+    assert "meas dc threshold when v(y)=0.6 rise=1" in text
+    assert "drawn" not in text and "sg13g2_io" not in text
+
+
+def test_down_bench_runs_lsdn_x1_alone(tmp_path):
+    netlist = tmp_path / "lsdn_x1.spice"
+    netlist.write_text(".subckt lsdn_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    done = subprocess.run([sys.executable, "benches/compare.py", "--cell", DOWN, "--netlist", str(netlist), "--out",
+                           str(tmp_path / "compare.json")], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
+    assert done.returncode != 0
+    assert re.search(r"compare bench: deck lsdn_x1 at \w+: ngspice failed", done.stderr)
+    kept = sorted(path.name for path in (tmp_path / "failed").iterdir())
+    assert kept and all(name.startswith("lsdn_x1_") for name in kept)
+
+
+# lsdn_x1 datasheet inputs
+
+def compared_down():
+    cell = {"tplh": 8.5e-11, "tphl": 4.87e-10, "dcd": 4.02e-10, "threshold": 0.6, "standby_vdd_a0": 6.3e-11,
+            "standby_iovdd_a0": -0.0, "standby_vdd_a1": 3.0e-11, "standby_iovdd_a1": 0.0}
+    return {"date": "2026-12-22", "tool": "benches/compare.py", "core_minutes": 0.08, "load_pf": 0.01,
+            "slew_ns": 0.05, "corners": copy.deepcopy(CONDITIONS), "cells": {DOWN: {TYPICAL: cell}}}
+
+
+def down_runs(tmp_path, data=None, comparison=None):
+    ours = characterised_figures(write(tmp_path, "characterised.json", data or characterised()), DOWN)
+    theirs = compared_figures(write(tmp_path, "compared.json", comparison or compared_down()), DOWN)
+    return ours, theirs
+
+
+def test_down_datasheet_from_small_runs(tmp_path):
+    ours, theirs = down_runs(tmp_path)
+    table = down_figures(ours, theirs)[TYPICAL]
+    assert table["tplh"] == (pytest.approx(4e-10 * 1.05 * 1.01), "characterisation")
+    assert table["tphl"] == (pytest.approx(2e-9 * 1.05 * 1.01), "characterisation")
+    assert table["dcd"] == (4.02e-10, "comparison")
+    assert table["threshold"] == (0.6, "comparison")
+    assert table["energy_vdd_rise"][0] == pytest.approx(-8e-16 * 1.05 * 1.01)
+    assert table["energy_vdd_fall"][0] == pytest.approx(1.9e-14 * 1.05 * 1.01)
+    assert table["energy_iovdd_fall"][0] == pytest.approx(1e-12 * 1.05 * 1.01)
+    assert table["standby_vdd_a1"][0] == pytest.approx(4.8e-11 / 1.2)
+    assert table["standby_iovdd_a0"][0] == pytest.approx(3.3e-12 / 3.3)
+
+    text = render_down(ours, theirs, ("characterised.json", "compared.json"))
+    first = text.splitlines()[0]
+    assert first.startswith(".. generated by talshift.datasheet from characterised.json (talshift.characterise in make")
+    assert "build/extracted/lsdn_x1.spice" in first and "benches/compare.py --cell lsdn_x1 in make" in first
+    assert not re.search(r"\d{4}-\d{2}-\d{2}|core-minutes|core_minutes", text)
+    assert f"{DOWN_KIT} is not shown beside it" in text and KIT not in text
+    assert "lsdn_x1_delay.png" in text and "lsup_x1" not in text
+    # 0.05 ns over 60% of 3.3 V, from 0.6 V to 1.65 V
+    assert "crosses it 0.027 ns before its 50% point" in text and "accounts for 0.053 ns" in text
+
+
+def test_down_rows_name_their_runs(tmp_path):
+    text = render_down(*down_runs(tmp_path), ("characterised.json", "compared.json"))
+    rows = {line[:35].strip(): line.split() for line in text.splitlines() if line.startswith(("tp", "duty", "input"))}
+    assert rows["tpLH"][2] == "characterisation" and rows["tpHL"][2] == "characterisation"
+    assert rows["duty-cycle distortion"][3:] == ["comparison", "ns"]
+    assert rows["input threshold"][2:] == ["0.600", "comparison", "V"]
+
+
+def two_corners(order):
+    data = characterised()
+    slow = copy.deepcopy(data["corners"][TYPICAL])
+    slow["delay_fall"] = [[value * 3 for value in row] for row in slow["delay_fall"]]
+    data["corners"][SLOW] = slow
+    data["corners"] = {name: data["corners"][name] for name in order}
+    comparison = compared_down()
+    comparison["corners"][SLOW] = dict(CONDITIONS[TYPICAL], process="ss")
+    comparison["cells"][DOWN][SLOW] = dict(comparison["cells"][DOWN][TYPICAL])
+    return data, comparison
+
+
+@pytest.mark.parametrize("order", [(TYPICAL, SLOW), (SLOW, TYPICAL)])
+@pytest.mark.parametrize("slews", [SLEWS, list(reversed(SLEWS))])
+def test_largest_distortion_in_either_order(tmp_path, order, slews):
+    data, comparison = two_corners(order)
+    data["slews_ns"] = slews
+    for corner in data["corners"].values():
+        for key in [key for key in corner if key.startswith(("delay", "slew_", "energy"))]:
+            corner[key] = [[value * (1 + slew) / (1 + SLEWS[row]) for value in values]
+                           for row, (slew, values) in enumerate(zip(slews, corner[key]))]
+    text = render_down(*down_runs(tmp_path, data, comparison), ("characterised.json", "compared.json"))
+    # the fall at 0.2 ns, 0.01 pF: 3 * 2e-9 * 1.2 * 1.01, less the rise 4e-10 * 1.2 * 1.01
+    assert f"largest distortion of the grid is 6.787 ns, at {SLOW} with a 0.2 ns input" in text
+    table = [line.split() for line in text.splitlines() if line.startswith((TYPICAL, SLOW)) and "  0." in line]
+    assert [row[1] for row in table if row[0] == TYPICAL] == ["0.01", "0.05", "0.2"]
+
+
+def test_negative_delay_is_explained_only_when_present(tmp_path):
+    assert "negative tpLH" not in render_down(*down_runs(tmp_path), ("c.json", "d.json"))
+    data = characterised()
+    data["corners"][TYPICAL]["delay_rise"][2][1] = -3e-11
+    text = render_down(*down_runs(tmp_path, data), ("c.json", "d.json"))
+    assert "A negative tpLH means that Y has risen before A reaches 50% of IOVDD." in text
+    assert re.search(rf"{TYPICAL}\s+0.2\s+-0.030\s+2.424\s+2.454", text)
+
+
+def test_threshold_above_half_iovdd_fails(tmp_path):
+    comparison = compared_down()
+    comparison["cells"][DOWN][TYPICAL]["threshold"] = 1.7
+    with pytest.raises(DatasheetError, match="threshold at .* is 1.7 V"):
+        render_down(*down_runs(tmp_path, comparison=comparison), ("c.json", "d.json"))
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data["cells"][DOWN][TYPICAL].pop("threshold"), "has no threshold"),
+    (lambda data: data["cells"][DOWN][TYPICAL].__setitem__("threshold", "0.6V"), "threshold is not a number"),
+    (lambda data: data["cells"][DOWN][TYPICAL].__setitem__("dcd", None), "dcd is not a number"),
+    (lambda data: data["cells"].__setitem__(CELL, data["cells"].pop(DOWN)), "has no lsdn_x1"),
+    (lambda data: data.__setitem__("slew_ns", 0.2), "slew_ns is 0.2"),
+])
+def test_missing_or_garbled_down_comparison_fails(tmp_path, change, problem):
+    data = compared_down()
+    change(data)
+    with pytest.raises(DatasheetError, match=problem):
+        compared_figures(write(tmp_path, "compared.json", data), DOWN)
+
+
+def test_repeated_down_comparison_value_fails(tmp_path):
+    path = tmp_path / "compared.json"
+    path.write_text(json.dumps(compared_down()).replace('"threshold": 0.6,', '"threshold": 0.6, "threshold": 0.61,'))
+    with pytest.raises(DatasheetError, match="threshold is given twice"):
+        compared_figures(path, DOWN)
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data["corners"][TYPICAL].pop("energy_vdd_fall"), "has no energy_vdd_fall"),
+    (lambda data: data["corners"][TYPICAL]["energy_vdd_rise"][1].__setitem__(1, "x"), r"\[1\]\[1\] is not a number"),
+    (lambda data: data["corners"][TYPICAL]["delay_fall"][2].__setitem__(1, None), r"\[2\]\[1\] is not a number"),
+])
+def test_missing_or_garbled_down_characterisation_fails(tmp_path, change, problem):
+    data = characterised()
+    change(data)
+    with pytest.raises(DatasheetError, match=problem):
+        characterised_figures(write(tmp_path, "characterised.json", data), DOWN)
+
+
+def test_down_runs_at_other_conditions_fail(tmp_path):
+    comparison = compared_down()
+    comparison["corners"][TYPICAL]["vdd"] = 1.08
+    with pytest.raises(DatasheetError, match="disagree on the conditions"):
+        down_figures(*down_runs(tmp_path, comparison=comparison))
+
+
+def test_datasheet_command_for_lsdn_x1(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    arguments = ["--cell", DOWN, "--characterised", str(write(tmp_path, "characterised.json", characterised())),
+                 "--compared", str(write(tmp_path, "compared.json", compared_down()))]
+    main(arguments + ["--out", str(tmp_path / "lsdn_x1.rst")])
+    assert (tmp_path / "lsdn_x1.rst").read_text().startswith(".. generated by talshift.datasheet")
+    assert "datasheet of lsdn_x1 written" in capsys.readouterr().out
+    with pytest.raises(SystemExit, match="datasheet of lsdn_x1: .*absent.json is missing"):
+        main(["--cell", DOWN, "--characterised", str(tmp_path / "absent.json")])
+    with pytest.raises(SystemExit):
+        main(["--cell", "lsdn_x2"])
+
+
+def test_delay_plot_for_lsdn_x1(tmp_path):
+    done = subprocess.run([sys.executable, "doc/datasheets/plot_delay.py", "--cell", DOWN, "--characterised",
+                           str(write(tmp_path, "characterised.json", characterised())), "--out",
+                           str(tmp_path / "delay.png")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "delay.png").read_bytes().startswith(b"\x89PNG")
+
+
+# second opinions on the built runs of lsdn_x1
+
+@pytest.fixture(scope="module")
+def built_down():
+    for path in (DOWN_CHARACTERISED, DOWN_COMPARED):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: talshift characterise and benches/compare.py --cell lsdn_x1 write it")
+    ours, theirs = characterised_figures(DOWN_CHARACTERISED, DOWN), compared_figures(DOWN_COMPARED, DOWN)
+    return read_json(DOWN_CHARACTERISED), ours[0], down_figures(ours, theirs)
+
+
+def test_down_distortion_against_the_characterised_tables(built_down):
+    data, _, table = built_down
+    slew, load = data["slews_ns"].index(0.05), data["loads_pf"].index(0.01)
+    corner = data["corners"][TYPICAL]
+    rise, fall = corner["delay_rise"][slew][load], corner["delay_fall"][slew][load]
+    value, run = table[TYPICAL]["dcd"]
+    assert run == "comparison"
+    assert value == pytest.approx(fall - rise, rel=0.05)
+    assert value > 0 and fall > rise
+
+
+def test_down_distortion_by_a_second_simulation(tmp_path, built_down):
+    _, corners, table = built_down
+    corner = corners[TYPICAL]
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    ramp = 0.05 / 0.6
+    deck_text = "\n".join([
+        "* lsdn_x1 threshold and edges written out for interpolation",
+        models("tt", 25),
+        f'.include "{DOWN_EXTRACTED}"',
+        "xcell in out pad core 0 0 lsdn_x1",
+        f"vcore core 0 {vdd}", f"vpad pad 0 {vddio}",
+        f"vin in 0 dc 0 pulse(0 {vddio} 2n {ramp}n {ramp}n 15n 40n)",
+        "cout out 0 10f",
+        ".control", "set num_threads=1",
+        f"dc vin 0 {vddio} 0.5m", "wrdata sweep.txt v(out)",
+        "tran 1p 34n", "wrdata edges.txt v(in) v(out)",
+        ".endc", ".end", ""])
+    ngspice(tmp_path, deck_text)
+
+    sweep = np.loadtxt(tmp_path / "sweep.txt")
+    threshold = crossing(sweep[:, 0], sweep[:, 1], vdd / 2, -1.0, True)
+    assert table[TYPICAL]["threshold"][0] == pytest.approx(threshold, abs=0.005)
+
+    columns = np.loadtxt(tmp_path / "edges.txt")
+    time, a, y = columns[:, 0], columns[:, 1], columns[:, 3]
+    delays = {}
+    for edge, after, rising in (("rise", 0.0, True), ("fall", 10e-9, False)):
+        start = crossing(time, a, vddio / 2, after, rising)
+        delays[edge] = crossing(time, y, vdd / 2, after, rising) - start
+        # a straight ramp passes the threshold this long before or after its 50% point
+        early = (vddio / 2 - threshold) / vddio * ramp * 1e-9
+        assert abs(start - crossing(time, a, threshold, after, rising)) == pytest.approx(early, rel=0.02)
+
+    assert table[TYPICAL]["tplh"][0] == pytest.approx(delays["rise"], rel=0.05)
+    assert table[TYPICAL]["tphl"][0] == pytest.approx(delays["fall"], rel=0.05)
+    assert table[TYPICAL]["dcd"][0] == pytest.approx(delays["fall"] - delays["rise"], rel=0.05)
+    assert delays["fall"] > 3 * delays["rise"]

@@ -8,15 +8,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CELL = "lsup_x1"
+CELLS = ("lsdn_x1", "lsup_x1")
 SLEW_NS = 0.05
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_delay.py")
-    parser.add_argument("--characterised", default="build/characterise/lsup_x1.json")
-    parser.add_argument("--out", default="build/doc/datasheets/lsup_x1_delay.png")
+    parser.add_argument("--cell", choices=CELLS, default="lsup_x1")
+    parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
+    parser.add_argument("--out", help="build/doc/datasheets/CELL_delay.png unless given")
     args = parser.parse_args(argv)
+    args.characterised = args.characterised or f"build/characterise/{args.cell}.json"
+    args.out = args.out or f"build/doc/datasheets/{args.cell}_delay.png"
 
     data = json.loads(Path(args.characterised).read_text())
     slews, loads = data["slews_ns"], data["loads_pf"]
@@ -33,7 +36,7 @@ def main(argv=None):
     axes.set_xscale("log")
     axes.set_xlabel("load on Y (pF)")
     axes.set_ylabel("delay from A to Y (ns)")
-    axes.set_title(f"{CELL}, input slew {SLEW_NS:g} ns")
+    axes.set_title(f"{args.cell}, input slew {SLEW_NS:g} ns")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -42,7 +45,7 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     # no software tag, so the same tables give the same file
     figure.savefig(out, dpi=120, metadata={"Software": None})
-    print(f"delay plot of {CELL} written to {out}")
+    print(f"delay plot of {args.cell} written to {out}")
 
 
 if __name__ == "__main__":
