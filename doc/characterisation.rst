@@ -188,5 +188,16 @@ ngspice runs) and the total against the limit of 25 core-minutes for the whole
 library at three corners, and it fails past that limit.
 
 In the run of ``.ci/run`` on a clean clone on 2026-12-22 (8 cores), the
-characteriser printed 2.32 core-minutes for lsup_x1 and pitch_filler at three
-corners, against the limit of 25, in 20 s of wall time.
+characteriser printed the figures below, against the limit of 25, in 31 s of
+wall time.
+
+============  ============
+cell          core-minutes
+============  ============
+lsup_x1       1.36
+lsdn_x1       0.47
+iso_lo_x1     1.14
+iso_hi_x1     0.95
+pitch_filler  0.01
+total         3.93
+============  ============
