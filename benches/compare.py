@@ -13,10 +13,12 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import date
 from pathlib import Path
 
+from talshift.characterise import GATE_ARCS
 from talshift.netlist import NetlistError, subckt_ports
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+STDCELL_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 LOAD_F = 10e-15
@@ -24,17 +26,31 @@ SLEW_NS = 0.05
 RISE_NS = 1.0
 EDGE_NS = 20.0
 STEP_PS = 2.0
+WINDOW_LEAD_NS = 0.5
 
 # bench node of each subcircuit port; POC is tied low with VSS
 NODES = {
     "lsup_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
     "sg13g2_LevelUp": {"I": "a", "O": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0"},
     "lsdn_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
+    "iso_lo_x1": {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
+    "iso_hi_x1": {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
+    # Y = !(A + !B_N), so A takes ISO and B_N the data
+    "sg13g2_nor2b_1": {"Y": "y", "A": "iso", "B_N": "a", "VDD": "vdd", "VSS": "0"},
+    "sg13g2_or2_1": {"X": "y", "A": "a", "B": "iso", "VDD": "vdd", "VSS": "0"},
 }
 
 # sg13g2_LevelDown is left out because the dantenna diode of its secondary protection stops this deck's
 # transient at every corner (timestep too small)
-KITS = {"lsup_x1": ["sg13g2_LevelUp"], "lsdn_x1": []}
+KITS = {"lsup_x1": ["sg13g2_LevelUp"], "lsdn_x1": [], "iso_lo_x1": ["sg13g2_nor2b_1"],
+        "iso_hi_x1": ["sg13g2_or2_1"]}
+KIT_NETLISTS = {"sg13g2_LevelUp": KIT_NETLIST, "sg13g2_nor2b_1": STDCELL_NETLIST,
+                "sg13g2_or2_1": STDCELL_NETLIST}
+
+# isolation cells and the kit gates that stand beside them, each by the function that it is benched as
+GATES = {"iso_lo_x1": "iso_lo_x1", "sg13g2_nor2b_1": "iso_lo_x1", "iso_hi_x1": "iso_hi_x1",
+         "sg13g2_or2_1": "iso_hi_x1"}
+LOGIC = {"iso_lo_x1": lambda a, iso: a and not iso, "iso_hi_x1": lambda a, iso: a or iso}
 
 # cells whose A swings to IOVDD and Y to VDD
 DOWN = {"lsdn_x1"}
@@ -49,7 +65,19 @@ MEASURED = (["tplh", "tphl"]
 MEASURED_DOWN = ["tplh", "tphl", "threshold"] + STANDBY
 
 
+GATE_STATES = {"a0_iso0": (0, 0), "a0_iso1": (0, 1), "a1_iso0": (1, 0), "a1_iso1": (1, 1)}
+PINS = ("a", "iso")
+MEASURED_GATE = ([f"{delay}_{pin}" for pin in PINS for delay in ("tplh", "tphl")]
+                 + [f"q_{pin}_{edge}" for pin in PINS for edge in EDGES]
+                 + [f"{kind}_{state}" for state in GATE_STATES for kind in ("vdd", "y")])
+
+# logic levels in the standby states may sit this far, as a share of VDD, from their rail
+LEVEL_MARGIN = 0.1
+
+
 def measured(cell):
+    if cell in GATES:
+        return MEASURED_GATE
     return MEASURED_DOWN if cell in DOWN else MEASURED
 
 
@@ -128,6 +156,77 @@ def deck(cell, netlist, ports, corner):
     return "\n".join(lines)
 
 
+def gate_times(function):
+    """Input edges of the isolation bench in ns: the A arc first, then the ISO arc with A held."""
+    _, held, _ = GATE_ARCS[function][1]
+    held_high = held["A"] > 0
+    return {"a_rise": RISE_NS, "a_fall": RISE_NS + EDGE_NS, "held": RISE_NS + 2 * EDGE_NS if held_high else None,
+            "iso_rise": RISE_NS + 3 * EDGE_NS, "iso_fall": RISE_NS + 4 * EDGE_NS, "stop": RISE_NS + 5 * EDGE_NS}
+
+
+def gate_deck(cell, netlist, ports, corner):
+    root = Path(os.environ["PDK_ROOT"]) / MODELS
+    function = GATES[cell]
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    ramp = SLEW_NS / 0.6
+    half = vdd / 2
+    times = gate_times(function)
+    senses = {pin.lower(): sense for pin, _, sense in GATE_ARCS[function]}
+
+    a_wave = [(0, 0), (times["a_rise"], 0), (times["a_rise"] + ramp, vdd), (times["a_fall"], vdd),
+              (times["a_fall"] + ramp, 0)]
+    if times["held"] is not None:
+        a_wave += [(times["held"], 0), (times["held"] + ramp, vdd)]
+    iso_wave = [(0, 0), (times["iso_rise"], 0), (times["iso_rise"] + ramp, vdd), (times["iso_fall"], vdd),
+                (times["iso_fall"] + ramp, 0)]
+
+    def pwl(wave):
+        return " ".join(f"{time:.6g}n {level:g}" for time, level in wave)
+
+    lines = [
+        f"* {cell} as {function}, both arcs, energy and standby at {corner['name']}",
+        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
+        f".lib {root}/cornerRES.lib res_typ",
+        f".lib {root}/cornerCAP.lib cap_typ",
+        f".temp {corner['temp']:g}",
+        f'.include "{netlist}"',
+        "",
+        f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
+        f"vvdd vdd 0 {vdd:g}",
+        f"viovdd iovdd 0 {vddio:g}",
+        f"va a 0 dc 0 pwl({pwl(a_wave)})",
+        f"viso iso 0 dc 0 pwl({pwl(iso_wave)})",
+        f"cload y 0 {LOAD_F:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+
+    # standby, with the level of Y in each state
+    for state, (a, iso) in GATE_STATES.items():
+        lines += [f"alter va dc={a * vdd:g}", f"alter viso dc={iso * vdd:g}", "op",
+                  f"let vdd_{state} = -i(vvdd)", f"let y_{state} = v(y)", f"print vdd_{state} y_{state}"]
+
+    # edges; the ISO arc is measured after the A arc has settled
+    lines += ["alter va dc=0", "alter viso dc=0", f"tran {STEP_PS:g}p {times['stop']:g}n"]
+    after = {"a": "", "iso": f" td={times['iso_rise'] - EDGE_NS / 2:g}n"}
+    for pin in PINS:
+        rising, falling = ("rise", "fall") if senses[pin] == "positive" else ("fall", "rise")
+        lines += [f"meas tran tplh_{pin} trig v({pin}) val={half:g} {rising}=1{after[pin]} "
+                  f"targ v(y) val={half:g} rise=1{after[pin]}",
+                  f"meas tran tphl_{pin} trig v({pin}) val={half:g} {falling}=1{after[pin]} "
+                  f"targ v(y) val={half:g} fall=1{after[pin]}"]
+
+    # charge of each input edge, from just before it to just before the next
+    for pin in PINS:
+        for edge in EDGES:
+            start = times[f"{pin}_{edge}"] - WINDOW_LEAD_NS
+            lines.append(f"meas tran q_{pin}_{edge} integ i(vvdd) from={start:g}n to={start + EDGE_NS:g}n")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
@@ -175,6 +274,35 @@ def figures(values, down=False):
     return result
 
 
+def gate_figures(values, function, corner):
+    """Delays, distortion, internal VDD energy and standby of an isolation cell or its kit gate, in SI units."""
+    vdd = corner["vdd"]
+    for state, (a, iso) in GATE_STATES.items():
+        expected = vdd if LOGIC[function](a, iso) else 0.0
+        level = values[f"y_{state}"]
+        if abs(level - expected) > LEVEL_MARGIN * vdd:
+            raise BenchError(f"Y is {level:.3g} V with A {'high' if a else 'low'} and ISO {'high' if iso else 'low'}, "
+                             f"not {expected:g} V as {function} gives")
+    result = {}
+    for pin in PINS:
+        result[f"tplh_{pin}"] = values[f"tplh_{pin}"]
+        result[f"tphl_{pin}"] = values[f"tphl_{pin}"]
+    result["dcd_a"] = values["tphl_a"] - values["tplh_a"]
+
+    # leakage over the window and, on a rising Y, the load's charge are not internal energy
+    average = sum(values[f"vdd_{state}"] for state in GATE_STATES) / len(GATE_STATES)
+    senses = {pin.lower(): sense for pin, _, sense in GATE_ARCS[function]}
+    for pin in PINS:
+        for edge in EDGES:
+            rising = (edge == "rise") == (senses[pin] == "positive")
+            energy = (values[f"q_{pin}_{edge}"] * -vdd - average * vdd * EDGE_NS * 1e-9
+                      - (LOAD_F * vdd * vdd if rising else 0.0))
+            result[f"energy_vdd_{'rise' if rising else 'fall'}_{pin}"] = energy
+    for state in GATE_STATES:
+        result[f"standby_vdd_{state}"] = values[f"vdd_{state}"]
+    return result
+
+
 def run(job):
     cell, netlist, corner, failed = job
     where = f"deck {cell} at {corner['name']}"
@@ -186,7 +314,10 @@ def run(job):
         raise BenchError(f"{where}: {netlist} gives {cell} the ports {' '.join(ports)}")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = deck(cell, Path(netlist).resolve(), ports, corner)
+    if cell in GATES:
+        text = gate_deck(cell, Path(netlist).resolve(), ports, corner)
+    else:
+        text = deck(cell, Path(netlist).resolve(), ports, corner)
     with tempfile.TemporaryDirectory(prefix="compare_") as folder:
         shutil.copy(Path(os.environ["PDK_ROOT"], SPICEINIT), folder)
         Path(folder, "compare.sp").write_text(text)
@@ -199,7 +330,11 @@ def run(job):
     try:
         if done.returncode or errors:
             raise BenchError(f"{where}: ngspice failed (exit {done.returncode}){': ' + errors[0] if errors else ''}")
-        result = figures(parse(done.stdout, where, measured(cell)), cell in DOWN)
+        values = parse(done.stdout, where, measured(cell))
+        if cell in GATES:
+            result = gate_figures(values, GATES[cell], corner)
+        else:
+            result = figures(values, cell in DOWN)
     except BenchError as error:
         kept = Path(failed) / f"{cell}_{corner['name']}"
         kept.parent.mkdir(parents=True, exist_ok=True)
@@ -212,7 +347,7 @@ def run(job):
 
 
 UNITS = {"tplh": ("ns", 1e9), "tphl": ("ns", 1e9), "dcd": ("ns", 1e9), "window": ("ns", 1e9),
-         "iovdd": ("ua", 1e6), "standby": ("pa", 1e12), "threshold": ("v", 1.0)}
+         "iovdd": ("ua", 1e6), "standby": ("pa", 1e12), "threshold": ("v", 1.0), "energy": ("fj", 1e15)}
 
 
 def printed(cell, corner, result):
@@ -239,7 +374,7 @@ def main(argv=None):
             raise BenchError("PDK_ROOT is not set")
         corners = read_corners(args.limits)
         netlists = {args.cell: args.netlist}
-        netlists.update({kit: Path(os.environ["PDK_ROOT"], KIT_NETLIST) for kit in KITS[args.cell]})
+        netlists.update({kit: Path(os.environ["PDK_ROOT"], KIT_NETLISTS[kit]) for kit in KITS[args.cell]})
         failed = Path(args.out).parent / "failed"
         jobs = [(cell, netlist, corner, failed) for corner in corners for cell, netlist in netlists.items()]
         with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:

@@ -2,16 +2,21 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+
+from talshift.characterise import GATE_ARCS, GATE_STATES
 
 CELL = "lsup_x1"
 KIT = "sg13g2_LevelUp"
 DOWN = "lsdn_x1"
 DOWN_KIT = "sg13g2_LevelDown"
 KITS = {CELL: KIT, DOWN: None}
+GATE_KITS = {"iso_lo_x1": "sg13g2_nor2b_1", "iso_hi_x1": "sg13g2_or2_1"}
+STDCELL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PAD = "sg13g2_IOPadOut4mA"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_io/lib"
 
@@ -527,24 +532,290 @@ def render_down(characterised, compared, sources):
     ]
     return "\n".join(parts)
 
+# isolation cells
+
+PINS = {"A": "a", "ISO": "iso"}
+GATE_LABELS = {"!A & !ISO": ("a0_iso0", "A low, ISO low"), "!A & ISO": ("a0_iso1", "A low, ISO high"),
+               "A & !ISO": ("a1_iso0", "A high, ISO low"), "A & ISO": ("a1_iso1", "A high, ISO high")}
+GATE_ROWS = ([(f"{delay}_{pin}", f"{name} to Y, {label}", "ns") for name, pin in PINS.items()
+              for delay, label in (("tplh", "tpLH"), ("tphl", "tpHL"))]
+             + [("dcd_a", "A to Y, duty-cycle distortion", "ns")]
+             + [(f"energy_vdd_{edge}_{pin}", f"VDD internal energy, {name} to Y, Y {moving}", "fJ")
+                for name, pin in PINS.items() for edge, moving in zip(EDGES, ("rising", "falling"))]
+             + [(f"standby_vdd_{key}", f"VDD standby current, {label}", "pA") for key, label in GATE_LABELS.values()])
+GATE_COMPARED = [key for key, _, _ in GATE_ROWS]
+CHARACTERISED_ROWS = [key for key in GATE_COMPARED if key != "dcd_a"]
+
+# IOVDD reaches no device of an isolation cell, so any standby current above this is a leak in the netlist
+IOVDD_STANDBY_LIMIT = 1e-15
+
+CLAMPS = {"iso_lo_x1": ("low", 6.3e-07, 0.86e-9), "iso_hi_x1": ("high", 2.6e-07, 0.68e-9)}
+COMPARISONS = {
+    "iso_lo_x1": "The A arc passes two stages in both cells. The ISO arc of {cell} passes three (the ISO inverter, "
+                 "the NAND and the output inverter), while the A input of {kit} drives the NOR that makes Y "
+                 "directly. The ISO arc of {cell} is therefore the slower one and draws the most energy per edge. "
+                 "ISO is inverted first so that A and ISO_N form the series NMOS stack that opens while ISO is high.",
+    "iso_hi_x1": "{cell} and {kit} have the same structure, a NOR2 followed by an output inverter, so their delays "
+                 "and energies are close. {cell} places ISO at the VDD end of the series PMOS stack, so that the "
+                 "stack opens while ISO is high.",
+}
+FUNCTIONS = {"iso_lo_x1": "Y = A & !ISO", "iso_hi_x1": "Y = A | ISO"}
+KIT_PINS = {"sg13g2_nor2b_1": (("A", "ISO"), ("B_N", "A"), ("Y", "Y")),
+            "sg13g2_or2_1": (("A", "A"), ("B", "ISO"), ("X", "Y"))}
+KIT_FUNCTIONS = {"sg13g2_nor2b_1": "!(A+!B_N)", "sg13g2_or2_1": "(A+B)"}
+
+
+def gate_characterised_figures(path, cell):
+    data = read_json(path)
+    where = str(path)
+    slews, loads = grid(data, "slews_ns", where), grid(data, "loads_pf", where)
+    shape = (len(slews), len(loads))
+    slew, load = grid_index(slews, SLEW_NS, "input slew (ns)"), grid_index(loads, LOAD_PF, "load (pF)")
+    run = f"talshift.characterise in make, on build/extracted/{cell}.spice"
+
+    corners = {}
+    for name, corner in field(data, "corners", where).items():
+        at = f"{where}: {name}"
+        values = {key: number(field(corner, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
+        arcs = field(corner, "arcs", at)
+        for pin, _, sense in GATE_ARCS[cell]:
+            arc = field(arcs, pin, f"{at}: arcs")
+            found = field(arc, "sense", f"{at}: arc {pin}")
+            if found != sense:
+                raise DatasheetError(f"{at}: arc {pin} is {found}, {cell} needs it {sense}")
+            for key in ("delay_rise", "delay_fall", "energy_vdd_rise", "energy_vdd_fall"):
+                value = table_point(field(arc, key, f"{at}: arc {pin}"), slew, load, f"{at}: arc {pin} {key}", shape)
+                name_of = {"delay_rise": "tplh", "delay_fall": "tphl"}.get(key, key)
+                values[f"{name_of}_{PINS[pin]}"] = value
+        leakage = field(corner, "leakage", at)
+        for state, (key, _) in GATE_LABELS.items():
+            powers = field(leakage, state, f"{at}: leakage")
+            for supply, volts in (("VDD", values["vdd"]), ("IOVDD", values["vddio"])):
+                power = number(field(powers, supply, f"{at}: leakage {state}"), f"{at}: leakage {state} {supply}")
+                values[f"standby_{supply.lower()}_{key}"] = abs(power) / volts
+        corners[name] = values
+    if not corners:
+        raise DatasheetError(f"{where} has no corner")
+    return corners, {"load_pf": loads[load], "slew_ns": slews[slew]}, run
+
+
+def gate_compared_figures(path, cell):
+    data = read_json(path)
+    where = str(path)
+    for key, wanted in (("load_pf", LOAD_PF), ("slew_ns", SLEW_NS)):
+        value = number(field(data, key, where), f"{where}: {key}")
+        if not math.isclose(value, wanted, rel_tol=1e-6):
+            raise DatasheetError(f"{where}: {key} is {value:g}, the datasheet is written at {wanted:g}")
+    run = f"benches/compare.py --cell {cell} in make, on the same netlist and the kit's sg13g2_stdcell netlist"
+    corners = {}
+    for corner, values in field(data, "corners", where).items():
+        at = f"{where}: corners: {corner}"
+        corners[corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
+        corners[corner]["process"] = str(field(values, "process", at))
+    cells = {}
+    for name in (cell, GATE_KITS[cell]):
+        cells[name] = {}
+        for corner, values in field(field(data, "cells", where), name, where).items():
+            at = f"{where}: {name} at {corner}"
+            cells[name][corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in GATE_COMPARED}
+    return cells, run, corners
+
+
+def gate_figures(characterised, compared, cell):
+    """Per corner, each figure of the cell and of its kit gate as (value in SI units, name of its run)."""
+    kit = GATE_KITS[cell]
+    result = {}
+    for corner, values in characterised[0].items():
+        same_corner(corner, values, compared, (cell, kit))
+        for state, (key, _) in GATE_LABELS.items():
+            current = values[f"standby_iovdd_{key}"]
+            if current > IOVDD_STANDBY_LIMIT:
+                raise DatasheetError(f"{cell} draws {current:.3g} A from IOVDD with {state} at {corner}, "
+                                     f"more than {IOVDD_STANDBY_LIMIT:g} A, but no device of it is on IOVDD")
+        bench, theirs = compared[0][cell][corner], compared[0][kit][corner]
+        rows = {}
+        for key in GATE_COMPARED:
+            ours = (bench[key], "comparison") if key == "dcd_a" else (values[key], "characterisation")
+            value = abs(theirs[key]) if key.startswith("standby") else theirs[key]
+            rows[key] = {cell: ours, kit: (value, "comparison")}
+        result[corner] = rows
+    return result
+
+
+def liberty_area(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise DatasheetError(f"{path} cannot be read as Liberty ({str(error)[:80]})") from None
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise DatasheetError(f"{path}: {len(groups)} groups for cell {cell}, not one")
+    area = groups[0].get("area")
+    if area is None:
+        raise DatasheetError(f"{path}: cell {cell} has no area")
+    try:
+        return number(float(area), f"{path}: area of {cell}")
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: area of {cell} is not a number: {area!r}") from None
+
+
+def lef_size(path, cell):
+    """Width and height of a macro in um, from its SIZE statement."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    text = path.read_text()
+    macro = re.search(rf"(?ms)^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text)
+    if not macro:
+        raise DatasheetError(f"{path} has no macro {cell}")
+    sizes = re.findall(r"(?m)^\s*SIZE\b(.*)$", macro[1])
+    if len(sizes) != 1:
+        raise DatasheetError(f"{path}: macro {cell} has {len(sizes)} SIZE statements, not one")
+    found = re.fullmatch(r"\s*(\S+)\s+BY\s+(\S+)\s*;\s*", sizes[0])
+    try:
+        width, height = float(found[1]), float(found[2])
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: SIZE of {cell} cannot be read: {sizes[0].strip()}") from None
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise DatasheetError(f"{path}: SIZE of {cell} is {width:g} by {height:g}")
+    return width, height
+
+
+def render_gate(cell, characterised, compared, areas, sources):
+    ours, points, characterised_run = characterised
+    _, compared_run, conditions = compared
+    kit = GATE_KITS[cell]
+    table = gate_figures(characterised, compared, cell)
+    corners = list(ours)
+    load_ff = points["load_pf"] * 1e3
+    level, clamp_share, clamp_current = CLAMPS[cell]
+    sense = {pin: sense for pin, _, sense in GATE_ARCS[cell]}["ISO"]
+    (width, height), kit_area = areas
+
+    if cell == "iso_lo_x1":
+        circuit = ("An inverter on ISO makes ISO_N, a NAND2 of A and ISO_N makes Y_N, and an output inverter drives "
+                   "Y. While ISO is high the ISO_N device of the NAND's series NMOS stack is off, so Y_N is held at "
+                   "VDD and Y low.")
+    else:
+        circuit = ("A NOR2 of A and ISO makes Y_N, and an output inverter drives Y. While ISO is high the ISO device "
+                   "at the VDD end of the NOR's series PMOS stack is off, so Y_N is held at VSS and Y high.")
+    if sense == "negative":
+        iso_edges = ("The ISO arc is negative, so its tpLH is measured from the falling edge of ISO and its tpHL "
+                     "from the rising edge, with A held at VDD.")
+    else:
+        iso_edges = ("The ISO arc is positive, so its tpLH is measured from the rising edge of ISO and its tpHL "
+                     "from the falling edge, with A held at 0 V.")
+
+    parts = [
+        f".. generated by talshift.datasheet from {sources[0]} ({characterised_run}) and {sources[1]} "
+        f"({compared_run}); edits are overwritten",
+        "",
+        heading(f"{cell} datasheet", "="),
+        f"{cell} is an isolation cell with {FUNCTIONS[cell]}. It clamps a signal that enters the core from a "
+        f"domain that may be off, and all its signal pins are at VDD level (1.2 V). {circuit} The ports, circuit "
+        f"and device sizes are described in the {cell} cell reference.",
+        "",
+        f"Every figure of {cell} is simulated on its extracted netlist. The kit's own standard cell of the same "
+        f"function, {kit}, stands beside it. It is read from the kit's sg13g2_stdcell netlist, which is a "
+        "schematic netlist without wiring capacitance, and simulated by the same testbench with its pins "
+        "connected as follows.",
+        "",
+        rst_table([f"{kit} pin", "testbench signal"], [[pin, signal] for pin, signal in KIT_PINS[kit]]),
+        f"Its Liberty function {KIT_FUNCTIONS[kit]} then gives {FUNCTIONS[cell]}.",
+        "",
+        heading("Conditions", "-"),
+        conditions_table(ours, conditions),
+        "Delays run from 50% of VDD at the switching input to 50% of VDD at Y. The input is a straight ramp "
+        f"whose slew is given from 20% to 80%. Y carries {load_ff:g} fF and the input slew is "
+        f"{points['slew_ns']:g} ns, which is a point of the characterisation grid, so no figure is interpolated. "
+        f"The A arc is measured with ISO held at 0 V. {iso_edges}",
+        "",
+        "The duty-cycle distortion of the A arc is tpHL minus tpLH, so it is positive when the falling edge is "
+        "the slower one. The internal energy of an edge is the energy drawn from VDD from just before that edge "
+        "to just before the next, less the leakage over that time and, on a rising Y, less the energy that "
+        "charges the load. Standby currents are DC operating points in each of the four input states, and their "
+        "magnitude is given.",
+        "",
+        heading("Runs", "-"),
+        "Each figure names the run that made it.",
+        "",
+        rst_table(["run", "source"], [["characterisation", characterised_run], ["comparison", compared_run],
+                                      ["layout", f"the layout abstract build/lef/{cell}.lef, from talshift layout"],
+                                      ["kit Liberty", "the kit's sg13g2_stdcell Liberty library, typical corner"]]),
+    ]
+
+    for corner in corners:
+        rows = []
+        for key, label, unit in GATE_ROWS:
+            value, run = table[corner][key][cell]
+            kit_value, kit_run = table[corner][key][kit]
+            rows.append([label, show(value, unit), run, show(kit_value, unit), kit_run, unit])
+        parts += [heading(corner, "-"), rst_table(["figure", cell, "run", kit, "run", "unit"], rows)]
+
+    parts += [
+        heading("Comparison with the kit cell", "-"),
+        COMPARISONS[cell].format(cell=cell, kit=kit),
+        "",
+        heading("Isolation", "-"),
+        f"While ISO is asserted, Y holds its clamp value ({level}) whatever A does, including a floating A "
+        "anywhere between the rails, and the delays above do not show how well it holds. The clamp benches of "
+        f"sign-off measure that with ISO asserted and A at 0 V, VDD/2 and VDD. In the sign-off run of 2026-12-22, "
+        f"Y stayed within {clamp_share:.2g} of VDD of its clamp level and the cell drew at most "
+        f"{clamp_current * 1e9:.2g} nA, both at the slow corner.",
+        "",
+        f"IOVDD reaches no device of {cell} and passes over the cell as a supply track only. Its standby current "
+        "is below 1 fA in every input state at every corner (characterisation run).",
+        "",
+        heading("Area", "-"),
+        rst_table(["cell", "width (um)", "height (um)", "area (um2)", "run"],
+                  [[cell, f"{width:g}", f"{height:g}", f"{width * height:g}", "layout"],
+                   [kit, "", "", f"{kit_area:g}", "kit Liberty"]]),
+        f"{cell} is a slice of the pad ring. It is one pad pitch wide and carries the IOVDD, VDD and VSS tracks "
+        f"across that whole width, and its devices occupy a small part of it at the core edge. {kit} is placed in "
+        "a core row and takes its supplies from the rails of the row, so its area is that of its devices and "
+        f"their wiring only. That is why {cell} is {width * height / kit_area:.0f} times larger.",
+        "",
+        heading("Delay against load", "-"),
+        f".. figure:: {cell}_delay.png",
+        "",
+        f"   Delay from A and from ISO to Y against the load on Y at an input slew of {points['slew_ns']:g} ns, "
+        "rising and falling, at each corner (characterisation run).",
+        "",
+    ]
+    return "\n".join(parts)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m talshift.datasheet")
-    parser.add_argument("--cell", choices=sorted(KITS), default=CELL)
+    parser.add_argument("--cell", choices=sorted(KITS | GATE_KITS), default=CELL)
     parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
     parser.add_argument("--compared", help="build/compare/CELL.json unless given")
-    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files, for lsup_x1")
+    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files for lsup_x1, or the "
+                        "kit's typical sg13g2_stdcell Liberty file for an isolation cell")
+    parser.add_argument("--lef", help="build/lef/CELL.lef unless given, for an isolation cell")
     parser.add_argument("--out", help="build/doc/datasheets/CELL.rst unless given")
     args = parser.parse_args(argv)
     cell = args.cell
     sources = (args.characterised or f"build/characterise/{cell}.json", args.compared or f"build/compare/{cell}.json")
 
     try:
-        characterised = characterised_figures(sources[0], cell)
-        compared = compared_figures(sources[1], cell)
-        if cell == DOWN:
-            text = render_down(characterised, compared, sources)
+        if cell in GATE_KITS:
+            liberty = args.kit_liberty
+            if liberty is None:
+                if not os.environ.get("PDK_ROOT"):
+                    raise DatasheetError("PDK_ROOT is not set")
+                liberty = Path(os.environ["PDK_ROOT"], STDCELL_LIBERTY)
+            areas = (lef_size(args.lef or f"build/lef/{cell}.lef", cell), liberty_area(liberty, GATE_KITS[cell]))
+            text = render_gate(cell, gate_characterised_figures(sources[0], cell),
+                               gate_compared_figures(sources[1], cell), areas, sources)
+        elif cell == DOWN:
+            text = render_down(characterised_figures(sources[0], cell), compared_figures(sources[1], cell), sources)
         else:
+            characterised = characterised_figures(sources[0], cell)
+            compared = compared_figures(sources[1], cell)
             folder = args.kit_liberty
             if folder is None:
                 if not os.environ.get("PDK_ROOT"):

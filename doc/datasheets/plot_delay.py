@@ -8,8 +8,31 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CELLS = ("lsdn_x1", "lsup_x1")
+CELLS = ("iso_hi_x1", "iso_lo_x1", "lsdn_x1", "lsup_x1")
+GATES = ("iso_hi_x1", "iso_lo_x1")
 SLEW_NS = 0.05
+COLOURS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
+EDGES = (("delay_rise", "-", "rising"), ("delay_fall", "--", "falling"))
+
+
+def plot_gate(cell, data, row, out):
+    """Both arcs of an isolation cell, side by side on one delay axis."""
+    loads = data["loads_pf"]
+    figure, panels = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
+    for axes, pin in zip(panels, ("A", "ISO")):
+        for colour, (corner, tables) in zip(COLOURS, data["corners"].items()):
+            for key, style, edge in EDGES:
+                delays = [value * 1e9 for value in tables["arcs"][pin][key][row]]
+                axes.plot(loads, delays, style, marker="o", markersize=3, color=colour, label=f"{corner}, Y {edge}")
+        axes.set_xscale("log")
+        axes.set_xlabel("load on Y (pF)")
+        axes.set_title(f"{pin} to Y")
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0].set_ylabel("delay to Y (ns)")
+    panels[1].legend(fontsize=7)
+    figure.suptitle(f"{cell}, input slew {SLEW_NS:g} ns")
+    figure.tight_layout()
+    figure.savefig(out, dpi=120, metadata={"Software": None})
 
 
 def main(argv=None):
@@ -26,11 +49,16 @@ def main(argv=None):
     if SLEW_NS not in slews:
         sys.exit(f"{args.characterised}: {SLEW_NS} ns is not a slew of the grid")
     row = slews.index(SLEW_NS)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if args.cell in GATES:
+        plot_gate(args.cell, data, row, out)
+        print(f"delay plot of {args.cell} written to {out}")
+        return
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    colours = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
-    for colour, (corner, tables) in zip(colours, data["corners"].items()):
-        for key, style, edge in (("delay_rise", "-", "rising"), ("delay_fall", "--", "falling")):
+    for colour, (corner, tables) in zip(COLOURS, data["corners"].items()):
+        for key, style, edge in EDGES:
             delays = [value * 1e9 for value in tables[key][row]]
             axes.plot(loads, delays, style, marker="o", markersize=3, color=colour, label=f"{corner}, {edge}")
     axes.set_xscale("log")
@@ -41,8 +69,6 @@ def main(argv=None):
     axes.legend(fontsize=7)
     figure.tight_layout()
 
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
     # no software tag, so the same tables give the same file
     figure.savefig(out, dpi=120, metadata={"Software": None})
     print(f"delay plot of {args.cell} written to {out}")
