@@ -23,5 +23,5 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF, Liberty at three corners, Verilog with specify delays and datasheet (`doc/datasheets/lsup_x1.rst`); drc, lvs, pex, lef, original, logic, liberty, arcs and its ring check pass |
 | abut_central | abutment array of the five central cells in R0 and MY, 101 slices with every ordered pair of cell and orientation adjacent once; drc, lvs and its track bench pass |
 | lsdn_x1 | Hdl21 description, schematic, stick description, layout, LEF, Liberty at three corners, Verilog with specify delays (`doc/cells/lsdn_x1.rst`) and datasheet (`doc/datasheets/lsdn_x1.rst`); every sign-off check and its stress bench pass |
-| iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic, stick description, layout, LEF, isolation-cell Liberty at three corners and Verilog with specify delays (`doc/cells/iso_lo_x1.rst`, `doc/cells/iso_hi_x1.rst`); every sign-off check and their clamp benches pass |
+| iso_lo_x1, iso_hi_x1 | Hdl21 description, schematic, stick description, layout, LEF, isolation-cell Liberty at three corners and Verilog with specify delays (`doc/cells/iso_lo_x1.rst`, `doc/cells/iso_hi_x1.rst`) and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1 (`doc/datasheets/`); every sign-off check and their clamp benches pass |
 | every other cell of the plan | not built, listed in `signoff/pending` |
