@@ -22,48 +22,19 @@ CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
 MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(MODELLED:%=build/characterise/%.json)
 
-DATASHEETS = build/doc/datasheets/lsup_x1.rst build/doc/datasheets/lsup_x1_delay.png \
-	build/doc/datasheets/lsdn_x1.rst build/doc/datasheets/lsdn_x1_delay.png \
-	build/doc/datasheets/iso_lo_x1.rst build/doc/datasheets/iso_lo_x1_delay.png \
-	build/doc/datasheets/iso_hi_x1.rst build/doc/datasheets/iso_hi_x1_delay.png
+DATASHEETED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png)
 
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(DATASHEETS)
 
-build/compare/lsup_x1.json: build/extracted/lsup_x1.spice benches/compare.py talshift/characterise.py
-	PYTHONPATH=. $(PYTHON) benches/compare.py
+build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py
+	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --jobs 4
 
-build/doc/datasheets/lsup_x1.rst: build/characterise/lsup_x1.json build/compare/lsup_x1.json talshift/datasheet.py
-	$(PYTHON) -m talshift.datasheet
+build/doc/datasheets/%.rst: build/characterise/%.json build/compare/%.json build/lef/%.lef talshift/datasheet.py
+	$(PYTHON) -m talshift.datasheet --cell $*
 
-build/doc/datasheets/lsup_x1_delay.png: build/characterise/lsup_x1.json doc/datasheets/plot_delay.py
-	$(PYTHON) doc/datasheets/plot_delay.py
-
-build/compare/lsdn_x1.json: build/extracted/lsdn_x1.spice benches/compare.py talshift/characterise.py
-	PYTHONPATH=. $(PYTHON) benches/compare.py --cell lsdn_x1
-
-build/doc/datasheets/lsdn_x1.rst: build/characterise/lsdn_x1.json build/compare/lsdn_x1.json talshift/datasheet.py
-	$(PYTHON) -m talshift.datasheet --cell lsdn_x1
-
-build/doc/datasheets/lsdn_x1_delay.png: build/characterise/lsdn_x1.json doc/datasheets/plot_delay.py
-	$(PYTHON) doc/datasheets/plot_delay.py --cell lsdn_x1
-
-build/compare/iso_lo_x1.json: build/extracted/iso_lo_x1.spice benches/compare.py talshift/characterise.py
-	PYTHONPATH=. $(PYTHON) benches/compare.py --cell iso_lo_x1 --jobs 4
-
-build/doc/datasheets/iso_lo_x1.rst: build/characterise/iso_lo_x1.json build/compare/iso_lo_x1.json build/lef/iso_lo_x1.lef talshift/datasheet.py
-	$(PYTHON) -m talshift.datasheet --cell iso_lo_x1
-
-build/doc/datasheets/iso_lo_x1_delay.png: build/characterise/iso_lo_x1.json doc/datasheets/plot_delay.py
-	$(PYTHON) doc/datasheets/plot_delay.py --cell iso_lo_x1
-
-build/compare/iso_hi_x1.json: build/extracted/iso_hi_x1.spice benches/compare.py talshift/characterise.py
-	PYTHONPATH=. $(PYTHON) benches/compare.py --cell iso_hi_x1 --jobs 4
-
-build/doc/datasheets/iso_hi_x1.rst: build/characterise/iso_hi_x1.json build/compare/iso_hi_x1.json build/lef/iso_hi_x1.lef talshift/datasheet.py
-	$(PYTHON) -m talshift.datasheet --cell iso_hi_x1
-
-build/doc/datasheets/iso_hi_x1_delay.png: build/characterise/iso_hi_x1.json doc/datasheets/plot_delay.py
-	$(PYTHON) doc/datasheets/plot_delay.py --cell iso_hi_x1
+build/doc/datasheets/%_delay.png: build/characterise/%.json doc/datasheets/plot_delay.py
+	$(PYTHON) doc/datasheets/plot_delay.py --cell $*
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/talshift.toml $*

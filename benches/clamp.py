@@ -1,7 +1,6 @@
-import os
 import sys
 
-from talshift.operating import OperatingError, run
+from talshift.operating import OperatingError, bench_environment, run
 
 # the level that Y must hold while ISO is asserted, as a share of VDD
 CLAMPS = {"iso_lo_x1": 0.0, "iso_hi_x1": 1.0}
@@ -31,12 +30,9 @@ def main(argv):
         sys.exit(f"usage: clamp.py {'|'.join(CLAMPS)}")
     cell = argv[0]
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO"):
-            if not os.environ.get(name):
-                raise OperatingError(f"{name} is not set")
-        vdd, vddio = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDIO"])
-        _, voltages = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell, states(vdd, vddio),
-                          os.environ["SIGNOFF_DIR"])
+        bench = bench_environment()
+        vdd, vddio = bench.vdd, bench.vddio
+        _, voltages = run(bench.header, bench.netlist, cell, states(vdd, vddio), bench.folder)
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"clamp bench of {cell}: {error}")
     for state, values in voltages.items():

@@ -99,8 +99,22 @@ def read_corners(path):
     return corners
 
 
-def deck(cell, netlist, ports, corner):
+def setting(cell, netlist, ports, corner):
+    """Models of the corner, the cell under test and its supplies."""
     root = Path(os.environ["PDK_ROOT"]) / MODELS
+    return [f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
+            f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
+            f".lib {root}/cornerRES.lib res_typ",
+            f".lib {root}/cornerCAP.lib cap_typ",
+            f".temp {corner['temp']:g}",
+            f'.include "{netlist}"',
+            "",
+            f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
+            f"vvdd vdd 0 {corner['vdd']:g}",
+            f"viovdd iovdd 0 {corner['vddio']:g}"]
+
+
+def deck(cell, netlist, ports, corner):
     vdd, vddio = corner["vdd"], corner["vddio"]
     ramp = SLEW_NS / 0.6
     rise, fall = RISE_NS, RISE_NS + EDGE_NS
@@ -109,16 +123,7 @@ def deck(cell, netlist, ports, corner):
     half_in, half_out = swing / 2, (vdd if down else vddio) / 2
     lines = [
         f"* {cell} edges, {'input threshold' if down else 'contention'} and standby at {corner['name']}",
-        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {root}/cornerRES.lib res_typ",
-        f".lib {root}/cornerCAP.lib cap_typ",
-        f".temp {corner['temp']:g}",
-        f'.include "{netlist}"',
-        "",
-        f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
-        f"vvdd vdd 0 {vdd:g}",
-        f"viovdd iovdd 0 {vddio:g}",
+        *setting(cell, netlist, ports, corner),
         f"va a 0 dc 0 pwl(0 0 {rise:g}n 0 {rise + ramp:.6g}n {swing:g} {fall:g}n {swing:g} {fall + ramp:.6g}n 0)",
         f"cload y 0 {LOAD_F:g}",
         "",
@@ -165,9 +170,8 @@ def gate_times(function):
 
 
 def gate_deck(cell, netlist, ports, corner):
-    root = Path(os.environ["PDK_ROOT"]) / MODELS
     function = GATES[cell]
-    vdd, vddio = corner["vdd"], corner["vddio"]
+    vdd = corner["vdd"]
     ramp = SLEW_NS / 0.6
     half = vdd / 2
     times = gate_times(function)
@@ -185,16 +189,7 @@ def gate_deck(cell, netlist, ports, corner):
 
     lines = [
         f"* {cell} as {function}, both arcs, energy and standby at {corner['name']}",
-        f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {root}/cornerRES.lib res_typ",
-        f".lib {root}/cornerCAP.lib cap_typ",
-        f".temp {corner['temp']:g}",
-        f'.include "{netlist}"',
-        "",
-        f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
-        f"vvdd vdd 0 {vdd:g}",
-        f"viovdd iovdd 0 {vddio:g}",
+        *setting(cell, netlist, ports, corner),
         f"va a 0 dc 0 pwl({pwl(a_wave)})",
         f"viso iso 0 dc 0 pwl({pwl(iso_wave)})",
         f"cload y 0 {LOAD_F:g}",

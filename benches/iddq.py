@@ -1,8 +1,7 @@
-import os
 import sys
 
 from talshift.cells import CELLS
-from talshift.operating import OperatingError, run
+from talshift.operating import OperatingError, bench_environment, run
 
 
 def main(argv):
@@ -10,14 +9,11 @@ def main(argv):
         sys.exit("usage: iddq.py CELL")
     cell = argv[0]
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO"):
-            if not os.environ.get(name):
-                raise OperatingError(f"{name} is not set")
-        vdd, vddio = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDIO"])
+        bench = bench_environment()
+        vdd, vddio = bench.vdd, bench.vddio
         high = vddio if "A" in CELLS[cell].iovdd_pins else vdd
         states = {"a0": {"A": 0.0, "VDD": vdd, "IOVDD": vddio}, "a1": {"A": high, "VDD": vdd, "IOVDD": vddio}}
-        _, voltages = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell, states,
-                          os.environ["SIGNOFF_DIR"])
+        _, voltages = run(bench.header, bench.netlist, cell, states, bench.folder)
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"iddq bench of {cell}: {error}")
     for state, values in voltages.items():

@@ -1,8 +1,7 @@
-import os
 import sys
 
 from talshift.cells import CELLS
-from talshift.operating import OperatingError, run, stress
+from talshift.operating import OperatingError, bench_environment, run, stress
 
 
 def states(cell, vdd, vddio):
@@ -27,12 +26,9 @@ def main(argv):
         sys.exit("usage: stress.py CELL")
     cell = argv[0]
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO"):
-            if not os.environ.get(name):
-                raise OperatingError(f"{name} is not set")
-        vdd, vddio = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDIO"])
-        devices, voltages = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cell,
-                                states(cell, vdd, vddio), os.environ["SIGNOFF_DIR"])
+        bench = bench_environment()
+        vdd, vddio = bench.vdd, bench.vddio
+        devices, voltages = run(bench.header, bench.netlist, cell, states(cell, vdd, vddio), bench.folder)
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"stress bench of {cell}: {error}")
     lv_worst, hv_worst, over = stress(devices, voltages)

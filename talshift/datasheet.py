@@ -325,6 +325,19 @@ def conditions_table(ours, conditions):
                        f"{values['temp']:g}"] for name, values in ours.items()])
 
 
+def beside_kit(table, corners, figure_rows, cell, kit):
+    """One table for each corner, the cell's figure and the kit's side by side, each with its run."""
+    parts = []
+    for corner in corners:
+        rows = []
+        for key, label, unit in figure_rows:
+            value, run = table[corner][key][cell]
+            kit_value, kit_run = table[corner][key][kit]
+            rows.append([label, show(value, unit), run, show(kit_value, unit), kit_run, unit])
+        parts += [heading(corner, "-"), rst_table(["figure", cell, "run", kit, "run", "unit"], rows)]
+    return parts
+
+
 def render(characterised, compared, kit_pads, sources):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
@@ -366,14 +379,7 @@ def render(characterised, compared, kit_pads, sources):
                                       ["kit Liberty", "the kit's sg13g2_io Liberty library of the same corner"]]),
     ]
 
-    for corner in corners:
-        rows = []
-        for key, label, unit in ROWS:
-            value, run = table[corner][key][CELL]
-            kit_value, kit_run = table[corner][key][KIT]
-            rows.append([label, show(value, unit), run, show(kit_value, unit), kit_run, unit])
-        parts += [heading(corner, "-"),
-                  rst_table(["figure", CELL, "run", KIT, "run", "unit"], rows)]
+    parts += beside_kit(table, corners, ROWS, CELL, KIT)
 
     parts += [
         heading("Edges and contention", "-"),
@@ -747,13 +753,7 @@ def render_gate(cell, characterised, compared, areas, sources):
                                       ["kit Liberty", "the kit's sg13g2_stdcell Liberty library, typical corner"]]),
     ]
 
-    for corner in corners:
-        rows = []
-        for key, label, unit in GATE_ROWS:
-            value, run = table[corner][key][cell]
-            kit_value, kit_run = table[corner][key][kit]
-            rows.append([label, show(value, unit), run, show(kit_value, unit), kit_run, unit])
-        parts += [heading(corner, "-"), rst_table(["figure", cell, "run", kit, "run", "unit"], rows)]
+    parts += beside_kit(table, corners, GATE_ROWS, cell, kit)
 
     parts += [
         heading("Comparison with the kit cell", "-"),

@@ -18,6 +18,25 @@ class OperatingError(Exception):
 
 
 @dataclass
+class Bench:
+    header: str
+    netlist: str
+    folder: str
+    vdd: float
+    vddio: float
+
+
+def bench_environment():
+    """What sign-off hands a command bench: its model header, netlist, run folder and the corner's supplies."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO")
+    for name in names:
+        if not os.environ.get(name):
+            raise OperatingError(f"{name} is not set")
+    header, netlist, folder, vdd, vddio = (os.environ[name] for name in names)
+    return Bench(header, netlist, folder, float(vdd), float(vddio))
+
+
+@dataclass
 class Device:
     name: str
     d: str

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from talshift.operating import Device, OperatingError, read_devices, read_values, stress
+from talshift.operating import Device, OperatingError, bench_environment, read_devices, read_values, stress
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,3 +81,32 @@ def test_sequence_states_follow_the_input_rail():
     assert "iovdd_off_a1" in up and "vdd_off_a1" not in up
     assert "vdd_off_a1" in down and "iovdd_off_a1" not in down
     assert all(values["A"] == 0.0 for name, values in down.items() if name.startswith("iovdd_off"))
+
+
+BENCH = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cell.spice", "SIGNOFF_DIR": "run",
+         "SIGNOFF_VDD": "1.08", "SIGNOFF_VDDIO": "3.6"}
+
+
+def test_bench_environment_reads_the_corner(monkeypatch):
+    for name, value in BENCH.items():
+        monkeypatch.setenv(name, value)
+    bench = bench_environment()
+    assert (bench.header, bench.netlist, bench.folder) == ("header.spice", "cell.spice", "run")
+    assert (bench.vdd, bench.vddio) == (1.08, 3.6)
+
+
+@pytest.mark.parametrize("missing", sorted(BENCH))
+def test_bench_environment_missing_name_fails(monkeypatch, missing):
+    for name, value in BENCH.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(OperatingError, match=missing):
+        bench_environment()
+
+
+def test_bench_environment_garbled_supply_fails(monkeypatch):
+    for name, value in BENCH.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDDIO", "3.6V")
+    with pytest.raises(ValueError):
+        bench_environment()
