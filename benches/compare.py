@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import re
 import resource
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from talshift.characterise import GATE_ARCS
 from talshift.netlist import NetlistError, subckt_ports
+from talshift.printed import printed_values
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -222,28 +222,8 @@ def gate_deck(cell, netlist, ports, corner):
     return "\n".join(lines)
 
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-
-
 def parse(text, where, names=MEASURED):
-    found = {}
-    for name, value in VALUE.findall(text):
-        name = name.lower()
-        if name not in names:
-            continue
-        if name in found:
-            raise BenchError(f"{where}: {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise BenchError(f"{where}: {name} = {value} is not a number")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{where}: no value for {', '.join(missing)}")
-    return found
+    return printed_values(text, where=where, expected=names, error=BenchError)
 
 
 def largest(first, second):

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import resource
@@ -12,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS
+from .printed import printed_values
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 LIMIT_CORE_MINUTES = 25.0
@@ -174,29 +174,9 @@ def static_deck(cell, corner, netlist):
     return "\n".join(lines), expected
 
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-
-
 def read_values(text, expected, where):
     """The printed values a deck must give; a missing, repeated or garbled one fails and names the deck."""
-    found = {}
-    for name, value in VALUE.findall(text):
-        key = name.lower()
-        if key not in expected:
-            continue
-        if key in found:
-            raise CharacteriseError(f"{where}: {key} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise CharacteriseError(f"{where}: {key} = {value} is not a number") from None
-        if not math.isfinite(number):
-            raise CharacteriseError(f"{where}: {key} = {value} is not a number")
-        found[key] = number
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise CharacteriseError(f"{where}: no value for {', '.join(missing[:5])}")
-    return found
+    return printed_values(text, expected, where, CharacteriseError, shown=5)
 
 
 def run_job(job):

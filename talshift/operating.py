@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -6,6 +5,8 @@ import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from .printed import printed_values
 
 LV_LIMIT = 1.65
 HV_GATE_LIMIT = 3.3
@@ -118,24 +119,7 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
 
 
 def read_values(text, expected, where):
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
-        key = name.lower()
-        if key not in expected:
-            continue
-        if key in found:
-            raise OperatingError(f"{where}: {key} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise OperatingError(f"{where}: {key} = {value} is not a number")
-        found[key] = number
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise OperatingError(f"{where}: no value for {', '.join(missing[:4])}")
-    return found
+    return printed_values(text, expected, where, OperatingError, shown=4)
 
 
 def run(header_path, netlist, cell, states, folder, held=None):
