@@ -23,9 +23,11 @@ MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(MODELLED:%=build/characterise/%.json)
 
 DATASHEETED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+COMPARED = $(DATASHEETED:%=build/compare/%.json)
 DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png)
 
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(DATASHEETS)
+# the comparison results stay for the second-opinion tests, so they are targets of their own and not intermediate
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(DATASHEETS)
 
 build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py
 	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --jobs 4
