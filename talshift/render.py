@@ -47,34 +47,30 @@ class Slice:
         text = db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
         self.top.shapes(self.layer(f"{metal}.pin")).insert(text)
 
-    def contacts(self, span, x1, x2):
-        """One row of Cont between x1 and x2, centred, at twice the least pitch."""
+    def _contact_starts(self, low, high, axis):
+        """Lower edges of a centred line of Cont from low to high, at twice the least pitch."""
         r = self.rules
         size = r["Cnt_a"]
         pitch = round(size + r["Cnt_b"], 3) * 2
-        count = int((x2 - x1 - size) // pitch) + 1
+        count = int((high - low - size) // pitch) + 1
         if count < 1:
-            raise RenderError(f"no room for a contact between x {x1} and {x2}")
+            raise RenderError(f"no room for a contact between {axis} {low} and {high}")
         used = (count - 1) * pitch + size
-        start = on_grid(x1 + (x2 - x1 - used) / 2)
+        start = on_grid(low + (high - low - used) / 2)
+        return size, [round(start + index * pitch, 3) for index in range(count)]
+
+    def contacts(self, span, x1, x2):
+        """One row of Cont between x1 and x2, centred, at twice the least pitch."""
+        size, starts = self._contact_starts(x1, x2, "x")
         y = span.center
-        for index in range(count):
-            x = round(start + index * pitch, 3)
+        for x in starts:
             self.box("Cont.drawing", x, round(y - size / 2, 3), round(x + size, 3), round(y + size / 2, 3))
 
     def contacts_vertical(self, span, y1, y2):
         """One column of Cont between y1 and y2 along a vertical tie."""
-        r = self.rules
-        size = r["Cnt_a"]
-        pitch = round(size + r["Cnt_b"], 3) * 2
-        count = int((y2 - y1 - size) // pitch) + 1
-        if count < 1:
-            raise RenderError(f"no room for a contact between y {y1} and {y2}")
-        used = (count - 1) * pitch + size
-        start = on_grid(y1 + (y2 - y1 - used) / 2)
+        size, starts = self._contact_starts(y1, y2, "y")
         x = span.center
-        for index in range(count):
-            y = round(start + index * pitch, 3)
+        for y in starts:
             self.box("Cont.drawing", round(x - size / 2, 3), y, round(x + size / 2, 3), round(y + size, 3))
 
     def via_stack(self, span, x1, top_metal, count=2, width=None):
