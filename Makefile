@@ -20,7 +20,8 @@ CHARACTERISED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 pitch_filler
 EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
 MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
-LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(MODELLED:%=build/characterise/%.json)
+LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) build/verilog/pitch_filler.v \
+	$(MODELLED:%=build/characterise/%.json)
 
 DATASHEETED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 COMPARED = $(DATASHEETED:%=build/compare/%.json)

@@ -9,7 +9,7 @@ from .array import array_netlist, render_array, slots
 from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, loads,
                            gate_table, read_corners, shifter_table)
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
-from .verilog import gate_model, shifter_model
+from .verilog import gate_model, passive_model, shifter_model
 from .cells import CELLS
 from .layouts import render_iso, render_lsdn_x1, render_lsup_x1
 from .netlist import FILLER_PORTS, write_deviceless
@@ -130,6 +130,7 @@ def characterise_library(out):
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
         model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
         (out / "verilog" / f"{cell}.v").write_text(model)
+    (out / "verilog" / "pitch_filler.v").write_text(passive_model("pitch_filler", typical))
     if total > LIMIT_CORE_MINUTES:
         raise SystemExit(f"characterisation took {total:.2f} core-minutes, past the limit of {LIMIT_CORE_MINUTES:g}")
 
