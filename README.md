@@ -19,7 +19,7 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 
 | cell | status |
 |---|---|
-| pitch_filler | drc, lvs, pex, lef, liberty and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; no Verilog yet |
+| pitch_filler | drc, lvs, pex, lef, liberty and rebuilt pass; its supply-current bench stands in for logic and arcs, and its track bench proves that every track runs the full width; Verilog black box (`verilog/pitch_filler.v`); no datasheet yet |
 | lsup_x1 | Hdl21 description, schematic, sizing at the contention point and stick description (`doc/cells/lsup_x1.rst`); layout with its output block, LEF, Liberty at three corners, Verilog with specify delays and datasheet (`doc/datasheets/lsup_x1.rst`); drc, lvs, pex, lef, original, logic, liberty, arcs and its ring check pass |
 | abut_central | abutment array of the five central cells in R0 and MY, 101 slices with every ordered pair of cell and orientation adjacent once; drc, lvs and its track bench pass |
 | lsdn_x1 | Hdl21 description, schematic, stick description, layout, LEF, Liberty at three corners, Verilog with specify delays (`doc/cells/lsdn_x1.rst`) and datasheet (`doc/datasheets/lsdn_x1.rst`); every sign-off check and its stress bench pass |
