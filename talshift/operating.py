@@ -97,6 +97,9 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
              "cload y 0 10f"]
     first = next(iter(states.values()))
     driven = list(first)
+    for state, levels in states.items():
+        if sorted(levels) != sorted(driven):
+            raise OperatingError(f"state {state} drives {' '.join(sorted(levels))}, not {' '.join(sorted(driven))}")
     for port in driven:
         lines.append(f"v{port.lower()} {port.lower()} 0 {first[port]:.6g}")
     if held:

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from talshift.operating import Device, OperatingError, bench_environment, read_devices, read_values, stress
+from talshift.operating import Device, OperatingError, bench_environment, deck, read_devices, read_values, stress
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -110,3 +110,16 @@ def test_bench_environment_garbled_supply_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDIO", "3.6V")
     with pytest.raises(ValueError):
         bench_environment()
+
+
+@pytest.mark.parametrize("extra", [{"a1": {"A": 1.2, "ISO": 1.2, "VDD": 1.2}}, {"a1": {"A": 1.2}}])
+def test_states_that_drive_other_ports_fail(extra):
+    states = {"a0": {"A": 0.0, "VDD": 1.2}} | extra
+    with pytest.raises(OperatingError, match="state a1 drives"):
+        deck("* header", "cell.spice", "cell", ["A", "Y", "VDD", "VSS"], devices(), states)
+
+
+def test_every_driven_port_is_altered_in_each_state():
+    states = {"a0": {"A": 0.0, "ISO": 1.2}, "a1": {"A": 1.2, "ISO": 1.2}}
+    text, _, _ = deck("* header", "cell.spice", "cell", ["A", "ISO", "Y"], devices(), states)
+    assert text.count("alter va dc=") == 2 and text.count("alter viso dc=") == 2
