@@ -92,7 +92,7 @@ def characterise_library(out):
     order = slots(ARRAYS["abut_central"])
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "characterise").mkdir(parents=True, exist_ok=True)
-    records = {cell: {} for cell in SHIFTERS}
+    records = {cell: {} for cell in SHIFTERS + GATES}
     for corner in corners:
         at = [job for job in jobs if job.corner == corner.name]
         tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
@@ -107,8 +107,8 @@ def characterise_library(out):
                 continue
             for signal in CELLS[name].signals:
                 power = "IOVDD" if signal in CELLS[name].iovdd_pins else "VDD"
-                if signal == "Y":
-                    signals[f"Y_{index}"] = ("output", 0.0, power)
+                if CELLS[name].signals[signal] == "OUTPUT":
+                    signals[f"{signal}_{index}"] = ("output", 0.0, power)
                 else:
                     signals[f"{signal}_{index}"] = ("input", measured_tables[name]["capacitance"][signal], power)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
@@ -118,11 +118,8 @@ def characterise_library(out):
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))
-        for cell in SHIFTERS:
-            records[cell][corner.name] = dict(tables[cell], vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
-        for cell in GATES:
-            records.setdefault(cell, {})[corner.name] = dict(gates[cell], vdd=corner.vdd, vddio=corner.vddio,
-                                                             temp=corner.temp)
+        for cell, table in measured_tables.items():
+            records[cell][corner.name] = dict(table, vdd=corner.vdd, vddio=corner.vddio, temp=corner.temp)
     (out / "verilog").mkdir(parents=True, exist_ok=True)
     typical = out / "lib" / f"talshift_{next(corner for corner in corners if corner.process == 'tt').name}.lib"
     for cell in SHIFTERS + GATES:
