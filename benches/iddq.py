@@ -1,7 +1,7 @@
 import sys
 
 from talshift.cells import CELLS
-from talshift.operating import OperatingError, bench_environment, run
+from talshift.operating import OperatingError, bench_environment, quiescent_current, run
 
 
 def main(argv):
@@ -14,11 +14,12 @@ def main(argv):
         high = vddio if "A" in CELLS[cell].iovdd_pins else vdd
         states = {"a0": {"A": 0.0, "VDD": vdd, "IOVDD": vddio}, "a1": {"A": high, "VDD": vdd, "IOVDD": vddio}}
         _, voltages = run(bench.header, bench.netlist, cell, states, bench.folder)
+        current = quiescent_current(voltages, list(states))
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"iddq bench of {cell}: {error}")
     for state, values in voltages.items():
         print(f"{cell} draws {abs(values['I_IOVDD']) * 1e9:.4g} nA from IOVDD with {state}", file=sys.stderr)
-    print(f"iovdd_quiescent_ua = {max(abs(values['I_IOVDD']) for values in voltages.values()) * 1e6:.6g}")
+    print(f"iovdd_quiescent_ua = {current * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 
 from talshift.cells import CELLS
-from talshift.operating import OperatingError, bench_environment, run, stress
+from talshift.operating import OperatingError, bench_environment, run, sequence_current, stress
 
 
 def states(cell, vdd, vddio):
@@ -28,14 +28,14 @@ def main(argv):
     try:
         bench = bench_environment()
         vdd, vddio = bench.vdd, bench.vddio
-        devices, voltages = run(bench.header, bench.netlist, cell, states(cell, vdd, vddio), bench.folder)
+        sequence = states(cell, vdd, vddio)
+        devices, voltages = run(bench.header, bench.netlist, cell, sequence, bench.folder)
+        current = sequence_current(voltages, list(sequence))
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"stress bench of {cell}: {error}")
     lv_worst, hv_worst, over = stress(devices, voltages)
     for line in over:
         print(f"{cell} over its limit: {line}", file=sys.stderr)
-    current = max(abs(values[supply]) for state, values in voltages.items() if "_off_" in state
-                  for supply in ("I_VDD", "I_IOVDD"))
     print(f"lv_worst_v = {lv_worst:.4f}")
     print(f"hv_gate_worst_v = {hv_worst:.4f}")
     print(f"sequence_current_ua = {current * 1e6:.6g}")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from .abstract import write_lef
 from .array import array_netlist, render_array, slots
-from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, characterise, loads,
-                           gate_table, read_corners, shifter_table)
+from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, CharacteriseError, characterise,
+                           check_core_minutes, loads, gate_table, read_corners, shifter_table)
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
 from .verilog import gate_model, passive_model, shifter_model
 from .cells import CELLS
@@ -128,8 +128,10 @@ def characterise_library(out):
         model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
         (out / "verilog" / f"{cell}.v").write_text(model)
     (out / "verilog" / "pitch_filler.v").write_text(passive_model("pitch_filler", typical))
-    if total > LIMIT_CORE_MINUTES:
-        raise SystemExit(f"characterisation took {total:.2f} core-minutes, past the limit of {LIMIT_CORE_MINUTES:g}")
+    try:
+        check_core_minutes(total)
+    except CharacteriseError as error:
+        raise SystemExit(str(error)) from None
 
 
 def stick(name, out):

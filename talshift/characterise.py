@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -33,6 +34,15 @@ POINTS_PER_WINDOW = 2500
 
 class CharacteriseError(Exception):
     pass
+
+
+def check_core_minutes(total):
+    """Fail a characterisation whose decks took more core time than LIMIT_CORE_MINUTES, or whose time is unknown."""
+    if isinstance(total, bool) or not isinstance(total, (int, float)) or not math.isfinite(total):
+        raise CharacteriseError(f"characterisation time {total!r} is not a number of core-minutes")
+    if total > LIMIT_CORE_MINUTES:
+        raise CharacteriseError(f"characterisation took {total:.2f} core-minutes, past the limit of "
+                                f"{LIMIT_CORE_MINUTES:g}")
 
 
 @dataclass

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -168,3 +169,38 @@ def stress(devices, voltages):
                     if volts > HV_GATE_LIMIT + RESOLUTION:
                         over.append(f"{device.name} (hv) {first}{second} {volts:.3f} V in {state}")
     return lv_worst, hv_worst, over
+
+
+def _current(voltages, state, supply):
+    if state not in voltages:
+        raise OperatingError(f"state {state} was not simulated")
+    values = voltages[state]
+    value = values.get(supply) if isinstance(values, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise OperatingError(f"{supply} of state {state} is {value!r}, not a number")
+    return abs(value)
+
+
+def largest_current(voltages, states, supplies):
+    """Largest size of the supplies' currents over the named states, in A; a leakage can come out with either
+    sign."""
+    if not states:
+        raise OperatingError("no state to take a current from")
+    return max(_current(voltages, state, supply) for state in states for supply in supplies)
+
+
+def sequence_current(voltages, states):
+    """Largest current drawn from VDD or IOVDD in the supply-off states among those named, every one of which
+    must have been simulated."""
+    for state in states:
+        if state not in voltages:
+            raise OperatingError(f"state {state} was not simulated")
+    off = [state for state in states if "_off_" in state]
+    if not off:
+        raise OperatingError(f"none of the states {' '.join(states)} has a supply off")
+    return largest_current(voltages, off, ("I_VDD", "I_IOVDD"))
+
+
+def quiescent_current(voltages, states):
+    """Largest IOVDD current over the named input states."""
+    return largest_current(voltages, states, ("I_IOVDD",))

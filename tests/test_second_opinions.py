@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -165,3 +166,151 @@ def test_kit_gate_standby_against_its_liberty(cell):
     assert str(liberty_cell(kit, "sg13g2_stdcell_slow_1p08V_125C.lib").get("area")) == "9.072"
     for state, when in KIT_STATES[kit].items():
         assert abs(bench[f"standby_vdd_{state}"]) == pytest.approx(powers[when] * 1e-12 / vdd, rel=0.05), state
+
+
+# sequence, quiescent and clamp currents
+
+SLOW = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
+TYPICAL = Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
+PORTS = {"lsup_x1": "A Y IOVDD VDD VSS POC", "lsdn_x1": "A Y IOVDD VDD VSS POC",
+         "iso_lo_x1": "A ISO Y IOVDD VDD VSS POC", "iso_hi_x1": "A ISO Y IOVDD VDD VSS POC"}
+# the rail that A swings on
+INPUT_RAIL = {"lsup_x1": "VDD", "lsdn_x1": "IOVDD"}
+# a settled transient and an operating point of the same state agree to 1e-4, and the clamp states of iso_lo_x1
+# draw currents 4.5% apart, so the band lies between
+BAND = 0.02
+
+
+def bench_figures(tmp_path, script, cell, corner):
+    """What a command bench prints when sign-off runs it at the corner."""
+    folder = tmp_path / f"{script}_{cell}"
+    folder.mkdir()
+    (folder / "header.spice").write_text(header(corner))
+    environment = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"),
+                                "SIGNOFF_NETLIST": str(ROOT / f"build/extracted/{cell}.spice"),
+                                "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{corner.vdd:g}",
+                                "SIGNOFF_VDDIO": f"{corner.vddio:g}", "PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, f"benches/{script}.py", cell], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-500:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def settled(folder, cell, corner, start, end):
+    """Supply currents and the level of Y after the driven ports step from their start to their end levels at
+    10 ns: a transient averaged over its last 5 ms, long after a floating latch node has found its level. Y is
+    also read before the step."""
+    folder.mkdir()
+    nodes = {"VSS": "0", "POC": "0"}
+    sources = [f"v{port.lower()} {port.lower()} 0 pwl(0 {start[port]:g} 10n {start[port]:g} 11n {level:g})"
+               for port, level in end.items()]
+    deck = "\n".join([
+        f"* {cell} settling at {corner.name}",
+        header(corner),
+        f'.include "{ROOT / "build/extracted" / f"{cell}.spice"}"',
+        f"xdut {' '.join(nodes.get(port, port.lower()) for port in PORTS[cell].split())} {cell}",
+        *sources,
+        "cy y 0 10f",
+        ".option method=gear",
+        ".control",
+        "set num_threads=1",
+        "tran 1n 10m 0 10u",
+        "meas tran i_vdd avg i(vvdd) from=5m to=10m",
+        "meas tran i_iovdd avg i(viovdd) from=5m to=10m",
+        "meas tran v_y avg v(y) from=5m to=10m",
+        "meas tran v_y_start find v(y) at=5n",
+        ".endc",
+        ".end",
+        "",
+    ])
+    shutil.copy(MODELS.parent / ".spiceinit", folder)
+    (folder / "settle.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2"})
+    found = dict(re.findall(r"^(i_vdd|i_iovdd|v_y|v_y_start)\s*=\s*(\S+)", done.stdout, re.M))
+    assert done.returncode == 0 and set(found) == {"i_vdd", "i_iovdd", "v_y", "v_y_start"}, done.stdout[-500:]
+    return {name: float(value) for name, value in found.items()}
+
+
+def power_downs(tmp_path, cell, corner):
+    """Largest supply current once one supply has been turned off from the powered state, for each input level
+    that A can hold: A swings on its own rail and is 0 V while that rail is off."""
+    rails = {"VDD": corner.vdd, "IOVDD": corner.vddio}
+    currents = {}
+    for off in rails:
+        for high in (0, 1):
+            if high and off == INPUT_RAIL[cell]:
+                continue
+            start = rails | {"A": high * rails[INPUT_RAIL[cell]]}
+            state = f"{off.lower()}_off_a{high}"
+            values = settled(tmp_path / state, cell, corner, start, start | {off: 0.0})
+            currents[state] = max(abs(values["i_vdd"]), abs(values["i_iovdd"]))
+    return currents
+
+
+def distinct(currents, worst):
+    """Whether every other state's current lies outside the band about the worst one."""
+    return all(abs(value - currents[worst]) > BAND * currents[worst] for state, value in currents.items()
+               if state != worst)
+
+
+@pytest.mark.parametrize("cell, corner", [
+    pytest.param("lsup_x1", TYPICAL, id="lsup_x1_typ"),
+    pytest.param("lsup_x1", SLOW, id="lsup_x1_slow", marks=pytest.mark.xfail(strict=True, reason=(
+        "the bench gives 0.869 nA from an operating point of vdd_off_a0 with the latch balanced half way (latch "
+        "and y_n both 2.855 V); turning VDD off settles with y_n at IOVDD and 0.127 nA, so the worst is "
+        "iovdd_off_a1 at 0.390 nA, 2.23 times less"))),
+    pytest.param("lsdn_x1", SLOW, id="lsdn_x1_slow"),
+])
+def test_sequence_current_against_a_power_down(tmp_path, cell, corner):
+    reported = bench_figures(tmp_path, "stress", cell, corner)["sequence_current_ua"] * 1e-6
+    currents = power_downs(tmp_path, cell, corner)
+    worst = max(currents, key=currents.get)
+    assert distinct(currents, worst), currents
+    assert reported == pytest.approx(currents[worst], rel=BAND), (reported, currents)
+
+
+def test_quiescent_current_against_the_characterised_standby(tmp_path):
+    # the characteriser's static deck holds each input state at an operating point of its own writing; its
+    # IOVDD standby power over IOVDD is the current that the iddq bench must find in the same state
+    path = ROOT / "build/characterise/lsup_x1.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: talshift characterise writes it")
+    record = json.loads(path.read_text())["corners"][SLOW.name]
+    assert (record["vdd"], record["vddio"], record["temp"]) == (SLOW.vdd, SLOW.vddio, SLOW.temp)
+    currents = {f"a{state}": powers["IOVDD"] / record["vddio"] for state, powers in record["leakage"].items()}
+    worst = max(currents, key=currents.get)
+    assert sorted(currents) == ["a0", "a1"] and distinct(currents, worst), currents
+    reported = bench_figures(tmp_path, "iddq", "lsup_x1", SLOW)["iovdd_quiescent_ua"] * 1e-6
+    assert reported == pytest.approx(currents[worst], rel=BAND), (reported, currents)
+
+
+def clamp_states(tmp_path, cell, corner):
+    """Each clamp state of the bench reached from ISO low: A at 0, half of VDD and VDD."""
+    found = {}
+    for index, share in enumerate((0.0, 0.5, 1.0)):
+        start = {"A": share * corner.vdd, "ISO": 0.0, "VDD": corner.vdd, "IOVDD": corner.vddio}
+        found[f"a{index}"] = settled(tmp_path / f"a{index}", cell, corner, start, start | {"ISO": corner.vdd})
+    return found
+
+
+@pytest.mark.parametrize("cell", ["iso_lo_x1", "iso_hi_x1"])
+def test_clamp_current_against_a_settled_transient(tmp_path, cell):
+    currents = {state: max(abs(values["i_vdd"]), abs(values["i_iovdd"]))
+                for state, values in clamp_states(tmp_path, cell, SLOW).items()}
+    worst = max(currents, key=currents.get)
+    assert distinct(currents, worst), currents
+    reported = bench_figures(tmp_path, "clamp", cell, SLOW)["supply_current_ua"] * 1e-6
+    assert reported == pytest.approx(currents[worst], rel=BAND), (reported, currents)
+
+
+def test_clamp_level_against_a_settled_transient(tmp_path):
+    # the output of iso_lo_x1 sits above ground by the output pmos's leakage across the on nmos. iso_hi_x1 is left
+    # out: the bench reads Y from a seven-digit print, so a high clamp's sub-microvolt error reads 0 and gives
+    # nothing to compare
+    states = clamp_states(tmp_path, "iso_lo_x1", SLOW)
+    clamped = max(abs(values["v_y"]) for values in states.values()) / SLOW.vdd
+    free = max(abs(values["v_y_start"]) for values in states.values()) / SLOW.vdd
+    assert abs(free - clamped) > BAND * clamped, (free, clamped)
+    reported = bench_figures(tmp_path, "clamp", "iso_lo_x1", SLOW)["y_error_frac"]
+    assert reported == pytest.approx(clamped, rel=BAND), (reported, clamped)

@@ -1,0 +1,161 @@
+import math
+
+import pytest
+
+from benches import iddq, stress
+from talshift.operating import Bench, OperatingError, quiescent_current, sequence_current
+
+SEQUENCE = ["a0", "a1", "vdd_off_a0", "iovdd_off_a0", "iovdd_off_a1"]
+
+
+def state(i_vdd=0.0, i_iovdd=0.0):
+    return {"Y": 0.0, "I_VDD": i_vdd, "I_IOVDD": i_iovdd}
+
+
+def sequence(**currents):
+    found = {name: state() for name in SEQUENCE}
+    found.update(currents)
+    return found
+
+
+# sequence current
+
+@pytest.mark.parametrize("order", [SEQUENCE, SEQUENCE[::-1]])
+def test_sequence_worst_of_unequal_states_in_both_orders(order):
+    values = sequence(vdd_off_a0=state(i_iovdd=-3e-10), iovdd_off_a1=state(i_vdd=-5e-10))
+    assert sequence_current({name: values[name] for name in order}, order) == pytest.approx(5e-10)
+
+
+@pytest.mark.parametrize("first, second", [(2e-10, 7e-10), (7e-10, 2e-10)])
+def test_sequence_worst_of_unequal_supplies_in_both_orders(first, second):
+    values = sequence(iovdd_off_a0=state(i_vdd=-first, i_iovdd=second))
+    assert sequence_current(values, SEQUENCE) == pytest.approx(7e-10)
+
+
+def test_powered_states_do_not_count():
+    values = sequence(a0=state(i_vdd=-2e-5), a1=state(i_iovdd=-3e-5), vdd_off_a0=state(i_iovdd=-4e-11))
+    assert sequence_current(values, SEQUENCE) == pytest.approx(4e-11)
+
+
+def test_forward_biased_junction_is_the_worst():
+    # a forward-biased junction draws milliamps, which no leakage of another state may hide
+    values = sequence(vdd_off_a0=state(i_iovdd=-8.7e-10), vdd_off_a1=state(i_vdd=2.4e-3, i_iovdd=-2.4e-3))
+    names = SEQUENCE + ["vdd_off_a1"]
+    assert sequence_current(values, names) == pytest.approx(2.4e-3)
+
+
+@pytest.mark.parametrize("amperes", [0.999e-6, 1.001e-6])
+def test_sequence_just_either_side_of_one_microampere(amperes):
+    values = sequence(iovdd_off_a1=state(i_vdd=-amperes))
+    assert sequence_current(values, SEQUENCE) == pytest.approx(amperes, rel=1e-12)
+
+
+def test_missing_sequence_state_fails():
+    values = sequence()
+    del values["iovdd_off_a1"]
+    with pytest.raises(OperatingError, match="state iovdd_off_a1 was not simulated"):
+        sequence_current(values, SEQUENCE)
+
+
+def test_missing_powered_state_fails():
+    values = sequence()
+    del values["a1"]
+    with pytest.raises(OperatingError, match="state a1 was not simulated"):
+        sequence_current(values, SEQUENCE)
+
+
+def test_no_supply_off_state_fails():
+    with pytest.raises(OperatingError, match="has a supply off"):
+        sequence_current(sequence(), ["a0", "a1"])
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, -math.inf, None, "1e-9", True])
+def test_garbled_sequence_current_fails(garbled):
+    values = sequence(vdd_off_a0=state(i_vdd=garbled))
+    with pytest.raises(OperatingError, match="I_VDD of state vdd_off_a0"):
+        sequence_current(values, SEQUENCE)
+
+
+def test_missing_sequence_current_fails():
+    values = sequence(iovdd_off_a0={"Y": 0.0, "I_VDD": 1e-10})
+    with pytest.raises(OperatingError, match="I_IOVDD of state iovdd_off_a0"):
+        sequence_current(values, SEQUENCE)
+
+
+# quiescent IOVDD current
+
+@pytest.mark.parametrize("order", [("a0", "a1"), ("a1", "a0")])
+def test_quiescent_worst_of_unequal_states_in_both_orders(order):
+    values = {"a0": state(i_iovdd=-1.27e-10), "a1": state(i_iovdd=-3.8e-11)}
+    assert quiescent_current({name: values[name] for name in order}, list(order)) == pytest.approx(1.27e-10)
+
+
+def test_quiescent_leaves_vdd_out():
+    values = {"a0": state(i_vdd=-5e-6, i_iovdd=-1e-10), "a1": state(i_vdd=-4e-6, i_iovdd=2e-10)}
+    assert quiescent_current(values, ["a0", "a1"]) == pytest.approx(2e-10)
+
+
+@pytest.mark.parametrize("amperes", [0.999e-6, 1.001e-6])
+def test_quiescent_just_either_side_of_one_microampere(amperes):
+    values = {"a0": state(i_iovdd=-amperes), "a1": state(i_iovdd=-1e-10)}
+    assert quiescent_current(values, ["a0", "a1"]) == pytest.approx(amperes, rel=1e-12)
+
+
+def test_missing_input_state_fails():
+    with pytest.raises(OperatingError, match="state a1 was not simulated"):
+        quiescent_current({"a0": state()}, ["a0", "a1"])
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, None])
+def test_garbled_quiescent_current_fails(garbled):
+    with pytest.raises(OperatingError, match="I_IOVDD of state a1"):
+        quiescent_current({"a0": state(), "a1": state(i_iovdd=garbled)}, ["a0", "a1"])
+
+
+def test_no_input_state_fails():
+    with pytest.raises(OperatingError):
+        quiescent_current({"a0": state()}, [])
+
+
+# printed lines of the benches
+
+def environment():
+    return Bench("header.spice", "cell.spice", "run", 1.2, 3.3)
+
+
+@pytest.mark.parametrize("amperes, printed", [(0.999e-6, "0.999"), (1.001e-6, "1.001"), (2.4e-3, "2400")])
+def test_stress_bench_prints_the_sequence_current(monkeypatch, capsys, amperes, printed):
+    values = sequence(iovdd_off_a0=state(i_vdd=-amperes), a0=state(i_vdd=-5e-3))
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", lambda *arguments: ([], values))
+    stress.main(["lsup_x1"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["lv_worst_v = 0.0000", "hv_gate_worst_v = 0.0000", f"sequence_current_ua = {printed}"]
+
+
+def test_stress_bench_fails_on_a_missing_state(monkeypatch, capsys):
+    values = sequence()
+    del values["vdd_off_a0"]
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", lambda *arguments: ([], values))
+    with pytest.raises(SystemExit, match="stress bench of lsup_x1: state vdd_off_a0 was not simulated"):
+        stress.main(["lsup_x1"])
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("amperes, printed", [(0.999e-6, "0.999"), (1.001e-6, "1.001")])
+def test_iddq_bench_prints_the_quiescent_current(monkeypatch, capsys, amperes, printed):
+    values = {"a0": state(i_iovdd=-1e-10), "a1": state(i_vdd=-4e-6, i_iovdd=-amperes)}
+    monkeypatch.setattr(iddq, "bench_environment", environment)
+    monkeypatch.setattr(iddq, "run", lambda *arguments: ([], values))
+    iddq.main(["lsup_x1"])
+    assert capsys.readouterr().out.splitlines() == [f"iovdd_quiescent_ua = {printed}"]
+
+
+def test_iddq_bench_fails_on_a_garbled_current(monkeypatch, capsys):
+    values = {"a0": state(i_iovdd=math.nan), "a1": state()}
+    monkeypatch.setattr(iddq, "bench_environment", environment)
+    monkeypatch.setattr(iddq, "run", lambda *arguments: ([], values))
+    with pytest.raises(SystemExit, match="iddq bench of lsup_x1: I_IOVDD of state a0 is nan"):
+        iddq.main(["lsup_x1"])
+    assert capsys.readouterr().out == ""
