@@ -33,7 +33,8 @@ all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COM
 build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py
 	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --jobs 4
 
-build/doc/datasheets/%.rst: build/characterise/%.json build/compare/%.json build/lef/%.lef talshift/datasheet.py
+build/doc/datasheets/%.rst: build/characterise/%.json build/compare/%.json build/lef/%.lef talshift/datasheet.py \
+		talshift/cells.py signoff/talshift.limits.toml
 	$(PYTHON) -m talshift.datasheet --cell $*
 
 build/doc/datasheets/%_delay.png: build/characterise/%.json doc/datasheets/plot_delay.py
