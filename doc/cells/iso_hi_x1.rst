@@ -21,7 +21,7 @@ VSS      inout      0 V          strap track, Metal4
 POC      input      IOVDD        passed on, not used
 =======  =========  ===========  ==========================================
 
-All three signal pins are Metal2 stubs at the core edge (y = 11.85 um). The
+All three signal pins are Metal2 stubs at the core edge. The
 Liberty files mark the cell with ``is_isolation_cell``, ISO with
 ``isolation_cell_enable_pin`` and A with ``isolation_cell_data_pin``.
 
@@ -48,25 +48,36 @@ output_p          sg13_lv_pmos    1.1         0.13          1
 Layout
 ------
 
-``talshift.layouts.render_iso`` draws iso_hi_x1 exactly as iso_lo_x1, from the
-core-side lv rows, with shared gate lines one Metal2 pitch from their
-diffusion and gate contacts below the N row. STACK is a shared diffusion
+``talshift.layouts.render_iso`` draws iso_hi_x1 in the same way as
+iso_lo_x1, from the core-side lv rows, with shared gate lines one Metal2 pitch
+from their diffusion and gate contacts below the N row. STACK is a shared diffusion
 and needs no wire, and Y_N drops on Metal2 to a Metal1 track in the empty
 pad-side half. A, ISO and Y rise on Metal2 to their pins at the core edge.
 
-Sign-off results, from ``signoff run signoff/talshift.toml`` on 2026-12-22:
+Sign-off
+--------
+
+``signoff run signoff/talshift.toml``, which ``make test`` runs, judges
+iso_hi_x1 with the checks and locked rows below. The figures are in the report
+of that run, and the delay, energy and standby figures are in the iso_hi_x1
+datasheet.
 
 =========================  =====================================================
-check                      result
+check or row               what iso_hi_x1 must show
 =========================  =====================================================
-drc                        no violation (density and antenna rules not run)
-lvs                        6 devices and 7 ports match
-lef, original              pass
-logic, liberty, arcs       pass at the three corners
-iso_hi_x1_clamp_level      2.6e-07 of VDD (at most 0.1, slow worst), with ISO
-                           asserted and A at 0, VDD/2 and VDD
-iso_hi_x1_clamp_current    0.68 nA (at most 1 uA, slow worst) in the same states
-height                     11.85 um
+drc                        no violation of the kit's DRC deck (density and
+                           antenna rules are not run)
+lvs                        layout and ``cells/iso_hi_x1.spice`` match
+pex                        the extracted netlist that the benches and the
+                           characteriser simulate (wiring capacitance, no
+                           resistors)
+lef                        ``lef/iso_hi_x1.lef`` is true of the layout
+original                   the cell differs from every kit cell
+logic, liberty, arcs       model, Liberty and ngspice agree at the three corners
+iso_hi_x1_clamp_level      bound at every corner (bench ``clamp_iso_hi_x1``), with
+                           ISO asserted and A at 0, VDD/2 and VDD
+iso_hi_x1_clamp_current    bound at every corner in the same states
+iso_hi_x1_height           the slice height, from the layout
 =========================  =====================================================
 
 Stick description

@@ -21,7 +21,7 @@ VSS      inout      0 V          strap track, Metal4
 POC      input      IOVDD        passed on, not used
 =======  =========  ===========  ==========================================
 
-All three signal pins are Metal2 stubs at the core edge (y = 11.85 um). The
+All three signal pins are Metal2 stubs at the core edge. The
 Liberty files mark the cell with ``is_isolation_cell``, ISO with
 ``isolation_cell_enable_pin`` and A with ``isolation_cell_data_pin``.
 
@@ -33,7 +33,7 @@ output inverter drives Y. A and ISO_N sit in the NAND's series NMOS stack. While
 ISO is high the ISO_N device is off, so the stack is open and an A at VDD/2
 draws no crossbar current through it. Y_N is then held at VDD by the ISO_N
 PMOS alone. The cell is not symmetric in A and ISO, so a swap of the two
-changes its function, which the logic check sees.
+changes its function, which the logic check sees (fault ``iso_lo_swap``).
 
 ================  ==============  ==========  ============  =======
 device            model           W (um)      L (um)        fingers
@@ -64,19 +64,30 @@ empty pad-side half of the slice, and A, ISO and Y rise
 on Metal2 to their pins at the core edge. The frame is the slice template's,
 with no output block.
 
-Sign-off results, from ``signoff run signoff/talshift.toml`` on 2026-12-22:
+Sign-off
+--------
+
+``signoff run signoff/talshift.toml``, which ``make test`` runs, judges
+iso_lo_x1 with the checks and locked rows below. The figures are in the report
+of that run, and the delay, energy and standby figures are in the iso_lo_x1
+datasheet.
 
 =========================  =====================================================
-check                      result
+check or row               what iso_lo_x1 must show
 =========================  =====================================================
-drc                        no violation (density and antenna rules not run)
-lvs                        8 devices and 7 ports match
-lef, original              pass
-logic, liberty, arcs       pass at the three corners
-iso_lo_x1_clamp_level      6.3e-07 of VDD (at most 0.1, slow worst), with ISO
-                           asserted and A at 0, VDD/2 and VDD
-iso_lo_x1_clamp_current    0.86 nA (at most 1 uA, slow worst) in the same states
-height                     11.85 um
+drc                        no violation of the kit's DRC deck (density and
+                           antenna rules are not run)
+lvs                        layout and ``cells/iso_lo_x1.spice`` match
+pex                        the extracted netlist that the benches and the
+                           characteriser simulate (wiring capacitance, no
+                           resistors)
+lef                        ``lef/iso_lo_x1.lef`` is true of the layout
+original                   the cell differs from every kit cell
+logic, liberty, arcs       model, Liberty and ngspice agree at the three corners
+iso_lo_x1_clamp_level      bound at every corner (bench ``clamp_iso_lo_x1``), with
+                           ISO asserted and A at 0, VDD/2 and VDD
+iso_lo_x1_clamp_current    bound at every corner in the same states
+iso_lo_x1_height           the slice height, from the layout
 =========================  =====================================================
 
 Stick description

@@ -53,22 +53,32 @@ through the gap between the rows, A_N runs along the gate line on Metal1 to
 the output inverter's gate, and Y rises on Metal2 to its pin at the core edge.
 The frame is the slice template's, with no output block.
 
-Sign-off results, from ``signoff run signoff/talshift.toml`` in ``make test``
-on 2026-12-22:
+Sign-off
+--------
+
+``signoff run signoff/talshift.toml``, which ``make test`` runs, judges
+lsdn_x1 with the checks and locked rows below. The figures are in the report
+of that run, and the delay, distortion and standby figures are in the lsdn_x1
+datasheet.
 
 ========================  ======================================================
-check                     result
+check or row              what lsdn_x1 must show
 ========================  ======================================================
-drc                       no violation (density and antenna rules not run)
-lvs                       4 devices and 6 ports match
-lef, original             pass
-logic, liberty, arcs      pass at the three corners
-lsdn_x1_lv_stress         1.32 V (at most 1.65 V, fast worst)
-lsdn_x1_hv_gate_stress    3.3 V (at most 3.3 V, typical), with VDD at 0 V and A at
-                          IOVDD among the states
-lsdn_x1_sequence_current  0.43 nA (at most 1 uA, slow worst), so no junction is
+drc                       no violation of the kit's DRC deck (density and
+                          antenna rules are not run)
+lvs                       layout and ``cells/lsdn_x1.spice`` match
+pex                       the extracted netlist that the benches and the
+                          characteriser simulate (wiring capacitance, no
+                          resistors)
+lef                       ``lef/lsdn_x1.lef`` is true of the layout
+original                  the cell differs from every kit cell
+logic, liberty, arcs      model, Liberty and ngspice agree at the three corners
+lsdn_x1_lv_stress         bound at every corner (bench ``stress_lsdn_x1``)
+lsdn_x1_hv_gate_stress    bound at typ and slow, with VDD at 0 V and A at IOVDD
+                          among the states
+lsdn_x1_sequence_current  bound at every corner, so no junction may be
                           forward-biased with either supply at 0 V
-height                    11.85 um
+lsdn_x1_height            the slice height, from the layout
 ========================  ======================================================
 
 Stick description

@@ -62,65 +62,47 @@ edge must overturn and bisects VDD from 0.5 V to 1.08 V in 8 steps (2.3 mV).
 A DC sweep of A cannot decide this. Once A_N falls, the node that the second
 pull-down held low floats, and in DC it settles at the leakage balance of the
 off devices. At hv sf the load leaks more than the pull-down, so the node
-drifts to IOVDD and releases the latch. An earlier form of the same script,
-with DC sweeps of A from a latch held by ``.nodeset``, reported a flip at
-0.75 V for a 0.4 um pull-down that the transient shows cannot flip at 1.08 V.
-The sizing therefore uses the transient criterion of the flip bench.
+drifts to IOVDD and releases the latch. DC sweeps of A from a latch held by
+``.nodeset`` therefore report flips for narrow pull-downs that the transient
+shows cannot flip at 1.08 V, and the sizing uses the transient criterion of
+the flip bench.
 
-Result of ``PYTHONPATH=. .venv/bin/python benches/size_lsup.py --pull-down 1.6
-2.0 2.4 3.0 4.0 --load-l 0.5 0.7 1.0`` on the schematic with two pull-down
-fingers, run on 2026-12-22:
+The sweep below, with two pull-down fingers, is the run recorded in
+``doc/reports/size_lsup.txt``, whose first line gives its command:
 
-================  ===========  ==========================
-pull-down W (um)  load L (um)  lowest VDD that flips (V)
-================  ===========  ==========================
-1.6               0.5          1.032
-2.0               0.5          0.983
-2.4               0.5          0.946
-3.0               0.5          0.908
-4.0               0.5          0.867
-1.6               0.7          0.985
-2.0               0.7          0.942
-2.4               0.7          0.910
-3.0               0.7          0.878
-4.0               0.7          0.840
-1.6               1.0          0.935
-2.0               1.0          0.899
-2.4               1.0          0.872
-3.0               1.0          0.844
-4.0               1.0          0.813
-================  ===========  ==========================
+.. include:: ../reports/size_lsup.txt
+   :literal:
+   :start-line: 7
 
 The chosen pair is a 3.0 um pull-down in two fingers with 0.3/1.0 um loads.
-It flips down to 0.844 V, 56 mV under the 0.90 V target of the locked stretch
-row, and the two fingers of 1.5 um fit the pad-side N row. A longer load also
-weakens the pull-up of the latch node, which charges the output inverter's
-gates, so the falling edge of Y is the slow one (see the datasheet). The same
-script with the kit's sizes (1.9 um pull-downs, 0.3/0.45 um loads) gives
-1.005 V, and a 1.2 um pull-down does not flip at 1.08 V, as the plan found.
-A second run with half the time step (5 ps) flips at 0.850 V and not at
-0.835 V (``tests/test_size_lsup.py``).
+On the schematic it flips down to 0.844 V, below the target of the stretch row
+``lsup_x1_flip_vdd_min``, and the two fingers of 1.5 um fit the pad-side N
+row. A longer load also weakens the pull-up of the latch node, which charges
+the gates of the output inverter, so the falling edge of Y is the slow one
+(lsup_x1 datasheet, section Edges and contention). With the kit's sizes
+(1.9 um pull-downs, 0.3/0.45 um loads) the same script gives 1.005 V, and a
+1.2 um pull-down does not flip at 1.08 V (``doc/reports/size_lsup_kit.txt``).
+The unit test ``tests/test_size_lsup.py`` runs the chosen pair again with half
+the time step (5 ps) and requires a flip at 0.850 V and none at 0.835 V.
 
 Output stage
 ------------
 
-The output inverter is the x1 quarter of the drive that the design review
-estimated for lsup_x4 (about 24 um of hv PMOS and 10 um of hv NMOS for the
-8.6 ns row): 6.0 um of PMOS in three fingers and 2.4 um of NMOS in two, which
-take about 5.2 um of the 15.53 um of device room in the output block. Delay
-from A to Y at 50% of each rail into the pad load of 10.30 pF (the 0.296 pF
-pad node measured in the characterisation reference, plus 10 pF), from the
-same run of ``benches/size_lsup.py``:
+The output inverter is the x1 quarter of the drive that the Design review
+estimates for lsup_x4 (section Checked and found sound): 6.0 um of PMOS in
+three fingers and 2.4 um of NMOS in two. As drawn, the two devices take about
+5.2 um in x of the device room of the output block (Slice template reference,
+section Output block). The same run of ``benches/size_lsup.py`` gives the delay from A to Y at 50% of each
+rail into the pad load of the Characterisation reference (section Pad load),
+which the script holds as ``PAD_LOAD_F``:
 
-======================  =====================  ======================
-corner                  A to Y rising (ns)     A to Y falling (ns)
-======================  =====================  ======================
-typ_1p2V_3p3V_25C       16.01                  18.71
-slow_1p08V_3p0V_125C    25.19                  29.08
-fast_1p32V_3p6V_m40C    10.94                  13.22
-======================  =====================  ======================
+.. include:: ../reports/size_lsup.txt
+   :literal:
+   :start-line: 1
+   :end-line: 6
 
-These are schematic figures. The datasheet gives the extracted ones.
+These are schematic figures. The lsup_x1 datasheet (section Pad load) gives
+the characterised delay on the extracted netlist at 12 pF.
 
 Layout
 ------
@@ -130,7 +112,7 @@ and the slice template. Its placement hints put the input inverter at x 3.0 um,
 the pull-downs at x 5.0 um and the loads at x 10.5 um. The output PMOS and
 NMOS stand side by side in the output block from x 26.105 um, each with its
 ring, and the isolators of the Layout Rules' Figure 7.3 between and around
-them. The block uses 14.44 um of the 24.77 um under the ``pad`` pin.
+them.
 
 =========  ===========================================================================
 net        wiring
@@ -150,91 +132,109 @@ IOVDD      Metal1 from the load source to the IOVDD strap and inside the PMOS ri
 VDD        Metal1 from the inverter source to the VDD strap
 =========  ===========================================================================
 
-Sign-off results, from ``signoff run signoff/talshift.toml`` in ``make test``
-on 2026-12-22:
-
-=========  =============================================================
-check      result
-=========  =============================================================
-drc        no violation (density and antenna rules not run)
-lvs        8 devices and 6 ports match
-pex        52.5 fF of wiring, no resistors
-lef        80 by 11.85 um, 6 pins, all metal covered
-original   differs from all 168 kit cells
-rings      0 output devices without their rings and isolators
-height     11.85 um (``lsup_x1_height``, at most 12 um)
-area       948 um2
-=========  =============================================================
-
 The kit's DRC does not check the rings of the Layout Rules, section 7.2.1, so
-the project's ring check (described in the template reference) runs as the
-bench ``rings_lsup_x1``. The abutment array ``abut_central`` holds the five
-central cells (lsup_x1, lsdn_x1, iso_lo_x1, iso_hi_x1 and pitch_filler) in R0
-and MY, 101 slices with every ordered pair of the ten variants side by side
-once, so its DRC and LVS prove that the slices abut, and its track bench finds
-every track and strap joined.
+the project's ring check (Slice template reference, section Ring check) runs
+as the bench ``rings_lsup_x1``. The abutment array ``abut_central`` holds the
+five central cells (lsup_x1, lsdn_x1, iso_lo_x1, iso_hi_x1 and pitch_filler)
+in R0 and MY, 101 slices with every ordered pair of the ten variants side by
+side once, so its DRC and LVS prove that the slices abut, and its track bench
+finds every track and strap joined.
 
-Proof at the contention point
------------------------------
+Sign-off
+--------
 
-The benches run on the netlist that ``signoff extract`` writes. Results from
-``signoff run signoff/talshift.toml`` in ``make test`` on 2026-12-22:
+``signoff run signoff/talshift.toml``, which ``make test`` runs, judges
+lsup_x1 with the checks and locked rows below. The figures are in the report
+of that run and are not repeated here.
 
-==============================  ===============  ===========  ==========================
-row                             lsup_x1          limit        corners
-==============================  ===============  ===========  ==========================
-lsup_x1_flip                    1                at least 1   its own two points
-lsup_x1_flip_vdd_min (stretch)  0.856 V          at most 0.9  lv ss, hv sf, -40 C, 3.6 V
-lsup_x1_lv_stress               1.32 V           1.65 V       every corner (fast worst)
-lsup_x1_hv_gate_stress          3.3 V            3.3 V        typ and slow
-lsup_x1_sequence_current        0.87 nA          1 uA         every corner (slow worst)
-lsup_x1_iddq                    0.13 nA          1 uA         every corner (slow worst)
-==============================  ===============  ===========  ==========================
+====================  =====================================================
+check                 what lsup_x1 must show
+====================  =====================================================
+drc                   no violation of the kit's DRC deck (density and antenna
+                      rules are not run)
+lvs                   layout and ``cells/lsup_x1.spice`` match
+pex                   the extracted netlist that the benches and the
+                      characteriser simulate (wiring capacitance, no
+                      resistors)
+lef                   ``lef/lsup_x1.lef`` is true of the layout
+original              the cell differs from every kit cell
+logic, liberty, arcs  model, Liberty and ngspice agree at the three corners
+rebuilt               the committed views equal those just built
+lsup_x1_height        the slice height, from the layout
+====================  =====================================================
+
+The benches run on the netlist that ``signoff extract`` writes.
+
+==============================  ================  =================================
+row                             bench             corners
+==============================  ================  =================================
+lsup_x1_flip                    flip_lsup_x1      its own two points
+lsup_x1_flip_vdd_min (stretch)  flip_lsup_x1      lv ss, hv sf, -40 C, IOVDD 3.6 V
+lsup_x1_lv_stress               stress_lsup_x1    every corner
+lsup_x1_hv_gate_stress          stress_lsup_x1    typ and slow
+lsup_x1_sequence_current        stress_lsup_x1    every corner
+lsup_x1_iddq                    iddq_lsup_x1      every corner
+lsup_x1_rings                   rings_lsup_x1     none, a layout check
+==============================  ================  =================================
 
 ``flip_lsup_x1`` (``benches/flip.py``) writes its own model lines, the
 ``cornerMOSlv`` and ``cornerMOShv`` sections apart, for two points: tt with tt
 at 27 C and nominal supplies, and lv ss with hv sf at -40 C, VDD 1.08 V and
-IOVDD 3.6 V. A point flips when Y comes within 10% of each rail 20 ns after
-each edge of A and IOVDD draws less than 1 uA over the 2 ns before the next
-edge. The lowest VDD that flips is bisected in 8 steps from 0.5 V. The same
-bench gives the kit's ``sg13g2_LevelUp``, read in place from the kit's
-netlist, 0.989 V at that point (``benches/flip.py sg13g2_LevelUp`` with
-``SIGNOFF_NETLIST`` set to the kit's sg13g2_io netlist, run on 2026-12-22),
-so lsup_x1 keeps 133 mV more margin. The plan quotes 0.95 V for the kit cell, from
-a run with a criterion of its own.
+IOVDD 3.6 V. It judges a flip by the criterion given under Sizing at the
+contention point and bisects the lowest VDD that flips in the same way. The
+same bench gives the kit's ``sg13g2_LevelUp``, read in place from the kit's
+sg13g2_io netlist, a lowest VDD of 0.989 V at the contention point
+(``doc/reports/flip_levelup.txt``), against the figure of
+``lsup_x1_flip_vdd_min`` for lsup_x1.
 
 ``stress_lsup_x1`` (``benches/stress.py``) takes the operating points in both
 input states and in three supply sequences (VDD at 0 V with IOVDD on, and
 IOVDD at 0 V with A at 0 and at VDD). The hv loads and the output inverter see
-the full IOVDD across gate and source, exactly the 3.3 V of the Process
-Specification at the typical corner, and the fast corner's 3.6 V is reported
-beyond the rating, not bound. ``iddq_lsup_x1`` (``benches/iddq.py``) takes
-the IOVDD current of both held input states.
+the full IOVDD between gate and source, which equals the 3.3 V rating of the
+Process Specification at the typical corner. The fast corner's 3.6 V is
+reported beyond the rating, not bound. ``iddq_lsup_x1`` (``benches/iddq.py``)
+takes the IOVDD current of both held input states.
 
-Three faults are planted by ``signoff run`` in a copy of the project, each a
-patch of ``cells/lsup_x1.py``:
+Faults
+------
 
-===========================  ===========================================  ==============================================
-fault                        patch                                        caught by
-===========================  ===========================================  ==============================================
-lsup_narrow_pulldown         pull-downs narrowed from 3.0 um to 0.7 um    spec:lsup_x1_flip (0.5, the contention point
-                                                                          fails while the library corners still flip)
-lsup_gate_to_drain           load_a's gate tied to its own drain          spec:lsup_x1_iddq (16.8 to 53.6 uA)
-lsup_lv_pmos                 load_a made an sg13_lv_pmos                  the stick step, ``make stick-lsup_x1``
-===========================  ===========================================  ==============================================
+Four faults are planted by ``signoff run`` in a copy of the project, each a
+patch listed in ``signoff/talshift.toml``:
 
-The lv PMOS fault never reaches a layout. The stick step refuses an lv device
-whose gate swings to IOVDD, so the fault stops the build with "load_a: lv gate
-on LATCH, which swings to IOVDD" before the stress row could see it. The plan
-expected the stress row's lv figure to catch it. That row stays bound and is
-tested at 1 mV on each side of its limit in ``tests/test_operating.py``.
+===========================  ==============================================  ===============================================
+fault                        patch                                           caught by
+===========================  ==============================================  ===============================================
+lsup_narrow_pulldown         pull-downs narrowed from 3.0 um to 0.7 um       spec:lsup_x1_flip (the contention point fails
+                                                                             while the nominal point still flips)
+lsup_gate_to_drain           load_a's gate tied to its own drain             spec:lsup_x1_iddq
+lsup_lv_pmos                 load_a made an sg13_lv_pmos                     the stick step, ``make stick-lsup_x1``
+lsup_lv_pmos_stress          load_a made an sg13_lv_pmos, and the stick      spec:lsup_x1_lv_stress
+                             step's refusal of an lv gate on IOVDD removed
+===========================  ==============================================  ===============================================
 
-Second opinions (``tests/test_second_opinions.py``): at the contention point
-the 3.0 um pull-down alone draws 121 uA against 48 uA of the fully on load at
-mid swing, and the 0.7 um pull-down of the fault 27 uA, which agrees with the
-flip share of each. The stress figures of the held states equal the rails
-(1.2 V across the lv devices and 3.3 V across the hv gates at the typical
-corner) within 1 mV.
+The stick step refuses an lv device whose gate swings to IOVDD, so
+``lsup_lv_pmos`` stops the build with "load_a: lv gate on LATCH, which swings
+to IOVDD" and never reaches the stress row. ``lsup_lv_pmos_stress`` swaps the
+same device and also removes that refusal, so its build reaches layout and
+extraction, and the row ``lsup_x1_lv_stress`` fails. The limit of that row is
+tested at 1 mV on each side in ``tests/test_operating.py``.
+
+The second opinions of lsup_x1 in ``tests/test_second_opinions.py`` are these:
+
+- At the contention point, with each device alone at mid swing, the 3.0 um
+  pull-down must draw more current than the fully on load, and the 0.7 um
+  pull-down of ``lsup_narrow_pulldown`` must draw less, which agrees with the
+  flip share of each.
+- In the held input states at the typical corner, the stress figures must
+  equal the rails (1.2 V across the lv devices and 3.3 V across the hv gates)
+  within 1 mV.
+- The sequence current of ``stress_lsup_x1`` must equal the worst state of
+  power-down transients at the typical and slow corners. At the slow corner
+  this test is an expected failure, because the bench takes the VDD-off state
+  from an operating point with the latch balanced half way, while the
+  power-down settles with Y_N at IOVDD.
+- The figure of ``iddq_lsup_x1`` must equal the IOVDD standby current of the
+  worse input state in the characterisation record at the slow corner.
 
 Stick description
 -----------------
