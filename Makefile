@@ -11,7 +11,7 @@ STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
 FRAME = build/cells/pitch_filler.spice build/lef/pitch_filler.lef build/gds/pitch_filler.gds build/doc/template_derivation.rst
 LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
-	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/layouts.py
+	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/floorplan.py talshift/draw.py
 
 .PHONY: all views test unit signoff cell-% stick-%
 
@@ -59,7 +59,7 @@ build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
 build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py
 	$(PYTHON) -m talshift stick $* --out build
 
-build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift/stick.py talshift/euler.py talshift/layouts.py
+build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift/stick.py talshift/euler.py talshift/floorplan.py talshift/draw.py
 	$(PYTHON) -m talshift layout $* --out build
 
 views: all

@@ -11,18 +11,13 @@ from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
 from .verilog import gate_model, passive_model, shifter_model
 from .cells import CELLS
-from .layouts import render_iso, render_lsdn_x1, render_lsup_x1
+from .draw import draw
 from .netlist import FILLER_PORTS, write_deviceless
 from .render import render_filler
 from .rules import Rules
 from .stick import build as build_stick
 from .stick import check_fit, describe
 from .template import derivation_rst, derive, read_io_lef
-
-LAYOUTS = {"lsup_x1": render_lsup_x1, "lsdn_x1": render_lsdn_x1,
-           "iso_lo_x1": lambda template, stick: render_iso(template, stick, "iso_lo_x1"),
-           "iso_hi_x1": lambda template, stick: render_iso(template, stick, "iso_hi_x1")}
-
 
 def build(out):
     start = time.process_time()
@@ -47,7 +42,7 @@ def layout(name, out):
     template = derive(Rules(), read_io_lef())
     result = build_stick(out / "cells" / f"{name}.spice", name)
     check_fit(result, template)
-    cell, _ = LAYOUTS[name](template, result)
+    cell, _ = draw(name, template, result, CELLS[name].floorplan, CELLS[name])
     (out / "gds").mkdir(parents=True, exist_ok=True)
     cell.write(out / "gds" / f"{name}.gds")
     write_lef(out / "gds" / f"{name}.gds", name, CELLS[name].directions, out / "lef" / f"{name}.lef")

@@ -233,9 +233,12 @@ def describe(stick):
     return "\n".join(lines) + "\n"
 
 
+# an lv device in a pad-side band keeps the band's row, outside the ThickGateOx island
 ROWS = {
     ("pad_p", "hv"): "row_pad_p",
+    ("pad_p", "lv"): "row_pad_p",
     ("pad_n", "hv"): "row_pad_n",
+    ("pad_n", "lv"): "row_pad_n",
     ("core_n", "lv"): "row_core_n",
     ("core_n", "hv"): "row_core_n_hv",
     ("core_p", "lv"): "row_core_p",

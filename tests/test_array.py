@@ -4,7 +4,8 @@ import pytest
 
 from talshift.array import ArrayError, array_netlist, every_pair, render_array, slots
 from talshift.layers import Layers
-from talshift.layouts import render_lsup_x1
+from talshift.cells import CELLS
+from talshift.draw import draw
 from talshift.render import render_filler
 from talshift.rules import Rules
 from talshift.stick import build
@@ -37,7 +38,8 @@ def folder(tmp_path_factory):
     template = derive(Rules(), read_io_lef())
     path = tmp_path_factory.mktemp("array")
     render_filler(template).write(path / "pitch_filler.gds")
-    cell, _ = render_lsup_x1(template, build(ROOT / "cells/lsup_x1.spice", "lsup_x1"))
+    stick = build(ROOT / "cells/lsup_x1.spice", "lsup_x1")
+    cell, _ = draw("lsup_x1", template, stick, CELLS["lsup_x1"].floorplan, CELLS["lsup_x1"])
     cell.write(path / "lsup_x1.gds")
     return path, template
 

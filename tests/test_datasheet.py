@@ -240,7 +240,7 @@ def test_ports_from_the_cell_record():
 
 
 def test_port_without_a_use_fails(monkeypatch):
-    monkeypatch.setitem(CELLS, CELL, Cell({"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["Y", "POC"]))
+    monkeypatch.setitem(CELLS, CELL, Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["Y", "POC"]))
     with pytest.raises(DatasheetError, match="ports of lsup_x1 in talshift.cells are A, EN, Y"):
         port_table(CELL, {"vdd": 1.2, "vddio": 3.3})
 

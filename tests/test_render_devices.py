@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from talshift.layers import Layers
-from talshift.layouts import render_lsup_x1
+from talshift.cells import CELLS
+from talshift.draw import draw
 from talshift.render import Region, RenderError, Slice, left_edge
 from talshift.rules import Rules
 from talshift.stick import Device, build, columns
@@ -104,10 +105,14 @@ def test_left_edge_garbled_interval():
         left_edge([("a", 2.0, 1.0)], 2)
 
 
+def drawn(template, name, stick=None):
+    stick = stick or build(ROOT / f"cells/{name}.spice", name)
+    return draw(name, template, stick, CELLS[name].floorplan, CELLS[name])
+
+
 @pytest.fixture(scope="module")
 def lsup(template):
-    stick = build(ROOT / "cells/lsup_x1.spice", "lsup_x1")
-    return render_lsup_x1(template, stick)
+    return drawn(template, "lsup_x1")
 
 
 def pins(cell):
@@ -134,35 +139,39 @@ def test_pin_positions(lsup, template):
 
 
 def test_output_devices_inside_the_block(lsup, template):
-    _, parts = lsup
+    _, rows = lsup
     low, high = template.pins["pad"]
     for key in ("output_p", "output_n"):
-        left, _, right, top = parts[key].bbox()
+        left, _, right, top = rows[key][0].bbox()
         assert low < left and right < high and top <= template.block["height"]
 
 
-def test_stick_without_output_region_refused(template, tmp_path):
+def test_latch_against_the_block(lsup, template):
+    _, rows = lsup
+    assert rows["latch_p"][0].x1 == pytest.approx(template.block["x"].low - 2.0, abs=0.005)
+    assert rows["latch_n"][0].x1 <= rows["latch_p"][0].x0 - 1.0 + 1e-9
+
+
+def test_stick_without_output_region_refused(template):
     stick = build(ROOT / "cells/lsup_x1.spice", "lsup_x1")
     del stick.regions[("output_n", "hv")]
-    with pytest.raises(RenderError, match="six regions"):
-        render_lsup_x1(template, stick)
+    with pytest.raises(RenderError, match="output block takes hv devices of output_n"):
+        drawn(template, "lsup_x1", stick)
 
 
 def test_lsdn_pins_under_padres_and_at_the_core_edge(template):
-    from talshift.layouts import render_lsdn_x1
-    cell, parts = render_lsdn_x1(template, build(ROOT / "cells/lsdn_x1.spice", "lsdn_x1"))
+    cell, rows = drawn(template, "lsdn_x1")
     found = pins(cell)
     dbu = cell.layout.dbu
     low, high = template.pins["padres"]
     assert found["A"].bottom == 0
     assert low <= found["A"].left * dbu and found["A"].right * dbu <= high
     assert found["Y"].top * dbu == pytest.approx(template.height)
-    assert parts["lv_n"].bbox()[0] - parts["hv_n"].bbox()[2] >= 2 * 0.27
+    assert rows["thin_n"][0].bbox()[0] - rows["thick_n"][0].bbox()[2] >= 2 * 0.27
 
 
-def test_lsdn_needs_its_four_regions(template):
-    from talshift.layouts import render_lsdn_x1
+def test_lsdn_stick_without_a_row_refused(template):
     stick = build(ROOT / "cells/lsdn_x1.spice", "lsdn_x1")
     del stick.regions[("core_p", "lv")]
-    with pytest.raises(RenderError, match="four regions"):
-        render_lsdn_x1(template, stick)
+    with pytest.raises(RenderError, match="row thin_p takes band core_p lv"):
+        drawn(template, "lsdn_x1", stick)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from talshift.layouts import render_lsup_x1
+from talshift.cells import CELLS
+from talshift.draw import draw
 from talshift.rings import RingError, check_rings
 from talshift.rules import Rules
 from talshift.stick import build
@@ -42,7 +43,8 @@ def test_ring_cases(tmp_path, variant, count, problem):
 @pytest.fixture(scope="module")
 def lsup_gds(tmp_path_factory):
     template = derive(Rules(), read_io_lef())
-    cell, _ = render_lsup_x1(template, build(ROOT / "cells/lsup_x1.spice", "lsup_x1"))
+    stick = build(ROOT / "cells/lsup_x1.spice", "lsup_x1")
+    cell, _ = draw("lsup_x1", template, stick, CELLS["lsup_x1"].floorplan, CELLS["lsup_x1"])
     path = tmp_path_factory.mktemp("rings") / "lsup_x1.gds"
     cell.write(path)
     return path
