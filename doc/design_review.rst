@@ -384,10 +384,8 @@ added.
        to a gate along the gate-contact line), with an anchor that places one
        region against another.
      - The drc and lvs checks of lsdn_x1, iso_lo_x1, iso_hi_x1 and
-       ``abut_central``, on the cells as drawn by their own render functions
-       in ``talshift.layouts``. A renderer that draws every cell from its
-       floorplan is listed in ``signoff/pending`` as
-       ``plan:step:render_devices``.
+       ``abut_central``, on the cells as drawn by ``talshift.draw`` from their
+       floorplans, and ``tests/test_draw.py`` for each route kind and anchor.
 
 The third reading also found that the re-size it examined used 0.45 um on
 gates that swing to IOVDD. The stick step already refuses such a gate (an hv

@@ -48,8 +48,7 @@ output_p          sg13_lv_pmos    1.1         0.13          1
 Layout
 ------
 
-``talshift.layouts.render_iso`` draws iso_hi_x1 in the same way as
-iso_lo_x1, from the core-side lv rows, with shared gate lines one Metal2 pitch
+``talshift.draw`` draws iso_hi_x1 with the floorplan of iso_lo_x1, from the core-side lv rows, with shared gate lines one Metal2 pitch
 from their diffusion and gate contacts below the N row. STACK is a shared diffusion
 and needs no wire, and Y_N drops on Metal2 to a Metal1 track in the empty
 pad-side half. A, ISO and Y rise on Metal2 to their pins at the core edge.

@@ -54,8 +54,8 @@ cells drive the same core load the same way.
 Layout
 ------
 
-``talshift.layouts.render_iso`` draws the gates from the core-side lv rows
-only. The N and P columns share their gate lines, which run through the gap
+``talshift.draw`` draws the gates from the core-side lv rows only, with the
+floorplan that both isolation cells share in ``talshift/cells.py``. The N and P columns share their gate lines, which run through the gap
 between the rows, and every gate and the diffusion beside it stand one Metal2
 pitch apart, so each terminal rises on a Metal2 column of its own. The gate
 contacts lie below the N row. STACK is a shared diffusion between its two

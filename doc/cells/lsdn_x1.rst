@@ -46,12 +46,15 @@ is reported in the datasheet, not hidden.
 Layout
 ------
 
-``talshift.layouts.render_lsdn_x1`` places the thick-oxide inverter with its
-first gate over the middle of ``padres``, so A runs on Metal2 straight from the
-pad edge to that gate's contact. The two inverters' drains join on Metal1
+lsdn_x1 is drawn by ``talshift.draw`` from its stick description and its
+floorplan in ``talshift/cells.py``. The floorplan centres the thick-oxide
+inverter's first gate on ``padres``, so A runs on Metal2 straight from the pad
+edge to that gate's contact. The two inverters' drains join on Metal1
 through the gap between the rows, A_N runs along the gate line on Metal1 to
 the output inverter's gate, and Y rises on Metal2 to its pin at the core edge.
-The frame is the slice template's, with no output block.
+The frame is the slice template's, with no output block. The pin of A at the
+pad edge ends 0.21 um below the IOVDD via row, as the pin of every pad-edge
+signal does, so it is 0.29 um tall where the cell's first layout had 0.5 um.
 
 Sign-off
 --------

@@ -107,12 +107,20 @@ the characterised delay on the extracted netlist at 12 pF.
 Layout
 ------
 
-``talshift.layouts.render_lsup_x1`` draws the cell from its stick description
-and the slice template. Its placement hints put the input inverter at x 3.0 um,
-the pull-downs at x 5.0 um and the loads at x 10.5 um. The output PMOS and
-NMOS stand side by side in the output block from x 26.105 um, each with its
-ring, and the isolators of the Layout Rules' Figure 7.3 between and around
-them.
+lsup_x1 is drawn by ``talshift.draw`` from its stick description and its
+floorplan in ``talshift/cells.py``. The output PMOS and NMOS stand side by side
+in the output block from x 26.105 um, each with its ring, and the isolators of
+the Layout Rules' Figure 7.3 between and around them. The loads stand 2.0 um
+left of the block, the pull-downs 1.0 um left of the loads and the input
+inverter 1.0 um left of the pull-downs.
+
+The latch stands against the output block because the Metal1 track of Y_N,
+which runs from the latch to both output gate combs, loads the slow falling
+edge. Earlier the input inverter, pull-downs and loads stood at x 3.0, 5.0 and
+10.5 um, and Y_N ran about 11 um further. Moving the latch took 4% off tpHL at
+the typical corner with 10 fF (2.26 ns in the characterisation run of the
+earlier layout, 2.16 ns in today's), so the falling edge remains set by the
+weak loads.
 
 =========  ===========================================================================
 net        wiring
