@@ -187,17 +187,6 @@ The characteriser prints the core-minutes of each cell (the CPU time of its
 ngspice runs) and the total against the limit of 25 core-minutes for the whole
 library at three corners, and it fails past that limit.
 
-In the run of ``.ci/run`` on a clean clone on 2026-12-22 (8 cores), the
-characteriser printed the figures below, against the limit of 25, in 31 s of
-wall time.
-
-============  ============
-cell          core-minutes
-============  ============
-lsup_x1       1.36
-lsdn_x1       0.47
-iso_lo_x1     1.14
-iso_hi_x1     0.95
-pitch_filler  0.01
-total         3.93
-============  ============
+These figures appear in the output of ``make`` (stage make of ``.ci/run``) and
+in ``build/characterise/CELL.json``. They are CPU times of the machine that ran
+the build, so they are not committed.

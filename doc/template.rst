@@ -172,28 +172,23 @@ template that is not covered from x = 0 to the slice width, and every track
 net that is not a port of the extracted netlist. The row
 ``filler_broken_tracks`` binds the count to 0.
 
-Sign-off results of the filler, from ``signoff run signoff/talshift.toml`` in
-``make test``, run by ``.ci/run`` on a clean clone on 2026-12-22 (8 cores):
+``signoff run signoff/talshift.toml``, which ``make test`` runs, judges the
+filler with the checks and locked rows below. The figures are in the report of
+that run.
 
-=========================  =====================================
-check                      result
-=========================  =====================================
-drc                        no violation (density rules not run)
-lvs                        0 devices and 4 ports match
-pex                        29.9 fF of wiring, no resistors
-lef                        80 by 11.85 um, 4 pins, all metal covered
-pitch_filler_height        11.85 um
-filler currents            0 nA from IOVDD, VDD and POC
-broken tracks              0
-=========================  =====================================
-
-Build time
-----------
-
-``make`` derives the template and writes the filler's schematic, GDS and LEF
-and the derivation tables. The whole ``make`` process took 1 s (stage make of
-the same ``.ci/run``), of which the generator used 0.2 s of CPU. The unit tests
-took 3 s and ``signoff run`` 6 s in that run.
+=========================  ===========================================================
+check or row               what pitch_filler must show
+=========================  ===========================================================
+drc                        no violation of the kit's DRC deck (density rules not run)
+lvs                        no devices, and the four ports match
+pex                        the extracted netlist that the filler bench simulates
+lef                        ``lef/pitch_filler.lef`` is true of the layout
+pitch_filler_height        the slice height of the template
+filler_iovdd_current,      1 nA or less from each supply and from POC, with POC high
+filler_vdd_current,        and low
+filler_poc_current
+filler_broken_tracks       no track or strap short of the slice width
+=========================  ===========================================================
 
 Derivation
 ----------
