@@ -2,9 +2,13 @@ PYTHON ?= .venv/bin/python
 HDL_PYTHON ?= .venv-hdl21/bin/python
 SIGNOFF ?= signoff
 
-DRAWN = pitch_filler lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
-DESCRIBED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
-RENDERED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+# the cells of some families in talshift/cells.py; it needs only the standard library, so python3 reads it
+# while .venv is still to be made
+cells = $(or $(shell python3 -m talshift.cells $(1)),$(error talshift.cells gives no cells of $(1)))
+
+DRAWN := $(call cells,passive shifter gate)
+DESCRIBED := $(call cells,shifter gate)
+RENDERED := $(DESCRIBED)
 ARRAYS = abut_central
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
@@ -16,38 +20,38 @@ FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshi
 .PHONY: all views test unit signoff cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
-CHARACTERISED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 pitch_filler
+CHARACTERISED := $(DRAWN)
 EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
-MODELLED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+MODELLED := $(DESCRIBED)
 LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) build/verilog/pitch_filler.v \
 	$(MODELLED:%=build/characterise/%.json)
 
-DATASHEETED = lsup_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+DATASHEETED := $(DESCRIBED)
 COMPARED = $(DATASHEETED:%=build/compare/%.json)
 DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png)
 
 # the comparison results stay for the second-opinion tests, so they are targets of their own and not intermediate
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(DATASHEETS)
 
-build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py
+build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py talshift/cells.py
 	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --jobs 4
 
 build/doc/datasheets/%.rst: build/characterise/%.json build/compare/%.json build/lef/%.lef talshift/datasheet.py \
 		talshift/cells.py signoff/talshift.limits.toml
 	$(PYTHON) -m talshift.datasheet --cell $*
 
-build/doc/datasheets/%_delay.png: build/characterise/%.json doc/datasheets/plot_delay.py
-	$(PYTHON) doc/datasheets/plot_delay.py --cell $*
+build/doc/datasheets/%_delay.png: build/characterise/%.json doc/datasheets/plot_delay.py talshift/cells.py
+	PYTHONPATH=. $(PYTHON) doc/datasheets/plot_delay.py --cell $*
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/talshift.toml $*
 
-$(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift/verilog.py
+$(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift/verilog.py talshift/cells.py
 	$(PYTHON) -m talshift characterise --out build
 
-build/gds/abut_central.gds build/cells/abut_central.spice &: build/gds/lsup_x1.gds build/gds/lsdn_x1.gds \
-		build/gds/iso_lo_x1.gds build/gds/iso_hi_x1.gds build/gds/pitch_filler.gds talshift/array.py
+build/gds/abut_central.gds build/cells/abut_central.spice &: $(DRAWN:%=build/gds/%.gds) talshift/array.py \
+		talshift/cells.py
 	$(PYTHON) -m talshift array abut_central --out build
 
 $(FRAME) &: $(FRAME_SOURCES)

@@ -1,9 +1,18 @@
 import sys
 
+from talshift.cells import CELLS, family
 from talshift.operating import OperatingError, bench_environment, run
 
-# the level that Y must hold while ISO is asserted, as a share of VDD
-CLAMPS = {"iso_lo_x1": 0.0, "iso_hi_x1": 1.0}
+
+def clamp(cell):
+    """The level that Y must hold while ISO is asserted, as a share of VDD, from the cell's function."""
+    levels = {CELLS[cell].evaluate({"A": a, "ISO": True}) for a in (False, True)}
+    if len(levels) != 1:
+        raise OperatingError(f"Y = {CELLS[cell].function} follows A while ISO is asserted")
+    return float(levels.pop())
+
+
+CLAMPS = {cell: clamp(cell) for cell in family("gate")}
 
 
 def states(vdd, vddio):

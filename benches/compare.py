@@ -1,10 +1,6 @@
 import argparse
 import json
 import os
-import re
-import resource
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -12,14 +8,12 @@ from concurrent.futures import ProcessPoolExecutor
 from datetime import date
 from pathlib import Path
 
-from talshift.characterise import GATE_ARCS
+from talshift.cells import CELLS, CellError, bench_instance, family, owner
 from talshift.netlist import NetlistError, subckt_ports
-from talshift.printed import printed_values
+from talshift.spice import model_lines, run as run_deck
 
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 STDCELL_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 LOAD_F = 10e-15
 SLEW_NS = 0.05
@@ -28,32 +22,8 @@ EDGE_NS = 20.0
 STEP_PS = 2.0
 WINDOW_LEAD_NS = 0.5
 
-# bench node of each subcircuit port; POC is tied low with VSS
-NODES = {
-    "lsup_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
-    "sg13g2_LevelUp": {"I": "a", "O": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0"},
-    "lsdn_x1": {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
-    "iso_lo_x1": {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
-    "iso_hi_x1": {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"},
-    # Y = !(A + !B_N), so A takes ISO and B_N the data
-    "sg13g2_nor2b_1": {"Y": "y", "A": "iso", "B_N": "a", "VDD": "vdd", "VSS": "0"},
-    "sg13g2_or2_1": {"X": "y", "A": "a", "B": "iso", "VDD": "vdd", "VSS": "0"},
-}
-
-# sg13g2_LevelDown is left out because the dantenna diode of its secondary protection stops this deck's
-# transient at every corner (timestep too small)
-KITS = {"lsup_x1": ["sg13g2_LevelUp"], "lsdn_x1": [], "iso_lo_x1": ["sg13g2_nor2b_1"],
-        "iso_hi_x1": ["sg13g2_or2_1"]}
-KIT_NETLISTS = {"sg13g2_LevelUp": KIT_NETLIST, "sg13g2_nor2b_1": STDCELL_NETLIST,
-                "sg13g2_or2_1": STDCELL_NETLIST}
-
-# isolation cells and the kit gates that stand beside them, each by the function that it is benched as
-GATES = {"iso_lo_x1": "iso_lo_x1", "sg13g2_nor2b_1": "iso_lo_x1", "iso_hi_x1": "iso_hi_x1",
-         "sg13g2_or2_1": "iso_hi_x1"}
-LOGIC = {"iso_lo_x1": lambda a, iso: a and not iso, "iso_hi_x1": lambda a, iso: a or iso}
-
-# cells whose A swings to IOVDD and Y to VDD
-DOWN = {"lsdn_x1"}
+# the kit library that holds the kit cell of each family
+KIT_NETLISTS = {"shifter": KIT_NETLIST, "gate": STDCELL_NETLIST}
 
 EDGES = ("rise", "fall")
 STATES = ("a0", "a1")
@@ -75,10 +45,20 @@ MEASURED_GATE = ([f"{delay}_{pin}" for pin in PINS for delay in ("tplh", "tphl")
 LEVEL_MARGIN = 0.1
 
 
+def gate(cell):
+    """An isolation cell or the kit gate beside one."""
+    return CELLS[owner(cell)].family == "gate"
+
+
+def shifts_down(cell):
+    """A cell whose A swings to IOVDD and Y to VDD."""
+    return "A" in CELLS[owner(cell)].iovdd_pins
+
+
 def measured(cell):
-    if cell in GATES:
+    if gate(cell):
         return MEASURED_GATE
-    return MEASURED_DOWN if cell in DOWN else MEASURED
+    return MEASURED_DOWN if shifts_down(cell) else MEASURED
 
 
 class BenchError(Exception):
@@ -101,15 +81,10 @@ def read_corners(path):
 
 def setting(cell, netlist, ports, corner):
     """Models of the corner, the cell under test and its supplies."""
-    root = Path(os.environ["PDK_ROOT"]) / MODELS
-    return [f".lib {root}/cornerMOSlv.lib mos_{corner['process']}",
-            f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
-            f".lib {root}/cornerRES.lib res_typ",
-            f".lib {root}/cornerCAP.lib cap_typ",
-            f".temp {corner['temp']:g}",
+    return [*model_lines(f"mos_{corner['process']}", temp=corner["temp"], error=BenchError),
             f'.include "{netlist}"',
             "",
-            f"xdut {' '.join(NODES[cell][port] for port in ports)} {cell}",
+            bench_instance(cell, ports, VSS="0", POC="0"),
             f"vvdd vdd 0 {corner['vdd']:g}",
             f"viovdd iovdd 0 {corner['vddio']:g}"]
 
@@ -118,7 +93,7 @@ def deck(cell, netlist, ports, corner):
     vdd, vddio = corner["vdd"], corner["vddio"]
     ramp = SLEW_NS / 0.6
     rise, fall = RISE_NS, RISE_NS + EDGE_NS
-    down = cell in DOWN
+    down = shifts_down(cell)
     swing = vddio if down else vdd
     half_in, half_out = swing / 2, (vdd if down else vddio) / 2
     lines = [
@@ -163,19 +138,19 @@ def deck(cell, netlist, ports, corner):
 
 def gate_times(function):
     """Input edges of the isolation bench in ns: the A arc first, then the ISO arc with A held."""
-    _, held, _ = GATE_ARCS[function][1]
+    held = dict(next(arc for arc in CELLS[function].arcs if arc.pin == "ISO").held)
     held_high = held["A"] > 0
     return {"a_rise": RISE_NS, "a_fall": RISE_NS + EDGE_NS, "held": RISE_NS + 2 * EDGE_NS if held_high else None,
             "iso_rise": RISE_NS + 3 * EDGE_NS, "iso_fall": RISE_NS + 4 * EDGE_NS, "stop": RISE_NS + 5 * EDGE_NS}
 
 
 def gate_deck(cell, netlist, ports, corner):
-    function = GATES[cell]
+    function = owner(cell)
     vdd = corner["vdd"]
     ramp = SLEW_NS / 0.6
     half = vdd / 2
     times = gate_times(function)
-    senses = {pin.lower(): sense for pin, _, sense in GATE_ARCS[function]}
+    senses = {arc.pin.lower(): arc.polarity for arc in CELLS[function].arcs}
 
     a_wave = [(0, 0), (times["a_rise"], 0), (times["a_rise"] + ramp, vdd), (times["a_fall"], vdd),
               (times["a_fall"] + ramp, 0)]
@@ -222,10 +197,6 @@ def gate_deck(cell, netlist, ports, corner):
     return "\n".join(lines)
 
 
-def parse(text, where, names=MEASURED):
-    return printed_values(text, where=where, expected=names, error=BenchError)
-
-
 def largest(first, second):
     """Whichever of the two has the larger magnitude, with its sign."""
     return first if abs(first) >= abs(second) else second
@@ -253,7 +224,7 @@ def gate_figures(values, function, corner):
     """Delays, distortion, internal VDD energy and standby of an isolation cell or its kit gate, in SI units."""
     vdd = corner["vdd"]
     for state, (a, iso) in GATE_STATES.items():
-        expected = vdd if LOGIC[function](a, iso) else 0.0
+        expected = vdd if CELLS[function].evaluate({"A": a, "ISO": iso}) else 0.0
         level = values[f"y_{state}"]
         if abs(level - expected) > LEVEL_MARGIN * vdd:
             raise BenchError(f"Y is {level:.3g} V with A {'high' if a else 'low'} and ISO {'high' if iso else 'low'}, "
@@ -266,7 +237,7 @@ def gate_figures(values, function, corner):
 
     # leakage over the window and, on a rising Y, the load's charge are not internal energy
     average = sum(values[f"vdd_{state}"] for state in GATE_STATES) / len(GATE_STATES)
-    senses = {pin.lower(): sense for pin, _, sense in GATE_ARCS[function]}
+    senses = {arc.pin.lower(): arc.polarity for arc in CELLS[function].arcs}
     for pin in PINS:
         for edge in EDGES:
             rising = (edge == "rise") == (senses[pin] == "positive")
@@ -283,42 +254,31 @@ def run(job):
     where = f"deck {cell} at {corner['name']}"
     try:
         ports = subckt_ports(netlist, cell)
+        bench_instance(cell, ports)
     except NetlistError as error:
         raise BenchError(f"{where}: {error}") from None
-    if sorted(ports) != sorted(NODES[cell]):
-        raise BenchError(f"{where}: {netlist} gives {cell} the ports {' '.join(ports)}")
+    except CellError as error:
+        raise BenchError(f"{where}: {netlist} gives {cell} the ports {' '.join(ports)} ({error})") from None
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if cell in GATES:
+    if gate(cell):
         text = gate_deck(cell, Path(netlist).resolve(), ports, corner)
     else:
         text = deck(cell, Path(netlist).resolve(), ports, corner)
     with tempfile.TemporaryDirectory(prefix="compare_") as folder:
-        shutil.copy(Path(os.environ["PDK_ROOT"], SPICEINIT), folder)
-        Path(folder, "compare.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "compare.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-    output = done.stdout + done.stderr
-
-    # ngspice exits 0 after a failed meas or a missing osdi library, so its log is searched as well
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    try:
-        if done.returncode or errors:
-            raise BenchError(f"{where}: ngspice failed (exit {done.returncode}){': ' + errors[0] if errors else ''}")
-        values = parse(done.stdout, where, measured(cell))
-        if cell in GATES:
-            result = gate_figures(values, GATES[cell], corner)
-        else:
-            result = figures(values, cell in DOWN)
-    except BenchError as error:
-        kept = Path(failed) / f"{cell}_{corner['name']}"
-        kept.parent.mkdir(parents=True, exist_ok=True)
-        kept.with_suffix(".sp").write_text(text)
-        kept.with_suffix(".log").write_text(output)
-        raise BenchError(f"{error}, deck and log kept as {kept}.sp and .log") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    return cell, corner["name"], result, seconds
+        log = Path(folder, "compare.log")
+        try:
+            done = run_deck(text, measured(cell), where, BenchError, folder, "compare.sp")
+            if gate(cell):
+                result = gate_figures(done.values, owner(cell), corner)
+            else:
+                result = figures(done.values, shifts_down(cell))
+        except BenchError as error:
+            kept = Path(failed) / f"{cell}_{corner['name']}"
+            kept.parent.mkdir(parents=True, exist_ok=True)
+            kept.with_suffix(".sp").write_text(text)
+            kept.with_suffix(".log").write_text(log.read_text() if log.is_file() else "")
+            raise BenchError(f"{error}, deck and log kept as {kept}.sp and .log") from None
+    return cell, corner["name"], result, done.seconds
 
 
 UNITS = {"tplh": ("ns", 1e9), "tphl": ("ns", 1e9), "dcd": ("ns", 1e9), "window": ("ns", 1e9),
@@ -335,7 +295,7 @@ def printed(cell, corner, result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="compare.py")
-    parser.add_argument("--cell", choices=sorted(KITS), default="lsup_x1")
+    parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default="lsup_x1")
     parser.add_argument("--netlist", help="extracted netlist, build/extracted/CELL.spice unless given")
     parser.add_argument("--limits", default="signoff/talshift.limits.toml")
     parser.add_argument("--out", help="results, build/compare/CELL.json unless given")
@@ -349,7 +309,9 @@ def main(argv=None):
             raise BenchError("PDK_ROOT is not set")
         corners = read_corners(args.limits)
         netlists = {args.cell: args.netlist}
-        netlists.update({kit: Path(os.environ["PDK_ROOT"], KIT_NETLISTS[kit]) for kit in KITS[args.cell]})
+        record = CELLS[args.cell]
+        if record.kit:
+            netlists[record.kit] = Path(os.environ["PDK_ROOT"], KIT_NETLISTS[record.family])
         failed = Path(args.out).parent / "failed"
         jobs = [(cell, netlist, corner, failed) for corner in corners for cell, netlist in netlists.items()]
         with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:

@@ -1,13 +1,12 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from talshift.flip import CONTENTION, MODELS, lowest_vdd
+from talshift.flip import CONTENTION, instance, lowest_vdd
+from talshift.spice import model_lines, run
 
 
 class SizingError(Exception):
@@ -40,19 +39,16 @@ CORNERS = {
 
 def pad_delays(netlist, point, window_ns=200):
     """Delay from A to Y at 50% of each rail into the pad load, rising and falling, in ns."""
-    root = os.environ["PDK_ROOT"]
     vdd, vddio = point["vdd"], point["vddio"]
     rise, fall = 2.0, 2.0 + window_ns / 2
     text = "\n".join([
         "* lsup_x1 into the pad load",
-        f".lib {root}/{MODELS}/cornerMOSlv.lib {point['lv']}",
-        f".lib {root}/{MODELS}/cornerMOShv.lib {point['hv']}",
-        f".temp {point['temp']}",
+        *model_lines(point["lv"], point["hv"], temp=point["temp"], others=(), error=SizingError),
         f'.include "{Path(netlist).resolve()}"',
         f"vdd vdd 0 {vdd}",
         f"viovdd iovdd 0 {vddio}",
         f"va a 0 pwl(0 0 {rise}n 0 {rise + 0.02}n {vdd} {fall}n {vdd} {fall + 0.02}n 0)",
-        "xdut a y iovdd vdd 0 0 lsup_x1",
+        instance(netlist, "lsup_x1"),
         f"cload y 0 {PAD_LOAD_F}",
         ".control",
         "set num_threads=1",
@@ -62,18 +58,9 @@ def pad_delays(netlist, point, window_ns=200):
         ".endc",
         ".end",
     ]) + "\n"
-    with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(Path(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-        Path(folder, "pad.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-    found = {}
-    for name in ("rise_s", "fall_s"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M)
-        if done.returncode or not match:
-            raise SizingError(f"pad delay {name} not measured: {done.stdout[-400:]}")
-        found[name] = float(match.group(1)) * 1e9
-    return found["rise_s"], found["fall_s"]
+    where = f"pad delay deck at lv {point['lv']}, hv {point['hv']}, {point['temp']} C"
+    found = run(text, ["rise_s", "fall_s"], where, SizingError, name="pad.sp").values
+    return found["rise_s"] * 1e9, found["fall_s"] * 1e9
 
 
 def candidate(arguments):

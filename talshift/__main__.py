@@ -10,9 +10,9 @@ from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS
                            check_core_minutes, loads, gate_table, read_corners, shifter_table)
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
 from .verilog import gate_model, passive_model, shifter_model
-from .cells import CELLS
+from .cells import CELLS, family
 from .draw import draw
-from .netlist import FILLER_PORTS, write_deviceless
+from .netlist import write_deviceless
 from .render import render_filler
 from .rules import Rules
 from .stick import build as build_stick
@@ -27,7 +27,7 @@ def build(out):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     (out / "doc" / "template_derivation.rst").write_text(derivation_rst(template))
 
-    write_deviceless("pitch_filler", FILLER_PORTS, out / "cells" / "pitch_filler.spice")
+    write_deviceless("pitch_filler", CELLS["pitch_filler"].ports, out / "cells" / "pitch_filler.spice")
     (out / "gds").mkdir(parents=True, exist_ok=True)
     render_filler(template).write(out / "gds" / "pitch_filler.gds")
     write_lef(out / "gds" / "pitch_filler.gds", "pitch_filler", CELLS["pitch_filler"].directions,
@@ -49,7 +49,8 @@ def layout(name, out):
     print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
-ARRAYS = {"abut_central": ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1", "pitch_filler"]}
+# an array holds every drawn cell
+ARRAYS = {"abut_central": family("shifter", "gate", "passive")}
 
 
 def array(name, out):
@@ -63,14 +64,14 @@ def array(name, out):
     print(f"{name}: {len(order)} slices, ports {' '.join(ports)}")
 
 
-SHIFTERS = ["lsup_x1", "lsdn_x1"]
-GATES = ["iso_lo_x1", "iso_hi_x1"]
+SHIFTERS = family("shifter")
+GATES = family("gate")
 
 
 def characterise_library(out):
     out = Path(out)
     corners = read_corners()
-    measured = SHIFTERS + GATES + ["pitch_filler"]
+    measured = family("shifter", "gate", "passive")
     netlists = {cell: out / "extracted" / f"{cell}.spice" for cell in measured}
     for cell, path in netlists.items():
         if not path.is_file():

@@ -1,9 +1,16 @@
+import argparse
+import re
 from dataclasses import dataclass, field
 
 from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin, Over,
                         Pin, Row, Strap)
 
 SUPPLIES = ["IOVDD", "VDD", "VSS", "POC"]
+FAMILIES = ("shifter", "gate", "passive")
+
+
+class CellError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -12,6 +19,78 @@ class Arc:
     pin: str
     sense: str
     held: tuple = ()
+
+    @property
+    def polarity(self):
+        """positive or negative, as the decks and tables name the sense."""
+        return self.sense.removesuffix("_unate")
+
+
+def parse_function(text, pins):
+    """A Liberty function of the pins as a tree: a pin, ("!", operand), or ("&" or "|", left, right), with !
+    binding tightest and | loosest. Any other token fails."""
+    tokens = re.findall(r"\w+|\S", text or "")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            raise CellError(f"the function {text!r} ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        tree = both()
+        while peek() == "|":
+            take()
+            tree = ("|", tree, both())
+        return tree
+
+    def both():
+        tree = single()
+        while peek() == "&":
+            take()
+            tree = ("&", tree, single())
+        return tree
+
+    def single():
+        token = take()
+        if token == "!":
+            return ("!", single())
+        if token == "(":
+            tree = either()
+            if take() != ")":
+                raise CellError(f"the function {text!r} leaves a bracket open")
+            return tree
+        if token not in pins:
+            raise CellError(f"{token} in the function {text!r} is not one of the inputs {', '.join(pins)}")
+        return token
+
+    tree = either()
+    if position < len(tokens):
+        raise CellError(f"the function {text!r} goes on after its end at {tokens[position]}")
+    return tree
+
+
+def _evaluate(tree, levels):
+    if isinstance(tree, str):
+        return bool(levels[tree])
+    if tree[0] == "!":
+        return not _evaluate(tree[1], levels)
+    left, right = _evaluate(tree[1], levels), _evaluate(tree[2], levels)
+    return (left and right) if tree[0] == "&" else (left or right)
+
+
+def _verilog(tree, outer=None):
+    if isinstance(tree, str):
+        return tree
+    if tree[0] == "!":
+        return "~" + _verilog(tree[1], "!")
+    text = f"{_verilog(tree[1], tree[0])} {tree[0]} {_verilog(tree[2], tree[0])}"
+    return text if outer in (None, tree[0]) else f"({text})"
 
 
 @dataclass
@@ -39,12 +118,46 @@ class Cell:
         """The edge that each signal pin leaves by."""
         return {pin: "pad" if pin == self.pad_pin else "core" for pin in self.signals}
 
+    @property
+    def inputs(self):
+        return [pin for pin, direction in self.signals.items() if direction == "INPUT"]
+
+    @property
+    def verilog(self):
+        """The function as a Verilog expression."""
+        return _verilog(parse_function(self.function, self.inputs))
+
+    def evaluate(self, levels):
+        """The level of Y, true for high, with each input at the level given."""
+        if sorted(levels) != sorted(self.inputs):
+            raise CellError(f"the function {self.function!r} takes {', '.join(self.inputs)}, not "
+                            f"{', '.join(levels) or 'nothing'}")
+        return _evaluate(parse_function(self.function, self.inputs), levels)
+
+    def nodes(self, **tied):
+        """Each port on a bench node named after it in lower case, except those tied to the node given."""
+        unknown = sorted(set(tied) - set(self.ports))
+        if unknown:
+            raise CellError(f"{', '.join(unknown)} is not a port of {', '.join(self.ports)}")
+        return {port: tied.get(port, port.lower()) for port in self.ports}
+
     def instance(self, name, nodes, subcircuit=None):
         """A deck's instance line, its nodes taken from a port-to-node map in the port order."""
         missing = [port for port in self.ports if port not in nodes]
         if missing:
-            raise KeyError(f"no node for port {', '.join(missing)} of {subcircuit or name}")
+            raise CellError(f"no node for port {', '.join(missing)} of {subcircuit or name}")
         return f"x{name} " + " ".join(nodes[port] for port in self.ports) + f" {subcircuit or name}"
+
+    def kit_instance(self, name, nodes, order):
+        """The kit cell's instance line, its pins in order (the kit's own, from its .subckt line), each on the node
+        of the port that kit_pins gives it."""
+        if sorted(order) != sorted(self.kit_pins):
+            raise CellError(f"{self.kit} has the pins {' '.join(order)}, but talshift.cells maps "
+                            f"{' '.join(self.kit_pins)}")
+        missing = [port for port in self.kit_pins.values() if port not in nodes]
+        if missing:
+            raise CellError(f"no node for port {', '.join(missing)} of {self.kit}")
+        return f"x{name} " + " ".join(nodes[self.kit_pins[pin]] for pin in order) + f" {self.kit}"
 
 
 # the latch stands against the output block, since wire on Y_N slows the falling edge
@@ -112,8 +225,11 @@ CELLS = {
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=LSUP),
+    # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the
+    # comparison deck's transient at every corner (timestep too small)
     "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",
                     arcs=SHIFT, floorplan=LSDN),
+    # sg13g2_nor2b_1 gives Y = !(A + !B_N), so its A takes ISO and B_N the data
     "iso_lo_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"], function="A & !ISO",
                       arcs=(Arc("A", "positive_unate", (("ISO", 0.0),)), Arc("ISO", "negative_unate", (("A", 1.0),))),
                       kit="sg13g2_nor2b_1", kit_pins={"Y": "Y", "A": "ISO", "B_N": "A", "VDD": "VDD", "VSS": "VSS"},
@@ -125,6 +241,45 @@ CELLS = {
 }
 
 
-def family(name):
-    """The library's cells of one family, in the order of CELLS."""
-    return [cell for cell, record in CELLS.items() if record.family == name]
+def family(*names):
+    """The library's cells of the named families, family by family in the order named, each in the order of
+    CELLS."""
+    unknown = [name for name in names if name not in FAMILIES]
+    if unknown or not names:
+        raise CellError(f"the families are {', '.join(FAMILIES)}, not {', '.join(unknown) or 'none'}")
+    return [cell for name in names for cell, record in CELLS.items() if record.family == name]
+
+
+def owner(name):
+    """Our cell that a benched cell stands for: the cell itself, or the one whose kit cell it is."""
+    if name in CELLS:
+        return name
+    found = [cell for cell, record in CELLS.items() if record.kit == name]
+    if len(found) != 1:
+        raise CellError(f"{name} is neither a cell of talshift.cells nor the kit cell of one")
+    return found[0]
+
+
+def bench_instance(name, order, **tied):
+    """The line xdut of one of our cells, or of the kit cell beside one, on the bench nodes of our ports (see
+    Cell.nodes). order is the subcircuit's port order from its .subckt line: ours must keep the record's."""
+    cell = owner(name)
+    record = CELLS[cell]
+    nodes = record.nodes(**tied)
+    if name != cell:
+        return record.kit_instance("dut", nodes, order)
+    if list(order) != record.ports:
+        raise CellError(f"the netlist gives {name} the ports {' '.join(order)}, talshift.cells "
+                        f"{' '.join(record.ports)}")
+    return record.instance("dut", nodes, name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m talshift.cells",
+                                     description="The cells of the named families, as the Makefile lists them.")
+    parser.add_argument("families", nargs="+", choices=FAMILIES)
+    print(" ".join(family(*parser.parse_args(argv).families)))
+
+
+if __name__ == "__main__":
+    main()

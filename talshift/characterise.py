@@ -1,10 +1,5 @@
 import math
 import os
-import re
-import resource
-import shutil
-import subprocess
-import tempfile
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -12,9 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS
-from .printed import printed_values
+from .spice import model_lines, run
 
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 LIMIT_CORE_MINUTES = 25.0
 
 # table grids: input slews (20% to 80%) and loads, in ns and pF; an lsup cell's output meets a bond pad, so
@@ -69,16 +63,8 @@ def read_corners(path="signoff/talshift.limits.toml"):
 
 
 def header(corner):
-    root = Path(os.environ["PDK_ROOT"]) / MODELS
-    process = corner.process
-    return "\n".join([
-        f".lib {root}/cornerMOSlv.lib mos_{process}",
-        f".lib {root}/cornerMOShv.lib mos_{process}",
-        f".lib {root}/cornerRES.lib res_typ",
-        f".lib {root}/cornerCAP.lib cap_typ",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} vddio={corner.vddio:g}",
-    ])
+    return "\n".join(model_lines(f"mos_{corner.process}", temp=corner.temp, vdd=corner.vdd, vddio=corner.vddio,
+                                 error=CharacteriseError))
 
 
 def rails(cell, corner):
@@ -111,17 +97,14 @@ def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive
     arc's rising input makes and a negative arc's falling input. The charges are taken over the window of
     the input's rising edge (rise) and of its falling edge (fall).
     """
-    ports = CELLS[cell].ports
     held = held or {}
     node = pin.lower()
-    nodes = {"Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
-    nodes.update({signal: signal.lower() for signal in CELLS[cell].signals if signal != "Y"})
     ramp = slew_ns / 0.6
     swing_in, swing_out = rails(cell, corner)
     lines = [f"* {cell} {pin} to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
              f'.include "{Path(netlist).resolve()}"',
              f".param cload={loads(cell)[0]}p rise={1.0}n fall={1.0 + _window(loads(cell)[0])}n ramp={ramp}n",
-             f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0", POC="0"), cell),
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
              f".param swing={swing_in:g}",
              f"v{node} {node} 0 " + "pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {swing} {fall - ramp/2} {swing} "
@@ -164,11 +147,9 @@ def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive
 
 def static_deck(cell, corner, netlist):
     """Leakage of each supply in both input states, and the charge that A and POC draw over a swing."""
-    ports = CELLS[cell].ports
-    nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
     lines = [f"* {cell} leakage and pin charge at {corner.name}", header(corner),
              f'.include "{Path(netlist).resolve()}"',
-             f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "cload y 0 10f",
              "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})",
              ".control", "set num_threads=1"]
@@ -184,35 +165,15 @@ def static_deck(cell, corner, netlist):
     return "\n".join(lines), expected
 
 
-def read_values(text, expected, where):
-    """The printed values a deck must give; a missing, repeated or garbled one fails and names the deck."""
-    return printed_values(text, expected, where, CharacteriseError, shown=5)
-
-
 def run_job(job):
-    """Run one deck in a folder of its own, with the kit's spice init beside it."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folder = Path(tempfile.mkdtemp(prefix="talshift_"))
-    try:
-        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-        (folder / "deck.sp").write_text(job.deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-        output = done.stdout + done.stderr
-        where = f"deck {job.kind} of {job.cell} at {job.corner}, slew {job.slew} ns"
-        if done.returncode or re.search(r"^\s*(error|fatal)\b", output, re.I | re.M):
-            line = next((line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)), "")
-            raise CharacteriseError(f"{where}: ngspice failed (exit {done.returncode}) {line.strip()}")
-        job.result = read_values(done.stdout, job.expected, where)
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    job.seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    where = f"deck {job.kind} of {job.cell} at {job.corner}, slew {job.slew} ns"
+    result = run(job.deck, job.expected, where, CharacteriseError, shown=5)
+    job.result, job.seconds = result.values, result.seconds
     return job
 
 
 def jobs_for(cell, corners, netlist):
-    if cell in GATE_ARCS:
+    if CELLS[cell].family == "gate":
         return gate_jobs(cell, corners, netlist)
     jobs = []
     for corner in corners:
@@ -244,12 +205,10 @@ def characterise(cells, corners, netlists, executor=None):
 
 def poc_deck(cell, corner, netlist):
     """The charge that the POC track draws over a swing, for a cell with no other input."""
-    ports = CELLS[cell].ports
-    nodes = {"IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
     lines = [f"* {cell} POC charge at {corner.name}", header(corner), f'.include "{Path(netlist).resolve()}"',
-             f"xdut {' '.join(nodes[port] for port in ports)} {cell}", "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
-             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1", "tran 1p 3n",
-             "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
+             CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell), "vvdd vdd 0 {vdd}",
+             "viovdd iovdd 0 {vddio}", "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1",
+             "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
     return "\n".join(lines), ["q_poc"]
 
 
@@ -295,20 +254,13 @@ def shifter_table(jobs, corner, cell="lsup_x1"):
     return table
 
 
-# the arcs of each isolation cell: input pin, the level of the other input (in units of VDD), and the sense
-GATE_ARCS = {
-    "iso_lo_x1": [("A", {"ISO": 0.0}, "positive"), ("ISO", {"A": 1.0}, "negative")],
-    "iso_hi_x1": [("A", {"ISO": 0.0}, "positive"), ("ISO", {"A": 0.0}, "positive")],
-}
 GATE_STATES = {"!A & !ISO": (0, 0), "!A & ISO": (0, 1), "A & !ISO": (1, 0), "A & ISO": (1, 1)}
 
 
 def gate_static_deck(cell, corner, netlist):
     """Leakage of each supply in every input state of an isolation cell, and the charge of POC."""
-    ports = CELLS[cell].ports
-    nodes = {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
     lines = [f"* {cell} leakage and POC charge at {corner.name}", header(corner),
-             f'.include "{Path(netlist).resolve()}"', f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+             f'.include "{Path(netlist).resolve()}"', CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "viso iso 0 0", "cload y 0 10f",
              "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1"]
     expected = []
@@ -326,11 +278,11 @@ def gate_static_deck(cell, corner, netlist):
 def gate_jobs(cell, corners, netlist):
     jobs = []
     for corner in corners:
-        for pin, held, sense in GATE_ARCS[cell]:
-            levels = {other: level * corner.vdd for other, level in held.items()}
+        for arc in CELLS[cell].arcs:
+            levels = {other: level * corner.vdd for other, level in arc.held}
             for slew in SLEWS_NS:
-                deck, expected = arc_deck(cell, corner, netlist, slew, pin, levels, sense)
-                jobs.append(Job(cell, corner.name, f"arc {pin}", slew, deck, expected))
+                deck, expected = arc_deck(cell, corner, netlist, slew, arc.pin, levels, arc.polarity)
+                jobs.append(Job(cell, corner.name, f"arc {arc.pin}", slew, deck, expected))
         deck, expected = gate_static_deck(cell, corner, netlist)
         jobs.append(Job(cell, corner.name, "static", 0.0, deck, expected))
     return jobs
@@ -347,7 +299,8 @@ def gate_table(jobs, corner, cell):
                for index, label in enumerate(GATE_STATES)}
     average = sum(state["VDD"] for state in leakage.values()) / len(leakage)
     arcs, capacitance = {}, {"POC": abs(static.result["q_poc"]) / vddio}
-    for pin, _, sense in GATE_ARCS[cell]:
+    for arc in CELLS[cell].arcs:
+        pin, sense = arc.pin, arc.polarity
         decks = sorted((job for job in jobs if job.kind == f"arc {pin}"), key=lambda job: job.slew)
         if [job.slew for job in decks] != SLEWS_NS:
             raise CharacteriseError(f"{cell} at {corner.name}: decks of {pin} are missing")

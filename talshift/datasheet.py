@@ -9,15 +9,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from talshift.cells import CELLS
-from talshift.characterise import GATE_ARCS, GATE_STATES
+from talshift.cells import CELLS, family
+from talshift.characterise import GATE_STATES
 
 CELL = "lsup_x1"
-KIT = "sg13g2_LevelUp"
+KIT = CELLS[CELL].kit
 DOWN = "lsdn_x1"
 DOWN_KIT = "sg13g2_LevelDown"
-KITS = {CELL: KIT, DOWN: None}
-GATE_KITS = {"iso_lo_x1": "sg13g2_nor2b_1", "iso_hi_x1": "sg13g2_or2_1"}
 STDCELL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PAD = "sg13g2_IOPadOut4mA"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_io/lib"
@@ -174,7 +172,7 @@ def compared_figures(path, cell=CELL):
         value = number(field(data, key, where), f"{where}: {key}")
         if not math.isclose(value, wanted, rel_tol=1e-6):
             raise DatasheetError(f"{where}: {key} is {value:g}, the datasheet is written at {wanted:g}")
-    kit = KITS[cell]
+    kit = CELLS[cell].kit
     if kit:
         run = "benches/compare.py in make, on the same netlist and the kit's sg13g2_io netlist"
     else:
@@ -723,9 +721,6 @@ COMPARISONS = {
                  "and energies are close. {cell} places ISO at the VDD end of the series PMOS stack, so that the "
                  "stack opens while ISO is high.",
 }
-FUNCTIONS = {"iso_lo_x1": "Y = A & !ISO", "iso_hi_x1": "Y = A | ISO"}
-KIT_PINS = {"sg13g2_nor2b_1": (("A", "ISO"), ("B_N", "A"), ("Y", "Y")),
-            "sg13g2_or2_1": (("A", "A"), ("B", "ISO"), ("X", "Y"))}
 KIT_FUNCTIONS = {"sg13g2_nor2b_1": "!(A+!B_N)", "sg13g2_or2_1": "(A+B)"}
 
 
@@ -742,7 +737,8 @@ def gate_characterised_figures(path, cell):
         at = f"{where}: {name}"
         values = {key: number(field(corner, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
         arcs = field(corner, "arcs", at)
-        for pin, _, sense in GATE_ARCS[cell]:
+        for timing in CELLS[cell].arcs:
+            pin, sense = timing.pin, timing.polarity
             arc = field(arcs, pin, f"{at}: arcs")
             found = field(arc, "sense", f"{at}: arc {pin}")
             if found != sense:
@@ -777,7 +773,7 @@ def gate_compared_figures(path, cell):
         corners[corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
         corners[corner]["process"] = str(field(values, "process", at))
     cells = {}
-    for name in (cell, GATE_KITS[cell]):
+    for name in (cell, CELLS[cell].kit):
         cells[name] = {}
         for corner, values in field(field(data, "cells", where), name, where).items():
             at = f"{where}: {name} at {corner}"
@@ -787,7 +783,7 @@ def gate_compared_figures(path, cell):
 
 def gate_figures(characterised, compared, cell):
     """Per corner, each figure of the cell and of its kit gate as (value in SI units, name of its run)."""
-    kit = GATE_KITS[cell]
+    kit = CELLS[cell].kit
     result = {}
     for corner, values in characterised[0].items():
         same_corner(corner, values, compared, (cell, kit))
@@ -863,12 +859,16 @@ def clamp_limits(limits, cell):
 def render_gate(cell, characterised, compared, areas, limits, sources):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
-    kit = GATE_KITS[cell]
+    record = CELLS[cell]
+    kit = record.kit
     table = gate_figures(characterised, compared, cell)
     corners = list(ours)
     load_ff = points["load_pf"] * 1e3
     level, current = clamp_limits(limits, cell)
-    sense = {pin: sense for pin, _, sense in GATE_ARCS[cell]}["ISO"]
+    sense = {arc.pin: arc.polarity for arc in record.arcs}["ISO"]
+    function = f"Y = {record.function}"
+    pins = sorted(((pin, port) for pin, port in record.kit_pins.items() if port in record.signals),
+                  key=lambda pair: record.signals[pair[1]] != "INPUT")
     (width, height), kit_area = areas
 
     if cell == "iso_lo_x1":
@@ -889,7 +889,7 @@ def render_gate(cell, characterised, compared, areas, limits, sources):
         generated(sources),
         "",
         heading(f"{cell} datasheet", "="),
-        f"{cell} is an isolation cell with {FUNCTIONS[cell]}. It clamps a signal that enters the core from a "
+        f"{cell} is an isolation cell with {function}. It clamps a signal that enters the core from a "
         f"domain that may be off, and all its signal pins are at VDD level (1.2 V). {circuit} The circuit and its "
         f"device sizes are described in the {cell} chapter, section Circuit.",
         "",
@@ -898,8 +898,8 @@ def render_gate(cell, characterised, compared, areas, limits, sources):
         "schematic netlist without wiring capacitance, and simulated by the same testbench with its pins "
         "connected as follows.",
         "",
-        rst_table([f"{kit} pin", "testbench signal"], [[pin, signal] for pin, signal in KIT_PINS[kit]]),
-        f"Its Liberty function {KIT_FUNCTIONS[kit]} then gives {FUNCTIONS[cell]}.",
+        rst_table([f"{kit} pin", "testbench signal"], [[pin, port] for pin, port in pins]),
+        f"Its Liberty function {KIT_FUNCTIONS[kit]} then gives {function}.",
         "",
         heading("Ports", "-"),
         port_table(cell, ours[typical_corner(corners)]),
@@ -961,7 +961,7 @@ def render_gate(cell, characterised, compared, areas, limits, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m talshift.datasheet")
-    parser.add_argument("--cell", choices=sorted(KITS | GATE_KITS), default=CELL)
+    parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default=CELL)
     parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
     parser.add_argument("--compared", help="build/compare/CELL.json unless given")
     parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files for lsup_x1, or the "
@@ -982,11 +982,11 @@ def main(argv=None):
         return Path(os.environ["PDK_ROOT"], default), f"$PDK_ROOT/{default}"
 
     try:
-        if cell in GATE_KITS:
+        if CELLS[cell].family == "gate":
             liberty, shown = kit_path(STDCELL_LIBERTY)
             lef = args.lef or f"build/lef/{cell}.lef"
             sources += [lef, shown, args.limits]
-            areas = (lef_size(lef, cell), liberty_area(liberty, GATE_KITS[cell]))
+            areas = (lef_size(lef, cell), liberty_area(liberty, CELLS[cell].kit))
             text = render_gate(cell, gate_characterised_figures(sources[0], cell),
                                gate_compared_figures(sources[1], cell), areas, read_limits(args.limits), sources)
         elif cell == DOWN:

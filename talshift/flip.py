@@ -1,12 +1,8 @@
-import math
-import os
-import re
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+from . import spice
+from .cells import CellError, bench_instance
+from .netlist import NetlistError, subckt_ports
 
 # the two points of the flip bench: nominal, and the weakest pull-down against the strongest load
 POINTS = {
@@ -21,33 +17,33 @@ QUIET_NS = 2
 QUIESCENT_A = 1e-6
 BISECTION_STEPS = 8
 VDD_FLOOR = 0.5
+LEVELS = ("y_start", "y_high", "y_low", "i_high", "i_low")
 
 
 class FlipError(Exception):
     pass
 
 
-# how each cell is instantiated in the flip deck, by its ports
-INSTANCES = {"sg13g2_LevelUp": "xdut vdd iovdd 0 a y sg13g2_LevelUp"}
+def instance(netlist, cell):
+    """The deck's line of our cell, or of the kit's level shifter, in the port order of the netlist's .subckt."""
+    try:
+        return bench_instance(cell, subckt_ports(netlist, cell), VSS="0", POC="0")
+    except (CellError, NetlistError) as error:
+        raise FlipError(str(error)) from None
 
 
 def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
     """One rising and one falling edge of A, each given EDGE_NS, with the point's lv and hv sections apart."""
-    root = os.environ["PDK_ROOT"]
     rise, fall = 2.0, 2.0 + EDGE_NS
     end = fall + EDGE_NS
     return "\n".join([
         f"* {cell} flip at lv {point['lv']}, hv {point['hv']}, {point['temp']} C",
-        f".lib {root}/{MODELS}/cornerMOSlv.lib {point['lv']}",
-        f".lib {root}/{MODELS}/cornerMOShv.lib {point['hv']}",
-        f".lib {root}/{MODELS}/cornerRES.lib res_typ",
-        f".lib {root}/{MODELS}/cornerCAP.lib cap_typ",
-        f".temp {point['temp']}",
+        *spice.model_lines(point["lv"], point["hv"], temp=point["temp"], error=FlipError),
         f'.include "{Path(netlist).resolve()}"',
         f"vdd vdd 0 {vdd}",
         f"viovdd iovdd 0 {point['vddio']}",
         f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd} {fall}n {vdd} {fall + RAMP_NS}n 0)",
-        INSTANCES.get(cell, f"xdut a y iovdd vdd 0 0 {cell}"),
+        instance(netlist, cell),
         f"cload y 0 {LOAD_F}",
         ".control",
         "set num_threads=1",
@@ -61,21 +57,6 @@ def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def read_levels(text):
-    found = {}
-    for name in ("y_start", "y_high", "y_low", "i_high", "i_low"):
-        matches = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if len(matches) != 1:
-            raise FlipError(f"ngspice printed {len(matches)} values for {name}")
-        try:
-            found[name] = float(matches[0])
-        except ValueError:
-            found[name] = math.nan
-        if not math.isfinite(found[name]):
-            raise FlipError(f"ngspice printed {name} = {matches[0]}")
-    return found
 
 
 def classify(levels, vddio, vdd):
@@ -94,17 +75,9 @@ def classify(levels, vddio, vdd):
 
 
 def run(netlist, point, vdd, cell="lsup_x1", step_ps=10):
-    with tempfile.TemporaryDirectory() as folder:
-        # under signoff SPICE_USERINIT_DIR names its own init file, which a local .spiceinit would override
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-        Path(folder, "flip.sp").write_text(deck(netlist, point, vdd, cell, step_ps))
-        done = subprocess.run(["ngspice", "-b", "flip.sp"], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"PDK": "ihp-sg13g2"})
-        output = done.stdout + done.stderr
-        if done.returncode or re.search(r"^\s*(error|fatal)", output, re.I | re.M):
-            raise FlipError(f"ngspice failed at vdd {vdd}: {output[-400:]}")
-        return classify(read_levels(done.stdout), point["vddio"], vdd)
+    text = deck(netlist, point, vdd, cell, step_ps)
+    levels = spice.run(text, LEVELS, f"{cell} flip deck at vdd {vdd}", FlipError, name="flip.sp").values
+    return classify(levels, point["vddio"], vdd)
 
 
 def flips(netlist, point, vdd, cell="lsup_x1", step_ps=10):

@@ -123,7 +123,7 @@ def shifter_cell(name, area, corner, table, slews, loads):
               f"      related_power_pin : {supply_in};", "      related_ground_pin : VSS;",
               f"      input_voltage_range ({swing_in * 0.9:.4g}, {swing_in * 1.1:.4g});", "    }"]
     lines += poc_pin(capacitance["POC"] / CAP_UNIT)
-    lines += ["    pin (Y) {", "      direction : output;", '      function : "A";',
+    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{CELLS[name].function}";',
               f"      max_capacitance : {max(loads):g};", f"      related_power_pin : {supply_out};",
               "      related_ground_pin : VSS;", f'      power_down_function : "{power_down}";',
               f"      output_voltage_range ({swing_out * 0.9:.4g}, {swing_out * 1.1:.4g});",
@@ -166,9 +166,6 @@ def library_text(name, corner, slews, loads, cells):
     return "\n".join(lines)
 
 
-FUNCTIONS = {"iso_lo_x1": "A & !ISO", "iso_hi_x1": "A | ISO"}
-
-
 def isolation_cell(name, area, corner, table, slews, loads):
     """An isolation cell on VDD: ISO is its enable, A its data, with one arc from each."""
     grid = f"{len(slews)}x{len(loads)}_{loads[-1]:g}"
@@ -188,7 +185,7 @@ def isolation_cell(name, area, corner, table, slews, loads):
                   f"      capacitance : {capacitance[pin] / CAP_UNIT:.6g};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;", "    }"]
     lines += poc_pin(capacitance["POC"] / CAP_UNIT)
-    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{FUNCTIONS[name]}";',
+    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{CELLS[name].function}";',
               f"      max_capacitance : {max(loads):g};", "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;", '      power_down_function : "!VDD + VSS";']
     for pin, arc in table["arcs"].items():

@@ -1,8 +1,6 @@
 import re
 from pathlib import Path
 
-FILLER_PORTS = ["IOVDD", "VDD", "VSS", "POC"]
-
 
 def write_deviceless(name, ports, path):
     """Schematic of a slice with no devices: its ports only, so LVS compares wiring and pins."""

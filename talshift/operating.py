@@ -1,13 +1,10 @@
 import math
 import os
 import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .printed import printed_values
+from . import spice
 
 LV_LIMIT = 1.65
 HV_GATE_LIMIT = 3.3
@@ -122,27 +119,14 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
     return "\n".join(lines), expected, nets
 
 
-def read_values(text, expected, where):
-    return printed_values(text, expected, where, OperatingError, shown=4)
-
-
 def run(header_path, netlist, cell, states, folder, held=None):
     header_path = Path(header_path)
     if not header_path.is_file():
         raise OperatingError(f"header not found: {header_path}")
     ports, devices = read_devices(netlist, cell)
     text, expected, nets = deck(header_path.read_text(), netlist, cell, ports, devices, states, held)
-    folder = Path(folder or tempfile.mkdtemp(prefix="talshift_op_"))
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        shutil.copy(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-    (folder / "operating.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "operating.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    output = done.stdout + done.stderr
-    where = f"deck {folder / 'operating.sp'}"
-    if done.returncode or re.search(r"^\s*(error|fatal)", output, re.I | re.M):
-        raise OperatingError(f"{where}: ngspice failed (exit {done.returncode})")
-    values = read_values(done.stdout, expected, where)
+    values = spice.run(text, expected, error=OperatingError, folder=folder or None, name="operating.sp",
+                       shown=4).values
     return devices, {state: {net: values[f"{state}_{_name(net)}"] for net in nets}
                      | {"I_VDD": values[f"{state}_i_vdd"], "I_IOVDD": values[f"{state}_i_iovdd"]}
                      for state in states}

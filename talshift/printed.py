@@ -1,7 +1,7 @@
 import math
 import re
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+VALUE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(\S+)", re.M)
 
 
 def printed_values(text, expected, where, error, shown=None):

@@ -32,7 +32,7 @@ def _cell(path, name):
     return path, found[0]
 
 
-def shifter_model(name, liberty_path, function="A"):
+def shifter_model(name, liberty_path):
     """Verilog of a level shifter whose specify delays come from one entry of a Liberty file."""
     path, cell = _cell(liberty_path, name)
     pin = cell.get_group("pin", "Y")
@@ -49,12 +49,9 @@ def shifter_model(name, liberty_path, function="A"):
         f"module {name} ({', '.join(ports)});",
     ]
     lines += [f"  {'output' if direction == 'OUTPUT' else 'input'} {pin_name};" for pin_name, direction in signals.items()]
-    lines += ["  input POC;", "", f"  assign Y = {function};", "", "  specify",
+    lines += ["  input POC;", "", f"  assign Y = {CELLS[name].verilog};", "", "  specify",
               f"    (A => Y) = ({rise:.4f}, {fall:.4f});", "  endspecify", "endmodule", ""]
     return "\n".join(lines)
-
-
-VERILOG_FUNCTIONS = {"iso_lo_x1": "A & ~ISO", "iso_hi_x1": "A | ISO"}
 
 
 def gate_model(name, liberty_path):
@@ -75,7 +72,7 @@ def gate_model(name, liberty_path):
         f"module {name} ({', '.join(list(signals) + ['POC'])});",
     ]
     lines += [f"  {'output' if direction == 'OUTPUT' else 'input'} {pin_name};" for pin_name, direction in signals.items()]
-    lines += ["  input POC;", "", f"  assign Y = {VERILOG_FUNCTIONS[name]};", "", "  specify"] + paths
+    lines += ["  input POC;", "", f"  assign Y = {CELLS[name].verilog};", "", "  specify"] + paths
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from talshift.characterise import (LOADS_PF, SLEWS_NS, CharacteriseError, Corner, Job, arc_deck, characterise,
-                                   read_corners, read_values, run_job, shifter_table)
+                                   read_corners, run_job, shifter_table)
 from talshift.liberty import library_text, passive_cell, shifter_cell
+from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
@@ -22,6 +23,10 @@ def test_corner_without_vddio(tmp_path):
     path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
     with pytest.raises(CharacteriseError, match="incomplete"):
         read_corners(path)
+
+
+def read_values(text, expected, where):
+    return printed_values(text, expected, where, CharacteriseError, shown=5)
 
 
 def test_read_values():

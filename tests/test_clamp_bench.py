@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.clamp import CLAMPS, figures, states
+from benches.clamp import CLAMPS, clamp, figures, states
+from talshift.cells import CELLS, Cell
 from talshift.operating import OperatingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,13 @@ def test_states_hold_iso_and_sweep_a():
 
 def test_clamp_values_are_low_and_high():
     assert CLAMPS == {"iso_lo_x1": 0.0, "iso_hi_x1": 1.0}
+
+
+def test_a_function_that_follows_a_under_iso_fails(monkeypatch):
+    monkeypatch.setitem(CELLS, "iso_xor", Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"},
+                                               function="A & !ISO | !A & ISO"))
+    with pytest.raises(OperatingError, match="follows A while ISO is asserted"):
+        clamp("iso_xor")
 
 
 @pytest.mark.parametrize("order", [("a0", "a1"), ("a1", "a0")])

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,11 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.compare import MEASURED_DOWN, BenchError, deck, figures as bench_figures, largest, parse, run
+from benches.compare import MEASURED, MEASURED_DOWN, BenchError, deck, figures as bench_figures, largest, run
 from talshift.cells import CELLS, Cell
 from talshift.datasheet import (CELL, DOWN, DOWN_KIT, KIT, ROWS, DatasheetError, characterised_figures,
                                 compared_figures, down_figures, figure_table, figures, grid_index, kit_pad_delays,
                                 limit, main, port_table, read_json, read_limits, render, render_down, short_names)
+from talshift import spice
+from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CHARACTERISED = ROOT / "build/characterise/lsup_x1.json"
@@ -24,7 +25,6 @@ EXTRACTED = ROOT / "build/extracted/lsup_x1.spice"
 DOWN_CHARACTERISED = ROOT / "build/characterise/lsdn_x1.json"
 DOWN_COMPARED = ROOT / "build/compare/lsdn_x1.json"
 DOWN_EXTRACTED = ROOT / "build/extracted/lsdn_x1.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
 KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_io/lib")
 TYPICAL = "typ_1p2V_3p3V_25C"
@@ -37,6 +37,10 @@ PRINTED = {"tplh": 4.29e-10, "tphl": 2.26e-9, "start_rise": 1.04e-9, "end_rise":
            "max_rise": 4.57e-4, "min_rise": -1.2e-6, "start_fall": 2.10e-8, "end_fall": 2.34e-8,
            "avg_fall": 9.9e-5, "max_fall": 2.32e-4, "min_fall": -3.0e-6, "vdd_a0": 2.3e-11,
            "iovdd_a0": 9.5e-13, "vdd_a1": 4.1e-11, "iovdd_a1": 4.3e-13}
+
+
+def parse(text, where, names=MEASURED):
+    return printed_values(text, names, where, BenchError)
 
 
 def bench_output(values=PRINTED, extra=""):
@@ -121,6 +125,15 @@ def test_bench_refuses_a_cell_with_other_ports(tmp_path):
     netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\n.ends\n")
     corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
     with pytest.raises(BenchError, match=f"deck lsup_x1 at {TYPICAL}: .* gives lsup_x1 the ports"):
+        run(("lsup_x1", netlist, corner, tmp_path / "failed"))
+
+
+def test_bench_refuses_a_cell_with_its_ports_in_another_order(tmp_path):
+    # the deck writes lsup_x1 in the port order of talshift.cells
+    netlist = tmp_path / "lsup_x1.spice"
+    netlist.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS POC\n.ends\n")
+    corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
+    with pytest.raises(BenchError, match="gives lsup_x1 the ports Y A IOVDD VDD VSS POC"):
         run(("lsup_x1", netlist, corner, tmp_path / "failed"))
 
 
@@ -431,18 +444,11 @@ def test_duty_cycle_distortion_against_the_characterised_tables(built):
 
 
 def ngspice(tmp_path, deck):
-    shutil.copy(MODELS.parent / ".spiceinit", tmp_path)
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    return spice.run(deck, folder=tmp_path).output
 
 
 def models(process, temp):
-    return "\n".join([f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-                      f".lib {MODELS}/cornerRES.lib res_typ", f".lib {MODELS}/cornerCAP.lib cap_typ",
-                      f".temp {temp}"])
+    return "\n".join(spice.model_lines(f"mos_{process}", temp=temp))
 
 
 def crossing(time, wave, level, after, rising):
@@ -725,7 +731,8 @@ def test_datasheet_command_for_lsdn_x1(tmp_path, monkeypatch, capsys):
 def test_delay_plot_for_lsdn_x1(tmp_path):
     done = subprocess.run([sys.executable, "doc/datasheets/plot_delay.py", "--cell", DOWN, "--characterised",
                            str(write(tmp_path, "characterised.json", characterised())), "--out",
-                           str(tmp_path / "delay.png")], cwd=ROOT, capture_output=True, text=True)
+                           str(tmp_path / "delay.png")], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "delay.png").read_bytes().startswith(b"\x89PNG")
 

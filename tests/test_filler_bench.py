@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.filler import BenchError, parse, worst
+from benches.filler import NAMES, BenchError, worst
+from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -54,6 +55,10 @@ def run_bench(tmp_path, netlist, header_text=HEADER):
     return subprocess.run([sys.executable, "benches/filler.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
+def parse(text):
+    return printed_values(text, NAMES, "filler deck", BenchError)
+
+
 def figures(stdout):
     pairs = [line.split(" = ") for line in stdout.splitlines()]
     return {name: float(value) for name, value in pairs}
@@ -95,9 +100,8 @@ def test_worst_either_order(high, low):
 
 # script on a resistive netlist
 
-@pytest.mark.parametrize("netlist", ["filler_leak.spice", "filler_reordered.spice"])
-def test_leak_run(tmp_path, netlist):
-    done = run_bench(tmp_path, ROOT / "tests/cases" / netlist)
+def test_leak_run(tmp_path):
+    done = run_bench(tmp_path, ROOT / "tests/cases/filler_leak.spice")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
 
@@ -107,6 +111,13 @@ def test_leak_run(tmp_path, netlist):
     assert found["poc_current_na"] == pytest.approx((3.3 - 1.2) / 0.7, rel=0.01)
     assert sorted(found) == ["iovdd_current_na", "poc_current_na", "vdd_current_na"]
     assert (tmp_path / "run/.spiceinit").is_file()
+
+
+def test_ports_in_another_order_fail(tmp_path):
+    done = run_bench(tmp_path, ROOT / "tests/cases/filler_reordered.spice")
+    assert done.returncode != 0
+    assert "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS POC" in done.stderr
+    assert done.stdout == ""
 
 
 def test_no_subckt_line(tmp_path):

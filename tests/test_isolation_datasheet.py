@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from benches.compare import (LEVEL_MARGIN, MEASURED_GATE, BenchError, gate_deck, gate_figures as bench_figures,
-                             parse, run)
+from benches.compare import LEVEL_MARGIN, MEASURED_GATE, BenchError, gate_deck, gate_figures as bench_figures, run
 from talshift.datasheet import (GATE_ROWS, IOVDD_STANDBY_LIMIT, DatasheetError, clamp_limits,
                                 gate_characterised_figures, gate_compared_figures, gate_figures, lef_size,
                                 liberty_area, main, read_limits, render_gate)
+from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -26,6 +26,10 @@ PRINTED = {"tplh_a": 1.17e-10, "tphl_a": 1.15e-10, "tplh_iso": 1.79e-10, "tphl_i
            "q_a_rise": -1.5e-14, "q_a_fall": -8.8e-15, "q_iso_rise": -1.25e-14, "q_iso_fall": -2.45e-14,
            "vdd_a0_iso0": 1.33e-10, "y_a0_iso0": 1e-6, "vdd_a0_iso1": 1.23e-10, "y_a0_iso1": 1e-6,
            "vdd_a1_iso0": 1.41e-10, "y_a1_iso0": 1.2, "vdd_a1_iso1": 1.24e-10, "y_a1_iso1": 2e-6}
+
+
+def parse(text, where, names):
+    return printed_values(text, names, where, BenchError)
 
 
 def printed(values):
@@ -355,7 +359,7 @@ def test_datasheet_command_for_an_isolation_cell(tmp_path, capsys):
 def test_delay_plot_for_an_isolation_cell(tmp_path):
     done = subprocess.run([sys.executable, "doc/datasheets/plot_delay.py", "--cell", "iso_lo_x1", "--characterised",
                            str(CASES / "iso_characterised.json"), "--out", str(tmp_path / "delay.png")], cwd=ROOT,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "delay.png").read_bytes().startswith(b"\x89PNG")
 
@@ -364,5 +368,5 @@ def test_delay_plot_for_an_isolation_cell(tmp_path):
     (tmp_path / "garbled.json").write_text(json.dumps(garbled))
     done = subprocess.run([sys.executable, "doc/datasheets/plot_delay.py", "--cell", "iso_lo_x1", "--characterised",
                            str(tmp_path / "garbled.json"), "--out", str(tmp_path / "garbled.png")], cwd=ROOT,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(ROOT)})
     assert done.returncode != 0 and not (tmp_path / "garbled.png").exists()

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from talshift.operating import Device, OperatingError, bench_environment, deck, read_devices, read_values, stress
+from talshift.operating import Device, OperatingError, bench_environment, deck, read_devices, stress
+from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -59,6 +60,10 @@ def test_garbled_and_missing_netlists(tmp_path):
         read_devices(tmp_path / "none.spice", "lsup_x1")
     with pytest.raises(OperatingError, match="no .subckt lsdn_x1"):
         read_devices(path, "lsdn_x1")
+
+
+def read_values(text, expected, where):
+    return printed_values(text, expected, where, OperatingError, shown=4)
 
 
 @pytest.mark.parametrize("text, problem", [

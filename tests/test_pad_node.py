@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pad_node import NETLIST, PadNodeError, check_log, deck, largest, read_values  # noqa: E402
+from pad_node import BIASES, NETLIST, PadNodeError, check_positive, deck, largest  # noqa: E402
+
+from talshift.printed import printed_values  # noqa: E402
 
 # hand estimate at 0 V from the clamp devices, derived in the Characterisation
 # reference, section Pad load, Hand estimate
@@ -22,6 +24,10 @@ pad_node_pf_mid = 2.561276e-01
 No. of Data Rows : 1
 pad_node_pf_iovdd = 2.956001e-01
 """
+
+
+def read_values(text):
+    return check_positive(printed_values(text, list(BIASES), "pad node deck", PadNodeError))
 
 
 def test_read_values():
@@ -51,16 +57,6 @@ def test_largest_in_either_order(values, expected):
     assert largest(values) == expected
 
 
-@pytest.mark.parametrize("line", [
-    "Error: unknown subckt: xpad 0 vdd 0 iovdd pad padres sg13g2_iopadanalogx",
-    "ERROR: fatal error in ngspice, exit(1)",
-    "Warning: singular matrix:  check node xpad.xpclamp.sub!",
-])
-def test_error_lines_fail(line):
-    with pytest.raises(PadNodeError, match="ngspice reported"):
-        check_log(GOOD + line + "\n")
-
-
 def test_deck_reads_the_kit_netlist_in_place():
     text = deck("/kit")
     assert f'.include "/kit/{NETLIST}"' in text
@@ -70,7 +66,7 @@ def test_deck_reads_the_kit_netlist_in_place():
 
 def test_measured_pad_node_near_the_hand_estimate():
     done = subprocess.run([sys.executable, str(ROOT / "benches/pad_node.py")], capture_output=True, text=True,
-                          env=os.environ, timeout=60)
+                          env=os.environ | {"PYTHONPATH": str(ROOT)}, timeout=60)
     assert done.returncode == 0, done.stderr
     found = dict(re.findall(r"^(pad_node_pf\w*) = (\S+)$", done.stdout, re.M))
     assert set(found) == {"pad_node_pf_0v", "pad_node_pf_mid", "pad_node_pf_iovdd", "pad_node_pf"}

@@ -29,3 +29,8 @@ def test_missing_names_are_cut_to_the_number_shown():
     with pytest.raises(DeckError) as caught:
         printed_values("", ["a", "b", "c"], "deck", DeckError, shown=2)
     assert str(caught.value) == "deck: no value for a, b"
+
+
+def test_name_without_a_value_does_not_take_the_next_line():
+    with pytest.raises(ValueError, match="no value for a"):
+        printed_values("a =\n5\n", ["a"], "deck", ValueError)

@@ -1,27 +1,24 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from talshift import spice
 from talshift.operating import run, stress
 from talshift.characterise import Corner, header
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
 def currents(tmp_path, pull_down_w):
     """Pull-down and load currents at the contention point, each device alone: the ratio that a flip needs."""
     deck = "\n".join([
         "* pull-down against load at lv ss, hv sf, -40 C",
-        f".lib {MODELS}/cornerMOSlv.lib mos_ss",
-        f".lib {MODELS}/cornerMOShv.lib mos_sf",
-        ".temp -40",
+        *spice.model_lines("mos_ss", "mos_sf", temp=-40, others=()),
         "vg g 0 1.08",
         "vmid mid 0 1.8",
         "vio io 0 3.6",
@@ -35,12 +32,9 @@ def currents(tmp_path, pull_down_w):
         ".end",
         "",
     ])
-    shutil.copy(MODELS.parent / ".spiceinit", tmp_path)
-    (tmp_path / "ratio.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ratio.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    found = dict(re.findall(r"@n\.(x[np])\.\w+\[ids\]\s*=\s*(\S+)", done.stdout))
-    assert set(found) == {"xn", "xp"}, done.stdout[-500:]
+    output = spice.run(deck, folder=tmp_path, name="ratio.sp").output
+    found = dict(re.findall(r"@n\.(x[np])\.\w+\[ids\]\s*=\s*(\S+)", output))
+    assert set(found) == {"xn", "xp"}, output[-500:]
     return abs(float(found["xn"])), abs(float(found["xp"]))
 
 
@@ -223,13 +217,7 @@ def settled(folder, cell, corner, start, end):
         ".end",
         "",
     ])
-    shutil.copy(MODELS.parent / ".spiceinit", folder)
-    (folder / "settle.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2"})
-    found = dict(re.findall(r"^(i_vdd|i_iovdd|v_y|v_y_start)\s*=\s*(\S+)", done.stdout, re.M))
-    assert done.returncode == 0 and set(found) == {"i_vdd", "i_iovdd", "v_y", "v_y_start"}, done.stdout[-500:]
-    return {name: float(value) for name, value in found.items()}
+    return spice.run(deck, ["i_vdd", "i_iovdd", "v_y", "v_y_start"], folder=folder, name="settle.sp").values
 
 
 def power_downs(tmp_path, cell, corner):

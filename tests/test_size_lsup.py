@@ -9,9 +9,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 from size_lsup import SizingError, sized_netlist  # noqa: E402
 
 from talshift import flip  # noqa: E402
-from talshift.flip import CONTENTION, FlipError, classify, flips, read_levels  # noqa: E402
+from talshift.flip import CONTENTION, LEVELS, FlipError, classify, flips  # noqa: E402
+from talshift.printed import printed_values  # noqa: E402
 
 GOOD = "y_start = 1.2e-09\ny_high = 3.55\ny_low = 2.0e-3\ni_high = -3e-12\ni_low = 2e-12\n"
+
+
+def read_levels(text):
+    return printed_values(text, LEVELS, "flip deck", FlipError)
 
 
 def test_read_levels():

@@ -8,8 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CELLS = ("iso_hi_x1", "iso_lo_x1", "lsdn_x1", "lsup_x1")
-GATES = ("iso_hi_x1", "iso_lo_x1")
+from talshift.cells import CELLS, family  # noqa: E402
+
 SLEW_NS = 0.05
 COLOURS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
 EDGES = (("delay_rise", "-", "rising"), ("delay_fall", "--", "falling"))
@@ -18,8 +18,9 @@ EDGES = (("delay_rise", "-", "rising"), ("delay_fall", "--", "falling"))
 def plot_gate(cell, data, row, out):
     """Both arcs of an isolation cell, side by side on one delay axis."""
     loads = data["loads_pf"]
-    figure, panels = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
-    for axes, pin in zip(panels, ("A", "ISO")):
+    pins = [arc.pin for arc in CELLS[cell].arcs]
+    figure, panels = plt.subplots(1, len(pins), figsize=(9, 4.5), sharey=True)
+    for axes, pin in zip(panels, pins):
         for colour, (corner, tables) in zip(COLOURS, data["corners"].items()):
             for key, style, edge in EDGES:
                 delays = [value * 1e9 for value in tables["arcs"][pin][key][row]]
@@ -37,7 +38,7 @@ def plot_gate(cell, data, row, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_delay.py")
-    parser.add_argument("--cell", choices=CELLS, default="lsup_x1")
+    parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default="lsup_x1")
     parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
     parser.add_argument("--out", help="build/doc/datasheets/CELL_delay.png unless given")
     args = parser.parse_args(argv)
@@ -51,7 +52,7 @@ def main(argv=None):
     row = slews.index(SLEW_NS)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    if args.cell in GATES:
+    if CELLS[args.cell].family == "gate":
         plot_gate(args.cell, data, row, out)
         print(f"delay plot of {args.cell} written to {out}")
         return
