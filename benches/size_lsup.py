@@ -29,6 +29,24 @@ def sized_netlist(text, pull_down_w, load_l):
     return text
 
 
+def scaled_output(text, factor):
+    """The extracted netlist with every finger of the output NMOS widened by factor."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_hv_nmos" and words[2].lower() == "y_n" and \
+                {words[1], words[3]} == {"Y", "VSS"}:
+            match = re.search(r"\bw=([0-9.]+)u\b", line)
+            if not match:
+                raise SizingError(f"output finger {words[0]} has no w= in um")
+            line = line.replace(match.group(0), f"w={float(match.group(1)) * factor:.4g}u")
+            count += 1
+        lines.append(line)
+    if not count:
+        raise SizingError("the netlist has no output NMOS finger (gate y_n, drain Y)")
+    return "\n".join(lines) + "\n"
+
+
 PAD_LOAD_F = 10.30e-12
 CORNERS = {
     "typ_1p2V_3p3V_25C": {"lv": "mos_tt", "hv": "mos_tt", "temp": 25, "vdd": 1.2, "vddio": 3.3},
@@ -37,7 +55,7 @@ CORNERS = {
 }
 
 
-def pad_delays(netlist, point, window_ns=200):
+def pad_delays(netlist, point, window_ns=300):
     """Delay from A to Y at 50% of each rail into the pad load, rising and falling, in ns."""
     vdd, vddio = point["vdd"], point["vddio"]
     rise, fall = 2.0, 2.0 + window_ns / 2
@@ -76,7 +94,13 @@ def main():
     parser.add_argument("--pull-down", type=float, nargs="+", default=[0.8, 1.2, 1.6, 2.0, 2.4, 3.0, 4.0])
     parser.add_argument("--load-l", type=float, nargs="+", default=[0.5, 0.7, 1.0])
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--extracted", default="build/extracted/lsup_x1.spice")
+    parser.add_argument("--output-n", type=float, nargs="*", default=[],
+                        help="widths of the output NMOS to try on the extracted netlist, as shares of today's")
     args = parser.parse_args()
+    if args.output_n:
+        output_sweep(args)
+        return
 
     with tempfile.TemporaryDirectory() as folder:
         jobs = [(args.schematic, w, l, folder) for l in args.load_l for w in args.pull_down]
@@ -93,6 +117,24 @@ def main():
     print("|---|---|---|")
     for w, l, vdd in results:
         print(f"| {w} | {l} | {'does not flip at 1.08' if vdd is None else f'{vdd:.3f}'} |")
+
+
+def output_point(arguments):
+    extracted, factor, name, folder = arguments
+    path = Path(folder) / f"lsup_x1_{factor}_{name}.spice"
+    path.write_text(scaled_output(Path(extracted).read_text(), factor))
+    return factor, name, pad_delays(path, CORNERS[name])
+
+
+def output_sweep(args):
+    with tempfile.TemporaryDirectory() as folder:
+        jobs = [(args.extracted, factor, name, folder) for factor in args.output_n for name in CORNERS]
+        with ProcessPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(output_point, jobs))
+    print("| output NMOS, share of today's | corner | rising, ns | falling, ns | falling minus rising, ns |")
+    print("|---|---|---|---|---|")
+    for factor, name, (rise, fall) in results:
+        print(f"| {factor:g} | {name} | {rise:.2f} | {fall:.2f} | {fall - rise:+.2f} |")
 
 
 if __name__ == "__main__":

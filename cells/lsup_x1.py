@@ -26,7 +26,7 @@ class lsup_x1:
 
     # output inverter on IOVDD, in the output block
     output_p = hv_pmos(6.0, 0.5, 3)(d=Y, g=Y_N, s=IOVDD, b=IOVDD)
-    output_n = hv_nmos(2.4, 0.6, 2)(d=Y, g=Y_N, s=VSS, b=VSS)
+    output_n = hv_nmos(3.0, 0.6, 2)(d=Y, g=Y_N, s=VSS, b=VSS)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,6 @@ module lsup_x1 (A, Y, POC);
   assign Y = A;
 
   specify
-    (A => Y) = (0.4120, 2.1602);
+    (A => Y) = (0.4476, 2.1482);
   endspecify
 endmodule
