@@ -237,10 +237,11 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        output pad at its slow corner and aims at the 16 mA pad.
      - ``benches/pad_node.py`` and ``tests/test_pad_node.py`` (measured pad
        node against the hand estimate), described in the Characterisation
-       reference, section Pad load. Rows ``lsup_x4_pad_delay`` and
-       ``lsup_x4_pad_delay_16ma`` (stretch) wait for lsup_x4 and the pad
-       bench, listed in ``signoff/pending`` as ``plan:cell:lsup_x4``,
-       ``plan:bench:pad`` and ``talshift:spec:lsup_x4_pad_delay``.
+       reference, section Pad load. The pad bench ``pad_lsup_x1`` with rows
+       ``lsup_x1_pad_delay`` and ``lsup_x1_pad_distortion``. Rows
+       ``lsup_x4_pad_delay`` and ``lsup_x4_pad_delay_16ma`` (stretch) wait for
+       lsup_x4, listed in ``signoff/pending`` as ``plan:cell:lsup_x4`` and
+       ``talshift:spec:lsup_x4_pad_delay``.
    * - 14
      - lsup_en_x1 could not meet its clamp-current row. The row asked for
        1 uA with the clamp asserted, VDD on and A at half its rail, where the
@@ -286,11 +287,14 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        2.9 s.
      - blocker
      - The pad load is a capacitor equal to the pad node plus 10 pF. The pad
-       node is measured once by a small-signal run with ``sub!`` tied, and
-       ``make sweep`` compares the capacitor once with the full pad netlist.
-     - ``benches/pad_node.py`` and ``tests/test_pad_node.py``. The comparison
-       in ``make sweep`` is listed in ``signoff/pending`` as
-       ``plan:step:sweep``.
+       node is measured by a small-signal run with ``sub!`` tied. The
+       capacitor is compared once with the pad netlist less its dantenna
+       diodes (the DCN diode and the secondary protection), which stop the
+       transient in every deck tried.
+     - ``benches/pad_node.py`` and ``tests/test_pad_node.py``; the comparison
+       of ``tests/test_pad_bench.py`` (each edge within 3% at the typical
+       corner). The full pad netlist does not run in ngspice, so no test
+       covers its secondary protection.
    * - 17
      - The pad-load grid broke the characterisation budget. The plan counted
        1,500 runs of about 1 s each, which already filled the limit of 25
@@ -336,7 +340,8 @@ added.
        stage took 4.9, 7.7 and 3.5 ns at typ, slow and fast, and 9.15 ns at
        slow without the taper.
      - Rows ``lsup_x4_pad_delay`` and ``lsup_x4_pad_distortion``, listed in
-       ``signoff/pending`` with lsup_x4 and the pad bench.
+       ``signoff/pending`` until lsup_x4 is built. Its pad bench will be the
+       one of lsup_x1.
    * - 19
      - Speed rows at 10 fF would make lsup_x1 a far worse pad driver. Every
        lsup cell drives the bond pad. A re-size that met every 10 fF row took
@@ -346,11 +351,10 @@ added.
      - The 10 fF rows were withdrawn before they were locked. lsup_x1 is held
        to the pad load with a quarter of the drive of lsup_x4, and the latch
        at 10 fF is a datasheet figure beside the kit's LevelUp.
-     - Rows ``lsup_x1_pad_delay`` and ``lsup_x1_pad_distortion``, listed in
-       ``signoff/pending`` until the pad bench is built. Meanwhile the lsup_x1
-       datasheet (section Pad load) gives the characterised delay at 12 pF,
-       and ``doc/reports/size_lsup.txt`` the schematic delay into the pad
-       load.
+     - Bench ``pad_lsup_x1`` with rows ``lsup_x1_pad_delay``,
+       ``lsup_x1_pad_distortion`` and their stretch rows. The output NMOS was
+       sized on the extracted netlist into the pad load, as the lsup_x1
+       reference records (section Output stage).
    * - 20
      - The feasibility figures were schematic only. With the extracted wiring
        (about 10 fF on Y_N and 5 fF on the latch), the re-size that looked
@@ -362,9 +366,10 @@ added.
        (0.926 V with 0.8/0.5 um loads), and the trade is recorded in the
        lsup_x1 reference, section Sizing at the contention point.
      - Bench ``flip_lsup_x1`` on the extracted netlist, rows ``lsup_x1_flip``
-       and ``lsup_x1_flip_vdd_min`` (stretch). The sizing sweep
-       (``benches/size_lsup.py``) runs on the schematic, so the extracted
-       wiring enters through these rows only.
+       and ``lsup_x1_flip_vdd_min`` (stretch), and bench ``pad_lsup_x1``. The
+       latch sweep of ``benches/size_lsup.py`` runs on the schematic, so the
+       extracted wiring enters the latch only through these rows. The output
+       NMOS sweep runs on the extracted netlist.
    * - 21
      - A row on the larger edge let one edge be slower than the kit's. Loads
        of 1.0 um gave 1.281 ns falling at slow against the kit's 1.249 ns,
@@ -372,8 +377,7 @@ added.
      - minor
      - Withdrawn with finding 19. The pad rows bind the larger edge and the
        distortion together.
-     - Row ``lsup_x1_pad_distortion``, listed in ``signoff/pending`` until
-       the pad bench is built.
+     - Row ``lsup_x1_pad_distortion`` on the bench ``pad_lsup_x1``.
    * - 22
      - The route kinds of the floorplan could not draw lsdn_x1 and the
        isolation cells as they were drawn. lsdn_x1 runs A_N on Metal1 along the

@@ -1,4 +1,7 @@
+import json
 import os
+import re
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -11,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from pad import BEYOND_PAD_PF, EDGE_NS, START_NS, STEP_PS, PadError, deck, figures  # noqa: E402
 from pad_node import largest, measure  # noqa: E402
 
+from talshift.characterise import Corner, header  # noqa: E402
 from talshift.spice import model_lines, run  # noqa: E402
 
 VDDIO = 3.3
@@ -61,14 +65,14 @@ def test_cell_that_does_not_drive_the_pad_refused():
 
 
 def primary_pad(path):
-    """sg13g2_IOPadAnalog from the kit netlist less its secondary protection, as subcircuit pad_primary."""
+    """sg13g2_IOPadAnalog from the kit netlist less its dantenna diodes, as subcircuit pad_primary."""
     lines, inside = [], False
     for line in Path(path).read_text().splitlines():
         if line.startswith(".subckt sg13g2_IOPadAnalog "):
             inside = True
             lines.append(line.replace("sg13g2_IOPadAnalog", "pad_primary"))
         elif inside:
-            if not line.split() or line.split()[0] != "Xsecondprot":
+            if not line.split() or line.split()[0] not in ("Xsecondprot", "Xdcndiode"):
                 lines.append(line)
             if line.startswith(".ends"):
                 break
@@ -78,11 +82,11 @@ def primary_pad(path):
 
 
 def test_pad_load_against_the_kit_pad(tmp_path):
-    """The capacitor of the pad load against the kit pad's own clamps and diodes with the same 10 pF beyond.
+    """The capacitor of the pad load against the kit pad's own clamps and DCP diode with the same 10 pF beyond.
 
-    The pad's secondary protection stops ngspice's transient (timestep too small), as the dantenna diode
-    of sg13g2_LevelDown does, so it is left out; it hangs off padres behind its resistor. The primary
-    diodes stop it too once Y has rested low for some 30 ns, so both decks end 45 ns after the falling edge.
+    The dantenna diodes of the pad (its DCN diode and its secondary protection) stop ngspice's transient
+    (timestep too small, or steps of 1e-23 s that never end), as the diode of sg13g2_LevelDown does, so they
+    are left out. Both decks end 45 ns after the falling edge of A.
     """
     netlist = ROOT / "build/extracted/lsup_x1.spice"
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
@@ -103,3 +107,61 @@ def test_pad_load_against_the_kit_pad(tmp_path):
     with_pad = run("\n".join(lines), names, folder=tmp_path / "pad", error=PadError).values
     for edge in ("tplh", "tphl"):
         assert with_pad[edge] == pytest.approx(with_capacitor[edge], rel=0.03), edge
+
+
+# the make mode
+
+def make_mode(tmp_path, *arguments):
+    return subprocess.run([sys.executable, "benches/pad.py", "--cell", "lsup_x1", "--out", str(tmp_path / "pad.json"),
+                           *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": f"{ROOT}:{ROOT / 'benches'}"})
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["--netlist", "absent.spice"], "absent.spice does not exist"),
+    (["--limits", "absent.toml"], "absent.toml"),
+    (["--cell", "lsup_x9"], "lsup_x9 is not a cell of the library"),
+])
+def test_make_mode_fails_and_leaves_no_results(tmp_path, arguments, problem):
+    (tmp_path / "pad.json").write_text("{}")
+    done = make_mode(tmp_path, *arguments)
+    assert done.returncode != 0
+    assert "pad bench of lsup_x" in done.stderr and problem in done.stderr
+    assert not (tmp_path / "pad.json").exists()
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "has no corner"),
+    ('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n', "corner typ is incomplete"),
+    ("[[corner]\n", "Expected"),
+])
+def test_make_mode_with_missing_or_garbled_corners_fails(tmp_path, text, problem):
+    (tmp_path / "limits.toml").write_text(text)
+    done = make_mode(tmp_path, "--limits", str(tmp_path / "limits.toml"))
+    assert done.returncode != 0 and problem in done.stderr
+    assert not (tmp_path / "pad.json").exists()
+
+
+def test_make_mode_against_the_signoff_mode():
+    # make writes one file for the datasheet; sign-off runs the same deck at each corner on its own
+    path = ROOT / "build/pad/lsup_x1.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: benches/pad.py --cell lsup_x1 writes it in make")
+    record = json.loads(path.read_text())
+    corner = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
+    found = record["corners"][corner.name]
+    assert (found["vdd"], found["vddio"], found["temp"]) == (corner.vdd, corner.vddio, corner.temp)
+    assert record["load_pf"] == pytest.approx(record["pad_node_pf"] + BEYOND_PAD_PF)
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, "header.spice").write_text(header(corner))
+        environment = os.environ | {"SIGNOFF_HEADER": str(Path(folder, "header.spice")),
+                                    "SIGNOFF_NETLIST": str(ROOT / record["netlist"]), "SIGNOFF_DIR": folder,
+                                    "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_VDDIO": f"{corner.vddio:g}",
+                                    "PYTHONPATH": f"{ROOT}:{ROOT / 'benches'}"}
+        done = subprocess.run([sys.executable, "benches/pad.py", "lsup_x1"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-500:]
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert sorted(printed) == ["delay_ns", "distortion_ns"]
+    assert printed["delay_ns"] == pytest.approx(found["delay_ns"], abs=1e-4)
+    assert printed["distortion_ns"] == pytest.approx(found["distortion_ns"], abs=1e-4)

@@ -37,7 +37,7 @@ input_p           sg13_lv_pmos    1.0         0.13          1        core-side P
 pull_down_a, _b   sg13_hv_nmos    3.0         0.45          2        pad-side N
 load_a, _b        sg13_hv_pmos    0.3         1.0           1        pad-side P
 output_p          sg13_hv_pmos    6.0         0.5           3        output block
-output_n          sg13_hv_nmos    2.4         0.6           2        output block
+output_n          sg13_hv_nmos    3.0         0.6           2        output block
 ================  ==============  ==========  ============  =======  ==========
 
 The gates of the loads and of the output inverter see the full IOVDD, so they
@@ -88,21 +88,54 @@ the time step (5 ps) and requires a flip at 0.850 V and none at 0.835 V.
 Output stage
 ------------
 
-The output inverter is the x1 quarter of the drive that the Design review
-estimates for lsup_x4 (section Checked and found sound): 6.0 um of PMOS in
-three fingers and 2.4 um of NMOS in two. As drawn, the two devices take about
-5.2 um in x of the device room of the output block (Slice template reference,
-section Output block). The same run of ``benches/size_lsup.py`` gives the delay from A to Y at 50% of each
-rail into the pad load of the Characterisation reference (section Pad load),
-which the script holds as ``PAD_LOAD_F``:
+Y drives the bond pad, so the output inverter is sized into the pad load of
+the Characterisation reference (section Pad load), the pad node of
+sg13g2_IOPadAnalog plus 10 pF. The specification binds the larger of the two
+delays from A into that load to 34.4 ns and the distortion (the magnitude of
+tpHL minus tpLH) to 1.0 ns at every corner. Into that load the output stage
+sets both edges. The latch adds its own skew of about 1.7 ns, because the weak
+loads make Y_N rise slowly, so the output NMOS is made stronger than a
+balanced inverter needs, to take that skew back on the falling edge of Y.
+
+The PMOS keeps 6.0 um in three fingers, the x1 quarter of the drive that the
+Design review estimates for lsup_x4 (section Checked and found sound). The
+NMOS was swept on the extracted netlist of the layout with a 2.4 um NMOS by
+scaling the width of each output NMOS finger, into the same load as the pad
+bench:
+
+.. include:: ../reports/size_lsup_pad.txt
+   :literal:
+   :start-line: 1
+
+A share of 1.25 (3.0 um in two fingers of 1.5 um) keeps the distortion within
+0.22 ns at every corner, under the specification's 1.0 ns and, at the typical
+corner, under the 0.20 ns of the kit's 4 mA output pad. The larger delay is
+25.5 ns at the slow corner against the specification's 34.4 ns. Half of that
+time (the stretch row ``lsup_x1_pad_delay_half``, 17.2 ns) would need about
+half as much again of both devices, and is not met. The latch was left as it
+was, because a stronger load costs flip margin and moves only the 1.7 ns of the
+latch's own skew out of an edge of some 25 ns. After the latch was moved
+against the output block, lsup_x1 flips down to 0.853 V at the contention
+point on its extracted netlist, so the stretch row ``lsup_x1_flip_vdd_min``
+(0.90 V) is met. Its sign-off figures are in the report of ``signoff run``,
+from the benches ``pad_lsup_x1`` and ``flip_lsup_x1``.
+
+The pad bench replaces the pad by a capacitor. ``tests/test_pad_bench.py``
+compares it at the typical corner with the kit's ``sg13g2_IOPadAnalog``
+netlist and 10 pF beyond it, and each edge must agree within 3%. The pad's DCN
+diode and its secondary protection are left out
+of that deck, because their dantenna diodes stop ngspice's transient within a
+few nanoseconds, either with "timestep too small" or in steps of 1e-23 s that
+never end, as the diode of ``sg13g2_LevelDown`` does. Its clamps and DCP diode
+stay. Both decks end 45 ns after the falling edge of A.
+
+The schematic run of the original sizing (``doc/reports/size_lsup.txt``, 2.4
+um NMOS) gives these delays into the pad load:
 
 .. include:: ../reports/size_lsup.txt
    :literal:
    :start-line: 1
    :end-line: 6
-
-These are schematic figures. The lsup_x1 datasheet (section Pad load) gives
-the characterised delay on the extracted netlist at 12 pF.
 
 Layout
 ------
