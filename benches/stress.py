@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 from talshift.cells import CELLS
 from talshift.operating import OperatingError, bench_environment, run, sequence_current, stress
@@ -21,6 +22,16 @@ def states(cell, vdd, vddio):
     return found
 
 
+def held(cell, powered):
+    """The inner nodes of the powered state with the same input, as a nodeset for a state with VDD off.
+
+    With VDD off both pull-downs are off, so a latch has a balanced operating point as well as the held one;
+    turning VDD off leaves it held, and the nodeset steers the operating point there.
+    """
+    ports = set(CELLS[cell].ports)
+    return {net: volts for net, volts in powered.items() if net.upper() not in ports and not net.startswith("I_")}
+
+
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: stress.py CELL")
@@ -29,7 +40,16 @@ def main(argv):
         bench = bench_environment()
         vdd, vddio = bench.vdd, bench.vddio
         sequence = states(cell, vdd, vddio)
-        devices, voltages = run(bench.header, bench.netlist, cell, sequence, bench.folder)
+        devices, voltages = run(bench.header, bench.netlist, cell,
+                                {name: levels for name, levels in sequence.items() if not name.startswith("vdd_off_")},
+                                bench.folder)
+        for name, levels in sequence.items():
+            if name.startswith("vdd_off_"):
+                _, found = run(bench.header, bench.netlist, cell, {name: levels}, Path(bench.folder) / name,
+                               held=held(cell, voltages[name.removeprefix("vdd_off_")]))
+                if name not in found:
+                    raise OperatingError(f"state {name} was not simulated")
+                voltages[name] = found[name]
         current = sequence_current(voltages, list(sequence))
     except (OperatingError, OSError, ValueError) as error:
         sys.exit(f"stress bench of {cell}: {error}")

@@ -244,10 +244,7 @@ def distinct(currents, worst):
 
 @pytest.mark.parametrize("cell, corner", [
     pytest.param("lsup_x1", TYPICAL, id="lsup_x1_typ"),
-    pytest.param("lsup_x1", SLOW, id="lsup_x1_slow", marks=pytest.mark.xfail(strict=True, reason=(
-        "the bench gives 0.869 nA from an operating point of vdd_off_a0 with the latch balanced half way (latch "
-        "and y_n both 2.855 V); turning VDD off settles with y_n at IOVDD and 0.127 nA, so the worst is "
-        "iovdd_off_a1 at 0.390 nA, 2.23 times less"))),
+    pytest.param("lsup_x1", SLOW, id="lsup_x1_slow"),
     pytest.param("lsdn_x1", SLOW, id="lsdn_x1_slow"),
 ])
 def test_sequence_current_against_a_power_down(tmp_path, cell, corner):

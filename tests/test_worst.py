@@ -123,11 +123,17 @@ def environment():
     return Bench("header.spice", "cell.spice", "run", 1.2, 3.3)
 
 
+def stand_in(values):
+    """The operating-point runner, giving the states asked for that values holds."""
+    return lambda header, netlist, cell, states, folder, held=None: (
+        [], {name: values[name] for name in states if name in values})
+
+
 @pytest.mark.parametrize("amperes, printed", [(0.999e-6, "0.999"), (1.001e-6, "1.001"), (2.4e-3, "2400")])
 def test_stress_bench_prints_the_sequence_current(monkeypatch, capsys, amperes, printed):
     values = sequence(iovdd_off_a0=state(i_vdd=-amperes), a0=state(i_vdd=-5e-3))
     monkeypatch.setattr(stress, "bench_environment", environment)
-    monkeypatch.setattr(stress, "run", lambda *arguments: ([], values))
+    monkeypatch.setattr(stress, "run", stand_in(values))
     stress.main(["lsup_x1"])
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["lv_worst_v = 0.0000", "hv_gate_worst_v = 0.0000", f"sequence_current_ua = {printed}"]
@@ -137,7 +143,7 @@ def test_stress_bench_fails_on_a_missing_state(monkeypatch, capsys):
     values = sequence()
     del values["vdd_off_a0"]
     monkeypatch.setattr(stress, "bench_environment", environment)
-    monkeypatch.setattr(stress, "run", lambda *arguments: ([], values))
+    monkeypatch.setattr(stress, "run", stand_in(values))
     with pytest.raises(SystemExit, match="stress bench of lsup_x1: state vdd_off_a0 was not simulated"):
         stress.main(["lsup_x1"])
     assert capsys.readouterr().out == ""
@@ -159,3 +165,19 @@ def test_iddq_bench_fails_on_a_garbled_current(monkeypatch, capsys):
     with pytest.raises(SystemExit, match="iddq bench of lsup_x1: I_IOVDD of state a0 is nan"):
         iddq.main(["lsup_x1"])
     assert capsys.readouterr().out == ""
+
+
+def test_vdd_off_states_start_from_the_powered_state(monkeypatch):
+    values = sequence()
+    values["a0"] = dict(values["a0"], y_n=3.3, latch=0.0, A=0.0)
+    asked = []
+
+    def run(header, netlist, cell, states, folder, held=None):
+        asked.append((sorted(states), held))
+        return [], {name: values[name] for name in states}
+
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", run)
+    stress.main(["lsup_x1"])
+    assert (["vdd_off_a0"], {"y_n": 3.3, "latch": 0.0}) in asked
+    assert all(held is None for states, held in asked if "a0" in states)

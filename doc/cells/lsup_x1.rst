@@ -26,8 +26,10 @@ An lv inverter on VDD makes A_N. Two hv NMOS pull-downs, driven by A and
 A_N, fight a cross-coupled pair of hv PMOS loads on IOVDD (a DCVS latch, as
 in the Logic Families lecture slides, section on DCVS logic). The latch node
 Y_N is low while A is high. An hv inverter on IOVDD, placed in the output
-block, drives Y from Y_N. The description is ``cells/lsup_x1.py`` (Hdl21 with
-ihp-hdl21), and ``cells/lsup_x1.spice`` is generated from it.
+block, drives Y from Y_N. The description is the lsup description of
+``cells/lsup.py`` at drive 1 (Hdl21 with ihp-hdl21), which ``cells/lsup_x1.py``
+writes, and ``cells/lsup_x1.spice`` is generated from it. lsup_x4 is the same
+description at drive 4.
 
 ================  ==============  ==========  ============  =======  ==========
 device            model           W (um)      L (um)        fingers  band
@@ -240,7 +242,8 @@ Faults
 ------
 
 Four faults are planted by ``signoff run`` in a copy of the project, each a
-patch listed in ``signoff/talshift.toml``:
+patch of the lsup description listed in ``signoff/talshift.toml``. Each fault
+build remakes lsup_x1 alone, so the faults are judged on lsup_x1:
 
 ===========================  ==============================================  ===============================================
 fault                        patch                                           caught by
@@ -270,10 +273,10 @@ The second opinions of lsup_x1 in ``tests/test_second_opinions.py`` are these:
   equal the rails (1.2 V across the lv devices and 3.3 V across the hv gates)
   within 1 mV.
 - The sequence current of ``stress_lsup_x1`` must equal the worst state of
-  power-down transients at the typical and slow corners. At the slow corner
-  this test is an expected failure, because the bench takes the VDD-off state
-  from an operating point with the latch balanced half way, while the
-  power-down settles with Y_N at IOVDD.
+  power-down transients at the typical and slow corners. With VDD off both
+  pull-downs are off, and the latch has a balanced operating point beside the
+  held one, so the bench starts each VDD-off state from the powered state with
+  the same input (a nodeset), as turning VDD off does.
 - The figure of ``iddq_lsup_x1`` must equal the IOVDD standby current of the
   worse input state in the characterisation record at the slow corner.
 
