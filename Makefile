@@ -30,12 +30,25 @@ LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) 
 DATASHEETED := $(DESCRIBED)
 COMPARED = $(DATASHEETED:%=build/compare/%.json)
 DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png)
+# a cell whose Y is its pad pin drives the bond pad, so it has a pad run
+padded = from talshift.cells import CELLS; print(*(cell for cell, record in CELLS.items() if record.pad_pin == "Y"))
+PADDED := $(or $(shell python3 -c '$(padded)'),$(error talshift.cells gives no cell whose pad pin is Y))
+PADS = $(PADDED:%=build/pad/%.json)
 
-# the comparison results stay for the second-opinion tests, so they are targets of their own and not intermediate
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(DATASHEETS)
+# the comparison and pad results stay for the second-opinion tests, so they are targets of their own and not
+# intermediate
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(DATASHEETS)
 
-build/compare/%.json: build/extracted/%.spice benches/compare.py talshift/characterise.py talshift/cells.py
-	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --jobs 4
+build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compare.py talshift/characterise.py \
+		talshift/cells.py
+	PYTHONPATH=. $(PYTHON) benches/compare.py --cell $* --schematic build/cells/$*.spice --jobs 4
+
+build/pad/%.json: build/extracted/%.spice benches/pad.py benches/pad_node.py talshift/characterise.py \
+		talshift/cells.py signoff/talshift.limits.toml
+	PYTHONPATH=.:benches $(PYTHON) benches/pad.py --cell $* --out $@
+
+# the datasheet of a cell that drives the bond pad reads its pad run
+$(PADDED:%=build/doc/datasheets/%.rst): build/doc/datasheets/%.rst: build/pad/%.json
 
 build/doc/datasheets/%.rst: build/characterise/%.json build/compare/%.json build/lef/%.lef talshift/datasheet.py \
 		talshift/cells.py signoff/talshift.limits.toml
@@ -60,14 +73,18 @@ $(FRAME) &: $(FRAME_SOURCES)
 build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
 	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
 
+# every drive of lsup is drawn from one description
+$(filter build/cells/lsup_x%.spice,$(SCHEMATICS)): cells/lsup.py
+
 build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py
 	$(PYTHON) -m talshift stick $* --out build
 
 build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift/stick.py talshift/euler.py talshift/floorplan.py talshift/draw.py
 	$(PYTHON) -m talshift layout $* --out build
 
+# schematics keep their build time, so the extracted netlists stay newer and are not made again
 views: all
-	for cell in $(DRAWN) $(DESCRIBED) $(ARRAYS); do cp build/cells/$$cell.spice cells/; done
+	for cell in $(DRAWN) $(DESCRIBED) $(ARRAYS); do cp -p build/cells/$$cell.spice cells/; done
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
 	cp build/doc/template_derivation.rst doc/
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/

@@ -297,6 +297,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="compare.py")
     parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default="lsup_x1")
     parser.add_argument("--netlist", help="extracted netlist, build/extracted/CELL.spice unless given")
+    parser.add_argument("--schematic", help="schematic netlist of the cell, simulated beside the extracted one "
+                        "when given")
     parser.add_argument("--limits", default="signoff/talshift.limits.toml")
     parser.add_argument("--out", help="results, build/compare/CELL.json unless given")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -314,8 +316,11 @@ def main(argv=None):
             netlists[record.kit] = Path(os.environ["PDK_ROOT"], KIT_NETLISTS[record.family])
         failed = Path(args.out).parent / "failed"
         jobs = [(cell, netlist, corner, failed) for corner in corners for cell, netlist in netlists.items()]
-        with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:
-            results = list(pool.map(run, jobs))
+        # the schematic defines the same subcircuit, so it takes decks of its own
+        schematics = [(args.cell, args.schematic, corner, failed / "schematic") for corner in corners
+                      if args.schematic]
+        with ProcessPoolExecutor(min(args.jobs, len(jobs) + len(schematics))) as pool:
+            results = list(pool.map(run, jobs + schematics))
     except (BenchError, OSError) as error:
         sys.exit(f"compare bench: {error}")
 
@@ -326,9 +331,14 @@ def main(argv=None):
               "corners": {corner["name"]: {key: value for key, value in corner.items() if key != "name"}
                           for corner in corners},
               "cells": {}}
-    for cell, corner, result, _ in results:
+    if args.schematic:
+        record["schematic"] = {"netlist": args.schematic, "corners": {}}
+    for cell, corner, result, _ in results[:len(jobs)]:
         record["cells"].setdefault(cell, {})[corner] = result
         print("\n".join(printed(cell, corner, result)))
+    for cell, corner, result, _ in results[len(jobs):]:
+        record["schematic"]["corners"][corner] = result
+        print("\n".join(printed(f"{cell}.schematic", corner, result)))
     print(f"core_minutes = {record['core_minutes']:.3g}")
 
     out = Path(args.out)

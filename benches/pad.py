@@ -1,13 +1,17 @@
+import argparse
+import json
 import os
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 from pad_node import PadNodeError, largest, measure
 
 from talshift.cells import CELLS, CellError
+from talshift.characterise import CharacteriseError, read_corners
 from talshift.operating import OperatingError, bench_environment
-from talshift.spice import SpiceError, run
+from talshift.spice import SpiceError, model_lines, run
 
 BEYOND_PAD_PF = 10.0
 RAMP_NS = 0.02
@@ -65,7 +69,58 @@ def figures(values, vddio):
     return max(rising, falling), abs(falling - rising), rising, falling
 
 
+def library_corners(argv):
+    """The sign-off deck at each library corner, written to one results file for the datasheet."""
+    parser = argparse.ArgumentParser(prog="pad.py")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="build/extracted/CELL.spice unless given")
+    parser.add_argument("--limits", default="signoff/talshift.limits.toml", help="the library corners")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    cell, out = args.cell, Path(args.out)
+    netlist = Path(args.netlist or f"build/extracted/{cell}.spice")
+    # a failed run leaves no results behind
+    out.unlink(missing_ok=True)
+
+    try:
+        if cell not in CELLS:
+            raise PadError(f"{cell} is not a cell of the library")
+        if not netlist.is_file():
+            raise PadError(f"{netlist} does not exist")
+        corners = read_corners(args.limits)
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise PadError("PDK_ROOT is not set")
+        with tempfile.TemporaryDirectory(prefix="pad_node_") as folder:
+            pad_pf = largest(measure(root, folder))[1]
+        load_pf = pad_pf + BEYOND_PAD_PF
+        results = {}
+        for corner in corners:
+            header = "\n".join([f"* {corner.name}", *model_lines(
+                f"mos_{corner.process}", temp=corner.temp, vdd=corner.vdd, vddio=corner.vddio, error=PadError)])
+            text = deck(cell, header, netlist, corner.vdd, corner.vddio, load_pf)
+            result = run(text, ["tplh", "tphl", "y_high", "y_low"], f"pad deck of {cell} at {corner.name}", PadError,
+                         out.parent / cell / corner.name)
+            delay, distortion, rising, falling = figures(result.values, corner.vddio)
+            results[corner.name] = {"process": corner.process, "vdd": corner.vdd, "vddio": corner.vddio,
+                                    "temp": corner.temp, "tplh_ns": rising, "tphl_ns": falling, "delay_ns": delay,
+                                    "distortion_ns": distortion}
+            print(f"{cell} at {corner.name} into {load_pf:.4g} pF: tpLH {rising:.3f} ns, tpHL {falling:.3f} ns, "
+                  f"delay {delay:.3f} ns, distortion {distortion:.3f} ns")
+    except (PadError, PadNodeError, CellError, CharacteriseError, SpiceError, tomllib.TOMLDecodeError,
+            OSError) as error:
+        sys.exit(f"pad bench of {cell}: {error}")
+
+    record = {"tool": "benches/pad.py", "cell": cell, "netlist": str(netlist), "pad_node_pf": pad_pf,
+              "beyond_pad_pf": BEYOND_PAD_PF, "load_pf": load_pf, "ramp_ns": RAMP_NS, "corners": results}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1) + "\n")
+
+
 def main(argv):
+    if argv[:1] and argv[0].startswith("-"):
+        library_corners(argv)
+        return
     if len(argv) != 1:
         sys.exit("usage: pad.py CELL")
     cell = argv[0]

@@ -73,8 +73,9 @@ budgets.
        ``cornerMOSlv`` and ``cornerMOShv`` sections apart. The narrowing of
        the fault is sized to fail at the contention point alone.
      - Bench ``flip_lsup_x1``, row ``lsup_x1_flip`` and the fault
-       ``lsup_narrow_pulldown``, which fails that row. The flip rows of
-       lsup_x4 and lsup_en_x1 are listed in ``signoff/pending``.
+       ``lsup_narrow_pulldown``, which fails that row. Bench
+       ``flip_lsup_x4`` and row ``lsup_x4_flip``. The flip row of lsup_en_x1
+       is listed in ``signoff/pending``.
    * - 4
      - A latch gate tied to its own drain passes the logic check. With the
        kit's latch sizes Y still reaches 0 V and the full IOVDD at tt, ss and
@@ -85,8 +86,9 @@ budgets.
        state at every corner. The fault names this row, not logic, as its
        catch.
      - Bench ``iddq_lsup_x1``, row ``lsup_x1_iddq`` and the fault
-       ``lsup_gate_to_drain`` (``fails = "spec:lsup_x1_iddq"``). The iddq
-       rows of lsup_x4 and lsup_en_x1 are listed in ``signoff/pending``.
+       ``lsup_gate_to_drain`` (``fails = "spec:lsup_x1_iddq"``). Bench
+       ``iddq_lsup_x4`` and row ``lsup_x4_iddq``. The iddq row of lsup_en_x1
+       is listed in ``signoff/pending``.
    * - 5
      - A fault that makes a latch load an lv PMOS fails extraction before the
        stress row can run. Moved into the lv band, the device has IOVDD as its
@@ -128,10 +130,9 @@ budgets.
      - The output stage gets these rings, and the project's own KLayout
        script checks them. The datasheet of each lsup cell states that the
        kit's DRC does not.
-     - Row ``lsup_x4_rings``, listed in ``signoff/pending`` until lsup_x4 is
-       built. The ring check itself runs on lsup_x1 (finding 11), and the
-       lsup_x1 datasheet states the limit of the kit's DRC in its section
-       Output rings.
+     - Bench ``rings_lsup_x4`` and row ``lsup_x4_rings``. The ring check
+       runs on lsup_x1 as well (finding 11), and the lsup_x1 datasheet states
+       the limit of the kit's DRC in its section Output rings.
    * - 8
      - The rebuilt check compared each view with itself. The build wrote
        directly into ``cells/``, ``lef/``, ``lib/`` and ``verilog/``, so a
@@ -208,9 +209,9 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        binding row.
      - Bench ``rings_lsup_x1`` and row ``lsup_x1_rings``, which pass, and
        ``tests/test_rings.py``. The block is described in the Slice template
-       reference, section Output block. Rows ``lsup_x4_rings`` and
-       ``lsup_en_x1_rings`` are listed in ``signoff/pending`` until their
-       cells are built.
+       reference, section Output block. Bench ``rings_lsup_x4`` and row
+       ``lsup_x4_rings`` for lsup_x4. Row ``lsup_en_x1_rings`` is listed in
+       ``signoff/pending`` until lsup_en_x1 is built.
    * - 12
      - The ISO pin of lsup_en_x1 faces the pad. Both 3.3 V signals of
        lsup_en_x1 had pad-side pins at y = 0. With Y under ``pad`` and ISO
@@ -239,9 +240,8 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        node against the hand estimate), described in the Characterisation
        reference, section Pad load. The pad bench ``pad_lsup_x1`` with rows
        ``lsup_x1_pad_delay`` and ``lsup_x1_pad_distortion``. Rows
-       ``lsup_x4_pad_delay`` and ``lsup_x4_pad_delay_16ma`` (stretch) wait for
-       lsup_x4, listed in ``signoff/pending`` as ``plan:cell:lsup_x4`` and
-       ``talshift:spec:lsup_x4_pad_delay``.
+       ``lsup_x4_pad_delay`` and ``lsup_x4_pad_delay_16ma`` (stretch) on the
+       pad bench ``pad_lsup_x4``.
    * - 14
      - lsup_en_x1 could not meet its clamp-current row. The row asked for
        1 uA with the clamp asserted, VDD on and A at half its rail, where the
@@ -339,9 +339,10 @@ added.
        of its own, behind a required two-inverter taper. A 24/9.6 um output
        stage took 4.9, 7.7 and 3.5 ns at typ, slow and fast, and 9.15 ns at
        slow without the taper.
-     - Rows ``lsup_x4_pad_delay`` and ``lsup_x4_pad_distortion``, listed in
-       ``signoff/pending`` until lsup_x4 is built. Its pad bench will be the
-       one of lsup_x1.
+     - Bench ``pad_lsup_x4`` with rows ``lsup_x4_pad_delay`` and
+       ``lsup_x4_pad_distortion``. The sizing is recorded in the lsup_x4
+       reference, section Sizing into the pad: an output stage of 24/12 um
+       behind a skewed taper.
    * - 19
      - Speed rows at 10 fF would make lsup_x1 a far worse pad driver. Every
        lsup cell drives the bond pad. A re-size that met every 10 fF row took

@@ -160,26 +160,35 @@ class Cell:
         return f"x{name} " + " ".join(nodes[self.kit_pins[pin]] for pin in order) + f" {self.kit}"
 
 
-# the latch stands against the output block, since wire on Y_N slows the falling edge
-LSUP = Floorplan(
-    block=Block(),
-    rows=(
-        Row("latch_p", "pad_p", Against("block", 2.0)),
+def lsup_floorplan(drive):
+    """The lsup floorplan at a drive; above x1 a taper of IOVDD inverters stands between latch and output block.
+
+    The latch stands as near the output block as it can, since wire on Y_N slows the falling edge. Rows that
+    share x would cross their Metal2 drops, so each row has an x range of its own.
+    """
+    taper = drive > 1
+    rows = [Row("taper_p", "buffer_p", Against("block", 2.0)), Row("taper_n", "buffer_n", Against("taper_p", 1.0))] \
+        if taper else []
+    rows += [
+        Row("latch_p", "pad_p", Against("taper_n" if taper else "block", 1.0 if taper else 2.0)),
         Row("latch_n", "pad_n", Against("latch_p", 1.0)),
         Row("input_n", "core_n", Against("latch_n", 1.0), contact="source"),
         Row("input_p", "core_p", Over("input_n"), contact="source"),
-    ),
-    routes=(
+    ]
+    routes = [
         Strap("VSS", ("input_n",)),
         Strap("VDD", ("input_p",)),
-        Strap("IOVDD", ("latch_p",)),
-        Strap("VSS", ("latch_n",), metal="Metal2"),
+        Strap("IOVDD", ("latch_p", "taper_p") if taper else ("latch_p",)),
+        Strap("VSS", ("latch_n", "taper_n") if taper else ("latch_n",), metal="Metal2"),
         DrainJoin("input_n", "input_p"),
         Pin("A", "core"),
-        Channel("channel_pad", ("Y_N", "LATCH")),
-        Channel("channel_core", ("A_N",)),
+        Channel("channel_core", ("A_N", "Y_N") if taper else ("A_N",)),
+        # a drop from the upper end of a taper P stripe would crowd the gate contacts of its 0.5 um gates
+        Channel("channel_pad", via_end=(("taper_p", "low"),) if taper else ()),
         Pin("Y", "pad"),
-    ))
+    ]
+    return Floorplan(tuple(rows), tuple(routes), block=Block())
+
 
 # the thick-oxide inverter stands under padres, so A drops straight to the pad edge
 LSDN = Floorplan(
@@ -224,7 +233,9 @@ CELLS = {
     "pitch_filler": Cell("passive", {}, iovdd_pins=["POC"]),
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
-                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=LSUP),
+                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),
+    "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
+                    arcs=SHIFT, floorplan=lsup_floorplan(4)),
     # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the
     # comparison deck's transient at every corner (timestep too small)
     "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -61,6 +62,20 @@ SCALE = {"ns": 1e9, "uA": 1e6, "pA": 1e12, "fJ": 1e15, "V": 1.0}
 
 class DatasheetError(Exception):
     pass
+
+
+def kind(cell):
+    """The kind of datasheet that the record of a cell asks for: up (A at VDD to Y on the pad), down (A from the
+    pad to Y at VDD) or isolation."""
+    if cell not in CELLS:
+        raise DatasheetError(f"talshift.cells has no record of {cell}")
+    record = CELLS[cell]
+    if record.family == "gate":
+        return "isolation"
+    if record.family == "shifter" and record.pad_pin in ("Y", "A"):
+        return "up" if record.pad_pin == "Y" else "down"
+    raise DatasheetError(f"{cell} is a {record.family} cell with the pad pin {record.pad_pin}, a kind that no "
+                         "datasheet describes")
 
 
 def read_json(path):
@@ -123,8 +138,6 @@ def characterised_figures(path, cell=CELL):
     slews, loads = grid(data, "slews_ns", where), grid(data, "loads_pf", where)
     shape = (len(slews), len(loads))
     slew, load = grid_index(slews, SLEW_NS, "input slew (ns)"), grid_index(loads, LOAD_PF, "load (pF)")
-    fastest = slews.index(min(slews))
-    heaviest = loads.index(max(loads))
     run = f"talshift.characterise in make, on build/extracted/{cell}.spice"
 
     corners = {}
@@ -136,7 +149,6 @@ def characterised_figures(path, cell=CELL):
         for edge in EDGES:
             delay = field(corner, f"delay_{edge}", at)
             values[f"delay_{edge}"] = table_point(delay, slew, load, f"{at}: delay_{edge}", shape)
-            values[f"pad_delay_{edge}"] = table_point(delay, fastest, heaviest, f"{at}: delay_{edge}", shape)
             for supply in ("iovdd", "vdd"):
                 key = f"energy_{supply}_{edge}"
                 values[key] = table_point(field(corner, key, at), slew, load, f"{at}: {key}", shape)
@@ -153,9 +165,7 @@ def characterised_figures(path, cell=CELL):
         corners[name] = values
     if not corners:
         raise DatasheetError(f"{where} has no corner")
-    grid_points = {"load_pf": loads[load], "slew_ns": slews[slew], "pad_load_pf": loads[heaviest],
-                   "pad_slew_ns": slews[fastest]}
-    return corners, grid_points, run
+    return corners, {"load_pf": loads[load], "slew_ns": slews[slew]}, run
 
 
 STANDBY = [f"standby_{supply}_{state}" for state in STATES.values() for supply in ("vdd", "iovdd")]
@@ -173,27 +183,59 @@ def compared_figures(path, cell=CELL):
         if not math.isclose(value, wanted, rel_tol=1e-6):
             raise DatasheetError(f"{where}: {key} is {value:g}, the datasheet is written at {wanted:g}")
     kit = CELLS[cell].kit
-    if kit:
-        run = "benches/compare.py in make, on the same netlist and the kit's sg13g2_io netlist"
-    else:
-        run = f"benches/compare.py --cell {cell} in make, on the same netlist"
+    run = f"benches/compare.py --cell {cell} in make, on the same netlist"
     corners = {}
     for corner, values in field(data, "corners", where).items():
         at = f"{where}: corners: {corner}"
         corners[corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
         corners[corner]["process"] = str(field(values, "process", at))
     cells = {}
-    keys = COMPARED if kit else DOWN_COMPARED
+    keys = {"up": COMPARED, "down": DOWN_COMPARED}.get(kind(cell))
+    if keys is None:
+        raise DatasheetError(f"{cell} is not a level shifter")
     for name in (cell, kit) if kit else (cell,):
         cells[name] = {}
         for corner, values in field(field(data, "cells", where), name, where).items():
             at = f"{where}: {name} at {corner}"
             cells[name][corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in keys}
+
+    # beside the kit netlist, which has no wiring
+    if kit:
+        schematic = field(data, "schematic", where)
+        netlist = field(schematic, "netlist", f"{where}: schematic")
+        if not isinstance(netlist, str) or not netlist:
+            raise DatasheetError(f"{where}: schematic netlist is not a file name: {netlist!r}")
+        run = (f"benches/compare.py in make, on the same netlist, the schematic netlist {netlist} and the kit's "
+               "sg13g2_io netlist")
+        cells[f"{cell} schematic"] = {}
+        for corner, values in field(schematic, "corners", f"{where}: schematic").items():
+            at = f"{where}: schematic at {corner}"
+            cells[f"{cell} schematic"][corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in keys}
     return cells, run, corners
 
 
+def load_point(values, loads, wanted, where):
+    """A table row at one load: its grid point, or else the straight line between the grid points either side.
+    Returns the value and the loads that it came from."""
+    if len(set(loads)) != len(loads):
+        raise DatasheetError(f"{where}: a load is in the grid twice")
+    found = [index for index, load in enumerate(loads) if math.isclose(load, wanted, rel_tol=1e-6)]
+    if found:
+        return number(float(values[found[0]]), where), (loads[found[0]],)
+    below = [index for index, load in enumerate(loads) if load < wanted]
+    above = [index for index, load in enumerate(loads) if load > wanted]
+    if not below or not above:
+        raise DatasheetError(f"{where}: load (pF) {wanted:g} lies outside the grid "
+                             f"{', '.join(f'{load:g}' for load in loads)}")
+    low, high = max(below, key=loads.__getitem__), min(above, key=loads.__getitem__)
+    ends = [number(float(values[index]), where) for index in (low, high)]
+    share = (wanted - loads[low]) / (loads[high] - loads[low])
+    return ends[0] + share * (ends[1] - ends[0]), (loads[low], loads[high])
+
+
 def kit_pad_delays(path, cell=PAD, load_pf=PAD_LOAD_PF):
-    """cell_rise and cell_fall of pad from c2p at one load and the smallest input transition, in seconds."""
+    """cell_rise and cell_fall of pad from c2p at one load and the smallest input transition, in seconds, with
+    the transition and the loads that each was read at."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -226,10 +268,43 @@ def kit_pad_delays(path, cell=PAD, load_pf=PAD_LOAD_PF):
         if values.shape != (len(transitions), len(loads)):
             raise DatasheetError(f"{where}: values are {values.shape}, the indices {len(transitions)} by {len(loads)}")
         row = transitions.index(min(transitions))
-        column = grid_index(loads, load_pf, f"{where}: load (pF)")
-        delays[edge] = number(float(values[row][column]), where) * 1e-9
+        delay, delays[f"loads_{edge}_pf"] = load_point(values[row], loads, load_pf, where)
+        delays[edge] = delay * 1e-9
         delays[f"transition_{edge}_ns"] = transitions[row]
     return delays
+
+
+PAD_FIGURES = ("tplh_ns", "tphl_ns", "delay_ns", "distortion_ns")
+
+
+def pad_figures(path, cell=CELL):
+    """The cell into the pad load at each corner from the pad run, in ns, with the load and input ramp."""
+    data = read_json(path)
+    where = str(path)
+    if field(data, "cell", where) != cell:
+        raise DatasheetError(f"{where} is the pad run of {data['cell']}, not of {cell}")
+    points = {key: number(field(data, key, where), f"{where}: {key}")
+              for key in ("pad_node_pf", "beyond_pad_pf", "load_pf", "ramp_ns")}
+    if not math.isclose(points["beyond_pad_pf"], PAD_LOAD_PF, rel_tol=1e-6):
+        raise DatasheetError(f"{where}: beyond_pad_pf is {points['beyond_pad_pf']:g}, the datasheet sets the kit "
+                             f"pad at {PAD_LOAD_PF:g} pF beside it")
+    if not (points["pad_node_pf"] > 0 and math.isclose(points["load_pf"], points["pad_node_pf"]
+                                                       + points["beyond_pad_pf"], rel_tol=1e-6)):
+        raise DatasheetError(f"{where}: load_pf {points['load_pf']:g} is not the pad node "
+                             f"{points['pad_node_pf']:g} plus {points['beyond_pad_pf']:g} pF")
+    corners = {}
+    for corner, values in field(data, "corners", where).items():
+        at = f"{where}: {corner}"
+        found = {key: number(field(values, key, at), f"{at}: {key}")
+                 for key in ("vdd", "vddio", "temp") + PAD_FIGURES}
+        rising, falling = found["tplh_ns"], found["tphl_ns"]
+        if not (math.isclose(found["delay_ns"], max(rising, falling), abs_tol=1e-9)
+                and math.isclose(found["distortion_ns"], abs(falling - rising), abs_tol=1e-9)):
+            raise DatasheetError(f"{at}: delay_ns and distortion_ns do not follow from tplh_ns and tphl_ns")
+        corners[corner] = found
+    if not corners:
+        raise DatasheetError(f"{where} has no corner")
+    return corners, points, f"benches/pad.py --cell {cell} in make, on the same netlist"
 
 
 def same_corner(corner, values, compared, cells):
@@ -302,19 +377,16 @@ PASSED_ON = {"IOVDD": "supply track, Metal4 (passed on)"}
 ISOLATION_USES = {"A": "data from the domain that may be off", "ISO": "isolation enable, active high",
                   "Y": "to the core", **PASSED_ON}
 PORT_USES = {
-    CELL: {"A": "data from the core, pin at the core edge", "Y": "to the pad, pin at the pad edge"},
-    DOWN: {"A": "from the pad, pin at the pad edge", "Y": "to the core, pin at the core edge", **PASSED_ON},
-    "iso_lo_x1": ISOLATION_USES,
-    "iso_hi_x1": ISOLATION_USES,
+    "up": {"A": "data from the core, pin at the core edge", "Y": "to the pad, pin at the pad edge"},
+    "down": {"A": "from the pad, pin at the pad edge", "Y": "to the core, pin at the core edge", **PASSED_ON},
+    "isolation": ISOLATION_USES,
 }
 
 
 def port_table(cell, typical):
     """Ports in port order, with directions and levels from the cell record."""
-    if cell not in CELLS:
-        raise DatasheetError(f"talshift.cells has no record of {cell}")
+    uses = dict(SUPPLY_USES, **PORT_USES[kind(cell)])
     record = CELLS[cell]
-    uses = dict(SUPPLY_USES, **PORT_USES[cell])
     unknown = sorted(set(uses) - set(record.ports))
     missing = [port for port in record.ports if port not in uses]
     if unknown or missing:
@@ -361,6 +433,9 @@ def figure_table(table, corners, figure_rows, cells):
             rows.append([label] + ([cell] if beside else []) + values + [unit])
     header = ["figure"] + (["cell"] if beside else []) + [names[corner] for corner in corners] + ["unit"]
 
+    used = {table[corner][key][cell][1] for corner in corners for key, _, _ in figure_rows for cell in cells}
+    if beside and len(used) == 1:
+        return [rst_table(header, rows), f"Every figure is from the {used.pop()} run.", ""]
     sentences = []
     for cell in cells:
         runs = {}
@@ -411,14 +486,15 @@ def read_limits(path):
     return path, rows
 
 
-def limit(limits, name):
-    """The maximum of a binding row, with its bench, unit and corners."""
+def limit(limits, name, stretch=False):
+    """The maximum of a binding row, or of a stretch row that sign-off only prints, with its bench, figure, unit
+    and corners."""
     path, rows = limits
     if name not in rows:
         raise DatasheetError(f"{path} has no row {name}")
     row, where = rows[name], f"{path}: row {name}"
-    if row.get("stretch"):
-        raise DatasheetError(f"{where} is a stretch row, not a limit")
+    if bool(row.get("stretch")) != stretch:
+        raise DatasheetError(f"{where} is {'not a stretch row' if stretch else 'a stretch row, not a limit'}")
     figure = str(field(row, "figure", where))
     bench, dot, measured = figure.partition(".")
     if not (bench and dot and measured):
@@ -427,7 +503,7 @@ def limit(limits, name):
     if corners is not None and (not isinstance(corners, list) or not corners):
         raise DatasheetError(f"{where}: corners is not a list of corners")
     return {"name": name, "max": number(field(row, "max", where), f"{where}: max"), "unit": row.get("unit"),
-            "bench": bench, "corners": corners}
+            "bench": bench, "figure": measured, "corners": corners}
 
 
 def where_bound(rows):
@@ -442,34 +518,41 @@ def where_bound(rows):
 
 # level shifters
 
-def figures(characterised, compared):
-    """Per corner, each figure of each cell as (value in SI units, name of its run)."""
-    ours = characterised[0]
+SCHEMATIC, EXTRACTED = f"{CELL} schematic", f"{CELL} extracted"
+
+
+def columns(cell):
+    """The columns of the table of characteristics, each with the results of the comparison run that it shows.
+    Beside a kit cell, whose netlist has no wiring, the cell stands on its schematic as well."""
+    kit = CELLS[cell].kit
+    if not kit:
+        return {cell: cell}
+    return {f"{cell} schematic": f"{cell} schematic", f"{cell} extracted": cell, kit: kit}
+
+
+def figures(characterised, compared, cell=CELL):
+    """Per corner, each figure of each column of the comparison table as (value in SI units, name of its run)."""
     theirs = compared[0]
-    characterised_run, compared_run = "characterisation", "comparison"
+    shown = columns(cell)
     result = {}
-    for corner, values in ours.items():
-        same_corner(corner, values, compared, (CELL, KIT))
-        bench, kit = theirs[CELL][corner], theirs[KIT][corner]
-        rows = {"tplh": {CELL: (values["delay_rise"], characterised_run)},
-                "tphl": {CELL: (values["delay_fall"], characterised_run)}}
-        for key in ("dcd", "iovdd_avg_rise", "iovdd_peak_rise", "iovdd_avg_fall", "iovdd_peak_fall"):
-            rows[key] = {CELL: (bench[key], compared_run)}
-        for key in ("standby_vdd_a0", "standby_vdd_a1", "standby_iovdd_a0", "standby_iovdd_a1"):
-            rows[key] = {CELL: (values[key], characterised_run)}
-        for key, row in rows.items():
-            value = abs(kit[key]) if key.startswith("standby") else kit[key]
-            row[KIT] = (value, compared_run)
+    for corner, values in characterised[0].items():
+        same_corner(corner, values, compared, tuple(shown.values()))
+        rows = {}
+        for key, _, _ in ROWS:
+            rows[key] = {}
+            for column, name in shown.items():
+                value = theirs[name][corner][key]
+                rows[key][column] = (abs(value) if key.startswith("standby") else value, "comparison")
         result[corner] = rows
     return result
 
 
-def down_figures(characterised, compared):
-    """Per corner, each figure of lsdn_x1 as (value in SI units, name of its run)."""
+def down_figures(characterised, compared, cell=DOWN):
+    """Per corner, each figure of a down shifter as (value in SI units, name of its run)."""
     result = {}
     for corner, values in characterised[0].items():
-        same_corner(corner, values, compared, (DOWN,))
-        bench = compared[0][DOWN][corner]
+        same_corner(corner, values, compared, (cell,))
+        bench = compared[0][cell][corner]
         rows = {"tplh": (values["delay_rise"], "characterisation"), "tphl": (values["delay_fall"], "characterisation"),
                 "dcd": (bench["dcd"], "comparison"), "threshold": (bench["threshold"], "comparison")}
         for key in ["energy_vdd_rise", "energy_vdd_fall", "energy_iovdd_rise", "energy_iovdd_fall"] + STANDBY:
@@ -478,10 +561,10 @@ def down_figures(characterised, compared):
     return result
 
 
-def window_share(characterised, compared, corner):
-    """Share of each edge's IOVDD charge that flows inside the contention window, lsup_x1 only."""
+def window_share(characterised, compared, corner, cell=CELL):
+    """Share of each edge's IOVDD charge that flows inside the contention window."""
     values, points = characterised[0][corner], characterised[1]
-    bench = compared[0][CELL][corner]
+    bench = compared[0][cell][corner]
     vddio = values["vddio"]
     shares = {}
     for edge in EDGES:
@@ -492,33 +575,205 @@ def window_share(characterised, compared, corner):
     return shares
 
 
-def render(characterised, compared, kit_pads, limits, sources):
+def pad_limits(limits, cell):
+    delay, distortion = limit(limits, f"{cell}_pad_delay"), limit(limits, f"{cell}_pad_distortion")
+    for row in (delay, distortion):
+        if row["unit"] != "ns":
+            raise DatasheetError(f"row {row['name']} is given in {row['unit']}, not in ns")
+    if delay["bench"] != distortion["bench"]:
+        raise DatasheetError(f"rows {delay['name']} and {distortion['name']} name the benches {delay['bench']} and "
+                             f"{distortion['bench']}, not one pad bench")
+    return delay, distortion
+
+
+def pad_stretches(limits, names, bench, pad):
+    """The stretch rows of the pad bench, each with the corners of the pad run that it names."""
+    rows = []
+    for name in names:
+        row = limit(limits, name, stretch=True)
+        if row["unit"] != "ns":
+            raise DatasheetError(f"row {name} is given in {row['unit']}, not in ns")
+        if row["bench"] != bench:
+            raise DatasheetError(f"row {name} names the bench {row['bench']}, not the pad bench {bench}")
+        if row["figure"] not in ("delay_ns", "distortion_ns"):
+            raise DatasheetError(f"row {name} holds {row['figure']}, which the pad run does not give")
+        missing = [corner for corner in row["corners"] or () if corner not in pad]
+        if missing:
+            raise DatasheetError(f"row {name} names {', '.join(missing)}, which the pad run does not have")
+        rows.append(dict(row, bound=row["corners"] or list(pad)))
+    return rows
+
+
+def stretch_verdict(cell, rows, pad):
+    """Where the pad run meets each stretch row and where it misses it, as a sentence."""
+    def at(corners):
+        return f"at the {joined(corners)} corner{'s' if len(corners) > 1 else ''}"
+
+    clauses = []
+    for row in rows:
+        names = short_names(row["bound"])
+        met = [names[corner] for corner in row["bound"] if pad[corner][row["figure"]] <= row["max"]]
+        missed = [names[corner] for corner in row["bound"] if pad[corner][row["figure"]] > row["max"]]
+        if met and missed:
+            clauses.append(f"meets {row['name']} {at(met)} and misses it {at(missed)}")
+        else:
+            clauses.append(f"{'meets' if met else 'misses'} {row['name']} {at(met or missed)}")
+    return f"By the pad run, {cell} {', and '.join(clauses)}."
+
+
+def pad_table(ours, pad, kit_pads, corners, cell=CELL):
+    """tpLH, tpHL, delay and distortion into the pad load of the cell and of each kit pad, in ns."""
+    names = short_names(corners)
+    kits = {}
+    for name, found in kit_pads.items():
+        kits[name] = {}
+        for corner in corners:
+            rising, falling = found[corner]["rise"] * 1e9, found[corner]["fall"] * 1e9
+            kits[name][corner] = {"tplh_ns": rising, "tphl_ns": falling, "delay_ns": max(rising, falling),
+                                  "distortion_ns": abs(falling - rising)}
+    for corner in corners:
+        if corner not in pad:
+            raise DatasheetError(f"the pad run has no {cell} at {corner}")
+        if any(not math.isclose(pad[corner][key], ours[corner][key], abs_tol=1e-9) for key in ("vdd", "vddio", "temp")):
+            raise DatasheetError(f"the characterisation and pad runs disagree on the conditions of {corner}")
+    rows = []
+    for key, label in zip(PAD_FIGURES, ("tpLH", "tpHL", "delay", "distortion")):
+        for name, values in ((cell, pad), *kits.items()):
+            rows.append([label, name] + [f"{values[corner][key]:.3f}" for corner in corners] + ["ns"])
+    return rst_table(["figure", "cell"] + [names[corner] for corner in corners] + ["unit"], rows)
+
+
+@dataclass(frozen=True)
+class Driver:
+    """What the datasheet of an lsup cell says beyond its record and its runs: its circuit, the cause of its
+    distortion, how its output stage meets the pad, the kit pads and stretch rows beside it in the pad load, and
+    whether it gives the cell's area."""
+    circuit: str
+    edges: str
+    sizing: str
+    pads: tuple
+    stretches: tuple = ()
+    area: bool = False
+
+
+DRIVERS = {
+    "lsup_x1": Driver(
+        circuit="An lv inverter makes A_N, two hv NMOS pull-downs driven by A and A_N fight a cross-coupled pair of "
+                "hv PMOS loads on IOVDD, and an hv inverter drives Y from the latch node Y_N.",
+        edges="The rising edge of {cell} is fast because the pull-down driven by A takes Y_N low directly. On the "
+              "falling edge the opposite pull-down first takes the other latch node low, and only then can Y_N rise "
+              "through its weak load PMOS, which sets tpHL and therefore the duty-cycle distortion. The wiring of "
+              "the layout adds most to tpHL, because that weak PMOS also charges the wiring on Y_N.",
+        sizing="Into the pad load the output inverter takes most of each delay. Its NMOS is sized so that the "
+               "falling edge, which leaves the latch later, makes up the difference on the way to the pad.",
+        pads=(PAD,)),
+    "lsup_x4": Driver(
+        circuit="An lv inverter makes A_N, two hv NMOS pull-downs driven by A and A_N fight a cross-coupled pair of "
+                "hv PMOS loads on IOVDD, two hv inverters on IOVDD taper up from the latch node Y_N, and a wide hv "
+                "inverter drives Y.",
+        edges="The input inverter and the latch of {cell} are those of lsup_x1. The pull-down driven by A takes Y_N "
+              "low directly, but Y_N rises only through its weak load PMOS once the opposite pull-down has taken the "
+              "other latch node low. Three inversions later that slow edge is the falling edge of Y, which sets tpHL "
+              "and therefore the duty-cycle distortion.",
+        sizing="Into the pad load the output inverter takes most of each delay. The taper and the output inverter "
+               "are skewed so that the falling edge, which leaves the latch later, makes up the difference on the "
+               "way to the pad. Their sizing is described in the {cell} chapter, section Sizing into the pad.",
+        pads=(PAD, "sg13g2_IOPadOut16mA"),
+        stretches=("lsup_x4_pad_delay_16ma", "lsup_x4_pad_distortion_4ma"),
+        area=True),
+}
+
+
+def driver(cell):
+    if cell not in DRIVERS:
+        raise DatasheetError(f"talshift.datasheet does not describe the circuit of {cell}")
+    return DRIVERS[cell]
+
+
+def kit_pad_note(cell, kit_pads):
+    """The sentence under the pad table on where the figures of the kit pads come from."""
+    transitions = sorted({found[f"transition_{edge}_ns"] for corners in kit_pads.values()
+                          for found in corners.values() for edge in EDGES})
+    pads = list(kit_pads)
+    theirs = f"the {pads[0]} figures" if len(pads) == 1 else "those of the kit pads"
+    text = (f"The {cell} figures are from the pad run, and {theirs} from the kit Liberty at {PAD_LOAD_PF:g} pF and "
+            f"{' or '.join(f'{value:g}' for value in transitions)} ns.")
+    for pad, corners in kit_pads.items():
+        spans = sorted({found[f"loads_{edge}_pf"] for found in corners.values() for edge in EDGES
+                        if len(found[f"loads_{edge}_pf"]) == 2})
+        if spans:
+            text += (f" The figures of {pad} are interpolated linearly between "
+                     f"{' or '.join(f'{low:g} and {high:g}' for low, high in spans)} pF, because its tables have no "
+                     f"{PAD_LOAD_PF:g} pF point.")
+    return text
+
+
+def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, size=None):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
-    table = figures(characterised, compared)
+    pad_corners, pad_points, pad_run = pad
+    record, described = CELLS[cell], driver(cell)
+    kit = record.kit
+    table = figures(characterised, compared, cell)
     corners = list(ours)
     names = short_names(corners)
     typical = typical_corner(corners)
-    share = window_share(characterised, compared, typical)
+    share = window_share(characterised, compared, typical, cell)
     load_ff = points["load_pf"] * 1e3
-    quiescent, rings = limit(limits, f"{CELL}_iddq"), limit(limits, f"{CELL}_rings")
+    quiescent, rings = limit(limits, f"{cell}_iddq"), limit(limits, f"{cell}_rings")
     if quiescent["unit"] != "uA":
         raise DatasheetError(f"row {quiescent['name']} is given in {quiescent['unit']}, not in uA")
+    delay, distortion = pad_limits(limits, cell)
+    stretches = pad_stretches(limits, described.stretches, delay["bench"], pad_corners)
+    if described.area and size is None:
+        raise DatasheetError(f"the datasheet of {cell} gives its area, but no layout abstract was read")
+    pads = list(kit_pads)
+
+    if kit:
+        beside = [
+            f"Every figure of {cell} is simulated on its extracted netlist unless a table names its schematic. The "
+            f"kit's level shifter {kit} stands beside it at {load_ff:g} fF, read in place from the kit's sg13g2_io "
+            "netlist and simulated by the same testbench. The kit's netlist has no wiring capacitance, which is why "
+            f"the table of characteristics also gives {cell} simulated on its schematic netlist in the same run.",
+        ]
+        introduction = [
+            f"The table sets {cell} on its schematic and on its extracted netlist beside {kit}. The schematic column "
+            "is the one that compares with the kit's netlist, and the extracted column adds the wiring of the layout.",
+            "",
+        ]
+    else:
+        beside = [
+            f"Every figure of {cell} is simulated on its extracted netlist. No kit cell stands beside it at "
+            f"{load_ff:g} fF. In the pad load it stands beside the kit's output pads (section Pad load).",
+        ]
+        introduction = []
+    runs = [["characterisation", characterised_run], ["comparison", compared_run], ["pad", pad_run]]
+    if described.area:
+        runs.append(["layout", f"the layout abstract build/lef/{cell}.lef, from talshift layout"])
+    runs.append(["kit Liberty", "the kit's sg13g2_io Liberty library of the same corner"])
+    if len(pads) == 1:
+        kit_pad = (f"Beside {cell} stands the kit's output pad {pads[0]}, which contains its own level shifter and "
+                   "output driver. Its cell_rise and cell_fall from c2p to pad are read from the kit's sg13g2_io "
+                   "Liberty library of the same corner name at the smallest input transition of its tables, and its "
+                   "delay and distortion are formed from them in the same way.")
+    else:
+        kit_pad = (f"Beside {cell} stand the kit's output pads {joined(pads)}, each of which contains its own level "
+                   "shifter and output driver. Their cell_rise and cell_fall from c2p to pad are read from the kit's "
+                   "sg13g2_io Liberty library of the same corner name at the smallest input transition of their "
+                   "tables, and their delay and distortion are formed from them in the same way.")
 
     parts = [
         generated(sources),
         "",
-        heading(f"{CELL} datasheet", "="),
-        f"{CELL} is a DCVS level shifter with Y = A. It takes A from the core supply VDD (1.2 V) to Y on the "
-        "pad supply IOVDD (3.3 V). An lv inverter makes A_N, two hv NMOS pull-downs driven by A and A_N fight a "
-        "cross-coupled pair of hv PMOS loads on IOVDD, and an hv inverter drives Y from the latch node Y_N. "
-        f"The circuit and its device sizes are described in the {CELL} chapter, section Circuit.",
+        heading(f"{cell} datasheet", "="),
+        f"{cell} is a DCVS level shifter with Y = {record.function}. It takes A from the core supply VDD (1.2 V) to "
+        f"Y on the pad supply IOVDD (3.3 V). {described.circuit} The circuit and its device sizes are described in "
+        f"the {cell} chapter, section Circuit.",
         "",
-        f"Every figure of {CELL} is simulated on its extracted netlist. The kit's level shifter {KIT} "
-        "stands beside it, read in place from the kit's netlist and simulated by the same testbench.",
+        *beside,
         "",
         heading("Ports", "-"),
-        port_table(CELL, ours[typical]),
+        port_table(cell, ours[typical]),
         heading("Conditions", "-"),
         conditions_table(ours, conditions),
         "Delays run from 50% of VDD at A to 50% of IOVDD at Y. The input is a straight ramp whose slew is "
@@ -534,14 +789,12 @@ def render(characterised, compared, kit_pads, limits, sources):
         heading("Runs", "-"),
         "The figures come from the runs below, and the note under each table names the runs of its figures.",
         "",
-        rst_table(["run", "source"], [["characterisation", characterised_run], ["comparison", compared_run],
-                                      ["kit Liberty", "the kit's sg13g2_io Liberty library of the same corner"]]),
+        rst_table(["run", "source"], runs),
         heading("Characteristics", "-"),
-        *figure_table(table, corners, ROWS, (CELL, KIT)),
+        *introduction,
+        *figure_table(table, corners, ROWS, tuple(columns(cell))),
         heading("Edges and contention", "-"),
-        f"The rising edge of {CELL} is fast because the pull-down driven by A takes Y_N low directly. On the "
-        "falling edge the opposite pull-down first takes the other latch node low, and only then can Y_N rise "
-        "through its weak load PMOS, which sets tpHL and therefore the duty-cycle distortion.",
+        described.edges.format(cell=cell),
         "",
         f"The contention window does not hold all of an edge's IOVDD charge. At the {names[typical]} corner, the "
         f"window holds {share['rise'] * 100:.0f}% of the charge of the rising edge and {share['fall'] * 100:.0f}% "
@@ -554,35 +807,44 @@ def render(characterised, compared, kit_pads, limits, sources):
         f"{quiescent['name']}).",
         "",
         heading("Delay against load", "-"),
-        ".. figure:: lsup_x1_delay.png",
+        f".. figure:: {cell}_delay.png",
         "",
         f"   Delay from A to Y against the load on Y at an input slew of {points['slew_ns']:g} ns, rising and "
         "falling, at each corner (characterisation run).",
         "",
         heading("Pad load", "-"),
-        f"Y lies under the ``pad`` pin of ``sg13g2_IOPadAnalog``, so an abutted {CELL} drives a bond pad. The pad "
+        f"Y lies under the ``pad`` pin of ``sg13g2_IOPadAnalog``, so an abutted {cell} drives a bond pad. The pad "
         "load is the capacitance of the pad node plus 10 pF for package and board, and the value of the pad node "
-        "is given in the Characterisation chapter, section Pad load. The characterisation grid reaches past it to "
-        f"{points['pad_load_pf']:g} pF, and the delays below are read there at the smallest input slew of the "
-        f"grid ({points['pad_slew_ns']:g} ns), so they are an upper bound of the delay into the pad load.",
+        "is given in the Characterisation chapter, section Pad load. The pad run measures the pad node once and "
+        f"drives the extracted netlist into the whole load of {pad_points['load_pf']:.1f} pF at each corner, with "
+        f"A ramped from 0 V to VDD in {pad_points['ramp_ns']:g} ns. The delay is the larger of tpLH and tpHL, and "
+        "the distortion is the magnitude of tpHL minus tpLH.",
         "",
-        f"Beside them stands the kit's output pad {PAD}, which contains its own level shifter and output driver. "
-        f"Its cell_rise and cell_fall from c2p to pad are read at {PAD_LOAD_PF:g} pF and the smallest input "
-        "transition of its tables from the kit's sg13g2_io Liberty library of the same corner name. "
-        f"{CELL} is not sized for the pad, and lsup_x4 is the pad driver of the family.",
+        kit_pad,
         "",
+        pad_table(ours, pad_corners, kit_pads, corners, cell),
+        kit_pad_note(cell, kit_pads),
+        "",
+        described.sizing.format(cell=cell),
+        "",
+        f"The sign-off bench {delay['bench']} measures the same delay and distortion with the same testbench "
+        f"{where_bound([delay, distortion])} and holds them to the limits below.",
+        "",
+        rst_table(["figure", "limit", "specification row"],
+                  [["delay", f"{delay['max']:g} ns", delay["name"]],
+                   ["distortion", f"{distortion['max']:g} ns", distortion["name"]]]),
     ]
-    rows = []
-    for edge, label in zip(EDGES, ("tpLH", "tpHL")):
-        rows.append([label, CELL] + [show(ours[corner][f"pad_delay_{edge}"], "ns") for corner in corners] + ["ns"])
-        rows.append([label, PAD] + [show(kit_pads[corner][edge], "ns") for corner in corners] + ["ns"])
-    transitions = sorted({pad[f"transition_{edge}_ns"] for pad in kit_pads.values() for edge in EDGES})
+    if stretches:
+        parts += [
+            "The specification also sets the stretch rows below, which sign-off prints but does not judge. "
+            + stretch_verdict(cell, stretches, pad_corners),
+            "",
+            rst_table(["figure", "target", "corners", "specification row"],
+                      [[row["figure"].removesuffix("_ns"), f"{row['max']:g} ns",
+                        "all" if not row["corners"] else joined(list(short_names(row["corners"]).values())),
+                        row["name"]] for row in stretches]),
+        ]
     parts += [
-        rst_table(["figure", "cell"] + [names[corner] for corner in corners] + ["unit"], rows),
-        f"The {CELL} figures are from the characterisation run at {points['pad_load_pf']:g} pF and "
-        f"{points['pad_slew_ns']:g} ns, and the {PAD} figures from the kit Liberty at {PAD_LOAD_PF:g} pF and "
-        f"{' or '.join(f'{value:g}' for value in transitions)} ns.",
-        "",
         heading("Output rings", "-"),
         "Because Y meets a bond pad, the devices that drive it carry the guard rings and isolators of the SG13G2 "
         "Layout Rules, section 7.2.1 (Latch-up Protection on Output Buffers). The kit's DRC does not check these "
@@ -592,13 +854,23 @@ def render(characterised, compared, kit_pads, limits, sources):
                                                   else "requires that count to be 0."),
         "",
     ]
+    if described.area:
+        width, height = size
+        parts += [
+            heading("Area", "-"),
+            rst_table(["cell", "width (um)", "height (um)", "area (um2)"],
+                      [[cell, f"{width:g}", f"{height:g}", f"{width * height:g}"]]),
+            f"The size is from the layout run. {cell} is a slice of the pad ring, one pad pitch wide, and carries "
+            "the IOVDD, VDD and VSS tracks across that whole width.",
+            "",
+        ]
     return "\n".join(parts)
 
 
-def render_down(characterised, compared, sources):
+def render_down(characterised, compared, sources, cell=DOWN):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
-    table = down_figures(characterised, compared)
+    table = down_figures(characterised, compared, cell)
     corners = list(ours)
     names = short_names(corners)
     typical = typical_corner(corners)
@@ -607,19 +879,19 @@ def render_down(characterised, compared, sources):
     parts = [
         generated(sources),
         "",
-        heading(f"{DOWN} datasheet", "="),
-        f"{DOWN} is a level shifter with Y = A. It takes A from the pad supply IOVDD (3.3 V) down to Y on the "
+        heading(f"{cell} datasheet", "="),
+        f"{cell} is a level shifter with Y = A. It takes A from the pad supply IOVDD (3.3 V) down to Y on the "
         "core supply VDD (1.2 V). A thick-oxide inverter on VDD makes A_N, and an lv inverter on VDD drives Y. "
         "A has its pin under the ``padres`` pin of ``sg13g2_IOPadAnalog``, so the cell reads the pad through the "
-        f"pad's series resistor. The circuit and its device sizes are described in the {DOWN} chapter, section "
+        f"pad's series resistor. The circuit and its device sizes are described in the {cell} chapter, section "
         "Circuit.",
         "",
-        f"Every figure of {DOWN} is simulated on its extracted netlist. The kit's down shifter {DOWN_KIT} is "
+        f"Every figure of {cell} is simulated on its extracted netlist. The kit's down shifter {DOWN_KIT} is "
         "not shown beside it, because the dantenna diode of its secondary protection makes ngspice abort the "
         "transient of the same testbench at every corner (timestep too small).",
         "",
         heading("Ports", "-"),
-        port_table(DOWN, ours[typical]),
+        port_table(cell, ours[typical]),
         heading("Conditions", "-"),
         conditions_table(ours, conditions),
         "Delays run from 50% of IOVDD at A to 50% of VDD at Y. The input is a straight ramp from 0 V to IOVDD "
@@ -638,8 +910,8 @@ def render_down(characterised, compared, sources):
         "",
         rst_table(["run", "source"], [["characterisation", characterised_run], ["comparison", compared_run]]),
         heading("Characteristics", "-"),
-        *figure_table({corner: {key: {DOWN: pair} for key, pair in rows.items()} for corner, rows in table.items()},
-                      corners, DOWN_ROWS, (DOWN,)),
+        *figure_table({corner: {key: {cell: pair} for key, pair in rows.items()} for corner, rows in table.items()},
+                      corners, DOWN_ROWS, (cell,)),
     ]
 
     # threshold share of the distortion at the datasheet slew
@@ -679,7 +951,7 @@ def render_down(characterised, compared, sources):
     energy = table[typical]["energy_vdd_rise"][0] + table[typical]["energy_vdd_fall"][0]
     parts += [
         heading("Supplies", "-"),
-        f"IOVDD reaches no device of {DOWN} and passes over the cell as a supply track only. Its standby current "
+        f"IOVDD reaches no device of {cell} and passes over the cell as a supply track only. Its standby current "
         "is therefore zero, and its internal energy is the charge of the wiring capacitance between A and the "
         "IOVDD track, drawn on a falling edge of A and returned on a rising one. The VDD energy of a rising edge "
         "is negative for a similar reason, because A couples charge into VDD through the gate of the input PMOS "
@@ -687,7 +959,7 @@ def render_down(characterised, compared, sources):
         f"{show(energy, 'fJ')} fJ from VDD at the {names[typical]} corner, is the internal energy of a full cycle.",
         "",
         heading("Delay against load", "-"),
-        ".. figure:: lsdn_x1_delay.png",
+        f".. figure:: {cell}_delay.png",
         "",
         f"   Delay from A to Y against the load on Y at an input slew of {points['slew_ns']:g} ns, rising and "
         "falling, at each corner (characterisation run).",
@@ -964,9 +1236,10 @@ def main(argv=None):
     parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default=CELL)
     parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
     parser.add_argument("--compared", help="build/compare/CELL.json unless given")
-    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files for lsup_x1, or the "
-                        "kit's typical sg13g2_stdcell Liberty file for an isolation cell")
-    parser.add_argument("--lef", help="build/lef/CELL.lef unless given, for an isolation cell")
+    parser.add_argument("--pad", help="build/pad/CELL.json unless given, for a cell that drives the pad")
+    parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files for a cell that drives "
+                        "the pad, or the kit's typical sg13g2_stdcell Liberty file for an isolation cell")
+    parser.add_argument("--lef", help="build/lef/CELL.lef unless given, for a cell whose datasheet gives its area")
     parser.add_argument("--limits", default=LIMITS, help=f"the sign-off specification, {LIMITS} unless given")
     parser.add_argument("--out", help="build/doc/datasheets/CELL.rst unless given")
     args = parser.parse_args(argv)
@@ -982,23 +1255,30 @@ def main(argv=None):
         return Path(os.environ["PDK_ROOT"], default), f"$PDK_ROOT/{default}"
 
     try:
-        if CELLS[cell].family == "gate":
+        sheet = kind(cell)
+        if sheet == "isolation":
             liberty, shown = kit_path(STDCELL_LIBERTY)
             lef = args.lef or f"build/lef/{cell}.lef"
             sources += [lef, shown, args.limits]
             areas = (lef_size(lef, cell), liberty_area(liberty, CELLS[cell].kit))
             text = render_gate(cell, gate_characterised_figures(sources[0], cell),
                                gate_compared_figures(sources[1], cell), areas, read_limits(args.limits), sources)
-        elif cell == DOWN:
-            text = render_down(characterised_figures(sources[0], cell), compared_figures(sources[1], cell), sources)
+        elif sheet == "down":
+            text = render_down(characterised_figures(sources[0], cell), compared_figures(sources[1], cell), sources,
+                               cell)
         else:
+            described = driver(cell)
             characterised = characterised_figures(sources[0], cell)
             compared = compared_figures(sources[1], cell)
+            pad = args.pad or f"build/pad/{cell}.json"
+            lef = args.lef or f"build/lef/{cell}.lef"
             folder, shown = kit_path(KIT_LIBERTY)
-            sources += [f"{shown}/sg13g2_io_CORNER.lib", args.limits]
-            kit_pads = {corner: kit_pad_delays(Path(folder, f"sg13g2_io_{corner}.lib"))
-                        for corner in characterised[0]}
-            text = render(characterised, compared, kit_pads, read_limits(args.limits), sources)
+            sources += [pad] + ([lef] if described.area else []) + [f"{shown}/sg13g2_io_CORNER.lib", args.limits]
+            padded = pad_figures(pad, cell)
+            size = lef_size(lef, cell) if described.area else None
+            kit_pads = {name: {corner: kit_pad_delays(Path(folder, f"sg13g2_io_{corner}.lib"), name)
+                               for corner in characterised[0]} for name in described.pads}
+            text = render(characterised, compared, padded, kit_pads, read_limits(args.limits), sources, cell, size)
     except DatasheetError as error:
         sys.exit(f"datasheet of {cell}: {error}")
 

@@ -8,7 +8,7 @@ from .template import Span
 SUPPLIES = ("VSS", "VDD", "IOVDD")
 # the side of the row that the fingers hug, and the band's gate-contact line
 LINES = {"core_n": ("high", "gate_core"), "core_p": ("low", "gate_core"), "pad_n": ("low", "gate_pad_n"),
-         "pad_p": ("high", "gate_pad_p")}
+         "pad_p": ("high", "gate_pad_p"), "buffer_n": ("low", "gate_pad_n"), "buffer_p": ("high", "gate_pad_p")}
 STRAPS = {"VSS": "vss_m1", "VDD": "vdd_m1", "IOVDD": "iovdd_m1"}
 # a core-edge pin reaches this far into the slice
 PIN_LENGTH = 0.5
@@ -412,6 +412,7 @@ class Drawing:
         spans = self.channel_tracks(step.tracks)
         if step.nets is None:
             named = set(self.description.signals) | set(SUPPLIES) | {"POC"}
+            named |= {net for other in self.plan.routes if isinstance(other, Channel) and other.nets for net in other.nets}
             nets = sorted({terminal.net for regions in self.rows.values() for region in regions
                            for terminal in region.terminals} - named)
             nets = [net for net in nets if len(self.terminals(net, hide="upper")) > 1]

@@ -96,7 +96,7 @@ class Channel:
     """Nets on Metal1 tracks assigned by the left-edge algorithm, with Metal2 drops to their terminals.
 
     tracks names a channel of the template, or a band that holds no devices and gives its own tracks.
-    Without nets, every inner net with two terminals or more is routed. via_end sets the end of a diffusion
+    Without nets, every inner net with two terminals or more that no other channel names is routed. via_end sets the end of a diffusion
     stripe that a row's drops start from, where the end nearer the channel would crowd the gate contacts.
     """
     tracks: str

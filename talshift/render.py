@@ -231,15 +231,31 @@ class Region:
         end, contact = r["Cnt_c"], r["Cnt_a"]
         entries = self.positions
 
-        # diffusion and gates, finger by finger
+        # diffusion finger by finger, across both its contact columns; each column is closed by Cnt.c over the
+        # span that both its fingers share, so a wider finger keeps Gat.d from a narrower one's poly end
         for index, entry in enumerate(entries):
             if entry[0] != "gate":
                 continue
             device = self.devices[entry[1][2]]
             low, high = self.finger_span(device)
-            left, right = entries[index - 1][2] - end, entries[index + 1][3] + end
+            left, right = entries[index - 1][2], entries[index + 1][3]
             cell.box("Activ.drawing", _um(left), low, _um(right), high)
             self.activ.append((left, low, right, high))
+        for index, entry in enumerate(entries):
+            if entry[0] != "diffusion":
+                continue
+            spans = [self.finger_span(self.devices[entries[side][1][2]]) for side in (index - 1, index + 1)
+                     if 0 <= side < len(entries) and entries[side][0] == "gate"]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            cell.box("Activ.drawing", _um(entry[2] - end), low, _um(entry[3] + end), high)
+            self.activ.append((entry[2] - end, low, entry[3] + end, high))
+
+        # gate poly, finger by finger
+        for index, entry in enumerate(entries):
+            if entry[0] != "gate":
+                continue
+            device = self.devices[entry[1][2]]
+            low, high = self.finger_span(device)
             gate_span = self.gate_span or Span_(low, high)
             reach_low = low - r["Gat_c"] if gate_span.low >= low else gate_span.low - r["Cnt_d"]
             reach_high = high + r["Gat_c"] if gate_span.high <= high else gate_span.high + r["Cnt_d"]

@@ -14,7 +14,7 @@ MODELS = {
 # least gate length, in um, of an hv device whose gate sees IOVDD
 IOVDD_GATE_L = {"n": 0.6, "p": 0.5}
 # the N and P regions whose shared gates line up on one poly line
-PAIRS = [("pad_n", "pad_p"), ("core_n", "core_p")]
+PAIRS = [("pad_n", "pad_p"), ("buffer_n", "buffer_p"), ("core_n", "core_p")]
 
 
 class StickError(Exception):
@@ -108,9 +108,22 @@ def iovdd_nets(devices, cell):
     return nets
 
 
-def region_of(device, cell, high_nets):
+def buffers(devices, cell):
+    """Inverters on IOVDD between the latch and the output: an N and a P with one gate and one drain."""
+    found = set()
+    for n in devices:
+        for p in devices:
+            if n.polarity == "n" and p.polarity == "p" and n.s == n.b == "VSS" and p.s == p.b == "IOVDD" and \
+                    n.g == p.g and n.d == p.d and n.d != cell.pad_pin:
+                found |= {n.name, p.name}
+    return found
+
+
+def region_of(device, cell, high_nets, buffered=()):
     if cell.pad_pin and cell.pad_pin in (device.d, device.s):
         return f"output_{device.polarity}"
+    if device.name in buffered:
+        return f"buffer_{device.polarity}"
     if device.polarity == "p":
         if device.b == "IOVDD":
             return "pad_p"
@@ -182,8 +195,9 @@ def build(path, name):
     check_gates(devices, high_nets)
 
     grouped = {}
+    buffered = buffers(devices, cell)
     for device in devices:
-        grouped.setdefault((region_of(device, cell, high_nets), device.oxide), []).append(device)
+        grouped.setdefault((region_of(device, cell, high_nets, buffered), device.oxide), []).append(device)
 
     regions = {}
     for (region, oxide), members in grouped.items():
@@ -211,7 +225,7 @@ def build(path, name):
     return Stick(name, regions)
 
 
-ORDER = ["pad_p", "pad_n", "core_n", "core_p", "output_p", "output_n"]
+ORDER = ["pad_p", "pad_n", "buffer_p", "buffer_n", "core_n", "core_p", "output_p", "output_n"]
 
 
 def describe(stick):
@@ -239,6 +253,8 @@ ROWS = {
     ("pad_p", "lv"): "row_pad_p",
     ("pad_n", "hv"): "row_pad_n",
     ("pad_n", "lv"): "row_pad_n",
+    ("buffer_p", "hv"): "row_pad_p",
+    ("buffer_n", "hv"): "row_pad_n",
     ("core_n", "lv"): "row_core_n",
     ("core_n", "hv"): "row_core_n_hv",
     ("core_p", "lv"): "row_core_p",

@@ -12,16 +12,19 @@ import pytest
 
 from benches.compare import MEASURED, MEASURED_DOWN, BenchError, deck, figures as bench_figures, largest, run
 from talshift.cells import CELLS, Cell
-from talshift.datasheet import (CELL, DOWN, DOWN_KIT, KIT, ROWS, DatasheetError, characterised_figures,
-                                compared_figures, down_figures, figure_table, figures, grid_index, kit_pad_delays,
-                                limit, main, port_table, read_json, read_limits, render, render_down, short_names)
+from talshift.datasheet import (CELL, DOWN, DOWN_KIT, EXTRACTED, KIT, PAD, ROWS, SCHEMATIC, DatasheetError,
+                                characterised_figures, compared_figures, down_figures, figure_table, figures,
+                                grid_index, kind, kit_pad_delays, limit, load_point, main, pad_figures, port_table,
+                                read_json, read_limits, render, render_down, short_names)
 from talshift import spice
 from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CHARACTERISED = ROOT / "build/characterise/lsup_x1.json"
 COMPARED = ROOT / "build/compare/lsup_x1.json"
-EXTRACTED = ROOT / "build/extracted/lsup_x1.spice"
+PADDED = ROOT / "build/pad/lsup_x1.json"
+EXTRACTED_NETLIST = ROOT / "build/extracted/lsup_x1.spice"
+SCHEMATIC_NETLIST = ROOT / "build/cells/lsup_x1.spice"
 DOWN_CHARACTERISED = ROOT / "build/characterise/lsdn_x1.json"
 DOWN_COMPARED = ROOT / "build/compare/lsdn_x1.json"
 DOWN_EXTRACTED = ROOT / "build/extracted/lsdn_x1.spice"
@@ -120,6 +123,20 @@ def test_bench_exits_with_the_failed_deck(tmp_path):
     assert (tmp_path / f"failed/lsup_x1_{TYPICAL}.log").is_file()
 
 
+def test_failed_schematic_keeps_its_deck_apart(tmp_path):
+    body = ".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n"
+    (tmp_path / "extracted.spice").write_text(body)
+    (tmp_path / "schematic.spice").write_text(body)
+    done = subprocess.run([sys.executable, "benches/compare.py", "--netlist", str(tmp_path / "extracted.spice"),
+                           "--schematic", str(tmp_path / "schematic.spice"), "--out", str(tmp_path / "compare.json"),
+                           "--jobs", "4"], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
+    assert done.returncode != 0 and "compare bench: deck lsup_x1 at" in done.stderr
+    assert not (tmp_path / "compare.json").exists()
+    assert "extracted.spice" in (tmp_path / f"failed/lsup_x1_{TYPICAL}.sp").read_text()
+    assert "schematic.spice" in (tmp_path / f"failed/schematic/lsup_x1_{TYPICAL}.sp").read_text()
+
+
 def test_bench_refuses_a_cell_with_other_ports(tmp_path):
     netlist = tmp_path / "lsup_x1.spice"
     netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\n.ends\n")
@@ -165,7 +182,16 @@ def compared():
             "standby_vdd_a1": 4.1e-11, "standby_iovdd_a1": -4.3e-13}
     return {"date": "2026-12-22", "tool": "benches/compare.py", "core_minutes": 0.3, "load_pf": 0.01,
             "slew_ns": 0.05, "corners": copy.deepcopy(CONDITIONS),
-            "cells": {CELL: {TYPICAL: dict(cell)}, KIT: {TYPICAL: dict(cell, tphl=6.3e-10, dcd=8.6e-11)}}}
+            "cells": {CELL: {TYPICAL: dict(cell)}, KIT: {TYPICAL: dict(cell, tphl=6.3e-10, dcd=8.6e-11)}},
+            "schematic": {"netlist": "build/cells/lsup_x1.spice",
+                          "corners": {TYPICAL: dict(cell, tplh=3.9e-10, tphl=1.7e-9, dcd=1.31e-9)}}}
+
+
+def padded():
+    return {"tool": "benches/pad.py", "cell": CELL, "netlist": "build/extracted/lsup_x1.spice",
+            "pad_node_pf": 0.296, "beyond_pad_pf": 10.0, "load_pf": 10.296, "ramp_ns": 0.02,
+            "corners": {TYPICAL: {"process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0, "tplh_ns": 16.12,
+                                  "tphl_ns": 15.943, "delay_ns": 16.12, "distortion_ns": 0.177}}}
 
 
 def write(tmp_path, name, data):
@@ -185,9 +211,22 @@ unit = "uA"
 name = "lsup_x1_rings"
 figure = "rings_lsup_x1.unringed_devices"
 max = 0
+
+[[spec]]
+name = "lsup_x1_pad_delay"
+figure = "pad_lsup_x1.delay_ns"
+max = 34.4
+unit = "ns"
+
+[[spec]]
+name = "lsup_x1_pad_distortion"
+figure = "pad_lsup_x1.distortion_ns"
+max = 1.0
+unit = "ns"
 """
-SOURCES = ("characterised.json", "compared.json", "pads.lib", "limits.toml")
-PADS = {TYPICAL: {"rise": 5.38e-9, "fall": 5.18e-9, "transition_rise_ns": 0.02, "transition_fall_ns": 0.02}}
+SOURCES = ("characterised.json", "compared.json", "pad.json", "pads.lib", "limits.toml")
+PADS = {PAD: {TYPICAL: {"rise": 5.38e-9, "fall": 5.18e-9, "transition_rise_ns": 0.02, "transition_fall_ns": 0.02,
+                        "loads_rise_pf": (10.0,), "loads_fall_pf": (10.0,)}}}
 
 
 def limits(tmp_path, text=LIMITS):
@@ -196,18 +235,28 @@ def limits(tmp_path, text=LIMITS):
     return read_limits(path)
 
 
+def runs(tmp_path, comparison=None, pad=None):
+    return (characterised_figures(write(tmp_path, "characterised.json", characterised())),
+            compared_figures(write(tmp_path, "compared.json", comparison or compared())),
+            pad_figures(write(tmp_path, "pad.json", pad or padded())))
+
+
+def rendered(tmp_path, text=LIMITS, comparison=None, pad=None):
+    ours, theirs, pad = runs(tmp_path, comparison, pad)
+    return render(ours, theirs, pad, PADS, limits(tmp_path, text), SOURCES)
+
+
 def test_datasheet_from_small_runs(tmp_path):
-    ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
-    theirs = compared_figures(write(tmp_path, "compared.json", compared()))
+    ours, theirs, _ = runs(tmp_path)
     table = figures(ours, theirs)[TYPICAL]
-    assert table["tplh"][CELL] == (pytest.approx(4e-10 * 1.05 * 1.01), "characterisation")
+    assert table["tplh"][EXTRACTED] == (4.3e-10, "comparison")
+    assert table["tplh"][SCHEMATIC] == (3.9e-10, "comparison")
     assert table["dcd"][KIT] == (8.6e-11, "comparison")
-    assert table["standby_iovdd_a1"][CELL][0] == pytest.approx(6.6e-12 / 3.3)
-    assert table["standby_vdd_a0"][CELL][0] == pytest.approx(2.4e-11 / 1.2)
+    assert table["standby_iovdd_a1"][EXTRACTED] == (4.3e-13, "comparison")
     assert table["standby_iovdd_a1"][KIT][0] == 4.3e-13
-    text = render(ours, theirs, PADS, limits(tmp_path), SOURCES)
+    text = rendered(tmp_path)
     assert text.splitlines()[0] == (".. generated by talshift.datasheet from characterised.json, compared.json, "
-                                    "pads.lib and limits.toml; edits are overwritten")
+                                    "pad.json, pads.lib and limits.toml; edits are overwritten")
     # a date or a run time in the view would fail sign-off's rebuilt check on another day
     assert not re.search(r"\d{4}-\d{2}-\d{2}|core-minutes", text)
     assert "Characterisation chapter, section Pad load" in text and "ring check" in text
@@ -216,16 +265,33 @@ def test_datasheet_from_small_runs(tmp_path):
 
 
 def test_one_figure_table_with_a_column_for_each_corner(tmp_path):
-    text = render(characterised_figures(write(tmp_path, "characterised.json", characterised())),
-                  compared_figures(write(tmp_path, "compared.json", compared())), PADS, limits(tmp_path), SOURCES)
+    text = rendered(tmp_path)
     assert text.count("Characteristics\n") == 1 and f"{TYPICAL}\n" not in text
     assert re.search(r"\nfigure\s+cell\s+typ\s+unit\n", text)
-    assert re.search(r"\ntpLH\s+lsup_x1\s+0.424\s+ns\ntpLH\s+sg13g2_LevelUp\s+0.430\s+ns\n", text)
-    assert re.search(r"\nduty-cycle distortion\s+lsup_x1\s+1.830\s+ns\n", text)
-    assert ("The delays and standby currents of lsup_x1 are from the characterisation run, and its other figures "
-            "from the comparison run. Every figure of sg13g2_LevelUp is from the comparison run.") in text
+    assert re.search(r"\ntpLH\s+lsup_x1 schematic\s+0.390\s+ns\ntpLH\s+lsup_x1 extracted\s+0.430\s+ns\n"
+                     r"tpLH\s+sg13g2_LevelUp\s+0.430\s+ns\n", text)
+    assert re.search(r"\nduty-cycle distortion\s+lsup_x1 extracted\s+1.830\s+ns\n", text)
+    assert re.search(r"\nIOVDD standby current, A high\s+lsup_x1 extracted\s+0.430\s+pA\n", text)
+    assert "\nEvery figure is from the comparison run.\n" in text
+    assert "no wiring capacitance, which is why the table of characteristics also gives lsup_x1 simulated on its " \
+        "schematic netlist in the same run" in text
+    assert "the schematic netlist build/cells/lsup_x1.spice and the kit's sg13g2_io netlist" in text
     assert "  characterisation  " not in text.split("Characteristics")[1]
-    assert re.search(r"\ntpHL\s+sg13g2_IOPadOut4mA\s+5.180\s+ns\n", text)
+
+
+def test_pad_table_beside_the_kit_pad(tmp_path):
+    text = rendered(tmp_path).split("\nPad load\n")[1]
+    assert re.search(r"\ntpLH\s+lsup_x1\s+16.120\s+ns\ntpLH\s+sg13g2_IOPadOut4mA\s+5.380\s+ns\n", text)
+    assert re.search(r"\ntpHL\s+lsup_x1\s+15.943\s+ns\ntpHL\s+sg13g2_IOPadOut4mA\s+5.180\s+ns\n", text)
+    assert re.search(r"\ndelay\s+lsup_x1\s+16.120\s+ns\ndelay\s+sg13g2_IOPadOut4mA\s+5.380\s+ns\n", text)
+    assert re.search(r"\ndistortion\s+lsup_x1\s+0.177\s+ns\ndistortion\s+sg13g2_IOPadOut4mA\s+0.200\s+ns\n", text)
+    assert "into the whole load of 10.3 pF at each corner" in text
+    assert "The lsup_x1 figures are from the pad run, and the sg13g2_IOPadOut4mA figures from the kit Liberty" in text
+    assert ("The sign-off bench pad_lsup_x1 measures the same delay and distortion with the same testbench at every "
+            "corner") in text
+    assert re.search(r"\ndelay\s+34.4 ns\s+lsup_x1_pad_delay\n", text)
+    assert re.search(r"\ndistortion\s+1 ns\s+lsup_x1_pad_distortion\n", text)
+    assert "12 pF" not in text and "not sized" not in text and "upper bound" not in text
 
 
 def test_figure_table_over_three_corners():
@@ -253,7 +319,8 @@ def test_ports_from_the_cell_record():
 
 
 def test_port_without_a_use_fails(monkeypatch):
-    monkeypatch.setitem(CELLS, CELL, Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["Y", "POC"]))
+    monkeypatch.setitem(CELLS, CELL, Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y",
+                                          iovdd_pins=["Y", "POC"]))
     with pytest.raises(DatasheetError, match="ports of lsup_x1 in talshift.cells are A, EN, Y"):
         port_table(CELL, {"vdd": 1.2, "vddio": 3.3})
 
@@ -267,39 +334,61 @@ def test_port_without_a_use_fails(monkeypatch):
     (lambda text: text.replace('"iddq_lsup_x1.iovdd_quiescent_ua"', '"iovdd_quiescent_ua"'), "does not name its bench"),
     (lambda text: text + '[[spec]]\nname = "lsup_x1_rings"\nfigure = "rings.count"\nmax = 1\n', "is given twice"),
     (lambda text: text.replace("[[spec]]", "[spec", 1), "is not TOML"),
+    (lambda text: text.replace('name = "lsup_x1_pad_delay"', 'name = "lsup_x4_pad_delay"'),
+     "has no row lsup_x1_pad_delay"),
+    (lambda text: text.replace("max = 1.0\n", "max = 1.0\nstretch = true\n"),
+     "lsup_x1_pad_distortion is a stretch row"),
+    (lambda text: text.replace('max = 34.4\nunit = "ns"', 'max = 34.4\nunit = "ps"'), "given in ps, not in ns"),
+    (lambda text: text.replace('"pad_lsup_x1.distortion_ns"', '"pad_lsup_x4.distortion_ns"'), "not one pad bench"),
 ])
 def test_missing_or_garbled_limit_fails(tmp_path, change, problem):
-    ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
-    theirs = compared_figures(write(tmp_path, "compared.json", compared()))
     with pytest.raises(DatasheetError, match=problem):
-        render(ours, theirs, PADS, limits(tmp_path, change(LIMITS)), SOURCES)
+        rendered(tmp_path, change(LIMITS))
 
 
 def test_limit_at_some_corners_names_them(tmp_path):
     text = LIMITS.replace('unit = "uA"', f'unit = "uA"\ncorners = ["{TYPICAL}", "{SLOW}"]')
-    rendered = render(characterised_figures(write(tmp_path, "characterised.json", characterised())),
-                      compared_figures(write(tmp_path, "compared.json", compared())), PADS, limits(tmp_path, text),
-                      SOURCES)
-    assert "bounded at 1 uA in each input state at the typ and slow corners by" in rendered
+    assert "bounded at 1 uA in each input state at the typ and slow corners by" in rendered(tmp_path, text)
 
 
 def test_limits_of_the_specification():
     rows = read_limits(ROOT / "signoff/talshift.limits.toml")
     assert limit(rows, "lsup_x1_iddq")["bench"] == "iddq_lsup_x1"
     assert limit(rows, "lsup_x1_rings")["max"] == 0
+    assert limit(rows, "lsup_x1_pad_delay")["bench"] == limit(rows, "lsup_x1_pad_distortion")["bench"] == "pad_lsup_x1"
     with pytest.raises(DatasheetError, match="is missing"):
         read_limits(ROOT / "signoff/absent.toml")
 
 
-def test_pad_delay_is_taken_at_the_largest_load_in_either_order(tmp_path):
-    forward = characterised()
-    backward = characterised(list(reversed(LOADS)))
-    for data in (forward, backward):
-        path = write(tmp_path, "characterised.json", data)
-        corners, points, _ = characterised_figures(path)
-        assert points["pad_load_pf"] == 12.0 and points["pad_slew_ns"] == 0.01
-        assert corners[TYPICAL]["pad_delay_rise"] == pytest.approx(4e-10 * 1.01 * 13.0)
-        assert corners[TYPICAL]["delay_fall"] == pytest.approx(2e-9 * 1.05 * 1.01)
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data["corners"][TYPICAL].pop("tphl_ns"), "has no tphl_ns"),
+    (lambda data: data["corners"][TYPICAL].__setitem__("delay_ns", "16.1 ns"), "delay_ns is not a number"),
+    (lambda data: data["corners"][TYPICAL].__setitem__("delay_ns", 15.943), "do not follow from tplh_ns"),
+    (lambda data: data["corners"][TYPICAL].__setitem__("distortion_ns", -0.177), "do not follow from tplh_ns"),
+    (lambda data: data.__setitem__("corners", {}), "has no corner"),
+    (lambda data: data.pop("load_pf"), "has no load_pf"),
+    (lambda data: data.__setitem__("load_pf", 10.0), "is not the pad node"),
+    (lambda data: data.__setitem__("beyond_pad_pf", 12.0), "beyond_pad_pf is 12"),
+    (lambda data: data.__setitem__("cell", "lsup_x4"), "is the pad run of lsup_x4, not of lsup_x1"),
+])
+def test_missing_or_garbled_pad_run_fails(tmp_path, change, problem):
+    data = padded()
+    change(data)
+    with pytest.raises(DatasheetError, match=problem):
+        pad_figures(write(tmp_path, "pad.json", data))
+
+
+def test_pad_run_without_a_corner_or_at_other_conditions_fails(tmp_path):
+    data = padded()
+    data["corners"][SLOW] = data["corners"].pop(TYPICAL)
+    with pytest.raises(DatasheetError, match=f"the pad run has no lsup_x1 at {TYPICAL}"):
+        rendered(tmp_path, pad=data)
+    data = padded()
+    data["corners"][TYPICAL]["temp"] = 27.0
+    with pytest.raises(DatasheetError, match="characterisation and pad runs disagree on the conditions"):
+        rendered(tmp_path, pad=data)
+    with pytest.raises(DatasheetError, match="absent.json is missing"):
+        pad_figures(tmp_path / "absent.json")
 
 
 def test_load_off_the_grid_is_not_interpolated():
@@ -340,6 +429,10 @@ def test_repeated_or_nan_json_value_fails(tmp_path):
     (lambda data: data["cells"][KIT][TYPICAL].pop("iovdd_peak_fall"), "has no iovdd_peak_fall"),
     (lambda data: data["cells"][CELL][TYPICAL].__setitem__("dcd", "1.8n"), "dcd is not a number"),
     (lambda data: data.__setitem__("load_pf", 0.02), "load_pf is 0.02"),
+    (lambda data: data.pop("schematic"), "has no schematic"),
+    (lambda data: data["schematic"]["corners"][TYPICAL].pop("tphl"), "schematic at .* has no tphl"),
+    (lambda data: data["schematic"]["corners"][TYPICAL].__setitem__("dcd", None), "dcd is not a number"),
+    (lambda data: data["schematic"].__setitem__("netlist", None), "schematic netlist is not a file name"),
 ])
 def test_missing_or_garbled_comparison_fails(tmp_path, change, problem):
     data = compared()
@@ -353,6 +446,14 @@ def test_runs_at_other_conditions_fail(tmp_path):
     data["corners"][TYPICAL]["vddio"] = 3.6
     ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
     with pytest.raises(DatasheetError, match="disagree on the conditions"):
+        figures(ours, compared_figures(write(tmp_path, "compared.json", data)))
+
+
+def test_schematic_without_a_corner_fails(tmp_path):
+    data = compared()
+    data["schematic"]["corners"][SLOW] = data["schematic"]["corners"].pop(TYPICAL)
+    ours = characterised_figures(write(tmp_path, "characterised.json", characterised()))
+    with pytest.raises(DatasheetError, match=f"the comparison run has no lsup_x1 schematic at {TYPICAL}"):
         figures(ours, compared_figures(write(tmp_path, "compared.json", data)))
 
 
@@ -406,7 +507,8 @@ def test_kit_pad_at_the_smallest_transition_in_either_order(tmp_path, transition
     (pad_library(values=[[1.5, 5.38], [1.6, "x"]]), "cannot be read"),
     (pad_library().replace("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"), "0 groups for cell sg13g2_IOPadOut4mA"),
     (pad_library().replace('"1ns"', '"1ps"'), "not in ns and pF"),
-    (pad_library().replace('"1, 10"', '"1, 7"'), "10 is not a grid point"),
+    (pad_library().replace('"1, 10"', '"1, 7"'), "10 lies outside the grid 1, 7"),
+    (pad_library().replace('"1, 10"', '"10, 10"'), "a load is in the grid twice"),
 ])
 def test_missing_garbled_or_repeated_kit_arc_fails(tmp_path, text, problem):
     path = tmp_path / "pads.lib"
@@ -419,6 +521,220 @@ def test_kit_pad_delay_from_the_kit():
     delays = kit_pad_delays(KIT_LIBERTY / f"sg13g2_io_{TYPICAL}.lib")
     assert delays["rise"] == pytest.approx(5.37987e-9)
     assert delays["fall"] == pytest.approx(5.18261e-9)
+
+
+def test_kit_pad_between_grid_points(tmp_path):
+    path = tmp_path / "pads.lib"
+    path.write_text(pad_library(values=[[2.4, 3.0], [2.5, 3.1]]).replace('"1, 10"', '"9, 12"'))
+    delays = kit_pad_delays(path)
+    assert delays["rise"] == pytest.approx(2.6e-9)
+    assert delays["loads_rise_pf"] == (9.0, 12.0)
+    assert load_point([1.0, 4.0], [9.0, 12.0], 12.0, "row") == (4.0, (12.0,))
+    with pytest.raises(DatasheetError, match="row: load \\(pF\\) 13 lies outside the grid 9, 12"):
+        load_point([1.0, 4.0], [9.0, 12.0], 13.0, "row")
+
+
+def test_kit_16ma_pad_from_the_kit():
+    # its tables stop at 9 and 12 pF around the pad load
+    delays = kit_pad_delays(KIT_LIBERTY / f"sg13g2_io_{TYPICAL}.lib", "sg13g2_IOPadOut16mA")
+    assert delays["rise"] == pytest.approx((2 * 2.46584 + 2.79385) / 3 * 1e-9)
+    assert delays["fall"] == pytest.approx((2 * 2.14631 + 2.45665) / 3 * 1e-9)
+    assert delays["loads_rise_pf"] == delays["loads_fall_pf"] == (9.0, 12.0)
+
+
+# lsup_x4, a pad driver without a kit cell
+
+DRIVER = "lsup_x4"
+STRONG_PAD = "sg13g2_IOPadOut16mA"
+DRIVER_LIMITS = LIMITS.replace("lsup_x1", DRIVER) + """
+[[spec]]
+name = "lsup_x4_pad_delay_16ma"
+figure = "pad_lsup_x4.delay_ns"
+max = 5.0
+unit = "ns"
+stretch = true
+
+[[spec]]
+name = "lsup_x4_pad_distortion_4ma"
+figure = "pad_lsup_x4.distortion_ns"
+max = 0.2
+unit = "ns"
+stretch = true
+corners = ["typ_1p2V_3p3V_25C"]
+"""
+
+
+def driver_run():
+    run = padded()
+    run["cell"] = DRIVER
+    run["corners"][TYPICAL].update(tplh_ns=4.993, tphl_ns=4.996, delay_ns=4.996, distortion_ns=0.003)
+    return run
+
+
+def driver_inputs(tmp_path, pad=None, text=DRIVER_LIMITS):
+    comparison = compared()
+    comparison["cells"] = {DRIVER: comparison["cells"].pop(CELL)}
+    del comparison["schematic"]
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    weak = pad_library()
+    strong = pad_library(values=[[2.4, 3.0], [2.5, 3.1]]).replace(PAD, STRONG_PAD).replace('"1, 10"', '"9, 12"')
+    cell = strong[strong.index("  cell ("):strong.rindex("}")]
+    (kit / f"sg13g2_io_{TYPICAL}.lib").write_text(weak[:weak.rindex("}")] + cell + "}\n")
+    lef = tmp_path / "lsup_x4.lef"
+    lef.write_text("MACRO lsup_x4\n  CLASS PAD ;\n  SIZE 80.000 BY 11.850 ;\nEND lsup_x4\n")
+    (tmp_path / "limits.toml").write_text(text)
+    return ["--cell", DRIVER, "--characterised", str(write(tmp_path, "characterised.json", characterised())),
+            "--compared", str(write(tmp_path, "compared.json", comparison)),
+            "--pad", str(write(tmp_path, "pad.json", pad or driver_run())), "--lef", str(lef),
+            "--kit-liberty", str(kit), "--limits", str(tmp_path / "limits.toml"),
+            "--out", str(tmp_path / "lsup_x4.rst")]
+
+
+def test_kinds_from_the_record():
+    assert kind(CELL) == kind(DRIVER) == "up"
+    assert kind(DOWN) == "down" and kind("iso_lo_x1") == "isolation"
+    with pytest.raises(DatasheetError, match="pitch_filler is a passive cell with the pad pin None"):
+        kind("pitch_filler")
+
+
+def test_unknown_kind_of_cell_fails(monkeypatch):
+    monkeypatch.setitem(CELLS, "lsmid_x1", Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"],
+                                                function="A"))
+    with pytest.raises(SystemExit, match="datasheet of lsmid_x1: lsmid_x1 is a shifter cell with the pad pin None, "
+                                         "a kind that no datasheet describes"):
+        main(["--cell", "lsmid_x1"])
+
+
+def test_pad_driver_without_a_circuit_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(CELLS, "lsup_x2", CELLS[DRIVER])
+    arguments = driver_inputs(tmp_path)
+    arguments[1] = "lsup_x2"
+    with pytest.raises(SystemExit, match="datasheet of lsup_x2: talshift.datasheet does not describe the circuit"):
+        main(arguments)
+
+
+def test_renderer_follows_the_record_not_the_name(monkeypatch, tmp_path):
+    monkeypatch.setitem(CELLS, "shift_x1", CELLS[DOWN])
+    comparison = compared_down()
+    comparison["cells"] = {"shift_x1": comparison["cells"].pop(DOWN)}
+    main(["--cell", "shift_x1", "--characterised", str(write(tmp_path, "characterised.json", characterised())),
+          "--compared", str(write(tmp_path, "compared.json", comparison)), "--out", str(tmp_path / "shift_x1.rst")])
+    text = (tmp_path / "shift_x1.rst").read_text()
+    assert "shift_x1 datasheet" in text and "input threshold" in text and "Pad load" not in text
+
+
+def test_datasheet_of_a_pad_driver_without_a_kit_cell(tmp_path, capsys):
+    arguments = driver_inputs(tmp_path)
+    main(arguments)
+    assert "datasheet of lsup_x4 written" in capsys.readouterr().out
+    text = (tmp_path / "lsup_x4.rst").read_text()
+    first = text.splitlines()[0]
+    assert first.startswith(".. generated by talshift.datasheet from ") and f"pad.json, {tmp_path}/lsup_x4.lef, " \
+        f"{tmp_path}/kit/sg13g2_io_CORNER.lib and {tmp_path}/limits.toml;" in first
+    assert not re.search(r"\d{4}-\d{2}-\d{2}|core-minutes|core_minutes", text)
+    assert KIT not in text and "schematic" not in text and "lsup_x1_" not in text
+
+    characteristics = text.split("\nCharacteristics\n")[1].split("\nEdges and contention\n")[0]
+    assert re.search(r"\nfigure\s+typ\s+unit\n", characteristics)
+    assert re.search(r"\ntpLH\s+0.430\s+ns\n", characteristics)
+    assert re.search(r"\nIOVDD current, falling edge, average\s+99\s+uA\n", characteristics)
+    assert re.search(r"\nIOVDD standby current, A high\s+0.430\s+pA\n", characteristics)
+    assert "\nEvery figure is from the comparison run.\n" in characteristics
+    assert "benches/compare.py --cell lsup_x4 in make, on the same netlist" in text
+
+    pad = text.split("\nPad load\n")[1]
+    assert "stand the kit's output pads sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA" in pad
+    assert re.search(r"\ntpLH\s+lsup_x4\s+4.993\s+ns\ntpLH\s+sg13g2_IOPadOut4mA\s+5.380\s+ns\n"
+                     r"tpLH\s+sg13g2_IOPadOut16mA\s+2.600\s+ns\n", pad)
+    assert re.search(r"\ndistortion\s+sg13g2_IOPadOut16mA\s+0.000\s+ns\n", pad)
+    assert ("The figures of sg13g2_IOPadOut16mA are interpolated linearly between 9 and 12 pF, because its tables "
+            "have no 10 pF point.") in pad
+    assert "figures of sg13g2_IOPadOut4mA are interpolated" not in pad
+    assert re.search(r"\ndelay\s+34.4 ns\s+lsup_x4_pad_delay\n", pad)
+    assert ("By the pad run, lsup_x4 meets lsup_x4_pad_delay_16ma at the typ corner, and meets "
+            "lsup_x4_pad_distortion_4ma at the typ corner.") in pad
+    assert re.search(r"\ndelay\s+5 ns\s+all\s+lsup_x4_pad_delay_16ma\n", pad)
+    assert re.search(r"\ndistortion\s+0.2 ns\s+typ\s+lsup_x4_pad_distortion_4ma\n", pad)
+    assert "specification row lsup_x4_rings requires that count to be 0" in pad
+    assert re.search(r"\nArea\n-+\n\n=+.*\ncell\s+width \(um\)\s+height \(um\)\s+area \(um2\)\n=+.*\n"
+                     r"lsup_x4\s+80\s+11.85\s+948\n", pad)
+
+
+def test_stretch_row_missed_at_a_corner(tmp_path):
+    run = driver_run()
+    run["corners"][SLOW] = dict(run["corners"][TYPICAL], process="ss", tplh_ns=8.03, tphl_ns=8.05, delay_ns=8.05,
+                                distortion_ns=0.02)
+    arguments = driver_inputs(tmp_path, pad=run)
+    data = characterised()
+    data["corners"][SLOW] = data["corners"][TYPICAL]
+    write(tmp_path, "characterised.json", data)
+    comparison = json.loads((tmp_path / "compared.json").read_text())
+    comparison["corners"][SLOW] = dict(CONDITIONS[TYPICAL], process="ss")
+    comparison["cells"][DRIVER][SLOW] = comparison["cells"][DRIVER][TYPICAL]
+    write(tmp_path, "compared.json", comparison)
+    library = tmp_path / "kit" / f"sg13g2_io_{TYPICAL}.lib"
+    (tmp_path / "kit" / f"sg13g2_io_{SLOW}.lib").write_text(library.read_text())
+    main(arguments)
+    text = (tmp_path / "lsup_x4.rst").read_text()
+    assert ("lsup_x4 meets lsup_x4_pad_delay_16ma at the typ corner and misses it at the slow corner, and meets "
+            "lsup_x4_pad_distortion_4ma at the typ corner.") in text
+
+
+def test_missing_pad_run_of_lsup_x4_fails(tmp_path, monkeypatch):
+    arguments = driver_inputs(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    without = arguments[:arguments.index("--pad")] + arguments[arguments.index("--pad") + 2:]
+    with pytest.raises(SystemExit, match="datasheet of lsup_x4: build/pad/lsup_x4.json is missing"):
+        main(without)
+    assert not (tmp_path / "lsup_x4.rst").exists()
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda data: data.__setitem__("cell", CELL), "is the pad run of lsup_x1, not of lsup_x4"),
+    (lambda data: data["corners"][TYPICAL].pop("distortion_ns"), "has no distortion_ns"),
+    (lambda data: data["corners"][TYPICAL].__setitem__("tplh_ns", None), "tplh_ns is not a number"),
+])
+def test_garbled_pad_run_of_lsup_x4_fails(tmp_path, change, problem):
+    run = driver_run()
+    change(run)
+    with pytest.raises(SystemExit, match=f"datasheet of lsup_x4: .*{problem}"):
+        main(driver_inputs(tmp_path, pad=run))
+
+
+STRETCH_DELAY = 'figure = "pad_lsup_x4.delay_ns"'
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace('name = "lsup_x4_pad_delay_16ma"', 'name = "lsup_x4_pad_delay_fast"'),
+     "has no row lsup_x4_pad_delay_16ma"),
+    (lambda text: text.replace("max = 5.0\nunit = \"ns\"\nstretch = true\n", "max = 5.0\nunit = \"ns\"\n"),
+     "row lsup_x4_pad_delay_16ma is not a stretch row"),
+    (lambda text: text.replace(f'{STRETCH_DELAY}\nmax = 5.0', 'figure = "pad_lsup_x1.delay_ns"\nmax = 5.0'),
+     "names the bench pad_lsup_x1, not the pad bench pad_lsup_x4"),
+    (lambda text: text.replace(f'{STRETCH_DELAY}\nmax = 5.0', 'figure = "pad_lsup_x4.slew_ns"\nmax = 5.0'),
+     "holds slew_ns, which the pad run does not give"),
+    (lambda text: text.replace('max = 0.2\nunit = "ns"', 'max = 200\nunit = "ps"'), "given in ps, not in ns"),
+    (lambda text: text.replace(f'corners = ["{TYPICAL}"]', f'corners = ["{SLOW}"]'),
+     f"names {SLOW}, which the pad run does not have"),
+])
+def test_missing_or_garbled_stretch_row_fails(tmp_path, change, problem):
+    with pytest.raises(SystemExit, match=f"datasheet of lsup_x4: .*{problem}"):
+        main(driver_inputs(tmp_path, text=change(DRIVER_LIMITS)))
+
+
+def test_missing_layout_abstract_of_lsup_x4_fails(tmp_path):
+    arguments = driver_inputs(tmp_path)
+    arguments[arguments.index("--lef") + 1] = str(tmp_path / "absent.lef")
+    with pytest.raises(SystemExit, match="datasheet of lsup_x4: .*absent.lef is missing"):
+        main(arguments)
+
+
+def test_every_cell_whose_pad_pin_is_y_has_a_pad_run():
+    done = subprocess.run(["make", "-pq"], cwd=ROOT, capture_output=True, text=True)
+    padded_cells = [line.split(":=")[1].split() for line in done.stdout.splitlines() if line.startswith("PADDED :=")]
+    assert padded_cells == [[cell for cell, record in CELLS.items() if record.pad_pin == "Y"]]
+    assert DRIVER in padded_cells[0]
 
 
 # second opinions on the built runs
@@ -437,10 +753,32 @@ def test_duty_cycle_distortion_against_the_characterised_tables(built):
     slew, load = data["slews_ns"].index(0.05), data["loads_pf"].index(0.01)
     corner = data["corners"][TYPICAL]
     expected = corner["delay_fall"][slew][load] - corner["delay_rise"][slew][load]
-    value, run = table[TYPICAL]["dcd"][CELL]
+    value, run = table[TYPICAL]["dcd"][EXTRACTED]
     assert run == "comparison"
     assert value == pytest.approx(expected, rel=0.05)
     assert (value > 0) == (corner["delay_fall"][slew][load] > corner["delay_rise"][slew][load])
+
+
+def test_comparison_delays_against_the_characterised_tables(built):
+    # the characteriser and the comparison bench drive the same extracted netlist at the same slew and load
+    data, _, table = built
+    slew, load = data["slews_ns"].index(0.05), data["loads_pf"].index(0.01)
+    for corner, values in data["corners"].items():
+        for key, edge in (("tplh", "rise"), ("tphl", "fall")):
+            value, run = table[corner][key][EXTRACTED]
+            assert run == "comparison"
+            assert value == pytest.approx(values[f"delay_{edge}"][slew][load], rel=0.02), (corner, key)
+
+
+def test_schematic_column_is_the_schematic(built):
+    # the wiring of the layout only adds load, so every delay of the schematic is the shorter
+    recorded = read_json(COMPARED)["schematic"]["netlist"]
+    assert (ROOT / recorded).resolve() == SCHEMATIC_NETLIST
+    _, corners, table = built
+    for corner in corners:
+        for key in ("tplh", "tphl"):
+            schematic, extracted = table[corner][key][SCHEMATIC][0], table[corner][key][EXTRACTED][0]
+            assert 0 < schematic < extracted, (corner, key, schematic, extracted)
 
 
 def ngspice(tmp_path, deck):
@@ -467,7 +805,7 @@ def test_contention_current_by_a_second_simulation(tmp_path, built):
     deck = "\n".join([
         "* lsup_x1 edges written out for integration",
         models("tt", 25),
-        f'.include "{EXTRACTED}"',
+        f'.include "{EXTRACTED_NETLIST}"',
         "xcell a y iovdd vdd 0 0 lsup_x1",
         f"vvdd vdd 0 {vdd}", f"vio iovdd 0 {vddio}",
         f"vin a 0 pulse(0 {vdd} 2n {0.05 / 0.6}n {0.05 / 0.6}n 15n 40n)",
@@ -482,8 +820,8 @@ def test_contention_current_by_a_second_simulation(tmp_path, built):
         inside = (time >= start) & (time <= stop)
         average = np.trapezoid(drawn[inside], time[inside]) / (stop - start)
         peak = drawn[inside][np.argmax(np.abs(drawn[inside]))]
-        assert table[TYPICAL][f"iovdd_avg_{edge}"][CELL][0] == pytest.approx(average, rel=0.1)
-        assert table[TYPICAL][f"iovdd_peak_{edge}"][CELL][0] == pytest.approx(peak, rel=0.1)
+        assert table[TYPICAL][f"iovdd_avg_{edge}"][EXTRACTED][0] == pytest.approx(average, rel=0.1)
+        assert table[TYPICAL][f"iovdd_peak_{edge}"][EXTRACTED][0] == pytest.approx(peak, rel=0.1)
 
         # the whole edge's IOVDD charge is what the characteriser turned into internal energy
         whole = (time >= after + 1.5e-9) & (time <= after + 16.5e-9)
@@ -493,6 +831,27 @@ def test_contention_current_by_a_second_simulation(tmp_path, built):
         assert average * (stop - start) < charge
 
 
+def test_schematic_delays_by_a_second_simulation(tmp_path, built):
+    _, corners, table = built
+    corner = corners[SLOW]
+    vdd, vddio = corner["vdd"], corner["vddio"]
+    deck = "\n".join([
+        "* lsup_x1 schematic edges written out for interpolation",
+        models("ss", 125),
+        f'.include "{SCHEMATIC_NETLIST}"',
+        "xcell a y iovdd vdd 0 0 lsup_x1",
+        f"vvdd vdd 0 {vdd}", f"vio iovdd 0 {vddio}",
+        f"vin a 0 pulse(0 {vdd} 2n {0.05 / 0.6}n {0.05 / 0.6}n 15n 40n)",
+        "cy y 0 10f",
+        ".control", "set num_threads=1", "tran 1p 34n", "wrdata edges.txt v(a) v(y)", ".endc", ".end", ""])
+    ngspice(tmp_path, deck)
+    columns = np.loadtxt(tmp_path / "edges.txt")
+    time, a, y = columns[:, 0], columns[:, 1], columns[:, 3]
+    for key, after, rising in (("tplh", 0.0, True), ("tphl", 10e-9, False)):
+        delay = crossing(time, y, vddio / 2, after, rising) - crossing(time, a, vdd / 2, after, rising)
+        assert table[SLOW][key][SCHEMATIC][0] == pytest.approx(delay, rel=0.05), key
+
+
 def test_standby_currents_by_a_dc_sweep(tmp_path, built):
     _, corners, table = built
     corner = corners[SLOW]
@@ -500,7 +859,7 @@ def test_standby_currents_by_a_dc_sweep(tmp_path, built):
     deck = "\n".join([
         "* standby currents of lsup_x1 and sg13g2_LevelUp, A swept over its two levels",
         models("ss", 125),
-        f'.include "{EXTRACTED}"',
+        f'.include "{EXTRACTED_NETLIST}"',
         f'.include "{KIT_NETLIST}"',
         "xcell a y1 iovdd1 vdd1 0 0 lsup_x1",
         "xkit vdd2 iovdd2 0 a y2 sg13g2_LevelUp",
@@ -518,12 +877,30 @@ def test_standby_currents_by_a_dc_sweep(tmp_path, built):
              (line.split("=") for line in output.splitlines() if line.startswith(("low_", "high_")))}
     assert len(swept) == 8
 
-    for cell, index in ((CELL, 1), (KIT, 2)):
+    for cell, index in ((EXTRACTED, 1), (KIT, 2)):
         for supply in ("vdd", "iovdd"):
             for state, level in (("a0", "low"), ("a1", "high")):
                 value = table[SLOW][f"standby_{supply}_{state}"][cell][0]
                 expected = swept[f"{level}_{supply}{index}"]
                 assert abs(value - expected) <= max(0.1 * expected, 1e-12), (cell, supply, state, value, expected)
+
+
+def test_lsup_x4_comparison_against_its_characterised_tables():
+    # the datasheet takes the delays of lsup_x4 at 10 fF from the comparison run, which must agree with the
+    # characteriser on the same extracted netlist
+    paths = [ROOT / f"build/{run}/{DRIVER}.json" for run in ("characterise", "compare")]
+    for path in paths:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: talshift characterise and benches/compare.py --cell lsup_x4 write it")
+    data = read_json(paths[0])
+    table = figures(characterised_figures(paths[0], DRIVER), compared_figures(paths[1], DRIVER), DRIVER)
+    slew, load = data["slews_ns"].index(0.05), data["loads_pf"].index(0.01)
+    for corner, values in data["corners"].items():
+        for key, edge in (("tplh", "rise"), ("tphl", "fall")):
+            value, run = table[corner][key][DRIVER]
+            assert run == "comparison"
+            assert value == pytest.approx(values[f"delay_{edge}"][slew][load], rel=0.02), (corner, key)
+        assert table[corner]["dcd"][DRIVER][0] > 0
 
 
 # lsdn_x1 bench

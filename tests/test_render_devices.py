@@ -175,3 +175,21 @@ def test_lsdn_stick_without_a_row_refused(template):
     del stick.regions[("core_p", "lv")]
     with pytest.raises(RenderError, match="row thin_p takes band core_p lv"):
         drawn(template, "lsdn_x1", stick)
+
+
+def test_wider_finger_keeps_clear_of_a_narrower_gate(template):
+    devices = [Device("narrow", "sg13_hv_pmos", "M", "G", "IOVDD", "IOVDD", 0.5, 0.5, 1),
+               Device("wide", "sg13_hv_pmos", "Z", "H", "IOVDD", "IOVDD", 1.0, 0.5, 1)]
+    trails = [[(("narrow", 0), "M", "IOVDD"), (("wide", 0), "IOVDD", "Z")]]
+    cell = Slice("test", template)
+    placed = Region(cell, region(devices, trails), 5.0, template.spans["row_pad_p"], "high",
+                    template.spans["gate_pad_p"])
+    placed.draw()
+    narrow_gate, shared, wide_gate = placed.positions[1], placed.positions[2], placed.positions[3]
+    rules = Rules()
+    activ = db.Region([db.DBox(*box).to_itype(cell.layout.dbu) for box in placed.activ])
+    low_part = activ & db.Region(db.DBox(0, template.spans["row_pad_p"].low, 80, 1.5).to_itype(cell.layout.dbu))
+    left = low_part.bbox().left * cell.layout.dbu
+    assert left - narrow_gate[3] >= rules["Gat_d"] - 1e-9
+    assert wide_gate[2] - left >= rules["Act_c"] - 1e-9
+    assert shared[0] == "diffusion"

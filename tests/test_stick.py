@@ -119,7 +119,7 @@ def test_garbled_length(tmp_path):
         build(lsup(tmp_path, ["xin_n A_N A VSS VSS sg13_lv_nmos w=0.5q l=0.13u"]), "lsup_x1")
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics(cell):
     stick = build(ROOT / f"cells/{cell}.spice", cell)
     assert stick.regions
@@ -146,7 +146,25 @@ def test_finger_fits_its_row(tmp_path, template, finger, fails):
         check_fit(stick, template)
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics_fit_the_template(cell, template):
     from talshift.stick import check_fit
     check_fit(build(ROOT / f"cells/{cell}.spice", cell), template)
+
+
+def test_taper_inverters_take_the_buffer_bands(tmp_path):
+    taper = ["xt_p T Y_N IOVDD IOVDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1",
+             "xt_n T Y_N VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1",
+             "xout_p Y T IOVDD IOVDD sg13_hv_pmos w=6u l=0.5u ng=3 m=1",
+             "xout_n Y T VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 m=1"]
+    stick = build(lsup(tmp_path, LATCH + taper), "lsup_x1")
+    names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
+    assert names[("buffer_p", "hv")] == ["t_p"] and names[("buffer_n", "hv")] == ["t_n"]
+    assert names[("pad_p", "hv")] == ["load_a", "load_b"]
+
+
+def test_n_and_p_on_one_gate_but_other_drains_stay_in_the_latch(tmp_path):
+    # the loads share no drain with an NMOS of their own gate, so no pair is a buffer
+    stick = build(lsup(tmp_path, LATCH + ["xout_p Y Y_N IOVDD IOVDD sg13_hv_pmos w=6u l=0.5u ng=3 m=1",
+                                          "xout_n Y Y_N VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 m=1"]), "lsup_x1")
+    assert not any(band.startswith("buffer") for band, _ in stick.regions)
