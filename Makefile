@@ -73,8 +73,9 @@ $(FRAME) &: $(FRAME_SOURCES)
 build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
 	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
 
-# every drive of lsup is drawn from one description
+# every drive of lsup and of lsdn is drawn from one description
 $(filter build/cells/lsup_x%.spice,$(SCHEMATICS)): cells/lsup.py
+$(filter build/cells/lsdn_x%.spice,$(SCHEMATICS)): cells/lsdn.py
 
 build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py
 	$(PYTHON) -m talshift stick $* --out build

@@ -240,6 +240,8 @@ CELLS = {
     # comparison deck's transient at every corner (timestep too small)
     "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",
                     arcs=SHIFT, floorplan=LSDN),
+    "lsdn_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",
+                    arcs=SHIFT, floorplan=LSDN),
     # sg13g2_nor2b_1 gives Y = !(A + !B_N), so its A takes ISO and B_N the data
     "iso_lo_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"], function="A & !ISO",
                       arcs=(Arc("A", "positive_unate", (("ISO", 0.0),)), Arc("ISO", "negative_unate", (("A", 1.0),))),
