@@ -71,7 +71,7 @@ def test_flip_deck_reads_the_kit_order(tmp_path):
 
 def test_families_in_the_order_named():
     assert family("gate") == ["iso_lo_x1", "iso_hi_x1"]
-    assert family("shifter", "gate", "passive") == ["lsup_x1", "lsup_x4", "lsdn_x1", "iso_lo_x1", "iso_hi_x1",
+    assert family("shifter", "gate", "passive") == ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1",
                                                      "pitch_filler"]
     with pytest.raises(CellError, match="not gates"):
         family("shifter", "gates")
@@ -88,7 +88,7 @@ def listing(*families):
 def test_listing_needs_only_the_standard_library():
     done = listing("passive", "shifter", "gate")
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "pitch_filler lsup_x1 lsup_x4 lsdn_x1 iso_lo_x1 iso_hi_x1\n"
+    assert done.stdout == "pitch_filler lsup_x1 lsup_x4 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1\n"
 
 
 @pytest.mark.parametrize("families", [(), ("shifter", "gates")])
@@ -113,7 +113,7 @@ def test_function_at_both_levels_of_each_input(cell, table):
 
 
 def test_verilog_of_the_liberty_function():
-    assert [CELLS[cell].verilog for cell in family("shifter", "gate")] == ["A", "A", "A", "A & ~ISO", "A | ISO"]
+    assert [CELLS[cell].verilog for cell in family("shifter", "gate")] == ["A", "A", "A", "A", "A & ~ISO", "A | ISO"]
     record = Cell("gate", GATE, function="!(A | ISO) & (A | !ISO)")
     assert record.verilog == "~(A | ISO) & (A | ~ISO)"
     assert record.evaluate({"A": True, "ISO": False}) is False

@@ -119,7 +119,7 @@ def test_garbled_length(tmp_path):
         build(lsup(tmp_path, ["xin_n A_N A VSS VSS sg13_lv_nmos w=0.5q l=0.13u"]), "lsup_x1")
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics(cell):
     stick = build(ROOT / f"cells/{cell}.spice", cell)
     assert stick.regions
@@ -146,7 +146,7 @@ def test_finger_fits_its_row(tmp_path, template, finger, fails):
         check_fit(stick, template)
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics_fit_the_template(cell, template):
     from talshift.stick import check_fit
     check_fit(build(ROOT / f"cells/{cell}.spice", cell), template)
