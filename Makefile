@@ -12,7 +12,9 @@ RENDERED := $(DESCRIBED)
 ARRAYS = abut_central
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
-FRAME = build/cells/pitch_filler.spice build/lef/pitch_filler.lef build/gds/pitch_filler.gds build/doc/template_derivation.rst
+PASSIVE := $(call cells,passive)
+FRAME = $(PASSIVE:%=build/cells/%.spice) $(PASSIVE:%=build/lef/%.lef) $(PASSIVE:%=build/gds/%.gds) \
+	build/doc/template_derivation.rst
 LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
 	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/floorplan.py talshift/draw.py

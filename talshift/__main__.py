@@ -13,7 +13,7 @@ from .verilog import gate_model, passive_model, shifter_model
 from .cells import CELLS, family
 from .draw import draw
 from .netlist import write_deviceless
-from .render import render_filler
+from .render import render_passive
 from .rules import Rules
 from .stick import build as build_stick
 from .stick import check_fit, describe
@@ -27,13 +27,14 @@ def build(out):
     (out / "doc").mkdir(parents=True, exist_ok=True)
     (out / "doc" / "template_derivation.rst").write_text(derivation_rst(template))
 
-    write_deviceless("pitch_filler", CELLS["pitch_filler"].ports, out / "cells" / "pitch_filler.spice")
     (out / "gds").mkdir(parents=True, exist_ok=True)
-    render_filler(template).write(out / "gds" / "pitch_filler.gds")
-    write_lef(out / "gds" / "pitch_filler.gds", "pitch_filler", CELLS["pitch_filler"].directions,
-              out / "lef" / "pitch_filler.lef")
+    passive = family("passive")
+    for name in passive:
+        write_deviceless(name, CELLS[name].ports, out / "cells" / f"{name}.spice")
+        render_passive(template, name, CELLS[name].frame).write(out / "gds" / f"{name}.gds")
+        write_lef(out / "gds" / f"{name}.gds", name, CELLS[name].directions, out / "lef" / f"{name}.lef")
 
-    print(f"slice height {template.height:.3f} um, pitch_filler built in {time.process_time() - start:.1f} s of CPU")
+    print(f"slice height {template.height:.3f} um, {', '.join(passive)} built in {time.process_time() - start:.1f} s of CPU")
 
 
 def layout(name, out):
@@ -55,8 +56,7 @@ ARRAYS = {"abut_central": family("shifter", "gate", "passive")}
 
 def array(name, out):
     out = Path(out)
-    template = derive(Rules(), read_io_lef())
-    layout, top, order, ports = render_array(name, ARRAYS[name], out / "gds", template.width)
+    layout, top, order, ports = render_array(name, ARRAYS[name], out / "gds")
     layout.write(str(out / "gds" / f"{name}.gds"))
     path = out / "cells" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

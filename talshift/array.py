@@ -40,12 +40,15 @@ def slots(names):
     return [variants[index] for index in every_pair(len(variants))]
 
 
-def render_array(name, names, gds_folder, width, layers=None):
-    """One flat cell of slices side by side, every pair of cells and flips adjacent once, labelled anew."""
+def render_array(name, names, gds_folder, layers=None):
+    """One flat cell of slices side by side, every pair of cells and flips adjacent once, labelled anew.
+
+    Each slice is as wide as its prBoundary, so slices of a pad pitch and of one io site mix.
+    """
     layers = layers or Layers()
     layout = db.Layout()
     layout.dbu = 0.001
-    sources = {}
+    sources, widths = {}, {}
     for cell_name in names:
         path = Path(gds_folder) / f"{cell_name}.gds"
         if not path.is_file():
@@ -54,14 +57,21 @@ def render_array(name, names, gds_folder, width, layers=None):
         source.read(str(path))
         if source.cell(cell_name) is None:
             raise ArrayError(f"{path} has no cell {cell_name}")
+        boundary = source.find_layer(*layers["prBoundary.boundary"])
+        if boundary is None or source.cell(cell_name).bbox_per_layer(boundary).empty():
+            raise ArrayError(f"{path}: {cell_name} has no prBoundary")
+        widths[cell_name] = source.cell(cell_name).dbbox_per_layer(boundary).width()
         target = layout.create_cell(cell_name)
         target.copy_tree(source.cell(cell_name))
         sources[cell_name] = target
 
     top = layout.create_cell(name)
     order = slots(names)
+    starts = [0.0]
+    for cell_name, _ in order:
+        starts.append(round(starts[-1] + widths[cell_name], 3))
     for index, (cell_name, orientation) in enumerate(order):
-        x = index * width + (width if orientation == "MY" else 0.0)
+        x = starts[index] + (widths[cell_name] if orientation == "MY" else 0.0)
         trans = db.DTrans(db.DTrans.M90 if orientation == "MY" else db.DTrans.R0, db.DVector(x, 0.0))
         top.insert(db.DCellInstArray(sources[cell_name].cell_index(), trans))
     # flattening prunes the slice cells, so the array is one cell
@@ -85,7 +95,7 @@ def render_array(name, names, gds_folder, width, layers=None):
 
     ports = []
     for index, (cell_name, _) in enumerate(order):
-        low, high = index * width, (index + 1) * width
+        low, high = starts[index], starts[index + 1]
         for signal in CELLS[cell_name].signals:
             found = [pin for pin in pins.get(signal, []) if low <= pin[2].x <= high]
             if len(found) != 1:
@@ -98,13 +108,11 @@ def render_array(name, names, gds_folder, width, layers=None):
         if not found:
             raise ArrayError(f"no slice carries a pin {supply}")
         metal, box, _ = found[0]
-        track = db.DBox(0.0, box.bottom, len(order) * width, box.top)
+        track = db.DBox(0.0, box.bottom, starts[-1], box.top)
         _label(layout, top, layers, metal, track, supply)
     ports += SUPPLIES
 
-    boundary = layout.layer(*layers["prBoundary.boundary"])
-    top.shapes(boundary).clear()
-    top.shapes(boundary).insert(db.DBox(0.0, 0.0, len(order) * width, top.dbbox().top))
+    # the slices' own boundaries stay, so the track bench finds every slice edge
     return layout, top, order, ports
 
 

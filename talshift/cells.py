@@ -104,6 +104,7 @@ class Cell:
     kit: str = None
     kit_pins: dict = field(default_factory=dict)
     floorplan: Floorplan = None
+    frame: str = None
 
     @property
     def ports(self):
@@ -230,7 +231,9 @@ SHIFT = (Arc("A", "positive_unate"),)
 # signal pins in LEF order, then the supplies and POC that every slice carries; kit_pins maps each pin of
 # the datasheet's kit cell to the port that it takes
 CELLS = {
-    "pitch_filler": Cell("passive", {}, iovdd_pins=["POC"]),
+    "pitch_filler": Cell("passive", {}, iovdd_pins=["POC"], frame="plain"),
+    "tap_slice": Cell("passive", {}, iovdd_pins=["POC"], frame="taps"),
+    "spacer": Cell("passive", {}, iovdd_pins=["POC"], frame="site"),
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),

@@ -17,9 +17,10 @@ class RenderError(Exception):
 class Slice:
     """One slice as a klayout layout, drawn in um on the kit's named layers."""
 
-    def __init__(self, name, template, rules=None, layers=None):
+    def __init__(self, name, template, rules=None, layers=None, width=None):
         self.name = name
         self.template = template
+        self.width = template.width if width is None else width
         self.rules = rules or Rules()
         self.layers = layers or Layers()
         self.layout = db.Layout()
@@ -39,7 +40,7 @@ class Slice:
         self.top.shapes(self.layer(layer)).insert(db.DBox(x1, y1, x2, y2))
 
     def strip(self, layer, span, x1=0.0, x2=None):
-        self.box(layer, x1, span.low, self.template.width if x2 is None else x2, span.high)
+        self.box(layer, x1, span.low, self.width if x2 is None else x2, span.high)
 
     def pin(self, net, metal, x1, y1, x2, y2):
         self.box(f"{metal}.drawing", x1, y1, x2, y2)
@@ -90,7 +91,7 @@ class Slice:
         return width
 
     def boundary(self):
-        self.box("prBoundary.boundary", 0.0, 0.0, self.template.width, self.template.height)
+        self.box("prBoundary.boundary", 0.0, 0.0, self.width, self.template.height)
 
     def write(self, path):
         self.layout.write(str(path))
@@ -104,7 +105,7 @@ def draw_frame(cell, block=None):
     """
     t = cell.template
     s = t.spans
-    width = t.width
+    width = cell.width
     inset = t.tie_inset
     end = cell.rules["Cnt_c"]
     if block is None:
@@ -139,11 +140,19 @@ def draw_frame(cell, block=None):
     cell.strip("Metal1.drawing", s["vss_m1"])
     cell.strip("Metal1.drawing", s["vdd_m1"])
 
-    # via stacks at both slice ends
-    inset = cell.rules["Mn_b"] + 0.1
+    # via stacks at both slice ends; a slice too narrow for two takes one single via in its middle
+    r = cell.rules
+    inset = r["Mn_b"] + 0.1
+    pad = 2 * r["Vn_a"] + r["Vn_b"] + 2 * r["Vn_c1"]
     for via in ("via_iovdd", "via_vss", "via_vdd"):
-        pad = cell.via_stack(s[via], inset, 4)
-        cell.via_stack(s[via], round(width - inset - pad, 3), 4)
+        if width >= 2 * (inset + pad) + r["Mn_b"]:
+            cell.via_stack(s[via], inset, 4)
+            cell.via_stack(s[via], round(width - inset - pad, 3), 4)
+        else:
+            # the Metal2 and Metal3 pads of one via are widened to their least area
+            tall = s[via].high - s[via].low + 2 * r["Vn_c1"]
+            single = max(r["Vn_a"] + 2 * r["Vn_c1"], math.ceil(r["Mn_d"] / tall / (2 * GRID)) * 2 * GRID)
+            cell.via_stack(s[via], on_grid((width - single) / 2), 4, count=1, width=_um(single))
 
     # tracks and pins
     cell.pin("IOVDD", "Metal4", 0.0, s["iovdd_m4"].low, width, s["iovdd_m4"].high)
@@ -157,6 +166,46 @@ def render_filler(template, name="pitch_filler"):
     cell = Slice(name, template)
     draw_frame(cell)
     return cell
+
+
+# M1 bars join the substrate ties of the device bands to the ground rail, this far in from each slice edge and
+# in the middle
+TAP_BAR_INSET = 2.0
+TAP_BAR_WIDTH = 0.5
+
+
+def render_taps(template, name="tap_slice"):
+    """The frame with a substrate tie along the middle of each substrate band that holds devices elsewhere."""
+    cell = Slice(name, template)
+    draw_frame(cell)
+    s = template.spans
+    height = s["ptap_vss"].high - s["ptap_vss"].low
+    rail = s["vss_m1"]
+    for band in ("band_pad_n", "band_core_n"):
+        middle = s[band].center
+        low, high = _um(middle - height / 2), _um(middle + height / 2)
+        _tie_stripe(cell, "p", template.tie_inset, low, _um(cell.width - template.tie_inset), high)
+        for x in (TAP_BAR_INSET, on_grid((cell.width - TAP_BAR_WIDTH) / 2),
+                  _um(cell.width - TAP_BAR_INSET - TAP_BAR_WIDTH)):
+            bottom, top = (high, rail.high) if high < rail.low else (rail.low, low)
+            cell.box("Metal1.drawing", x, min(bottom, top), _um(x + TAP_BAR_WIDTH), max(bottom, top))
+    return cell
+
+
+def render_spacer(template, name="spacer"):
+    """The frame one io site wide, for the gaps of a ring that are not a pad pitch."""
+    cell = Slice(name, template, width=template.site_width)
+    draw_frame(cell)
+    return cell
+
+
+PASSIVE = {"plain": render_filler, "taps": render_taps, "site": render_spacer}
+
+
+def render_passive(template, name, frame):
+    if frame not in PASSIVE:
+        raise RenderError(f"{name}: no passive frame {frame!r}; the frames are {', '.join(PASSIVE)}")
+    return PASSIVE[frame](template, name)
 
 
 @dataclass

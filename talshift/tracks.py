@@ -38,14 +38,15 @@ def broken_tracks(gds, name, template, layers=None):
     if cell is None:
         raise TrackError(f"{gds} has no cell {name}")
 
-    # an array of slices is as wide as its boundary
+    # a slice is as wide as its boundary, and an array keeps the boundary of each slice
     boundary = layout.find_layer(*layers["prBoundary.boundary"])
-    width = template.width
-    if boundary is not None and not cell.shapes(boundary).is_empty():
-        width = cell.dbbox_per_layer(boundary).width()
+    if boundary is None or cell.shapes(boundary).is_empty():
+        raise TrackError(f"{gds}: {name} has no prBoundary")
+    width = cell.dbbox_per_layer(boundary).width()
+    edges = sorted({round(x * layout.dbu, 3) for shape in cell.shapes(boundary).each()
+                    for x in (shape.bbox().left, shape.bbox().right)})
 
     broken = []
-    edges = [index * template.width for index in range(int(round(width / template.width)) + 1)]
     for net, layer, span_name, reach in TRACKS:
         span = template.spans[span_name]
         if reach == "full":

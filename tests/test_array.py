@@ -6,7 +6,7 @@ from talshift.array import ArrayError, array_netlist, every_pair, render_array, 
 from talshift.layers import Layers
 from talshift.cells import CELLS
 from talshift.draw import draw
-from talshift.render import render_filler
+from talshift.render import render_filler, render_spacer
 from talshift.rules import Rules
 from talshift.stick import build
 from talshift.template import derive, read_io_lef
@@ -46,7 +46,7 @@ def folder(tmp_path_factory):
 
 def test_array_labels_and_netlist(folder):
     path, template = folder
-    layout, top, order, ports = render_array("abut_test", ["lsup_x1", "pitch_filler"], path, template.width)
+    layout, top, order, ports = render_array("abut_test", ["lsup_x1", "pitch_filler"], path)
     assert top.child_cells() == 0
     texts = []
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
@@ -64,4 +64,22 @@ def test_array_labels_and_netlist(folder):
 def test_array_needs_each_layout(folder, tmp_path):
     _, template = folder
     with pytest.raises(ArrayError, match="not found"):
-        render_array("abut_test", ["lsup_x1"], tmp_path, template.width)
+        render_array("abut_test", ["lsup_x1"], tmp_path)
+
+
+def test_slices_of_two_widths_abut(tmp_path):
+    template = derive(Rules(), read_io_lef())
+    render_filler(template).write(tmp_path / "pitch_filler.gds")
+    render_spacer(template).write(tmp_path / "spacer.gds")
+    layout, top, order, _ = render_array("abut_test", ["pitch_filler", "spacer"], tmp_path)
+    widths = {"pitch_filler": template.width, "spacer": template.site_width}
+    assert top.dbbox().width() == pytest.approx(sum(widths[name] for name, _ in order))
+
+
+def test_slice_without_a_boundary_refused(tmp_path):
+    template = derive(Rules(), read_io_lef())
+    cell = render_filler(template)
+    cell.top.shapes(cell.layer("prBoundary.boundary")).clear()
+    cell.write(tmp_path / "pitch_filler.gds")
+    with pytest.raises(ArrayError, match="has no prBoundary"):
+        render_array("abut_test", ["pitch_filler"], tmp_path)

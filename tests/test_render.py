@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from talshift.layers import LayerError, Layers, read_layers
-from talshift.render import RenderError, Slice, render_filler
+from talshift.render import RenderError, Slice, render_filler, render_passive
 from talshift.rules import Rules
 from talshift.template import derive, read_io_lef
 
@@ -106,3 +106,22 @@ def test_empty_box_refused(template):
     cell = Slice("empty", template)
     with pytest.raises(RenderError, match="empty box"):
         cell.box("Metal1.drawing", 1.0, 1.0, 1.0, 2.0)
+
+
+def test_tap_slice_ties_the_device_bands(template):
+    cell = render_passive(template, "tap_slice", "taps")
+    ties = db.Region(cell.top.shapes(cell.layer("Activ.drawing")))
+    for band in ("band_pad_n", "band_core_n"):
+        span = template.spans[band]
+        inside = ties & db.Region(db.DBox(0, span.low, template.width, span.high).to_itype(cell.layout.dbu))
+        assert inside.bbox().width() * cell.layout.dbu > 0.9 * template.width
+
+
+def test_spacer_is_one_site_wide(template):
+    cell = render_passive(template, "spacer", "site")
+    assert cell.top.dbbox().width() == pytest.approx(template.site_width)
+
+
+def test_unknown_passive_frame_refused(template):
+    with pytest.raises(RenderError, match="no passive frame"):
+        render_passive(template, "slice", "stripes")

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from talshift.layers import Layers
-from talshift.render import render_filler
+from talshift.render import render_filler, render_passive
 from talshift.rules import Rules
 from talshift.template import derive, read_io_lef
 from talshift.tracks import TrackError, broken_tracks, unported_tracks
@@ -119,3 +119,28 @@ def test_iovdd_strap_may_give_way_inside_the_slice(tmp_path, template):
 def test_iovdd_strap_must_reach_its_via_stack(tmp_path, template, x, count):
     gds = filler_with_cuts(tmp_path / "f.gds", template, [("Metal1.drawing", x, 0.5)])
     assert len(broken_tracks(gds, "pitch_filler", template)) == count
+
+
+@pytest.mark.parametrize("frame", ["taps", "site"])
+def test_intact_tap_slice_and_spacer(tmp_path, template, frame):
+    cell = render_passive(template, "slice", frame)
+    cell.write(tmp_path / "slice.gds")
+    assert broken_tracks(tmp_path / "slice.gds", "slice", template) == []
+
+
+def test_spacer_with_a_cut_strap(tmp_path, template):
+    cell = render_passive(template, "slice", "site")
+    index = cell.layer("Metal1.drawing")
+    kept = db.Region(cell.top.shapes(index)) - db.Region(db.DBox(0.4, 0, 0.45, template.height).to_itype(0.001))
+    cell.top.shapes(index).clear()
+    cell.top.shapes(index).insert(kept)
+    cell.write(tmp_path / "slice.gds")
+    assert broken_tracks(tmp_path / "slice.gds", "slice", template)
+
+
+def test_slice_without_a_boundary_fails(tmp_path, template):
+    cell = render_filler(template)
+    cell.top.shapes(cell.layer("prBoundary.boundary")).clear()
+    cell.write(tmp_path / "f.gds")
+    with pytest.raises(TrackError, match="has no prBoundary"):
+        broken_tracks(tmp_path / "f.gds", "pitch_filler", template)
