@@ -26,20 +26,23 @@ CHARACTERISED := $(DRAWN)
 EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
 MODELLED := $(DESCRIBED)
-LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) build/verilog/pitch_filler.v \
-	$(MODELLED:%=build/characterise/%.json)
+LIBERTY = $(CORNERS:%=build/lib/talshift_%.lib) $(MODELLED:%=build/verilog/%.v) $(PASSIVE:%=build/verilog/%.v) \
+	$(MODELLED:%=build/characterise/%.json) $(PASSIVE:%=build/characterise/%.json)
 
 DATASHEETED := $(DESCRIBED)
 COMPARED = $(DATASHEETED:%=build/compare/%.json)
-DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png)
+SUPPLIED = $(PASSIVE:%=build/passive/%.json)
+DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/doc/datasheets/%_delay.png) \
+	$(PASSIVE:%=build/doc/datasheets/%.rst)
 # a cell whose Y is its pad pin drives the bond pad, so it has a pad run
 padded = from talshift.cells import CELLS; print(*(cell for cell, record in CELLS.items() if record.pad_pin == "Y"))
 PADDED := $(or $(shell python3 -c '$(padded)'),$(error talshift.cells gives no cell whose pad pin is Y))
 PADS = $(PADDED:%=build/pad/%.json)
 
-# the comparison and pad results stay for the second-opinion tests, so they are targets of their own and not
-# intermediate
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(DATASHEETS)
+# the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
+# not intermediate
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
+	$(DATASHEETS)
 
 build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compare.py talshift/characterise.py \
 		talshift/cells.py
@@ -48,6 +51,15 @@ build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compar
 build/pad/%.json: build/extracted/%.spice benches/pad.py benches/pad_node.py talshift/characterise.py \
 		talshift/cells.py signoff/talshift.limits.toml
 	PYTHONPATH=.:benches $(PYTHON) benches/pad.py --cell $* --out $@
+
+build/passive/%.json: build/extracted/%.spice benches/filler.py talshift/characterise.py talshift/cells.py \
+		signoff/talshift.limits.toml
+	PYTHONPATH=. $(PYTHON) benches/filler.py --cell $* --out $@
+
+# a passive slice has no arc, so its datasheet reads its supply run and not the comparison
+$(PASSIVE:%=build/doc/datasheets/%.rst): build/doc/datasheets/%.rst: build/passive/%.json build/characterise/%.json \
+		build/lef/%.lef talshift/datasheet.py talshift/cells.py
+	$(PYTHON) -m talshift.datasheet --cell $*
 
 # the datasheet of a cell that drives the bond pad reads its pad run
 $(PADDED:%=build/doc/datasheets/%.rst): build/doc/datasheets/%.rst: build/pad/%.json
@@ -62,7 +74,8 @@ build/doc/datasheets/%_delay.png: build/characterise/%.json doc/datasheets/plot_
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract signoff/talshift.toml $*
 
-$(LIBERTY) &: $(EXTRACTED) talshift/characterise.py talshift/liberty.py talshift/verilog.py talshift/cells.py
+$(LIBERTY) &: $(EXTRACTED) $(PASSIVE:%=build/lef/%.lef) talshift/characterise.py talshift/liberty.py \
+		talshift/verilog.py talshift/cells.py
 	$(PYTHON) -m talshift characterise --out build
 
 build/gds/abut_central.gds build/cells/abut_central.spice &: $(DRAWN:%=build/gds/%.gds) talshift/array.py \

@@ -1,4 +1,3 @@
-import argparse
 import json
 import os
 import sys
@@ -9,9 +8,9 @@ from pathlib import Path
 from pad_node import PadNodeError, largest, measure
 
 from talshift.cells import CELLS, CellError
-from talshift.characterise import CharacteriseError, read_corners
+from talshift.characterise import CharacteriseError, corner_arguments, corner_header, read_corners
 from talshift.operating import OperatingError, bench_environment
-from talshift.spice import SpiceError, model_lines, run
+from talshift.spice import SpiceError, run
 
 BEYOND_PAD_PF = 10.0
 RAMP_NS = 0.02
@@ -56,6 +55,15 @@ def deck(cell, header, netlist, vdd, vddio, load_pf):
     ])
 
 
+def pad_node():
+    """The pad node's capacitance in pF, at its largest over the bias."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PadError("PDK_ROOT is not set")
+    with tempfile.TemporaryDirectory(prefix="pad_node_") as folder:
+        return largest(measure(root, folder))[1]
+
+
 def figures(values, vddio):
     """Larger delay and distortion in ns; an edge that has not settled fails."""
     if values["y_high"] < (1 - SETTLED) * vddio:
@@ -71,33 +79,19 @@ def figures(values, vddio):
 
 def library_corners(argv):
     """The sign-off deck at each library corner, written to one results file for the datasheet."""
-    parser = argparse.ArgumentParser(prog="pad.py")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", help="build/extracted/CELL.spice unless given")
-    parser.add_argument("--limits", default="signoff/talshift.limits.toml", help="the library corners")
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-    cell, out = args.cell, Path(args.out)
-    netlist = Path(args.netlist or f"build/extracted/{cell}.spice")
-    # a failed run leaves no results behind
-    out.unlink(missing_ok=True)
+    cell, netlist, limits, out = corner_arguments("pad.py", argv)
 
     try:
         if cell not in CELLS:
             raise PadError(f"{cell} is not a cell of the library")
         if not netlist.is_file():
             raise PadError(f"{netlist} does not exist")
-        corners = read_corners(args.limits)
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise PadError("PDK_ROOT is not set")
-        with tempfile.TemporaryDirectory(prefix="pad_node_") as folder:
-            pad_pf = largest(measure(root, folder))[1]
+        corners = read_corners(limits)
+        pad_pf = pad_node()
         load_pf = pad_pf + BEYOND_PAD_PF
         results = {}
         for corner in corners:
-            header = "\n".join([f"* {corner.name}", *model_lines(
-                f"mos_{corner.process}", temp=corner.temp, vdd=corner.vdd, vddio=corner.vddio, error=PadError)])
+            header = corner_header(corner, PadError)
             text = deck(cell, header, netlist, corner.vdd, corner.vddio, load_pf)
             result = run(text, ["tplh", "tphl", "y_high", "y_low"], f"pad deck of {cell} at {corner.name}", PadError,
                          out.parent / cell / corner.name)
@@ -128,11 +122,7 @@ def main(argv):
         if cell not in CELLS:
             raise PadError(f"{cell} is not a cell of the library")
         bench = bench_environment()
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise PadError("PDK_ROOT is not set")
-        with tempfile.TemporaryDirectory(prefix="pad_node_") as folder:
-            pad_pf = largest(measure(root, folder))[1]
+        pad_pf = pad_node()
         load_pf = pad_pf + BEYOND_PAD_PF
         text = deck(cell, Path(bench.header).read_text(), bench.netlist, bench.vdd, bench.vddio, load_pf)
         result = run(text, ["tplh", "tphl", "y_high", "y_low"], error=PadError, folder=Path(bench.folder) / "pad")

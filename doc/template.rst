@@ -190,6 +190,42 @@ filler_poc_current
 filler_broken_tracks       no track or strap short of the slice width
 =========================  ===========================================================
 
+tap_slice
+---------
+
+The tap slice is the frame with a substrate tie along the middle of each
+substrate band that holds devices in other slices (the pad-side N band and the
+core-side N band). Each tie runs the slice width less the tie inset at both
+ends, under a Metal1 strip, with contacts at twice their least pitch, and
+three Metal1 bars, 2.0 um in from each edge and in the middle, join it to the
+ground rail. The NWell bands already carry their ntap1 ties in the frame, so
+every band of the slice is tied along its full width. The latch-up rules of
+the SG13G2 Layout Rules (section 7.2, LU.a and LU.b) bound the distance from a
+device's diffusion to a tie at 20 um, and ask nothing of a band without
+devices. A tap slice placed between two slices of devices therefore ties their
+bands across the abutment from both sides.
+
+spacer
+------
+
+The spacer is the frame one io site wide (the width of ``sg13g2_ioSite``,
+read from the kit's sg13g2_io LEF at build time, 1.0 um). It fills the gaps
+of a ring that are not a pad pitch. Its wells, pSD strips, ties, Metal1
+straps, Metal4 supply tracks and POC track run its full width, so it joins
+the slices on both sides. Two via stacks of the pad pitch do not fit, so each
+supply has one via in the middle of the slice, and its Metal2 and Metal3 pads
+are widened to 0.5 um to meet their least area (M2.d and M3.d).
+
+Both slices have no devices. Their schematics have the ports IOVDD, VDD, VSS
+and POC, so LVS compares wiring and pins. The benches ``supply_tap_slice``
+and ``supply_spacer`` (``benches/filler.py``) and ``tracks_tap_slice`` and
+``tracks_spacer`` (``benches/tracks.py``) stand in for logic and arcs, with
+the rows ``tap_slice_iovdd_current`` to ``spacer_broken_tracks`` of
+``signoff/talshift.toml`` bound as the filler's, and the locked rows
+``tap_slice_height`` and ``spacer_height``. The abutment array holds both in
+R0 and MY beside every other drawn cell, and it keeps each slice's boundary,
+so its track bench finds the slice edges of slices of both widths.
+
 Derivation
 ----------
 

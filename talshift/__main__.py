@@ -7,7 +7,8 @@ from pathlib import Path
 from .abstract import write_lef
 from .array import array_netlist, render_array, slots
 from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, CharacteriseError, characterise,
-                           check_core_minutes, loads, gate_table, read_corners, shifter_table)
+                           check_core_minutes, loads, gate_table, passive_table, read_corners, shifter_table)
+from .datasheet import DatasheetError, lef_size
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
 from .verilog import gate_model, passive_model, shifter_model
 from .cells import CELLS, family
@@ -66,6 +67,7 @@ def array(name, out):
 
 SHIFTERS = family("shifter")
 GATES = family("gate")
+PASSIVE = family("passive")
 
 
 def characterise_library(out):
@@ -76,6 +78,11 @@ def characterise_library(out):
     for cell, path in netlists.items():
         if not path.is_file():
             raise SystemExit(f"{path} is missing: signoff extract writes it")
+    # a passive slice need not be a pad pitch wide
+    try:
+        widths = {cell: lef_size(out / "lef" / f"{cell}.lef", cell)[0] for cell in PASSIVE}
+    except DatasheetError as error:
+        raise SystemExit(str(error)) from None
     jobs, seconds = characterise(measured, corners, netlists)
     minutes = {cell: sum(job.seconds for job in jobs if job.cell == cell) / 60 for cell in measured}
     for cell, value in minutes.items():
@@ -85,22 +92,20 @@ def characterise_library(out):
 
     template = derive(Rules(), read_io_lef())
     area = template.width * template.height
+    widths.update({cell: template.width for cell in SHIFTERS + GATES})
     order = slots(ARRAYS["abut_central"])
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "characterise").mkdir(parents=True, exist_ok=True)
-    records = {cell: {} for cell in SHIFTERS + GATES}
+    records = {cell: {} for cell in SHIFTERS + GATES + PASSIVE}
     for corner in corners:
         at = [job for job in jobs if job.corner == corner.name]
         tables = {cell: shifter_table([job for job in at if job.cell == cell], corner, cell) for cell in SHIFTERS}
         gates = {cell: gate_table([job for job in at if job.cell == cell], corner, cell) for cell in GATES}
-        filler_poc = abs(next(job for job in at if job.cell == "pitch_filler").result["q_poc"]) / corner.vddio
-        measured_tables = {**tables, **gates}
-        array_poc = sum(measured_tables[name]["capacitance"]["POC"] if name in measured_tables else filler_poc
-                        for name, _ in order)
+        passive = {cell: passive_table([job for job in at if job.cell == cell], corner, cell) for cell in PASSIVE}
+        measured_tables = {**tables, **gates, **passive}
+        array_poc = sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order)
         signals = {}
         for index, (name, _) in enumerate(order):
-            if name not in measured_tables:
-                continue
             for signal in CELLS[name].signals:
                 power = "IOVDD" if signal in CELLS[name].iovdd_pins else "VDD"
                 if CELLS[name].signals[signal] == "OUTPUT":
@@ -109,8 +114,10 @@ def characterise_library(out):
                     signals[f"{signal}_{index}"] = ("input", measured_tables[name]["capacitance"][signal], power)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
-        cells += [passive_cell("pitch_filler", area, filler_poc),
-                  passive_cell("abut_central", area * len(order), array_poc, signals)]
+        cells += [passive_cell(cell, widths[cell] * template.height, passive[cell]["capacitance"]["POC"])
+                  for cell in PASSIVE]
+        array_area = sum(widths[name] for name, _ in order) * template.height
+        cells += [passive_cell("abut_central", array_area, array_poc, signals)]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))
@@ -123,7 +130,10 @@ def characterise_library(out):
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
         model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
         (out / "verilog" / f"{cell}.v").write_text(model)
-    (out / "verilog" / "pitch_filler.v").write_text(passive_model("pitch_filler", typical))
+    for cell in PASSIVE:
+        summary = {"core_minutes": minutes, "corners": records[cell]}
+        (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
+        (out / "verilog" / f"{cell}.v").write_text(passive_model(cell, typical))
     try:
         check_core_minutes(total)
     except CharacteriseError as error:

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import time
@@ -46,6 +47,28 @@ class Corner:
     vdd: float
     temp: float
     vddio: float
+
+
+def corner_arguments(prog, argv):
+    """Cell, netlist, corners file and results file of a bench's run at the library corners.
+
+    A results file of an earlier run is removed first, so a failed run leaves none behind.
+    """
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="build/extracted/CELL.spice unless given")
+    parser.add_argument("--limits", default="signoff/talshift.limits.toml", help="the library corners")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    return args.cell, Path(args.netlist or f"build/extracted/{args.cell}.spice"), args.limits, out
+
+
+def corner_header(corner, error):
+    """The model lines of one library corner, as sign-off's header of a command bench gives them."""
+    return "\n".join([f"* {corner.name}", *model_lines(f"mos_{corner.process}", temp=corner.temp, vdd=corner.vdd,
+                                                       vddio=corner.vddio, error=error)])
 
 
 def read_corners(path="signoff/talshift.limits.toml"):
@@ -175,12 +198,10 @@ def run_job(job):
 def jobs_for(cell, corners, netlist):
     if CELLS[cell].family == "gate":
         return gate_jobs(cell, corners, netlist)
+    if CELLS[cell].family == "passive":
+        return [Job(cell, corner.name, "poc", 0.0, *poc_deck(cell, corner, netlist)) for corner in corners]
     jobs = []
     for corner in corners:
-        if "A" not in CELLS[cell].signals:
-            deck, expected = poc_deck(cell, corner, netlist)
-            jobs.append(Job(cell, corner.name, "poc", 0.0, deck, expected))
-            continue
         for slew in SLEWS_NS:
             deck, expected = arc_deck(cell, corner, netlist, slew)
             jobs.append(Job(cell, corner.name, "arc", slew, deck, expected))
@@ -210,6 +231,14 @@ def poc_deck(cell, corner, netlist):
              "viovdd iovdd 0 {vddio}", "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1",
              "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
     return "\n".join(lines), ["q_poc"]
+
+
+def passive_table(jobs, corner, cell):
+    """The POC capacitance of a passive cell at one corner, in F."""
+    found = [job for job in jobs if job.kind == "poc"]
+    if len(found) != 1:
+        raise CharacteriseError(f"{cell} at {corner.name}: {len(found)} POC decks, not one")
+    return {"capacitance": {"POC": abs(found[0].result["q_poc"]) / corner.vddio}}
 
 
 def shifter_table(jobs, corner, cell="lsup_x1"):

@@ -66,12 +66,14 @@ class DatasheetError(Exception):
 
 def kind(cell):
     """The kind of datasheet that the record of a cell asks for: up (A at VDD to Y on the pad), down (A from the
-    pad to Y at VDD) or isolation."""
+    pad to Y at VDD), isolation or passive."""
     if cell not in CELLS:
         raise DatasheetError(f"talshift.cells has no record of {cell}")
     record = CELLS[cell]
     if record.family == "gate":
         return "isolation"
+    if record.family == "passive":
+        return "passive"
     if record.family == "shifter" and record.pad_pin in ("Y", "A"):
         return "up" if record.pad_pin == "Y" else "down"
     raise DatasheetError(f"{cell} is a {record.family} cell with the pad pin {record.pad_pin}, a kind that no "
@@ -380,6 +382,7 @@ PORT_USES = {
     "up": {"A": "data from the core, pin at the core edge", "Y": "to the pad, pin at the pad edge"},
     "down": {"A": "from the pad, pin at the pad edge", "Y": "to the core, pin at the core edge", **PASSED_ON},
     "isolation": ISOLATION_USES,
+    "passive": {},
 }
 
 
@@ -1231,12 +1234,139 @@ def render_gate(cell, characterised, compared, areas, limits, sources):
     return "\n".join(parts)
 
 
+# passive slices
+
+SLICES = {
+    "pitch_filler": "It is the frame alone and fills a pad pitch where no other slice stands.",
+    "tap_slice": "It is the frame with a substrate tie along the middle of the two bands that hold the NMOS devices "
+                 "of other slices, joined to the VSS rail by Metal1 bars at both ends and in the middle. Placed "
+                 "between two slices with devices, it ties their bands across the abutment.",
+    "spacer": "It is the frame one io site wide and fills the gaps of a ring that are not a pad pitch. Two via "
+              "stacks do not fit in that width, and each supply has one via in the middle of the slice instead.",
+}
+CURRENTS = [("iovdd", "IOVDD current"), ("vdd", "VDD current"), ("poc", "POC current")]
+
+
+def slice_text(cell):
+    if cell not in SLICES:
+        raise DatasheetError(f"talshift.datasheet does not describe the slice {cell}")
+    return SLICES[cell]
+
+
+def corners_of(data, where):
+    found = field(data, "corners", where)
+    if not isinstance(found, dict) or not found:
+        raise DatasheetError(f"{where} has no corner")
+    return found
+
+
+def passive_currents(path, cell):
+    """The supply currents of a passive slice at each corner from the make run of its bench, in A."""
+    data = read_json(path)
+    where = str(path)
+    if field(data, "cell", where) != cell:
+        raise DatasheetError(f"{where} is the supply run of {data['cell']}, not of {cell}")
+    netlist = field(data, "netlist", where)
+    if not isinstance(netlist, str) or not netlist:
+        raise DatasheetError(f"{where}: netlist is not a file name: {netlist!r}")
+    corners = {}
+    for name, values in corners_of(data, where).items():
+        at = f"{where}: {name}"
+        corners[name] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
+        corners[name]["process"] = str(field(values, "process", at))
+        for supply, _ in CURRENTS:
+            key = f"{supply}_current_na"
+            current = number(field(values, key, at), f"{at}: {key}")
+            if current < 0:
+                raise DatasheetError(f"{at}: {key} is {current:g}, not a magnitude")
+            corners[name][f"{supply}_current"] = current * 1e-9
+    return corners, f"benches/filler.py --cell {cell} in make, on {netlist}"
+
+
+def passive_poc(path, cell, currents):
+    """The POC pin capacitance of a passive slice at each corner of its supply run, in F."""
+    data = read_json(path)
+    where = str(path)
+    found = corners_of(data, where)
+    if sorted(found) != sorted(currents):
+        raise DatasheetError(f"{where} has the corners {', '.join(found)}, the supply run {', '.join(currents)}")
+    capacitance = {}
+    for name, values in currents.items():
+        at = f"{where}: {name}"
+        for key in ("vdd", "vddio", "temp"):
+            if not math.isclose(number(field(found[name], key, at), f"{at}: {key}"), values[key], abs_tol=1e-9):
+                raise DatasheetError(f"the supply and characterisation runs disagree on the conditions of {name}")
+        value = number(field(field(found[name], "capacitance", at), "POC", f"{at}: capacitance"),
+                       f"{at}: capacitance POC")
+        if value <= 0:
+            raise DatasheetError(f"{at}: the POC capacitance is {value:g}")
+        capacitance[name] = value
+    return capacitance, f"talshift.characterise in make, on build/extracted/{cell}.spice"
+
+
+def render_passive(cell, currents, poc, size, sources):
+    ours, supply_run = currents
+    capacitance, characterised_run = poc
+    corners = list(ours)
+    names = short_names(corners)
+    width, height = size
+    columns = ["figure"] + [names[corner] for corner in corners] + ["unit"]
+    rows = [[label] + [show(ours[corner][f"{supply}_current"], "pA") for corner in corners] + ["pA"]
+            for supply, label in CURRENTS]
+    note = "Every figure is from the supply run."
+    if all(ours[corner][f"{supply}_current"] == 0 for corner in corners for supply, _ in CURRENTS):
+        note += (" The currents are zero at all corners, which means that the extracted netlist holds no DC path "
+                 "between the tracks.")
+    if CELLS[cell].signals:
+        raise DatasheetError(f"{cell} is a passive cell with the signal pins {', '.join(CELLS[cell].signals)}")
+
+    parts = [
+        generated(sources),
+        "",
+        heading(f"{cell} datasheet", "="),
+        f"{cell} is a slice of the pad ring with no devices and no signal pins. {slice_text(cell)} It carries the "
+        "IOVDD, VDD and VSS tracks and the POC track across its whole width, and the slices on either side join "
+        f"through them. The slice is described in the Slice template reference, section {cell}.",
+        "",
+        heading("Ports", "-"),
+        port_table(cell, ours[typical_corner(corners)]),
+        heading("Conditions", "-"),
+        conditions_table(ours, ours),
+        "Each supply current is a DC operating point with IOVDD and VDD at the values above, taken once with POC at "
+        "IOVDD and once at 0 V, and the larger magnitude of the two is given. The POC pin capacitance is the charge "
+        "that POC draws over a swing from 0 V to IOVDD, divided by IOVDD.",
+        "",
+        heading("Runs", "-"),
+        "The figures come from the runs below, and the note under each table names the run of its figures.",
+        "",
+        rst_table(["run", "source"], [["supply", supply_run], ["characterisation", characterised_run],
+                                      ["layout", f"the layout abstract {sources[2]}, from talshift build"]]),
+        heading("Supply currents", "-"),
+        rst_table(columns, rows),
+        note,
+        "",
+        heading("POC pin", "-"),
+        rst_table(columns, [["POC capacitance"] + [f"{capacitance[corner] * 1e15:.2f}" for corner in corners]
+                            + ["fF"]]),
+        "Every figure is from the characterisation run, which also writes it into the Liberty library of each "
+        "corner as the capacitance of POC.",
+        "",
+        heading("Size", "-"),
+        rst_table(["cell", "width (um)", "height (um)", "area (um2)"],
+                  [[cell, f"{width:g}", f"{height:g}", f"{width * height:g}"]]),
+        "The size is from the layout run.",
+        "",
+    ]
+    return "\n".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m talshift.datasheet")
-    parser.add_argument("--cell", choices=sorted(family("shifter", "gate")), default=CELL)
+    parser.add_argument("--cell", choices=sorted(family("shifter", "gate", "passive")), default=CELL)
     parser.add_argument("--characterised", help="build/characterise/CELL.json unless given")
     parser.add_argument("--compared", help="build/compare/CELL.json unless given")
     parser.add_argument("--pad", help="build/pad/CELL.json unless given, for a cell that drives the pad")
+    parser.add_argument("--supply", help="build/passive/CELL.json unless given, for a passive cell")
     parser.add_argument("--kit-liberty", help="folder of the kit's sg13g2_io Liberty files for a cell that drives "
                         "the pad, or the kit's typical sg13g2_stdcell Liberty file for an isolation cell")
     parser.add_argument("--lef", help="build/lef/CELL.lef unless given, for a cell whose datasheet gives its area")
@@ -1256,7 +1386,12 @@ def main(argv=None):
 
     try:
         sheet = kind(cell)
-        if sheet == "isolation":
+        if sheet == "passive":
+            sources = [args.supply or f"build/passive/{cell}.json", sources[0], args.lef or f"build/lef/{cell}.lef"]
+            currents = passive_currents(sources[0], cell)
+            text = render_passive(cell, currents, passive_poc(sources[1], cell, currents[0]),
+                                  lef_size(sources[2], cell), sources)
+        elif sheet == "isolation":
             liberty, shown = kit_path(STDCELL_LIBERTY)
             lef = args.lef or f"build/lef/{cell}.lef"
             sources += [lef, shown, args.limits]

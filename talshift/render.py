@@ -185,6 +185,9 @@ def render_taps(template, name="tap_slice"):
         middle = s[band].center
         low, high = _um(middle - height / 2), _um(middle + height / 2)
         _tie_stripe(cell, "p", template.tie_inset, low, _um(cell.width - template.tie_inset), high)
+        # the tie's pSD runs to both slice edges, so two tap slices side by side share one strip
+        grow = s["ptap_vss"].low - s["psd_rail"].low
+        cell.strip("pSD.drawing", Span_(_um(low - grow), _um(high + grow)))
         for x in (TAP_BAR_INSET, on_grid((cell.width - TAP_BAR_WIDTH) / 2),
                   _um(cell.width - TAP_BAR_INSET - TAP_BAR_WIDTH)):
             bottom, top = (high, rail.high) if high < rail.low else (rail.low, low)

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from talshift.array import slots
+from talshift.cells import CELLS, Cell, family
 from talshift.characterise import (LOADS_PF, SLEWS_NS, CharacteriseError, Corner, Job, arc_deck, characterise,
-                                   read_corners, run_job, shifter_table)
+                                   jobs_for, passive_table, read_corners, run_job, shifter_table)
 from talshift.liberty import library_text, passive_cell, shifter_cell
 from talshift.printed import printed_values
 
@@ -133,3 +135,96 @@ def test_small_grid_on_a_dask_cluster(monkeypatch):
     arc = next(job for job in jobs if job.kind == "arc")
     assert 1e-10 < arc.result["delay_rise_0"] < 2e-9
     assert arc.result["delay_fall_0"] > arc.result["delay_rise_0"]
+
+
+# passive cells
+
+SLOW = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
+
+
+@pytest.mark.parametrize("cell", family("passive"))
+def test_passive_cells_take_the_poc_deck_alone(cell):
+    jobs = jobs_for(cell, [TYPICAL, SLOW], ROOT / f"build/extracted/{cell}.spice")
+    assert [(job.kind, job.corner) for job in jobs] == [("poc", TYPICAL.name), ("poc", SLOW.name)]
+    assert f"xdut iovdd vdd 0 poc {cell}" in jobs[0].deck.splitlines()
+    assert jobs[0].expected == ["q_poc"] and "set num_threads=1" in jobs[0].deck
+
+
+def test_passive_deck_by_the_family_not_the_name(monkeypatch):
+    monkeypatch.setitem(CELLS, "poc_spare", Cell("passive", {}, iovdd_pins=["POC"]))
+    assert [job.kind for job in jobs_for("poc_spare", [TYPICAL], "poc_spare.spice")] == ["poc"]
+
+
+def test_poc_capacitance_over_the_swing():
+    job = Job("pitch_filler", SLOW.name, "poc", 0.0, "", ["q_poc"])
+    job.result = {"q_poc": -3.3e-14}
+    assert passive_table([job], SLOW, "pitch_filler") == {"capacitance": {"POC": pytest.approx(1.1e-14)}}
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_poc_deck_missing_or_repeated_fails(count):
+    job = Job("pitch_filler", SLOW.name, "poc", 0.0, "", ["q_poc"])
+    job.result = {"q_poc": -3.3e-14}
+    with pytest.raises(CharacteriseError, match=f"pitch_filler at {SLOW.name}: {count} POC decks"):
+        passive_table([job] * count, SLOW, "pitch_filler")
+
+
+def passive_library(tmp_path, monkeypatch, widths):
+    """characterise_library with every cell but the passive ones left out and made-up POC charges."""
+    import talshift.__main__ as program
+    passive = family("passive")
+    for cell in [cell for cell, record in CELLS.items() if record.family != "passive"]:
+        monkeypatch.delitem(CELLS, cell)
+    monkeypatch.setattr(program, "SHIFTERS", [])
+    monkeypatch.setattr(program, "GATES", [])
+    monkeypatch.setitem(program.ARRAYS, "abut_central", passive)
+
+    def charges(cells, corners, netlists):
+        jobs = []
+        for index, cell in enumerate(cells):
+            for corner in corners:
+                job = Job(cell, corner.name, "poc", 0.0, "", ["q_poc"], seconds=0.1)
+                job.result = {"q_poc": -(index + 1) * 1e-14 * corner.vddio}
+                jobs.append(job)
+        return jobs, 1.0
+
+    monkeypatch.setattr(program, "characterise", charges)
+    for folder in ("extracted", "lef"):
+        (tmp_path / folder).mkdir()
+    for cell in passive:
+        (tmp_path / "extracted" / f"{cell}.spice").write_text(f".subckt {cell} IOVDD VDD VSS POC\n.ends\n")
+    for cell, width in widths.items():
+        (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE {width} BY 11.850 ;\nEND {cell}\n")
+    monkeypatch.chdir(ROOT)
+    program.characterise_library(tmp_path)
+    return passive
+
+
+def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch):
+    from liberty.parser import parse_liberty
+    widths = {cell: 80.0 if index else 1.0 for index, cell in enumerate(family("passive"))}
+    passive = passive_library(tmp_path, monkeypatch, widths)
+    library = parse_liberty((tmp_path / "lib/talshift_slow_1p08V_3p0V_125C.lib").read_text())
+    for index, cell in enumerate(passive):
+        group = library.get_group("cell", cell)
+        assert float(group["area"]) == pytest.approx(widths[cell] * 11.85, abs=1e-4)
+        assert float(group.get_group("pin", "POC")["capacitance"]) == pytest.approx((index + 1) * 0.01)
+        assert f"module {cell} (POC);" in (tmp_path / f"verilog/{cell}.v").read_text()
+    array = library.get_group("cell", "abut_central")
+    slices = sum(widths[cell] for cell, _ in slots(passive))
+    assert float(array["area"]) == pytest.approx(slices * 11.85, abs=1e-3)
+
+
+def test_passive_cell_without_its_layout_abstract_fails(tmp_path, monkeypatch):
+    cell = family("passive")[-1]
+    with pytest.raises(SystemExit, match=f"{cell}.lef is missing"):
+        passive_library(tmp_path, monkeypatch, {name: 80.0 for name in family("passive") if name != cell})
+
+
+@pytest.mark.parametrize("cell", family("passive"))
+def test_committed_views_of_every_passive_cell(cell):
+    from liberty.parser import parse_liberty
+    for name in ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C", "fast_1p32V_3p6V_m40C"):
+        library = parse_liberty((ROOT / f"lib/talshift_{name}.lib").read_text())
+        assert float(library.get_group("cell", cell).get_group("pin", "POC")["capacitance"]) > 0
+    assert f"module {cell} (POC);" in (ROOT / f"verilog/{cell}.v").read_text()

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from benches.compare import MEASURED, MEASURED_DOWN, BenchError, deck, figures as bench_figures, largest, run
-from talshift.cells import CELLS, Cell
+from talshift.cells import CELLS, Cell, family
 from talshift.datasheet import (CELL, DOWN, DOWN_KIT, EXTRACTED, KIT, PAD, ROWS, SCHEMATIC, DatasheetError,
                                 characterised_figures, compared_figures, down_figures, figure_table, figures,
                                 grid_index, kind, kit_pad_delays, limit, load_point, main, pad_figures, port_table,
@@ -594,8 +594,7 @@ def driver_inputs(tmp_path, pad=None, text=DRIVER_LIMITS):
 def test_kinds_from_the_record():
     assert kind(CELL) == kind(DRIVER) == "up"
     assert kind(DOWN) == "down" and kind("iso_lo_x1") == "isolation"
-    with pytest.raises(DatasheetError, match="pitch_filler is a passive cell with the pad pin None"):
-        kind("pitch_filler")
+    assert [kind(cell) for cell in family("passive")] == ["passive"] * len(family("passive"))
 
 
 def test_unknown_kind_of_cell_fails(monkeypatch):

@@ -1,4 +1,6 @@
+import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,9 +8,12 @@ from pathlib import Path
 import pytest
 
 from benches.filler import NAMES, BenchError, worst
+from talshift.cells import family
+from talshift.characterise import Corner, header
 from talshift.printed import printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 
 GOOD = """
 Circuit: * pitch_filler supply and poc leakage
@@ -34,7 +39,7 @@ HEADER = """.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib m
 """
 
 
-def run_bench(tmp_path, netlist, header_text=HEADER):
+def run_bench(tmp_path, netlist, header_text=HEADER, cell=None):
     header = tmp_path / "header.spice"
     if header_text:
         header.write_text(header_text)
@@ -52,7 +57,8 @@ def run_bench(tmp_path, netlist, header_text=HEADER):
         "PYTHONPATH": str(ROOT),
     }
     environment.pop("SPICE_USERINIT_DIR", None)
-    return subprocess.run([sys.executable, "benches/filler.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "benches/filler.py"] + ([cell] if cell else []), cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 def parse(text):
@@ -141,3 +147,115 @@ def test_missing_header(tmp_path):
     assert done.returncode != 0
     assert "header.spice not found" in done.stderr
     assert done.stdout == ""
+
+
+# other passive cells
+
+def test_tap_slice_by_name(tmp_path):
+    netlist = tmp_path / "tap_slice.spice"
+    netlist.write_text((CASES / "filler_leak.spice").read_text().replace("pitch_filler", "tap_slice"))
+    done = run_bench(tmp_path, netlist, cell="tap_slice")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["iovdd_current_na"] == pytest.approx(1.0, rel=0.01)
+    assert "xfiller iovdd vdd 0 poc tap_slice" in (tmp_path / "run/filler.sp").read_text().splitlines()
+
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x9"])
+def test_cell_that_is_not_passive_refused(tmp_path, cell):
+    done = run_bench(tmp_path, CASES / "filler_leak.spice", cell=cell)
+    assert done.returncode != 0
+    assert f"{cell} is not a passive cell of the library" in done.stderr
+    assert done.stdout == ""
+
+
+# the make mode
+
+LIMITS = """
+[[corner]]
+name = "typ_1p2V_3p3V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vddio = 3.3}
+
+[[corner]]
+name = "slow_1p08V_3p0V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+params = {vddio = 3.0}
+"""
+
+
+def make_mode(tmp_path, *arguments, limits=LIMITS):
+    (tmp_path / "limits.toml").write_text(limits)
+    environment = os.environ | {"PYTHONPATH": str(ROOT)}
+    environment.pop("SPICE_USERINIT_DIR", None)
+    return subprocess.run([sys.executable, "benches/filler.py", "--cell", "pitch_filler", "--limits",
+                           str(tmp_path / "limits.toml"), "--out", str(tmp_path / "out/pitch_filler.json"),
+                           *arguments], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_make_mode_at_each_corner(tmp_path):
+    done = make_mode(tmp_path, "--netlist", str(CASES / "filler_leak.spice"))
+    assert done.returncode == 0, done.stderr
+    record = json.loads((tmp_path / "out/pitch_filler.json").read_text())
+    assert record["cell"] == "pitch_filler" and record["netlist"] == str(CASES / "filler_leak.spice")
+    assert list(record["corners"]) == ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"]
+    slow = record["corners"]["slow_1p08V_3p0V_125C"]
+    assert (slow["process"], slow["vdd"], slow["vddio"], slow["temp"]) == ("ss", 1.08, 3.0, 125.0)
+
+    # hand values of the resistors at the slow corner's supplies
+    assert slow["iovdd_current_na"] == pytest.approx(3.0 / 3.3, rel=0.01)
+    assert slow["vdd_current_na"] == pytest.approx(1.08 / 0.6 + 1.08 / 0.7, rel=0.01)
+    assert slow["poc_current_na"] == pytest.approx((3.0 - 1.08) / 0.7, rel=0.01)
+    assert "mos_ss" in (tmp_path / "out/pitch_filler/slow_1p08V_3p0V_125C/header.spice").read_text()
+
+
+@pytest.mark.parametrize("text, problem", [
+    (None, "not found"),
+    ("", "has no .subckt pitch_filler line"),
+    ((CASES / "filler_nosubckt.spice").read_text(), "has no .subckt pitch_filler line"),
+    ((CASES / "filler_reordered.spice").read_text(), "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS POC"),
+    (".subckt pitch_filler IOVDD VDD VSS POC\nx1 IOVDD VSS no_such_cell\n.ends\n", "ngspice failed"),
+])
+def test_make_mode_with_a_missing_or_garbled_netlist_fails(tmp_path, text, problem):
+    netlist = tmp_path / "pitch_filler.spice"
+    if text is not None:
+        netlist.write_text(text)
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out/pitch_filler.json").write_text("{}")
+    done = make_mode(tmp_path, "--netlist", str(netlist))
+    assert done.returncode != 0
+    assert "filler bench of pitch_filler" in done.stderr and problem in done.stderr
+    assert not (tmp_path / "out/pitch_filler.json").exists()
+
+
+@pytest.mark.parametrize("arguments, limits, problem", [
+    (["--cell", "lsup_x1"], LIMITS, "lsup_x1 is not a passive cell of the library"),
+    ([], "", "has no corner"),
+    ([], LIMITS.replace("params = {vddio = 3.0}", ""), "corner slow_1p08V_3p0V_125C is incomplete"),
+    ([], "[[corner]\n", "Expected"),
+])
+def test_make_mode_with_another_cell_or_garbled_corners_fails(tmp_path, arguments, limits, problem):
+    done = make_mode(tmp_path, "--netlist", str(CASES / "filler_leak.spice"), *arguments, limits=limits)
+    assert done.returncode != 0 and problem in done.stderr
+    assert not (tmp_path / "out/pitch_filler.json").exists()
+
+
+@pytest.mark.parametrize("cell", family("passive"))
+def test_make_mode_against_the_signoff_mode(tmp_path, cell):
+    # make writes one file for the datasheet; sign-off runs the same deck at each corner on its own
+    path = ROOT / f"build/passive/{cell}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: benches/filler.py --cell {cell} writes it in make")
+    record = json.loads(path.read_text())
+    corner = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
+    found = record["corners"][corner.name]
+    assert (found["vdd"], found["vddio"], found["temp"]) == (corner.vdd, corner.vddio, corner.temp)
+    done = run_bench(tmp_path, ROOT / record["netlist"], header(corner), cell)
+    assert done.returncode == 0, done.stderr[-500:]
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert sorted(printed) == ["iovdd_current_na", "poc_current_na", "vdd_current_na"]
+    for name, value in printed.items():
+        assert value == pytest.approx(found[name], rel=1e-5, abs=1e-9)

@@ -177,11 +177,10 @@ VDD        Metal1 from the inverter source to the VDD strap
 
 The kit's DRC does not check the rings of the Layout Rules, section 7.2.1, so
 the project's ring check (Slice template reference, section Ring check) runs
-as the bench ``rings_lsup_x1``. The abutment array ``abut_central`` holds the
-five central cells (lsup_x1, lsdn_x1, iso_lo_x1, iso_hi_x1 and pitch_filler)
-in R0 and MY, 101 slices with every ordered pair of the ten variants side by
-side once, so its DRC and LVS prove that the slices abut, and its track bench
-finds every track and strap joined.
+as the bench ``rings_lsup_x1``. The abutment array ``abut_central`` holds
+every drawn cell of the library in R0 and MY, with every ordered pair of
+cell and orientation side by side once, so its DRC and LVS prove that the
+slices abut, and its track bench finds every track and strap joined.
 
 Sign-off
 --------
