@@ -278,6 +278,13 @@ class Region:
             return span.low, _um(span.low + height)
         return _um(span.high - height), span.high
 
+    def shared_span(self, index):
+        """The span that the fingers on both sides of a diffusion column share."""
+        entries = self.positions
+        spans = [self.finger_span(self.devices[entries[side][1][2]]) for side in (index - 1, index + 1)
+                 if 0 <= side < len(entries) and entries[side][0] == "gate"]
+        return max(span[0] for span in spans), min(span[1] for span in spans)
+
     def draw(self):
         cell, r = self.cell, self.cell.rules
         end, contact = r["Cnt_c"], r["Cnt_a"]
@@ -296,9 +303,7 @@ class Region:
         for index, entry in enumerate(entries):
             if entry[0] != "diffusion":
                 continue
-            spans = [self.finger_span(self.devices[entries[side][1][2]]) for side in (index - 1, index + 1)
-                     if 0 <= side < len(entries) and entries[side][0] == "gate"]
-            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            low, high = self.shared_span(index)
             cell.box("Activ.drawing", _um(entry[2] - end), low, _um(entry[3] + end), high)
             self.activ.append((entry[2] - end, low, entry[3] + end, high))
 
@@ -317,9 +322,7 @@ class Region:
         for index, entry in enumerate(entries):
             if entry[0] != "diffusion":
                 continue
-            spans = [self.finger_span(self.devices[entries[side][1][2]]) for side in (index - 1, index + 1)
-                     if 0 <= side < len(entries) and entries[side][0] == "gate"]
-            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            low, high = self.shared_span(index)
             pitch = contact + r["Cnt_b"]
             count = int((high - low - 2 * end - contact) // pitch + 1e-9) + 1
             used = (count - 1) * pitch + contact
