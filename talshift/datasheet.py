@@ -578,15 +578,21 @@ def window_share(characterised, compared, corner, cell=CELL):
     return shares
 
 
+def bench_pair(limits, names, units, kind):
+    """Two limit rows that one bench measures, each in its unit; a unit of None is a share of VDD."""
+    first, second = (limit(limits, name) for name in names)
+    for row, unit in ((first, units[0]), (second, units[1])):
+        if row["unit"] != unit:
+            wanted = "as a share of VDD" if unit is None else f"in {unit}"
+            raise DatasheetError(f"row {row['name']} is given in {row['unit']}, not {wanted}")
+    if first["bench"] != second["bench"]:
+        raise DatasheetError(f"rows {first['name']} and {second['name']} name the benches {first['bench']} and "
+                             f"{second['bench']}, not one {kind} bench")
+    return first, second
+
+
 def pad_limits(limits, cell):
-    delay, distortion = limit(limits, f"{cell}_pad_delay"), limit(limits, f"{cell}_pad_distortion")
-    for row in (delay, distortion):
-        if row["unit"] != "ns":
-            raise DatasheetError(f"row {row['name']} is given in {row['unit']}, not in ns")
-    if delay["bench"] != distortion["bench"]:
-        raise DatasheetError(f"rows {delay['name']} and {distortion['name']} name the benches {delay['bench']} and "
-                             f"{distortion['bench']}, not one pad bench")
-    return delay, distortion
+    return bench_pair(limits, (f"{cell}_pad_delay", f"{cell}_pad_distortion"), ("ns", "ns"), "pad")
 
 
 def pad_stretches(limits, names, bench, pad):
@@ -1120,15 +1126,7 @@ def lef_size(path, cell):
 
 
 def clamp_limits(limits, cell):
-    level, current = limit(limits, f"{cell}_clamp_level"), limit(limits, f"{cell}_clamp_current")
-    if level["unit"] is not None:
-        raise DatasheetError(f"row {level['name']} is given in {level['unit']}, not as a share of VDD")
-    if current["unit"] != "uA":
-        raise DatasheetError(f"row {current['name']} is given in {current['unit']}, not in uA")
-    if level["bench"] != current["bench"]:
-        raise DatasheetError(f"rows {level['name']} and {current['name']} name the benches {level['bench']} and "
-                             f"{current['bench']}, not one clamp bench")
-    return level, current
+    return bench_pair(limits, (f"{cell}_clamp_level", f"{cell}_clamp_current"), (None, "uA"), "clamp")
 
 
 def render_gate(cell, characterised, compared, areas, limits, sources):
