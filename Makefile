@@ -89,7 +89,7 @@ build/cells/%.spice: cells/%.py talshift/hdl.py talshift/cells.py
 	PYTHONPATH=. $(HDL_PYTHON) cells/$*.py
 
 # every drive of lsup and of lsdn is drawn from one description
-$(filter build/cells/lsup_x%.spice,$(SCHEMATICS)): cells/lsup.py
+$(filter build/cells/lsup_x%.spice build/cells/lsup_en_x%.spice,$(SCHEMATICS)): cells/lsup.py
 $(filter build/cells/lsdn_x%.spice,$(SCHEMATICS)): cells/lsdn.py
 
 build/doc/cells/%_stick.txt: build/cells/%.spice talshift/stick.py talshift/euler.py talshift/cells.py

@@ -50,3 +50,51 @@ def lsup(drive):
     m.output_p = hv_pmos(p_w, 0.5, p_fingers)(d=m.Y, g=gate, s=m.IOVDD, b=m.IOVDD)
     m.output_n = hv_nmos(n_w, 0.6, n_fingers)(d=m.Y, g=gate, s=m.VSS, b=m.VSS)
     return m
+
+
+# the enabled shifter's own devices (W, fingers): the lv NAND and inverter that make D = A & EN, the series
+# device that opens the Y_N pull-down while POC is high, the clamp on LATCH and the IOVDD inverter of POC
+ENABLE = {"nand_n": (0.8, 1), "nand_p": (0.7, 1), "inverter_n": (0.5, 1), "inverter_p": (1.0, 1),
+          "opener": (PULL_DOWN_W, PULL_DOWN_FINGERS), "clamp": (1.0, 1), "poc_n": (0.5, 1), "poc_p": (0.5, 1)}
+
+
+def lsup_en(drive):
+    """Y = A & EN from VDD to IOVDD, held low while POC is high whatever VDD and A do.
+
+    The clamp pulls LATCH low and the opener cuts the Y_N pull-down, so load_a lifts Y_N and Y falls. The
+    opener stands between Y_N and pull_down_a, whose gate then keeps its source on VSS.
+    """
+    if drive not in DRIVES:
+        raise ValueError(f"lsup_en has no drive {drive}; it has {sorted(DRIVES)}")
+    sizes = DRIVES[drive]
+    m = h.Module(name=f"lsup_en_x{drive}")
+    for port in ("A", "EN", "Y", "IOVDD", "VDD", "VSS", "POC"):
+        setattr(m, port, h.Port())
+    for signal in ("D", "D_N", "STACK", "Y_N", "LATCH", "OPEN", "POC_N"):
+        setattr(m, signal, h.Signal())
+
+    # D_N = !(A & EN) and D = !D_N on VDD
+    m.nand_a_n = lv_nmos(ENABLE["nand_n"][0])(d=m.D_N, g=m.A, s=m.STACK, b=m.VSS)
+    m.nand_en_n = lv_nmos(ENABLE["nand_n"][0])(d=m.STACK, g=m.EN, s=m.VSS, b=m.VSS)
+    m.nand_a_p = lv_pmos(ENABLE["nand_p"][0])(d=m.D_N, g=m.A, s=m.VDD, b=m.VDD)
+    m.nand_en_p = lv_pmos(ENABLE["nand_p"][0])(d=m.D_N, g=m.EN, s=m.VDD, b=m.VDD)
+    m.inverter_n = lv_nmos(ENABLE["inverter_n"][0])(d=m.D, g=m.D_N, s=m.VSS, b=m.VSS)
+    m.inverter_p = lv_pmos(ENABLE["inverter_p"][0])(d=m.D, g=m.D_N, s=m.VDD, b=m.VDD)
+
+    # DCVS latch on IOVDD, its Y_N pull-down opened and LATCH clamped while POC is high
+    m.opener = hv_nmos(ENABLE["opener"][0], 0.6, ENABLE["opener"][1])(d=m.Y_N, g=m.POC_N, s=m.OPEN, b=m.VSS)
+    m.pull_down_a = hv_nmos(PULL_DOWN_W, 0.45, PULL_DOWN_FINGERS)(d=m.OPEN, g=m.D, s=m.VSS, b=m.VSS)
+    m.pull_down_b = hv_nmos(PULL_DOWN_W, 0.45, PULL_DOWN_FINGERS)(d=m.LATCH, g=m.D_N, s=m.VSS, b=m.VSS)
+    m.clamp = hv_nmos(ENABLE["clamp"][0], 0.6, ENABLE["clamp"][1])(d=m.LATCH, g=m.POC, s=m.VSS, b=m.VSS)
+    m.load_a = hv_pmos(LOAD_W, LOAD_L)(d=m.Y_N, g=m.LATCH, s=m.IOVDD, b=m.IOVDD)
+    m.load_b = hv_pmos(LOAD_W, LOAD_L)(d=m.LATCH, g=m.Y_N, s=m.IOVDD, b=m.IOVDD)
+
+    # POC_N = !POC on IOVDD
+    m.poc_p = hv_pmos(ENABLE["poc_p"][0], 0.5, ENABLE["poc_p"][1])(d=m.POC_N, g=m.POC, s=m.IOVDD, b=m.IOVDD)
+    m.poc_n = hv_nmos(ENABLE["poc_n"][0], 0.6, ENABLE["poc_n"][1])(d=m.POC_N, g=m.POC, s=m.VSS, b=m.VSS)
+
+    # output inverter on IOVDD, in the output block
+    p_w, p_fingers, n_w, n_fingers = sizes["output"]
+    m.output_p = hv_pmos(p_w, 0.5, p_fingers)(d=m.Y, g=m.Y_N, s=m.IOVDD, b=m.IOVDD)
+    m.output_n = hv_nmos(n_w, 0.6, n_fingers)(d=m.Y, g=m.Y_N, s=m.VSS, b=m.VSS)
+    return m

@@ -105,6 +105,7 @@ class Cell:
     kit_pins: dict = field(default_factory=dict)
     floorplan: Floorplan = None
     frame: str = None
+    poc_holds: float = None
 
     @property
     def ports(self):
@@ -191,6 +192,32 @@ def lsup_floorplan(drive):
     return Floorplan(tuple(rows), tuple(routes), block=Block())
 
 
+def lsup_en_floorplan(drive):
+    """The enabled lsup: the POC inverter against the output block, then the latch with its opener and clamp,
+    then the lv NAND and inverter."""
+    rows = [
+        Row("poc_p", "buffer_p", Against("block", 2.0)),
+        Row("poc_n", "buffer_n", Against("poc_p", 1.0)),
+        Row("latch_p", "pad_p", Against("poc_n", 1.0)),
+        Row("latch_n", "pad_n", Against("latch_p", 1.0)),
+        Row("input_n", "core_n", Against("latch_n", 1.0)),
+        Row("input_p", "core_p", Over("input_n")),
+    ]
+    routes = [
+        Strap("VSS", ("input_n",)),
+        Strap("VDD", ("input_p",)),
+        Strap("IOVDD", ("latch_p", "poc_p")),
+        Strap("VSS", ("latch_n", "poc_n"), metal="Metal2"),
+        DrainJoin("input_n", "input_p"),
+        Pin("A", "core"),
+        Pin("EN", "core"),
+        Channel("channel_core", ("D", "D_N")),
+        Channel("channel_pad"),
+        Pin("Y", "pad"),
+    ]
+    return Floorplan(tuple(rows), tuple(routes), block=Block())
+
+
 # the thick-oxide inverter stands under padres, so A drops straight to the pad edge
 LSDN = Floorplan(
     rows=(
@@ -227,6 +254,7 @@ ISOLATION = Floorplan(
     ))
 
 SHIFT = (Arc("A", "positive_unate"),)
+ENABLED = (Arc("A", "positive_unate", (("EN", 1.0),)), Arc("EN", "positive_unate", (("A", 1.0),)))
 
 # signal pins in LEF order, then the supplies and POC that every slice carries; kit_pins maps each pin of
 # the datasheet's kit cell to the port that it takes
@@ -239,6 +267,8 @@ CELLS = {
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),
     "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
                     arcs=SHIFT, floorplan=lsup_floorplan(4)),
+    "lsup_en_x1": Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"],
+                       function="A & EN", arcs=ENABLED, floorplan=lsup_en_floorplan(1), poc_holds=0.0),
     # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the
     # comparison deck's transient at every corner (timestep too small)
     "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",

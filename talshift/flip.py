@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import spice
-from .cells import CellError, bench_instance
+from .cells import CELLS, CellError, bench_instance, owner
 from .netlist import NetlistError, subckt_ports
 
 # the two points of the flip bench: nominal, and the weakest pull-down against the strongest load
@@ -32,6 +32,15 @@ def instance(netlist, cell):
         raise FlipError(str(error)) from None
 
 
+def held(cell, vdd):
+    """Sources for the inputs that the A arc holds, each at its share of VDD (EN of an enabled shifter)."""
+    try:
+        arc = next(arc for arc in CELLS[owner(cell)].arcs if arc.pin == "A")
+    except (CellError, StopIteration):
+        raise FlipError(f"{cell} has no arc from A") from None
+    return [f"v{pin.lower()} {pin.lower()} 0 {share * vdd:.6g}" for pin, share in arc.held]
+
+
 def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
     """One rising and one falling edge of A, each given EDGE_NS, with the point's lv and hv sections apart."""
     rise, fall = 2.0, 2.0 + EDGE_NS
@@ -43,6 +52,7 @@ def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
         f"vdd vdd 0 {vdd}",
         f"viovdd iovdd 0 {point['vddio']}",
         f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd} {fall}n {vdd} {fall + RAMP_NS}n 0)",
+        *held(cell, vdd),
         instance(netlist, cell),
         f"cload y 0 {LOAD_F}",
         ".control",

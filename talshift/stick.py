@@ -119,7 +119,22 @@ def buffers(devices, cell):
     return found
 
 
-def region_of(device, cell, high_nets, buffered=()):
+def stack_nets(devices):
+    """For each NMOS, the diffusion nets other than VSS of every NMOS joined to it through them: a series
+    stack and whatever shares its nets."""
+    groups = []
+    for device in devices:
+        if device.polarity != "n":
+            continue
+        group = ({device.name}, {device.d, device.s} - {"VSS"})
+        for other in [other for other in groups if other[1] & group[1]]:
+            groups.remove(other)
+            group = (group[0] | other[0], group[1] | other[1])
+        groups.append(group)
+    return {name: nets for names, nets in groups for name in names}
+
+
+def region_of(device, cell, high_nets, buffered=(), joined=None):
     if cell.pad_pin and cell.pad_pin in (device.d, device.s):
         return f"output_{device.polarity}"
     if device.name in buffered:
@@ -132,7 +147,9 @@ def region_of(device, cell, high_nets, buffered=()):
         raise StickError(f"{device.name}: PMOS bulk {device.b} has no well band (IOVDD or VDD)")
     if device.b != "VSS":
         raise StickError(f"{device.name}: NMOS bulk {device.b} is not VSS")
-    return "pad_n" if {device.d, device.s} & (high_nets - {"IOVDD"}) else "core_n"
+    # a stack stays in one row, on the pad side when any of its nets swings to IOVDD
+    nets = (joined or {}).get(device.name, {device.d, device.s})
+    return "pad_n" if nets & (high_nets - {"IOVDD"}) else "core_n"
 
 
 def check_gates(devices, high_nets):
@@ -196,8 +213,10 @@ def build(path, name):
 
     grouped = {}
     buffered = buffers(devices, cell)
+    joined = stack_nets([device for device in devices
+                         if device.name not in buffered and cell.pad_pin not in (device.d, device.s)])
     for device in devices:
-        grouped.setdefault((region_of(device, cell, high_nets, buffered), device.oxide), []).append(device)
+        grouped.setdefault((region_of(device, cell, high_nets, buffered, joined), device.oxide), []).append(device)
 
     regions = {}
     for (region, oxide), members in grouped.items():

@@ -71,8 +71,8 @@ def test_flip_deck_reads_the_kit_order(tmp_path):
 
 def test_families_in_the_order_named():
     assert family("gate") == ["iso_lo_x1", "iso_hi_x1"]
-    assert family("shifter", "gate", "passive") == ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1",
-                                                     "pitch_filler", "tap_slice", "spacer"]
+    assert family("shifter", "gate", "passive") == ["lsup_x1", "lsup_x4", "lsup_en_x1", "lsdn_x1", "lsdn_x4",
+                                                     "iso_lo_x1", "iso_hi_x1", "pitch_filler", "tap_slice", "spacer"]
     with pytest.raises(CellError, match="not gates"):
         family("shifter", "gates")
     with pytest.raises(CellError, match="not none"):
@@ -88,7 +88,7 @@ def listing(*families):
 def test_listing_needs_only_the_standard_library():
     done = listing("passive", "shifter", "gate")
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "pitch_filler tap_slice spacer lsup_x1 lsup_x4 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1\n"
+    assert done.stdout == "pitch_filler tap_slice spacer lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1\n"
 
 
 @pytest.mark.parametrize("families", [(), ("shifter", "gates")])
@@ -103,6 +103,7 @@ def test_listing_of_no_or_an_unknown_family_fails(families):
 @pytest.mark.parametrize("cell, table", [
     ("lsup_x1", {(0,): False, (1,): True}),
     ("lsdn_x1", {(0,): False, (1,): True}),
+    ("lsup_en_x1", {(0, 0): False, (0, 1): False, (1, 0): False, (1, 1): True}),
     ("iso_lo_x1", {(0, 0): False, (0, 1): False, (1, 0): True, (1, 1): False}),
     ("iso_hi_x1", {(0, 0): False, (0, 1): True, (1, 0): True, (1, 1): True}),
 ])
@@ -113,7 +114,8 @@ def test_function_at_both_levels_of_each_input(cell, table):
 
 
 def test_verilog_of_the_liberty_function():
-    assert [CELLS[cell].verilog for cell in family("shifter", "gate")] == ["A", "A", "A", "A", "A & ~ISO", "A | ISO"]
+    assert [CELLS[cell].verilog for cell in family("shifter", "gate")] == ["A", "A", "A & EN", "A", "A",
+                                                                                    "A & ~ISO", "A | ISO"]
     record = Cell("gate", GATE, function="!(A | ISO) & (A | !ISO)")
     assert record.verilog == "~(A | ISO) & (A | ~ISO)"
     assert record.evaluate({"A": True, "ISO": False}) is False
