@@ -1,31 +1,57 @@
 import argparse
+import math
 import os
 import re
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from talshift.flip import CONTENTION, instance, lowest_vdd
+from talshift.flip import CONTENTION, POINTS, instance, lowest_vdd
+from talshift.flip import run as flip_run
 from talshift.spice import model_lines, run
+from talshift.template import CHOICES
 
 
 class SizingError(Exception):
     pass
 
 
+def replaced(text, name, key, value):
+    """The schematic with one parameter of instance x<name> set to value, as written."""
+    pattern = rf"(x{name}\n(?:\+[^\n]*\n)*?\+[^\n]*\b{key}=)[^\s]+"
+    text, count = re.subn(pattern, lambda match: match.group(1) + value, text)
+    if count != 1:
+        raise SizingError(f"x{name} has no {key}= in the schematic")
+    return text
+
+
 def sized_netlist(text, pull_down_w, load_l):
     """The schematic with the pull-down width and the load length replaced."""
-    def replace(name, key, value, body):
-        pattern = rf"(x{name}\n(?:\+[^\n]*\n)*?\+[^\n]*\b{key}=)[^\s]+"
-        body, count = re.subn(pattern, rf"\g<1>{value}u", body)
-        if count != 1:
-            raise SizingError(f"x{name} has no {key}= in the schematic")
-        return body
-
     for name in ("pull_down_a", "pull_down_b"):
-        text = replace(name, "w", pull_down_w, text)
+        text = replaced(text, name, "w", f"{pull_down_w}u")
     for name in ("load_a", "load_b"):
-        text = replace(name, "l", load_l, text)
+        text = replaced(text, name, "l", f"{load_l}u")
+    return text
+
+
+ROW_PAD_N = CHOICES["row_pad_n"][0]
+
+
+def fingers(width):
+    """The fewest fingers that keep each one within the pad-side N row."""
+    if not (isinstance(width, (int, float)) and math.isfinite(width) and width > 0):
+        raise SizingError(f"a width of {width!r} um cannot be split into fingers")
+    return math.ceil(round(width / ROW_PAD_N, 9))
+
+
+def sized_enabled_netlist(text, opener_w, pull_down_w):
+    """The enabled schematic with the opener and both pull-downs at the given widths, each split into
+    fingers that fit the pad-side N row."""
+    sizes = {"opener": opener_w, "pull_down_a": pull_down_w, "pull_down_b": pull_down_w}
+    for name, width in sizes.items():
+        count = fingers(width)
+        text = replaced(text, name, "w", f"{width}u")
+        text = replaced(text, name, "ng", str(count))
     return text
 
 
@@ -88,19 +114,51 @@ def candidate(arguments):
     return pull_down_w, load_l, lowest_vdd(path, CONTENTION)
 
 
+def enabled_candidate(arguments):
+    schematic, opener_w, pull_down_w, folder = arguments
+    path = Path(folder) / f"lsup_en_x1_{opener_w}_{pull_down_w}.spice"
+    path.write_text(sized_enabled_netlist(Path(schematic).read_text(), opener_w, pull_down_w))
+    nominal = POINTS["tt_tt_27C"]
+    misses = flip_run(path, nominal, nominal["vdd"], "lsup_en_x1")
+    return opener_w, pull_down_w, lowest_vdd(path, CONTENTION, "lsup_en_x1"), misses
+
+
+def enabled_sweep(args):
+    schematic = args.schematic or "build/cells/lsup_en_x1.spice"
+    with tempfile.TemporaryDirectory() as folder:
+        jobs = [(schematic, opener_w, pull_down_w, folder) for pull_down_w in args.pull_down
+                for opener_w in args.opener]
+        with ProcessPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(enabled_candidate, jobs))
+
+    print("| opener W (um) | opener fingers | pull-down W (um) | pull-down fingers "
+          "| lowest VDD that flips at ss_sf_m40C (V) | tt_tt_27C flip |")
+    print("|---|---|---|---|---|---|")
+    for opener_w, pull_down_w, vdd, misses in results:
+        lowest = "does not flip at 1.08" if vdd is None else f"{vdd:.3f}"
+        nominal = "pass" if not misses else "miss: " + ", ".join(misses)
+        print(f"| {opener_w} | {fingers(opener_w)} | {pull_down_w} | {fingers(pull_down_w)} | {lowest} | {nominal} |")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--schematic", default="build/cells/lsup_x1.spice")
+    parser.add_argument("--schematic", help="build/cells/lsup_x1.spice, or lsup_en_x1.spice with --opener")
     parser.add_argument("--pull-down", type=float, nargs="+", default=[0.8, 1.2, 1.6, 2.0, 2.4, 3.0, 4.0])
     parser.add_argument("--load-l", type=float, nargs="+", default=[0.5, 0.7, 1.0])
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--extracted", default="build/extracted/lsup_x1.spice")
     parser.add_argument("--output-n", type=float, nargs="*", default=[],
                         help="widths of the output NMOS to try on the extracted netlist, as shares of today's")
+    parser.add_argument("--opener", type=float, nargs="*", default=[],
+                        help="widths of the opener to try on lsup_en_x1, in um, against each pull-down width")
     args = parser.parse_args()
     if args.output_n:
         output_sweep(args)
         return
+    if args.opener:
+        enabled_sweep(args)
+        return
+    args.schematic = args.schematic or "build/cells/lsup_x1.spice"
 
     with tempfile.TemporaryDirectory() as folder:
         jobs = [(args.schematic, w, l, folder) for l in args.load_l for w in args.pull_down]

@@ -52,10 +52,11 @@ def lsup(drive):
     return m
 
 
-# the enabled shifter's own devices (W, fingers): the lv NAND and inverter that make D = A & EN, the series
-# device that opens the Y_N pull-down while POC is high, the clamp on LATCH and the IOVDD inverter of POC
+# the enabled shifter's own devices (W, fingers): the lv NAND and inverter that make D = A & EN, the latch's
+# pull-downs and the opener in series with pull_down_a (wider than lsup's, chosen by benches/size_lsup.py
+# --opener at the contention point), the clamp on LATCH and the IOVDD inverter of POC
 ENABLE = {"nand_n": (0.8, 1), "nand_p": (0.7, 1), "inverter_n": (0.5, 1), "inverter_p": (1.0, 1),
-          "opener": (PULL_DOWN_W, PULL_DOWN_FINGERS), "clamp": (1.0, 1), "poc_n": (0.5, 1), "poc_p": (0.5, 1)}
+          "pull_down": (4.0, 2), "opener": (4.0, 2), "clamp": (1.0, 1), "poc_n": (0.5, 1), "poc_p": (0.5, 1)}
 
 
 def lsup_en(drive):
@@ -83,14 +84,15 @@ def lsup_en(drive):
 
     # DCVS latch on IOVDD, its Y_N pull-down opened and LATCH clamped while POC is high
     m.opener = hv_nmos(ENABLE["opener"][0], 0.6, ENABLE["opener"][1])(d=m.Y_N, g=m.POC_N, s=m.OPEN, b=m.VSS)
-    m.pull_down_a = hv_nmos(PULL_DOWN_W, 0.45, PULL_DOWN_FINGERS)(d=m.OPEN, g=m.D, s=m.VSS, b=m.VSS)
-    m.pull_down_b = hv_nmos(PULL_DOWN_W, 0.45, PULL_DOWN_FINGERS)(d=m.LATCH, g=m.D_N, s=m.VSS, b=m.VSS)
+    pull_down_w, pull_down_fingers = ENABLE["pull_down"]
+    m.pull_down_a = hv_nmos(pull_down_w, 0.45, pull_down_fingers)(d=m.OPEN, g=m.D, s=m.VSS, b=m.VSS)
+    m.pull_down_b = hv_nmos(pull_down_w, 0.45, pull_down_fingers)(d=m.LATCH, g=m.D_N, s=m.VSS, b=m.VSS)
     m.clamp = hv_nmos(ENABLE["clamp"][0], 0.6, ENABLE["clamp"][1])(d=m.LATCH, g=m.POC, s=m.VSS, b=m.VSS)
     m.load_a = hv_pmos(LOAD_W, LOAD_L)(d=m.Y_N, g=m.LATCH, s=m.IOVDD, b=m.IOVDD)
     m.load_b = hv_pmos(LOAD_W, LOAD_L)(d=m.LATCH, g=m.Y_N, s=m.IOVDD, b=m.IOVDD)
 
     # POC_N = !POC on IOVDD
-    m.poc_p = hv_pmos(ENABLE["poc_p"][0], 0.5, ENABLE["poc_p"][1])(d=m.POC_N, g=m.POC, s=m.IOVDD, b=m.IOVDD)
+    m.poc_p = hv_pmos(ENABLE["poc_p"][0], 0.6, ENABLE["poc_p"][1])(d=m.POC_N, g=m.POC, s=m.IOVDD, b=m.IOVDD)
     m.poc_n = hv_nmos(ENABLE["poc_n"][0], 0.6, ENABLE["poc_n"][1])(d=m.POC_N, g=m.POC, s=m.VSS, b=m.VSS)
 
     # output inverter on IOVDD, in the output block

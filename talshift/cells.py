@@ -2,8 +2,8 @@ import argparse
 import re
 from dataclasses import dataclass, field
 
-from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin, Over,
-                        Pin, Row, Strap)
+from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin, Jumper,
+                        Over, Pin, Row, Strap, TrackDrop)
 
 SUPPLIES = ["IOVDD", "VDD", "VSS", "POC"]
 FAMILIES = ("shifter", "gate", "passive")
@@ -193,29 +193,38 @@ def lsup_floorplan(drive):
 
 
 def lsup_en_floorplan(drive):
-    """The enabled lsup: the POC inverter against the output block, then the latch with its opener and clamp,
-    then the lv NAND and inverter."""
-    rows = [
-        Row("poc_p", "buffer_p", Against("block", 2.0)),
-        Row("poc_n", "buffer_n", Against("poc_p", 1.0)),
-        Row("latch_p", "pad_p", Against("poc_n", 1.0)),
+    """The enabled lsup: latch against the output block, the POC inverter left of it with its gates on one
+    poly line, then the lv NAND and inverter.
+
+    The POC inverter stands left of the latch, so POC_N reaches the opener's gates without crossing LATCH in
+    the channel. OPEN joins its two stripes on Metal3, because the channel has two tracks and Y_N crosses.
+    """
+    rows = (
+        Row("latch_p", "pad_p", Against("block", 2.0)),
         Row("latch_n", "pad_n", Against("latch_p", 1.0)),
-        Row("input_n", "core_n", Against("latch_n", 1.0)),
-        Row("input_p", "core_p", Over("input_n")),
-    ]
-    routes = [
-        Strap("VSS", ("input_n",)),
+        Row("poc_p", "buffer_p", Against("latch_n", 1.0)),
+        Row("poc_n", "buffer_n", Over("poc_p"), contact="none"),
+        Row("input_n", "core_n", Against("poc_p", 1.0), pitch="pad"),
+        Row("input_p", "core_p", Over("input_n"), pitch="pad"),
+    )
+    routes = (
+        GateJoin("poc_p", "poc_n"),
+        # the NAND's VSS stripe stands inside the channel tracks' span, so it drops on Metal2
+        Strap("VSS", ("input_n",), metal="Metal2"),
         Strap("VDD", ("input_p",)),
         Strap("IOVDD", ("latch_p", "poc_p")),
         Strap("VSS", ("latch_n", "poc_n"), metal="Metal2"),
         DrainJoin("input_n", "input_p"),
+        DrainJoin("poc_p", "poc_n"),
+        TrackDrop("POC", ("poc_p", "latch_n")),
+        Jumper("OPEN", "latch_n"),
         Pin("A", "core"),
         Pin("EN", "core"),
         Channel("channel_core", ("D", "D_N")),
         Channel("channel_pad"),
         Pin("Y", "pad"),
-    ]
-    return Floorplan(tuple(rows), tuple(routes), block=Block())
+    )
+    return Floorplan(rows, routes, block=Block())
 
 
 # the thick-oxide inverter stands under padres, so A drops straight to the pad edge

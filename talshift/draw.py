@@ -1,6 +1,7 @@
 import math
 
-from .floorplan import After, Against, Centred, Channel, DrainJoin, DrainToGate, GateJoin, Over, Pin, Strap
+from .floorplan import (After, Against, Centred, Channel, DrainJoin, DrainToGate, GateJoin, Jumper, Over, Pin, Strap,
+                        TrackDrop)
 from .render import GRID, Region, RenderError, Slice, align_gates, draw_frame, draw_output_block, left_edge, on_grid
 from .stick import ROWS
 from .template import Span
@@ -10,6 +11,7 @@ SUPPLIES = ("VSS", "VDD", "IOVDD")
 LINES = {"core_n": ("high", "gate_core"), "core_p": ("low", "gate_core"), "pad_n": ("low", "gate_pad_n"),
          "pad_p": ("high", "gate_pad_p"), "buffer_n": ("low", "gate_pad_n"), "buffer_p": ("high", "gate_pad_p")}
 STRAPS = {"VSS": "vss_m1", "VDD": "vdd_m1", "IOVDD": "iovdd_m1"}
+TRACKS = {"POC": "poc_m3"}
 # a core-edge pin reaches this far into the slice
 PIN_LENGTH = 0.5
 # tracks that a channel lays out in a band with no devices
@@ -85,6 +87,14 @@ class Drawing:
             length = max(device.l for device in devices)
             pitch = self.metal2_width + self.metal2_space
             options["to_gate"] = on_grid(pitch - self.contact / 2 - length / 2 + GRID * 0.999)
+        elif row.pitch == "pad":
+            # the gate-contact pad grows across the line to the least Metal1 area, as Region.gate_contact draws it
+            r = self.cell.rules
+            tall = self.contact + 2 * r["M1_c1"]
+            pad = max(self.contact / 2 + r["M1_c1"], math.ceil(r["M1_d"] / tall / 2 / GRID) * GRID)
+            length = max(device.l for device in devices)
+            reach = max(pad + self.metal1_space + self.contact / 2, self.metal2_width + self.metal2_space)
+            options["to_gate"] = on_grid(reach - self.contact / 2 - length / 2 + GRID * 0.999)
         elif row.pitch != "contacted":
             raise RenderError(f"{self.name}: row {row.name} has unknown pitch {row.pitch!r}")
         return Region(self.cell, self.stick.regions[key], x0, span, align, gate_span, **options)
@@ -355,6 +365,10 @@ class Drawing:
             self.channel(step)
         elif isinstance(step, Pin):
             self.pin(step)
+        elif isinstance(step, Jumper):
+            self.jumper(step)
+        elif isinstance(step, TrackDrop):
+            self.track_drop(step)
         elif not isinstance(step, GateJoin):
             raise RenderError(f"{self.name}: unknown route {step!r}")
 
@@ -396,6 +410,48 @@ class Drawing:
         self.cell.box("Metal1.drawing", _um(min(drain.x - half, gate.x)), gate.y_low, _um(max(drain.x + half, gate.x)),
                       gate.y_high)
 
+    def via2(self, x, y, alone=False):
+        """Via2 centred at x, y, with a Metal2 pad under it; the Metal3 above is the caller's. A pad that joins
+        no Metal2 wire (alone) is drawn tall enough for the least Metal2 area."""
+        r = self.cell.rules
+        half = r["Vn_a"] / 2
+        self.cell.box("Via2.drawing", _um(x - half), _um(y - half), _um(x + half), _um(y + half))
+        reach = math.ceil(r["Mn_d"] / self.metal2_width / 2 / GRID) * GRID if alone else 0.0
+        self.metal2(x, _um(y - reach), _um(y + reach))
+
+    def jumper(self, step):
+        self.extent(step.row)
+        stripes = [terminal for region in self.rows[step.row] for terminal in region.terminals
+                   if terminal.net == step.net and terminal.kind == "diffusion"]
+        if len(stripes) < 2:
+            raise RenderError(f"{self.name}: {step.net} has fewer than two stripes to join in row {step.row}")
+        r = self.cell.rules
+        y = _um(min((terminal.y_low + terminal.y_high) / 2 for terminal in stripes))
+        half = r["Vn_a"] / 2 + self.via_end
+        for terminal in stripes:
+            self.via(terminal.x, y)
+            self.via2(terminal.x, y, alone=True)
+        self.cell.box("Metal3.drawing", _um(min(t.x for t in stripes) - half), _um(y - half),
+                      _um(max(t.x for t in stripes) + half), _um(y + half))
+
+    def track_drop(self, step):
+        if step.net not in TRACKS:
+            raise RenderError(f"{self.name}: {step.net} has no Metal3 track")
+        track = self.spans[TRACKS[step.net]]
+        found = 0
+        for name in step.rows:
+            self.extent(name)
+            for region in self.rows[name]:
+                for terminal in region.terminals:
+                    if terminal.net != step.net or terminal.kind != "gate":
+                        continue
+                    found += 1
+                    y = self.drop(terminal, "low")
+                    self.metal2(terminal.x, y, track.center)
+                    self.via2(terminal.x, track.center)
+        if not found:
+            raise RenderError(f"{self.name}: rows {', '.join(step.rows)} have no gate contact of {step.net}")
+
     def channel_tracks(self, name):
         if name in self.template.tracks:
             return self.template.tracks[name]
@@ -413,6 +469,7 @@ class Drawing:
         if step.nets is None:
             named = set(self.description.signals) | set(SUPPLIES) | {"POC"}
             named |= {net for other in self.plan.routes if isinstance(other, Channel) and other.nets for net in other.nets}
+            named |= {other.net for other in self.plan.routes if isinstance(other, Jumper)}
             nets = sorted({terminal.net for regions in self.rows.values() for region in regions
                            for terminal in region.terminals} - named)
             nets = [net for net in nets if len(self.terminals(net, hide="upper")) > 1]

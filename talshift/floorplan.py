@@ -40,7 +40,8 @@ class Row:
     oxide_gap between them so that each keeps its own ThickGateOx. contact places the gate contacts:
     "line" on the band's gate-contact line, "source" on that line over the source column, "below" under
     the row, "none" for a row whose gates are contacted from the row below. pitch "metal2" spaces gate and
-    diffusion one Metal2 pitch apart, so every terminal can rise on a Metal2 column of its own.
+    diffusion one Metal2 pitch apart, so every terminal can rise on a Metal2 column of its own; pitch "pad" spaces
+    them so that a gate-contact pad on the line also clears the Metal1 of the stripes beside it.
     """
     name: str
     band: str
@@ -102,6 +103,21 @@ class Channel:
     tracks: str
     nets: tuple = None
     via_end: tuple = ()
+
+
+@dataclass(frozen=True)
+class Jumper:
+    """The diffusion stripes of net in one row join on Metal3 over the row, each through a Via1 and Via2
+    stack, where Metal1 would cross the stripes between them and a channel has no track to spare."""
+    net: str
+    row: str
+
+
+@dataclass(frozen=True)
+class TrackDrop:
+    """Every gate contact of net in the rows drops on Metal2 to the net's Metal3 track (POC) through Via2."""
+    net: str
+    rows: tuple
 
 
 @dataclass(frozen=True)

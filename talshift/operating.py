@@ -86,20 +86,40 @@ def _name(net):
     return "v_" + re.sub(r"\W", "_", net.lower())
 
 
+def _floating(levels):
+    return sorted(port for port, level in levels.items() if level is None)
+
+
 def deck(header_lines, netlist, cell, ports, devices, states, held=None):
-    """Operating points of the cell in each state: {state: {port: volts}}, every state naming the same ports,
-    with POC and VSS at 0."""
+    """Operating points of the cell in each state: {state: {port: volts}}, every state naming the same ports and
+    floating the same ones (a level of None). VSS is at 0, and so is POC unless the states name it."""
     nets = sorted({net for device in devices for net in (device.d, device.g, device.s, device.b)})
-    lines = [f"* {cell} operating points", header_lines, f'.include "{Path(netlist).resolve()}"',
-             f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvss vss 0 0", "vpoc poc 0 0",
-             "cload y 0 10f"]
     first = next(iter(states.values()))
-    driven = list(first)
+    named = list(first)
+    floating = _floating(first)
     for state, levels in states.items():
-        if sorted(levels) != sorted(driven):
-            raise OperatingError(f"state {state} drives {' '.join(sorted(levels))}, not {' '.join(sorted(driven))}")
+        if sorted(levels) != sorted(named):
+            raise OperatingError(f"state {state} drives {' '.join(sorted(levels))}, not {' '.join(sorted(named))}")
+        if _floating(levels) != floating:
+            raise OperatingError(f"state {state} floats {' '.join(_floating(levels)) or 'no port'}, not "
+                                 f"{' '.join(floating) or 'none'}")
+    for supply in ("VDD", "IOVDD"):
+        if supply in floating:
+            raise OperatingError(f"{supply} cannot float, since its current is measured")
+    driven = [port for port in named if port not in floating]
+
+    lines = [f"* {cell} operating points", header_lines, f'.include "{Path(netlist).resolve()}"',
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvss vss 0 0"]
+    if "POC" not in named:
+        lines.append("vpoc poc 0 0")
+    lines.append("cload y 0 10f")
     for port in driven:
         lines.append(f"v{port.lower()} {port.lower()} 0 {first[port]:.6g}")
+
+    if floating:
+        lines.append("* a floating port has no source, only 1 TOhm to ground to define its dc level")
+    for port in floating:
+        lines.append(f"rfloat_{port.lower()} {port.lower()} 0 1T")
     if held:
         lines.append(".nodeset " + " ".join(f"v({_node(net, ports)})={volts:.6g}" for net, volts in held.items()))
     lines += [".control", "set num_threads=1"]

@@ -4,7 +4,7 @@ import pytest
 from talshift.cells import Cell
 from talshift.draw import draw
 from talshift.floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin,
-                                Over, Pin, Row, Strap)
+                                Jumper, Over, Pin, Row, Strap, TrackDrop)
 from talshift.render import RenderError
 from talshift.rules import Rules
 from talshift.stick import Device, Stick, columns, cover, edges_of
@@ -241,6 +241,79 @@ def test_channel_out_of_tracks_refused(template):
     plan = Floorplan(PAIR + (Row("m", "pad_n", After(("n",), 2.0)),), (Channel("channel_core", ("M", "N", "M")),))
     with pytest.raises(RenderError, match="more than 2 tracks"):
         drawn(template, plan, case)
+
+
+def series(out="Y", middle="M", gate="A", fingers=2):
+    """An NMOS stack of two devices of two fingers each, so that middle shows up in two stripes."""
+    return [Device("upper", "sg13_hv_nmos", out, "B", middle, "VSS", 3.0, 0.6, fingers),
+            Device("lower", "sg13_hv_nmos", middle, gate, "VSS", "VSS", 3.0, 0.45, fingers)]
+
+
+def test_jumper_joins_the_stripes_on_metal3(template):
+    case = stick(pad_n_hv=series())
+    cell, rows = drawn(template, Floorplan((Row("m", "pad_n", After(("edge",), 5.0)),), (Jumper("M", "m"),)), case)
+    stripes = [terminal for terminal in rows["m"][0].terminals if terminal.net == "M"]
+    assert len(stripes) >= 2
+    bars = boxes(cell, "Metal3.drawing")
+    assert any(x0 < min(t.x for t in stripes) and max(t.x for t in stripes) < x1 for x0, _, x1, _ in bars)
+    vias = boxes(cell, "Via2.drawing")
+    assert all(any(x0 < t.x < x1 for x0, _, x1, _ in vias) for t in stripes)
+    # each lone Metal2 pad under a Via2 meets the least Metal2 area
+    pads = [box for box in boxes(cell, "Metal2.drawing") if any(box[0] < t.x < box[2] for t in stripes)]
+    assert max((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in pads) >= Rules()["Mn_d"]
+
+
+def test_jumper_needs_two_stripes(template):
+    case = stick(pad_n_hv=series(fingers=1))
+    with pytest.raises(RenderError, match="M has fewer than two stripes to join in row m"):
+        drawn(template, Floorplan((Row("m", "pad_n", After(("edge",), 5.0)),), (Jumper("M", "m"),)), case)
+
+
+def test_jumper_net_stays_out_of_the_channel(template):
+    case = stick(pad_n_hv=series() + inverter("hv", "Z", "M"))
+    plan = Floorplan((Row("m", "pad_n", After(("edge",), 5.0)),), (Jumper("M", "m"), Channel("channel_pad")))
+    cell, _ = drawn(template, plan, case)
+    tracks = template.tracks["channel_pad"]
+    assert not [box for box in boxes(cell, "Metal1.drawing") if (box[1], box[3]) in
+                [(track.low, track.high) for track in tracks]]
+
+
+def test_track_drop_lands_each_gate_on_the_poc_track(template):
+    case = stick(pad_n_hv=[Device("clamp", "sg13_hv_nmos", "Z", "POC", "VSS", "VSS", 1.0, 0.6, 2)])
+    cell, rows = drawn(template, Floorplan((Row("m", "pad_n", After(("edge",), 5.0)),), (TrackDrop("POC", ("m",)),)),
+                       case)
+    gates = [terminal for terminal in rows["m"][0].terminals if terminal.kind == "gate"]
+    track = template.spans["poc_m3"]
+    vias = boxes(cell, "Via2.drawing")
+    assert gates and all(any(x0 < t.x < x1 and y0 < track.center < y1 for x0, y0, x1, y1 in vias) for t in gates)
+
+
+def test_track_drop_of_a_net_without_a_track_refused(template):
+    plan = Floorplan(PAIR, (TrackDrop("A", ("n",)),))
+    with pytest.raises(RenderError, match="A has no Metal3 track"):
+        drawn(template, plan)
+
+
+def test_track_drop_without_a_gate_refused(template):
+    plan = Floorplan(PAIR, (TrackDrop("POC", ("n",)),))
+    with pytest.raises(RenderError, match="no gate contact of POC"):
+        drawn(template, plan)
+
+
+def test_pad_pitch_clears_the_gate_contact_pad(template):
+    rules = Rules()
+    for pitch in ("contacted", "pad"):
+        plan = Floorplan((Row("n", "core_n", After(("edge",), 5.0), pitch=pitch),
+                          Row("p", "core_p", Over("n"), pitch=pitch)), ())
+        cell, rows = drawn(template, plan)
+        stripe, gate = rows["n"][0].terminal("Y", "diffusion"), rows["n"][0].terminal("A", "gate")
+        pad = next(box for box in boxes(cell, "Metal1.drawing") if box[0] < gate.x < box[2] and box[1] == gate.y_low)
+        space = round(stripe.x - rules["Cnt_a"] / 2 - pad[2], 3)
+        if pitch == "pad":
+            assert space >= rules["M1_b"]
+            assert stripe.x - gate.x >= rules["Mn_a"] + rules["Mn_b"] - 1e-9
+        else:
+            assert space < rules["M1_b"]
 
 
 @pytest.mark.parametrize("edge", ["core", "pad"])

@@ -128,3 +128,88 @@ def test_every_driven_port_is_altered_in_each_state():
     states = {"a0": {"A": 0.0, "ISO": 1.2}, "a1": {"A": 1.2, "ISO": 1.2}}
     text, _, _ = deck("* header", "cell.spice", "cell", ["A", "ISO", "Y"], devices(), states)
     assert text.count("alter va dc=") == 2 and text.count("alter viso dc=") == 2
+
+
+# driven POC and floating ports
+
+CELL_PORTS = ["A", "EN", "Y", "IOVDD", "VDD", "VSS", "POC"]
+
+
+def test_deck_of_a_cell_without_poc_states_is_unchanged():
+    states = {"a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 3.3}, "iovdd_off_a1": {"A": 1.2, "VDD": 1.2, "IOVDD": 0.0}}
+    text, _, _ = deck("* header", "/cases/lsup_x1.spice", "lsup_x1", ["A", "Y", "IOVDD", "VDD", "VSS", "POC"],
+                      devices(), states, held={"hg": 3.3, "d": 0.0})
+    assert text == (ROOT / "tests/cases/operating_lsup_x1.sp").read_text()
+
+
+def test_a_state_that_names_poc_drives_it():
+    states = {"a0": {"A": 0.0, "EN": 1.2, "POC": 0.0, "VDD": 1.2, "IOVDD": 3.3},
+              "poc_a0": {"A": 0.0, "EN": 1.2, "POC": 3.3, "VDD": 1.2, "IOVDD": 3.3}}
+    text, _, _ = deck("* header", "cell.spice", "cell", CELL_PORTS, devices(), states)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("vpoc ")] == ["vpoc poc 0 0"]
+    assert [line for line in lines if line.startswith("alter vpoc")] == ["alter vpoc dc=0", "alter vpoc dc=3.3"]
+
+
+def test_poc_high_in_the_first_state_replaces_the_fixed_source():
+    states = {"poc": {"A": 0.0, "POC": 3.3, "VDD": 1.2, "IOVDD": 3.3}}
+    lines = deck("* header", "cell.spice", "cell", CELL_PORTS, devices(), states)[0].splitlines()
+    assert [line for line in lines if line.startswith("vpoc ")] == ["vpoc poc 0 3.3"]
+
+
+def test_a_floating_port_has_only_a_resistor():
+    states = {"vdd_off_poc": {"A": None, "EN": None, "POC": 3.3, "VDD": 0.0, "IOVDD": 3.3}}
+    text, expected, _ = deck("* header", "cell.spice", "cell", CELL_PORTS, devices(), states)
+    lines = text.splitlines()
+    assert "rfloat_a a 0 1T" in lines and "rfloat_en en 0 1T" in lines
+    assert not [line for line in lines if line.startswith(("va ", "ven ", "alter va ", "alter ven "))]
+    assert [line for line in lines if line.startswith("alter ")] == [
+        "alter vpoc dc=3.3", "alter vvdd dc=0", "alter viovdd dc=3.3"]
+    assert "vdd_off_poc_i_vdd" in expected
+
+
+@pytest.mark.parametrize("order", [("floating", "driven"), ("driven", "floating")])
+def test_states_that_float_different_ports_fail(order):
+    levels = {"floating": {"A": None, "VDD": 0.0, "IOVDD": 3.3}, "driven": {"A": 0.0, "VDD": 1.2, "IOVDD": 3.3}}
+    states = {name: levels[name] for name in order}
+    with pytest.raises(OperatingError, match=f"state {order[1]} floats"):
+        deck("* header", "cell.spice", "cell", CELL_PORTS, devices(), states)
+
+
+def test_a_floating_supply_fails():
+    with pytest.raises(OperatingError, match="VDD cannot float"):
+        deck("* header", "cell.spice", "cell", CELL_PORTS, devices(), {"a0": {"A": 0.0, "VDD": None, "IOVDD": 3.3}})
+
+
+def test_sequence_states_of_the_cells_without_poc_are_unchanged():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    from stress import states
+    up = {"a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 3.3}, "a1": {"A": 1.2, "VDD": 1.2, "IOVDD": 3.3},
+          "vdd_off_a0": {"A": 0.0, "VDD": 0.0, "IOVDD": 3.3}, "iovdd_off_a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 0.0},
+          "iovdd_off_a1": {"A": 1.2, "VDD": 1.2, "IOVDD": 0.0}}
+    down = {"a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 3.3}, "a1": {"A": 3.3, "VDD": 1.2, "IOVDD": 3.3},
+            "vdd_off_a0": {"A": 0.0, "VDD": 0.0, "IOVDD": 3.3}, "iovdd_off_a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 0.0},
+            "vdd_off_a1": {"A": 3.3, "VDD": 0.0, "IOVDD": 3.3}}
+    for cell, expected in (("lsup_x1", up), ("lsup_x4", up), ("lsdn_x1", down), ("lsdn_x4", down)):
+        found = states(cell, 1.2, 3.3)
+        assert found == expected and list(found) == list(expected)
+
+
+def test_sequence_states_of_a_cell_that_poc_holds():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    from stress import states
+    found = states("lsup_en_x1", 1.2, 3.3)
+    on = {"VDD": 1.2, "IOVDD": 3.3}
+    assert found == {
+        "a0_en0": {"A": 0.0, "EN": 0.0, "POC": 0.0} | on, "a0_en1": {"A": 0.0, "EN": 1.2, "POC": 0.0} | on,
+        "a1_en0": {"A": 1.2, "EN": 0.0, "POC": 0.0} | on, "a1_en1": {"A": 1.2, "EN": 1.2, "POC": 0.0} | on,
+        "poc_a0": {"A": 0.0, "EN": 1.2, "POC": 3.3} | on, "poc_a1": {"A": 1.2, "EN": 1.2, "POC": 3.3} | on,
+        "iovdd_off_a0": {"A": 0.0, "EN": 1.2, "POC": 0.0, "VDD": 1.2, "IOVDD": 0.0},
+        "iovdd_off_a1": {"A": 1.2, "EN": 1.2, "POC": 0.0, "VDD": 1.2, "IOVDD": 0.0},
+        "vdd_off_poc": {"A": None, "EN": None, "POC": 3.3, "VDD": 0.0, "IOVDD": 3.3},
+        "vdd_off_a0_en0": {"A": 0.0, "EN": 0.0, "POC": 0.0, "VDD": 0.0, "IOVDD": 3.3},
+    }
+    assert [name for name in found if "_off_" in name] == [
+        "iovdd_off_a0", "iovdd_off_a1", "vdd_off_poc", "vdd_off_a0_en0"]

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from size_lsup import SizingError, sized_netlist  # noqa: E402
+from size_lsup import SizingError, enabled_candidate, fingers, sized_enabled_netlist, sized_netlist  # noqa: E402
 
 from talshift import flip  # noqa: E402
 from talshift.flip import CONTENTION, LEVELS, FlipError, classify, flips  # noqa: E402
@@ -62,6 +62,84 @@ def test_sized_netlist_changes_only_the_latch():
 def test_sized_netlist_needs_the_latch():
     with pytest.raises(SizingError, match="xpull_down_a"):
         sized_netlist("* empty\n.subckt lsup_x1 A Y IOVDD VDD VSS POC\n.ends\n", 2.5, 0.8)
+
+
+# the latch of lsup_en_x1 as the generator writes it
+ENABLED_LATCH = """.SUBCKT lsup_en_x1
++ A EN Y IOVDD VDD VSS POC 
+xopener
++ Y_N POC_N OPEN VSS 
++ sg13_hv_nmos
++ w=3u l=0.6u ng=2 m=1 
+xpull_down_a
++ OPEN D VSS VSS 
++ sg13_hv_nmos
++ w=3u l=0.45u ng=2 m=1 
+xpull_down_b
++ LATCH D_N VSS VSS 
++ sg13_hv_nmos
++ w=3u l=0.45u ng=2 m=1 
+xclamp
++ LATCH POC VSS VSS 
++ sg13_hv_nmos
++ w=1u l=0.6u ng=1 m=1 
+xload_a
++ Y_N LATCH IOVDD IOVDD 
++ sg13_hv_pmos
++ w=0.3u l=1u ng=1 m=1 
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("width, count", [(1.5, 1), (2.4, 1), (2.41, 2), (4.8, 2), (4.81, 3), (6.0, 3)])
+def test_fingers_fit_the_pad_side_row(width, count):
+    assert fingers(width) == count
+
+
+@pytest.mark.parametrize("width", [0.0, -1.5, float("nan"), float("inf"), "3.0", None])
+def test_fingers_refuse_a_garbled_width(width):
+    with pytest.raises(SizingError):
+        fingers(width)
+
+
+def test_sized_enabled_netlist_changes_only_the_opener_and_pull_downs():
+    sized = sized_enabled_netlist(ENABLED_LATCH, 6.0, 2.4)
+    assert "xopener\n+ Y_N POC_N OPEN VSS \n+ sg13_hv_nmos\n+ w=6.0u l=0.6u ng=3 m=1" in sized
+    assert sized.count("w=2.4u l=0.45u ng=1 m=1") == 2
+    assert "w=1u l=0.6u ng=1 m=1" in sized and "w=0.3u l=1u ng=1 m=1" in sized
+    assert sized.count("\n") == ENABLED_LATCH.count("\n")
+
+
+def test_sized_enabled_netlist_sizes_opener_and_pull_downs_apart():
+    one = sized_enabled_netlist(ENABLED_LATCH, 1.5, 4.0)
+    other = sized_enabled_netlist(ENABLED_LATCH, 4.0, 1.5)
+    assert "w=1.5u l=0.6u ng=1" in one and one.count("w=4.0u l=0.45u ng=2") == 2
+    assert "w=4.0u l=0.6u ng=2" in other and other.count("w=1.5u l=0.45u ng=1") == 2
+
+
+@pytest.mark.parametrize("name", ["opener", "pull_down_a", "pull_down_b"])
+def test_sized_enabled_netlist_needs_each_device(name):
+    start = ENABLED_LATCH.index(f"x{name}\n")
+    end = ENABLED_LATCH.index("\nx", start + 1) + 1
+    with pytest.raises(SizingError, match=f"x{name} has no w="):
+        sized_enabled_netlist(ENABLED_LATCH[:start] + ENABLED_LATCH[end:], 3.0, 3.0)
+
+
+def test_sized_enabled_netlist_needs_the_finger_count():
+    with pytest.raises(SizingError, match="xopener has no ng="):
+        sized_enabled_netlist(ENABLED_LATCH.replace("w=3u l=0.6u ng=2", "w=3u l=0.6u", 1), 3.0, 3.0)
+
+
+def test_lsup_x1_schematic_has_no_opener():
+    with pytest.raises(SizingError, match="xopener"):
+        sized_enabled_netlist((ROOT / "cells/lsup_x1.spice").read_text(), 3.0, 3.0)
+
+
+def test_enabled_candidate_fails_without_the_cell(tmp_path):
+    schematic = tmp_path / "latch.spice"
+    schematic.write_text(ENABLED_LATCH.replace("lsup_en_x1", "other_x1"))
+    with pytest.raises(FlipError):
+        enabled_candidate((schematic, 3.0, 3.0, tmp_path))
 
 
 def test_lowest_vdd_brackets_a_finer_run():

@@ -119,7 +119,7 @@ def test_garbled_length(tmp_path):
         build(lsup(tmp_path, ["xin_n A_N A VSS VSS sg13_lv_nmos w=0.5q l=0.13u"]), "lsup_x1")
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsup_en_x1", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics(cell):
     stick = build(ROOT / f"cells/{cell}.spice", cell)
     assert stick.regions
@@ -146,7 +146,7 @@ def test_finger_fits_its_row(tmp_path, template, finger, fails):
         check_fit(stick, template)
 
 
-@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsup_en_x1", "lsdn_x1", "lsdn_x4", "iso_lo_x1", "iso_hi_x1"])
 def test_committed_schematics_fit_the_template(cell, template):
     from talshift.stick import check_fit
     check_fit(build(ROOT / f"cells/{cell}.spice", cell), template)
@@ -168,3 +168,25 @@ def test_n_and_p_on_one_gate_but_other_drains_stay_in_the_latch(tmp_path):
     stick = build(lsup(tmp_path, LATCH + ["xout_p Y Y_N IOVDD IOVDD sg13_hv_pmos w=6u l=0.5u ng=3 m=1",
                                           "xout_n Y Y_N VSS VSS sg13_hv_nmos w=3u l=0.6u ng=2 m=1"]), "lsup_x1")
     assert not any(band.startswith("buffer") for band, _ in stick.regions)
+
+
+# a series stack keeps to one row
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_stack_with_a_high_net_stays_on_the_pad_side(tmp_path, order):
+    stack = ["xopen Y_N B OPEN VSS sg13_hv_nmos w=3u l=0.6u ng=2 m=1",
+             "xpd_a OPEN A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1"]
+    lines = LATCH[1:] + ["xb_n B A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1"] + [stack[index] for index in order]
+    stick = build(lsup(tmp_path, lines), "lsup_x1")
+    names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
+    assert names[("pad_n", "hv")] == ["open", "pd_a", "pd_b"]
+    assert names[("core_n", "lv")] == ["b_n", "in_n"]
+
+
+def test_stack_of_low_nets_stays_on_the_core_side(tmp_path):
+    nand = ["xn_a M A S VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1",
+            "xn_b S A_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1"]
+    stick = build(lsup(tmp_path, LATCH + nand), "lsup_x1")
+    names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
+    assert names[("core_n", "lv")] == ["in_n", "n_a", "n_b"]
+    assert names[("pad_n", "hv")] == ["pd_a", "pd_b"]

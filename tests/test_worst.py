@@ -181,3 +181,85 @@ def test_vdd_off_states_start_from_the_powered_state(monkeypatch):
     stress.main(["lsup_x1"])
     assert (["vdd_off_a0"], {"y_n": 3.3, "latch": 0.0}) in asked
     assert all(held is None for states, held in asked if "a0" in states)
+
+
+# a cell that POC holds
+
+POC_SEQUENCE = ["a0_en0", "a0_en1", "a1_en0", "a1_en1", "poc_a0", "poc_a1", "iovdd_off_a0", "iovdd_off_a1",
+                "vdd_off_poc", "vdd_off_a0_en0"]
+
+
+def poc_sequence(**currents):
+    found = {name: state() for name in POC_SEQUENCE}
+    found.update(currents)
+    return found
+
+
+def test_iddq_states_of_a_cell_that_poc_holds():
+    found = iddq.input_states("lsup_en_x1", 1.2, 3.3)
+    assert found == {"a0_en0": {"A": 0.0, "EN": 0.0, "VDD": 1.2, "IOVDD": 3.3},
+                     "a0_en1": {"A": 0.0, "EN": 1.2, "VDD": 1.2, "IOVDD": 3.3},
+                     "a1_en0": {"A": 1.2, "EN": 0.0, "VDD": 1.2, "IOVDD": 3.3},
+                     "a1_en1": {"A": 1.2, "EN": 1.2, "VDD": 1.2, "IOVDD": 3.3}}
+
+
+def test_iddq_states_of_the_other_shifters_are_unchanged():
+    assert iddq.input_states("lsup_x1", 1.2, 3.3) == {"a0": {"A": 0.0, "VDD": 1.2, "IOVDD": 3.3},
+                                                      "a1": {"A": 1.2, "VDD": 1.2, "IOVDD": 3.3}}
+    assert iddq.input_states("lsdn_x4", 1.2, 3.3)["a1"]["A"] == 3.3
+
+
+@pytest.mark.parametrize("worst", ["a0_en1", "a1_en0"])
+def test_iddq_bench_takes_the_worst_of_four_input_states(monkeypatch, capsys, worst):
+    values = {name: state(i_iovdd=-1e-10) for name in ("a0_en0", "a0_en1", "a1_en0", "a1_en1")}
+    values[worst] = state(i_iovdd=-1.001e-6)
+    asked = []
+    monkeypatch.setattr(iddq, "bench_environment", environment)
+    monkeypatch.setattr(iddq, "run", lambda header, netlist, cell, states, folder: asked.append(states) or ([], values))
+    iddq.main(["lsup_en_x1"])
+    assert list(asked[0]) == list(values)
+    assert capsys.readouterr().out.splitlines() == ["iovdd_quiescent_ua = 1.001"]
+
+
+def test_vdd_off_with_poc_high_has_no_starting_point():
+    assert stress.seed("vdd_off_poc", {"A": None, "POC": 3.3, "VDD": 0.0}) is None
+    assert stress.seed("vdd_off_a0_en0", {"A": 0.0, "POC": 0.0, "VDD": 0.0}) == "a0_en0"
+    assert stress.seed("vdd_off_a0", {"A": 0.0, "VDD": 0.0}) == "a0"
+    assert stress.seed("iovdd_off_a0", {"A": 0.0, "VDD": 1.2, "IOVDD": 0.0}) is None
+
+
+def test_poc_states_run_in_three_decks(monkeypatch):
+    values = poc_sequence()
+    values["a0_en0"] = dict(values["a0_en0"], Y_N=3.3, LATCH=0.0, A=0.0, EN=0.0)
+    asked = []
+
+    def run(header, netlist, cell, states, folder, held=None):
+        asked.append((list(states), held))
+        return [], {name: values[name] for name in states}
+
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", run)
+    stress.main(["lsup_en_x1"])
+    assert asked == [(POC_SEQUENCE[:8], None), (["vdd_off_poc"], None),
+                     (["vdd_off_a0_en0"], {"Y_N": 3.3, "LATCH": 0.0})]
+
+
+@pytest.mark.parametrize("name, supply", [("vdd_off_poc", "i_iovdd"), ("vdd_off_a0_en0", "i_iovdd"),
+                                          ("iovdd_off_a1", "i_vdd")])
+def test_poc_sequence_current_takes_every_supply_off_state(monkeypatch, capsys, name, supply):
+    values = poc_sequence(poc_a0=state(i_iovdd=-5e-3), a1_en1=state(i_vdd=-4e-3))
+    values[name] = state(**{supply: -1.001e-6})
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(values))
+    stress.main(["lsup_en_x1"])
+    assert capsys.readouterr().out.splitlines()[-1] == "sequence_current_ua = 1.001"
+
+
+def test_poc_vdd_off_state_without_its_powered_state_fails(monkeypatch, capsys):
+    values = poc_sequence()
+    del values["a0_en0"]
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(values))
+    with pytest.raises(SystemExit, match="state a0_en0 was not simulated"):
+        stress.main(["lsup_en_x1"])
+    assert capsys.readouterr().out == ""
