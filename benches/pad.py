@@ -30,7 +30,7 @@ def deck(cell, header, netlist, vdd, vddio, load_pf):
     record = CELLS[cell]
     if record.pad_pin != "Y" or "A" in record.iovdd_pins:
         raise PadError(f"{cell} does not take A from the core to Y on the pad")
-    nodes = {"A": "a", "Y": "y", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
+    nodes = record.nodes(VSS="0", POC="0")
     rise, fall = START_NS, START_NS + EDGE_NS
     end = fall + EDGE_NS
     return "\n".join([
@@ -41,6 +41,7 @@ def deck(cell, header, netlist, vdd, vddio, load_pf):
         "vvdd vdd 0 {vdd}",
         "viovdd iovdd 0 {vddio}",
         f"va a 0 pwl(0 0 {rise}n 0 {rise + RAMP_NS}n {vdd:g} {fall}n {vdd:g} {fall + RAMP_NS}n 0)",
+        *record.holding("A", vdd),
         f"cpad y 0 {load_pf:.6g}p",
         ".control",
         "set num_threads=1",

@@ -136,6 +136,13 @@ class Cell:
                             f"{', '.join(levels) or 'nothing'}")
         return _evaluate(parse_function(self.function, self.inputs), levels)
 
+    def holding(self, pin, vdd):
+        """Deck sources for the inputs that the arc from pin holds, each at its share of VDD."""
+        arc = next((arc for arc in self.arcs if arc.pin == pin), None)
+        if arc is None:
+            raise CellError(f"the cell has no arc from {pin}")
+        return [f"v{other.lower()} {other.lower()} 0 {share * vdd:.6g}" for other, share in arc.held]
+
     def nodes(self, **tied):
         """Each port on a bench node named after it in lower case, except those tied to the node given."""
         unknown = sorted(set(tied) - set(self.ports))

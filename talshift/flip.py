@@ -33,12 +33,11 @@ def instance(netlist, cell):
 
 
 def held(cell, vdd):
-    """Sources for the inputs that the A arc holds, each at its share of VDD (EN of an enabled shifter)."""
+    """Sources for the inputs that the A arc holds (EN of an enabled shifter)."""
     try:
-        arc = next(arc for arc in CELLS[owner(cell)].arcs if arc.pin == "A")
-    except (CellError, StopIteration):
-        raise FlipError(f"{cell} has no arc from A") from None
-    return [f"v{pin.lower()} {pin.lower()} 0 {share * vdd:.6g}" for pin, share in arc.held]
+        return CELLS[owner(cell)].holding("A", vdd)
+    except CellError as error:
+        raise FlipError(f"{cell}: {error}") from None
 
 
 def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):

@@ -149,3 +149,12 @@ def test_levels_of_other_inputs_fail():
 def test_arc_polarity():
     assert [arc.polarity for arc in CELLS["iso_lo_x1"].arcs] == ["positive", "negative"]
     assert Arc("A", "positive_unate").polarity == "positive"
+
+
+def test_holding_sources_of_an_arc():
+    assert CELLS["lsup_en_x1"].holding("A", 1.2) == ["ven en 0 1.2"]
+    assert CELLS["lsup_en_x1"].holding("EN", 1.08) == ["va a 0 1.08"]
+    assert CELLS["lsup_x1"].holding("A", 1.2) == []
+    assert CELLS["iso_lo_x1"].holding("A", 1.2) == ["viso iso 0 0"]
+    with pytest.raises(CellError, match="no arc from B"):
+        CELLS["lsup_x1"].holding("B", 1.2)
