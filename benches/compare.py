@@ -100,6 +100,7 @@ def deck(cell, netlist, ports, corner):
         f"* {cell} edges, {'input threshold' if down else 'contention'} and standby at {corner['name']}",
         *setting(cell, netlist, ports, corner),
         f"va a 0 dc 0 pwl(0 0 {rise:g}n 0 {rise + ramp:.6g}n {swing:g} {fall:g}n {swing:g} {fall + ramp:.6g}n 0)",
+        *CELLS[owner(cell)].holding("A", vdd),
         f"cload y 0 {LOAD_F:g}",
         "",
         ".control",

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import os
 import time
@@ -90,10 +91,20 @@ def header(corner):
                                  error=CharacteriseError))
 
 
-def rails(cell, corner):
-    """The swing of A and of Y: IOVDD for a pin that the cell lists at IOVDD level, else VDD."""
+def rails(cell, corner, pin="A"):
+    """The swing of an input pin and of Y: IOVDD for a pin that the cell lists at IOVDD level, else VDD."""
     levels = CELLS[cell].iovdd_pins
-    return (corner.vddio if "A" in levels else corner.vdd), (corner.vddio if "Y" in levels else corner.vdd)
+    return (corner.vddio if pin in levels else corner.vdd), (corner.vddio if "Y" in levels else corner.vdd)
+
+
+def input_states(cell):
+    """Every state of the inputs of a cell, each as its Liberty when and the level (0 or 1) of each input."""
+    inputs = CELLS[cell].inputs
+    states = {}
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        when = " & ".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
+        states[when] = dict(zip(inputs, levels))
+    return states
 
 
 @dataclass
@@ -123,7 +134,7 @@ def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive
     held = held or {}
     node = pin.lower()
     ramp = slew_ns / 0.6
-    swing_in, swing_out = rails(cell, corner)
+    swing_in, swing_out = rails(cell, corner, pin)
     lines = [f"* {cell} {pin} to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
              f'.include "{Path(netlist).resolve()}"',
              f".param cload={loads(cell)[0]}p rise={1.0}n fall={1.0 + _window(loads(cell)[0])}n ramp={ramp}n",
@@ -196,8 +207,8 @@ def run_job(job):
 
 
 def jobs_for(cell, corners, netlist):
-    if CELLS[cell].family == "gate":
-        return gate_jobs(cell, corners, netlist)
+    if CELLS[cell].family == "gate" or len(CELLS[cell].arcs) > 1:
+        return arc_jobs(cell, corners, netlist)
     if CELLS[cell].family == "passive":
         return [Job(cell, corner.name, "poc", 0.0, *poc_deck(cell, corner, netlist)) for corner in corners]
     jobs = []
@@ -242,7 +253,10 @@ def passive_table(jobs, corner, cell):
 
 
 def shifter_table(jobs, corner, cell="lsup_x1"):
-    """Liberty tables of one level shifter at one corner from its decks' values, in SI units."""
+    """Liberty tables of one level shifter at one corner from its decks' values, in SI units. A shifter with an
+    enable has an arc from each input and takes the tables of gate_table."""
+    if len(CELLS[cell].arcs) > 1:
+        return gate_table(jobs, corner, cell)
     static = next((job for job in jobs if job.kind == "static"), None)
     arcs = sorted((job for job in jobs if job.kind == "arc"), key=lambda job: job.slew)
     if static is None or [job.slew for job in arcs] != SLEWS_NS:
@@ -283,28 +297,28 @@ def shifter_table(jobs, corner, cell="lsup_x1"):
     return table
 
 
-GATE_STATES = {"!A & !ISO": (0, 0), "!A & ISO": (0, 1), "A & !ISO": (1, 0), "A & ISO": (1, 1)}
-
-
-def gate_static_deck(cell, corner, netlist):
-    """Leakage of each supply in every input state of an isolation cell, and the charge of POC."""
+def states_deck(cell, corner, netlist):
+    """Leakage of each supply in every input state, and the charge of POC."""
+    inputs = CELLS[cell].inputs
     lines = [f"* {cell} leakage and POC charge at {corner.name}", header(corner),
              f'.include "{Path(netlist).resolve()}"', CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),
-             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "viso iso 0 0", "cload y 0 10f",
-             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1"]
+             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in inputs),
+             "cload y 0 10f", "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1"]
     expected = []
-    for index, (a, iso) in enumerate(GATE_STATES.values()):
-        lines += [f"alter va dc={a * corner.vdd:.6g}", f"alter viso dc={iso * corner.vdd:.6g}", "op",
-                  f"let i_vdd_s{index} = i(vvdd)", f"let i_iovdd_s{index} = i(viovdd)",
+    for index, levels in enumerate(input_states(cell).values()):
+        lines += [f"alter v{pin.lower()} dc={level * rails(cell, corner, pin)[0]:.6g}"
+                  for pin, level in levels.items()]
+        lines += ["op", f"let i_vdd_s{index} = i(vvdd)", f"let i_iovdd_s{index} = i(viovdd)",
                   f"print i_vdd_s{index} i_iovdd_s{index}"]
         expected += [f"i_vdd_s{index}", f"i_iovdd_s{index}"]
-    lines += ["alter va dc=0", "alter viso dc=0", "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n",
-              ".endc", ".end", ""]
+    lines += [f"alter v{pin.lower()} dc=0" for pin in inputs]
+    lines += ["tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
     expected.append("q_poc")
     return "\n".join(lines), expected
 
 
-def gate_jobs(cell, corners, netlist):
+def arc_jobs(cell, corners, netlist):
+    """The decks of a cell with an arc from each of several inputs: each arc at every slew, and the states."""
     jobs = []
     for corner in corners:
         for arc in CELLS[cell].arcs:
@@ -312,29 +326,39 @@ def gate_jobs(cell, corners, netlist):
             for slew in SLEWS_NS:
                 deck, expected = arc_deck(cell, corner, netlist, slew, arc.pin, levels, arc.polarity)
                 jobs.append(Job(cell, corner.name, f"arc {arc.pin}", slew, deck, expected))
-        deck, expected = gate_static_deck(cell, corner, netlist)
+        deck, expected = states_deck(cell, corner, netlist)
         jobs.append(Job(cell, corner.name, "static", 0.0, deck, expected))
     return jobs
 
 
 def gate_table(jobs, corner, cell):
-    """Liberty tables of an isolation cell at one corner: one set of tables for each arc, in SI units."""
+    """Liberty tables at one corner of a cell with an arc from each of several inputs (an isolation cell, or a
+    level shifter with an enable): one set of tables for each arc, with the other inputs held as the arc gives,
+    and the leakage of each input state, in SI units."""
     static = next((job for job in jobs if job.kind == "static"), None)
     if static is None:
         raise CharacteriseError(f"{cell} at {corner.name}: the static deck is missing")
     vdd, vddio = corner.vdd, corner.vddio
     leakage = {label: {"VDD": abs(static.result[f"i_vdd_s{index}"]) * vdd,
                        "IOVDD": abs(static.result[f"i_iovdd_s{index}"]) * vddio}
-               for index, label in enumerate(GATE_STATES)}
-    average = sum(state["VDD"] for state in leakage.values()) / len(leakage)
+               for index, label in enumerate(input_states(cell))}
+
+    # IOVDD only passes over a cell whose signals all stay at VDD, so it has no energy table there
+    record = CELLS[cell]
+    shifts = any(pin in record.iovdd_pins for pin in record.signals)
+    supplies = {"iovdd": vddio, "vdd": vdd} if shifts else {"vdd": vdd}
+    output_supply = "iovdd" if "Y" in record.iovdd_pins else "vdd"
+    average = {supply: sum(state[supply.upper()] for state in leakage.values()) / len(leakage) for supply in supplies}
+
     arcs, capacitance = {}, {"POC": abs(static.result["q_poc"]) / vddio}
-    for arc in CELLS[cell].arcs:
+    for arc in record.arcs:
         pin, sense = arc.pin, arc.polarity
         decks = sorted((job for job in jobs if job.kind == f"arc {pin}"), key=lambda job: job.slew)
         if [job.slew for job in decks] != SLEWS_NS:
             raise CharacteriseError(f"{cell} at {corner.name}: decks of {pin} are missing")
-        table = {key: [] for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_vdd_rise",
-                                     "energy_vdd_fall")}
+        swing_in, swing_out = rails(cell, corner, pin)
+        table = {key: [] for key in ["delay_rise", "delay_fall", "slew_rise", "slew_fall"]
+                 + [f"energy_{supply}_{edge}" for supply in supplies for edge in ("rise", "fall")]}
         # a negative arc's rising output follows the input's falling edge, whose window holds its charge
         windows = {"rise": "rise", "fall": "fall"} if sense == "positive" else {"rise": "fall", "fall": "rise"}
         for job in decks:
@@ -345,14 +369,17 @@ def gate_table(jobs, corner, cell):
                 for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
                     rows[key].append(result[key])
                 window = (_window(load) + job.slew / 0.6) * 1e-9
-                charge = load * 1e-12 * vdd
-                rows["energy_vdd_rise"].append(-result[f"q_vdd_{windows['rise']}"] * vdd - charge * vdd
-                                               - average * window)
-                rows["energy_vdd_fall"].append(-result[f"q_vdd_{windows['fall']}"] * vdd - average * window)
+                charge = load * 1e-12 * swing_out
+                for supply, volts in supplies.items():
+                    charged = charge * volts if supply == output_supply else 0.0
+                    rows[f"energy_{supply}_rise"].append(-result[f"q_{supply}_{windows['rise']}"] * volts - charged
+                                                         - average[supply] * window)
+                    rows[f"energy_{supply}_fall"].append(-result[f"q_{supply}_{windows['fall']}"] * volts
+                                                         - average[supply] * window)
             for key in table:
                 table[key].append(rows[key])
         table["sense"] = sense
         arcs[pin] = table
         smallest = decks[0].result
-        capacitance[pin] = (abs(smallest["q_a_rise_0"]) + abs(smallest["q_a_fall_0"])) / 2 / vdd
+        capacitance[pin] = (abs(smallest["q_a_rise_0"]) + abs(smallest["q_a_fall_0"])) / 2 / swing_in
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}

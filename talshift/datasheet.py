@@ -11,7 +11,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from talshift.cells import CELLS, family
-from talshift.characterise import GATE_STATES
+from talshift.characterise import input_states
 
 CELL = "lsup_x1"
 KIT = CELLS[CELL].kit
@@ -65,8 +65,8 @@ class DatasheetError(Exception):
 
 
 def kind(cell):
-    """The kind of datasheet that the record of a cell asks for: up (A at VDD to Y on the pad), down (A from the
-    pad to Y at VDD), isolation or passive."""
+    """The kind of datasheet that the record of a cell asks for: up (A at VDD to Y on the pad), enabled (an up
+    shifter with an arc from each input), down (A from the pad to Y at VDD), isolation or passive."""
     if cell not in CELLS:
         raise DatasheetError(f"talshift.cells has no record of {cell}")
     record = CELLS[cell]
@@ -74,6 +74,8 @@ def kind(cell):
         return "isolation"
     if record.family == "passive":
         return "passive"
+    if record.family == "shifter" and record.pad_pin == "Y" and len(record.arcs) > 1:
+        return "enabled"
     if record.family == "shifter" and record.pad_pin in ("Y", "A"):
         return "up" if record.pad_pin == "Y" else "down"
     raise DatasheetError(f"{cell} is a {record.family} cell with the pad pin {record.pad_pin}, a kind that no "
@@ -192,7 +194,7 @@ def compared_figures(path, cell=CELL):
         corners[corner] = {key: number(field(values, key, at), f"{at}: {key}") for key in ("vdd", "vddio", "temp")}
         corners[corner]["process"] = str(field(values, "process", at))
     cells = {}
-    keys = {"up": COMPARED, "down": DOWN_COMPARED}.get(kind(cell))
+    keys = {"up": COMPARED, "enabled": COMPARED, "down": DOWN_COMPARED}.get(kind(cell))
     if keys is None:
         raise DatasheetError(f"{cell} is not a level shifter")
     for name in (cell, kit) if kit else (cell,):
@@ -382,6 +384,9 @@ PORT_USES = {
     "up": {"A": "data from the core, pin at the core edge", "Y": "to the pad, pin at the pad edge"},
     "down": {"A": "from the pad, pin at the pad edge", "Y": "to the core, pin at the core edge", **PASSED_ON},
     "isolation": ISOLATION_USES,
+    "enabled": {"A": "data from the core, pin at the core edge",
+                "EN": "enable from the core, active high, pin at the core edge",
+                "Y": "to the pad, pin at the pad edge", "POC": "power-on control, holds Y low while high"},
     "passive": {},
 }
 
@@ -717,6 +722,33 @@ def kit_pad_note(cell, kit_pads):
     return text
 
 
+def pad_driver_limits(limits, cell):
+    """The quiescent-current and output-ring rows of a cell whose Y meets a bond pad."""
+    quiescent, rings = limit(limits, f"{cell}_iddq"), limit(limits, f"{cell}_rings")
+    if quiescent["unit"] != "uA":
+        raise DatasheetError(f"row {quiescent['name']} is given in {quiescent['unit']}, not in uA")
+    return quiescent, rings
+
+
+def quiescent_text(quiescent):
+    return (f"The quiescent IOVDD current is bounded at {quiescent['max']:g} uA in each input state "
+            f"{where_bound([quiescent])} by the sign-off bench {quiescent['bench']} (specification row "
+            f"{quiescent['name']}).")
+
+
+def rings_section(rings):
+    return [
+        heading("Output rings", "-"),
+        "Because Y meets a bond pad, the devices that drive it carry the guard rings and isolators of the SG13G2 "
+        "Layout Rules, section 7.2.1 (Latch-up Protection on Output Buffers). The kit's DRC does not check these "
+        f"rings, so the project's ring check does. The sign-off bench {rings['bench']} finds every device whose "
+        "drain is on Y and counts those whose ring or isolator is missing, broken or tied to the wrong net, and "
+        f"specification row {rings['name']} " + (f"allows at most {rings['max']:g} of them." if rings["max"]
+                                                  else "requires that count to be 0."),
+        "",
+    ]
+
+
 def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, size=None):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
@@ -729,9 +761,7 @@ def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, s
     typical = typical_corner(corners)
     share = window_share(characterised, compared, typical, cell)
     load_ff = points["load_pf"] * 1e3
-    quiescent, rings = limit(limits, f"{cell}_iddq"), limit(limits, f"{cell}_rings")
-    if quiescent["unit"] != "uA":
-        raise DatasheetError(f"row {quiescent['name']} is given in {quiescent['unit']}, not in uA")
+    quiescent, rings = pad_driver_limits(limits, cell)
     delay, distortion = pad_limits(limits, cell)
     stretches = pad_stretches(limits, described.stretches, delay["bench"], pad_corners)
     if described.area and size is None:
@@ -811,9 +841,7 @@ def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, s
         "energy over IOVDD, plus the load's charge on the rising edge). The rest flows after Y has switched, while "
         "the latch completes its transition through the weak loads.",
         "",
-        f"The quiescent IOVDD current is bounded at {quiescent['max']:g} uA in each input state "
-        f"{where_bound([quiescent])} by the sign-off bench {quiescent['bench']} (specification row "
-        f"{quiescent['name']}).",
+        quiescent_text(quiescent),
         "",
         heading("Delay against load", "-"),
         f".. figure:: {cell}_delay.png",
@@ -854,14 +882,7 @@ def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, s
                         row["name"]] for row in stretches]),
         ]
     parts += [
-        heading("Output rings", "-"),
-        "Because Y meets a bond pad, the devices that drive it carry the guard rings and isolators of the SG13G2 "
-        "Layout Rules, section 7.2.1 (Latch-up Protection on Output Buffers). The kit's DRC does not check these "
-        f"rings, so the project's ring check does. The sign-off bench {rings['bench']} finds every device whose "
-        "drain is on Y and counts those whose ring or isolator is missing, broken or tied to the wrong net, and "
-        f"specification row {rings['name']} " + (f"allows at most {rings['max']:g} of them." if rings["max"]
-                                                  else "requires that count to be 0."),
-        "",
+        *rings_section(rings),
     ]
     if described.area:
         width, height = size
@@ -1005,7 +1026,16 @@ COMPARISONS = {
 KIT_FUNCTIONS = {"sg13g2_nor2b_1": "!(A+!B_N)", "sg13g2_or2_1": "(A+B)"}
 
 
+def state_labels(cell):
+    """The key and the label of each input state of a cell, by its Liberty when (a0_iso1, "A low, ISO high")."""
+    return {when: ("_".join(f"{pin.lower()}{level}" for pin, level in levels.items()),
+                   ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in levels.items()))
+            for when, levels in input_states(cell).items()}
+
+
 def gate_characterised_figures(path, cell):
+    """The figures of a cell with an arc from each of several inputs from its characterisation: the delays and
+    VDD energies of each arc at the datasheet's slew and load, and the standby currents of each input state."""
     data = read_json(path)
     where = str(path)
     slews, loads = grid(data, "slews_ns", where), grid(data, "loads_pf", where)
@@ -1027,9 +1057,9 @@ def gate_characterised_figures(path, cell):
             for key in ("delay_rise", "delay_fall", "energy_vdd_rise", "energy_vdd_fall"):
                 value = table_point(field(arc, key, f"{at}: arc {pin}"), slew, load, f"{at}: arc {pin} {key}", shape)
                 name_of = {"delay_rise": "tplh", "delay_fall": "tphl"}.get(key, key)
-                values[f"{name_of}_{PINS[pin]}"] = value
+                values[f"{name_of}_{pin.lower()}"] = value
         leakage = field(corner, "leakage", at)
-        for state, (key, _) in GATE_LABELS.items():
+        for state, (key, _) in state_labels(cell).items():
             powers = field(leakage, state, f"{at}: leakage")
             for supply, volts in (("VDD", values["vdd"]), ("IOVDD", values["vddio"])):
                 power = number(field(powers, supply, f"{at}: leakage {state}"), f"{at}: leakage {state} {supply}")
@@ -1232,6 +1262,169 @@ def render_gate(cell, characterised, compared, areas, limits, sources):
     return "\n".join(parts)
 
 
+# level shifters with an enable
+
+@dataclass(frozen=True)
+class Enabled:
+    """What the datasheet of an enabled shifter says beyond its record and its runs: its circuit, the cause of
+    its distortion and how its power-on clamp holds Y."""
+    circuit: str
+    edges: str
+    clamp: str
+
+
+ENABLED = {
+    "lsup_en_x1": Enabled(
+        circuit="An lv NAND of A and EN makes D_N, and an lv inverter makes D from it. Two hv NMOS pull-downs "
+                "driven by D and D_N fight a cross-coupled pair of hv PMOS loads on IOVDD, and an hv inverter drives "
+                "Y from the latch node Y_N. The pull-down driven by D reaches Y_N through the opener, an hv NMOS "
+                "whose gate is POC_N, which an hv inverter on IOVDD makes from POC.",
+        edges="Both arcs pass the lv NAND and then the same latch, so they differ only in the NAND input that "
+              "switches. The rising edge of Y is fast because the pull-down driven by D takes Y_N low directly "
+              "through the opener. On the falling edge the pull-down driven by D_N first takes the other latch node "
+              "LATCH low, and only then can Y_N rise through its weak load PMOS, which sets tpHL and therefore the "
+              "duty-cycle distortion.",
+        clamp="While POC is high, POC_N turns the opener off and the clamp, an hv NMOS on LATCH, holds LATCH low, "
+              "so the load PMOS on Y_N is on and Y is held {level}. Neither device depends on the lv input stage, "
+              "which is unpowered while VDD is at 0 V, so Y stays {level} with VDD at 0 V and A floating."),
+}
+CONTENTION = [row for row in ROWS if row[0].startswith("iovdd_")]
+
+
+def enabled(cell):
+    if cell not in ENABLED:
+        raise DatasheetError(f"talshift.datasheet does not describe the circuit of {cell}")
+    return ENABLED[cell]
+
+
+def enabled_rows(cell):
+    """Both delays of each arc, the distortion and contention current of the A arc, and the standby current of
+    each supply in each input state."""
+    rows = [(f"{delay}_{arc.pin.lower()}", f"{arc.pin} to Y, {label}", "ns") for arc in CELLS[cell].arcs
+            for delay, label in (("tplh", "tpLH"), ("tphl", "tpHL"))]
+    rows += [("dcd_a", "A to Y, duty-cycle distortion", "ns")] + CONTENTION
+    rows += [(f"standby_{supply.lower()}_{key}", f"{supply} standby current, {label}", "pA") for supply in SUPPLIES
+             for key, label in state_labels(cell).values()]
+    return rows
+
+
+def enabled_figures(characterised, compared, cell):
+    """Per corner, each figure of an enabled shifter as (value in SI units, name of its run)."""
+    result = {}
+    for corner, values in characterised[0].items():
+        same_corner(corner, values, compared, (cell,))
+        bench = compared[0][cell][corner]
+        rows = {}
+        for key, _, _ in enabled_rows(cell):
+            if key.startswith("iovdd_"):
+                rows[key] = (bench[key], "comparison")
+            elif key == "dcd_a":
+                rows[key] = (values["tphl_a"] - values["tplh_a"], "characterisation")
+            else:
+                rows[key] = (values[key], "characterisation")
+        result[corner] = {key: {cell: pair} for key, pair in rows.items()}
+    return result
+
+
+def held_text(arcs):
+    """How each arc holds the other inputs, as a sentence."""
+    def level(share):
+        return {0.0: "0 V", 1.0: "VDD"}.get(share, f"{share:g} of VDD")
+
+    held = [(arc.pin, joined([f"{pin} held at {level(share)}" for pin, share in arc.held])) for arc in arcs
+            if arc.held]
+    if not held:
+        return ""
+    (first, levels), *rest = held
+    clauses = [f"The {first} arc is measured with {levels}"] + [f"the {pin} arc with {text}" for pin, text in rest]
+    return joined(clauses) + "."
+
+
+def poc_level(cell):
+    holds = CELLS[cell].poc_holds
+    if holds not in (0.0, 1.0):
+        raise DatasheetError(f"talshift.cells gives {cell} no level that POC holds Y at (poc_holds {holds!r})")
+    return "high" if holds else "low"
+
+
+def render_enabled(cell, characterised, compared, limits, sources):
+    ours, points, characterised_run = characterised
+    _, compared_run, conditions = compared
+    record, described = CELLS[cell], enabled(cell)
+    if any(arc.polarity != "positive" for arc in record.arcs):
+        raise DatasheetError(f"{cell} has a negative arc, which the datasheet of an enabled shifter does not describe")
+    table = enabled_figures(characterised, compared, cell)
+    corners = list(ours)
+    load_ff = points["load_pf"] * 1e3
+    level, current = clamp_limits(limits, cell)
+    quiescent, rings = pad_driver_limits(limits, cell)
+    holds = poc_level(cell)
+    rail = "IOVDD" if "Y" in record.iovdd_pins else "VDD"
+    pins = [arc.pin for arc in record.arcs]
+    others = joined([pin for pin in pins if pin != "A"])
+
+    parts = [
+        generated(sources),
+        "",
+        heading(f"{cell} datasheet", "="),
+        f"{cell} is a DCVS level shifter with Y = {record.function}. It takes A, gated by its enable {others}, from "
+        f"the core supply VDD (1.2 V) to Y on the pad supply IOVDD (3.3 V), and holds Y {holds} while POC is high. "
+        f"{described.circuit} The circuit and its device sizes are described in the {cell} chapter, section Circuit.",
+        "",
+        f"Every figure of {cell} is simulated on its extracted netlist. {cell} has no kit cell beside it, so the "
+        "table of characteristics has no kit column.",
+        "",
+        heading("Ports", "-"),
+        port_table(cell, ours[typical_corner(corners)]),
+        heading("Conditions", "-"),
+        conditions_table(ours, conditions),
+        " ".join(sentence for sentence in (
+            "Delays run from 50% of VDD at the switching input to 50% of IOVDD at Y. The input is a straight ramp "
+            f"whose slew is given from 20% to 80%. Y carries {load_ff:g} fF and the input slew is "
+            f"{points['slew_ns']:g} ns, which is a point of the characterisation grid, so no figure is interpolated.",
+            held_text(record.arcs),
+            "Every arc is positive, so its tpLH is measured from the rising edge of its input and its tpHL from the "
+            "falling edge.") if sentence),
+        "",
+        "The duty-cycle distortion of the A arc is tpHL minus tpLH, so it is positive when the falling edge is the "
+        "slower one. The contention current is the current drawn from IOVDD on each edge of A, from the moment A "
+        "crosses 50% of VDD until Y has completed 90% of its swing (0.9 IOVDD on a rising edge, 0.1 IOVDD "
+        "on a falling one). The average is the charge drawn in that window divided by its length, and the peak is "
+        "the largest magnitude inside it. Standby currents are DC operating points in every input state with POC "
+        "at 0 V, and their magnitude is given.",
+        "",
+        heading("Runs", "-"),
+        "The figures come from the runs below, and the note under the table names the runs of its figures.",
+        "",
+        rst_table(["run", "source"], [["characterisation", characterised_run], ["comparison", compared_run]]),
+        heading("Characteristics", "-"),
+        *figure_table(table, corners, enabled_rows(cell), (cell,)),
+        heading("Edges", "-"),
+        described.edges,
+        "",
+        quiescent_text(quiescent),
+        "",
+        heading("Power-on clamp", "-"),
+        described.clamp.format(level=holds),
+        "",
+        f"The delays above do not show how well Y holds, so the sign-off bench {level['bench']} measures it with "
+        "POC high and VDD at 0 V (A floating), with POC high and A at 0 V and at VDD, and with EN low, "
+        f"{where_bound([level, current])}, against the limits below.",
+        "",
+        rst_table(["figure", "limit", "specification row"],
+                  [["distance of Y from its clamp value", f"{level['max'] * 100:g}% of {rail}", level["name"]],
+                   ["current drawn from VDD or IOVDD", f"{current['max']:g} uA", current["name"]]]),
+        heading("Delay against load", "-"),
+        f".. figure:: {cell}_delay.png",
+        "",
+        f"   Delay {joined([f'from {pin}' for pin in pins])} to Y against the load on Y at an input slew of "
+        f"{points['slew_ns']:g} ns, rising and falling, at each corner (characterisation run).",
+        "",
+        *rings_section(rings),
+    ]
+    return "\n".join(parts)
+
+
 # passive slices
 
 SLICES = {
@@ -1396,6 +1589,10 @@ def main(argv=None):
             areas = (lef_size(lef, cell), liberty_area(liberty, CELLS[cell].kit))
             text = render_gate(cell, gate_characterised_figures(sources[0], cell),
                                gate_compared_figures(sources[1], cell), areas, read_limits(args.limits), sources)
+        elif sheet == "enabled":
+            sources.append(args.limits)
+            text = render_enabled(cell, gate_characterised_figures(sources[0], cell),
+                                  compared_figures(sources[1], cell), read_limits(args.limits), sources)
         elif sheet == "down":
             text = render_down(characterised_figures(sources[0], cell), compared_figures(sources[1], cell), sources,
                                cell)

@@ -98,47 +98,77 @@ def poc_pin(capacitance, indent=4):
             f"{pad}  related_power_pin : IOVDD;", f"{pad}  related_ground_pin : VSS;", f"{pad}}}"]
 
 
+def _timing(pin, sense, tables, template, slews, loads):
+    lines = ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+             "        timing_type : combinational;"]
+    for key, group in (("delay_rise", "cell_rise"), ("slew_rise", "rise_transition"), ("delay_fall", "cell_fall"),
+                       ("slew_fall", "fall_transition")):
+        lines += _table(group, template, slews, loads, [[value / TIME_UNIT for value in row] for row in tables[key]], 8)
+    return lines + ["      }"]
+
+
+def _internal_power(pin, supply, tables, energy, slews, loads):
+    lines = ["      internal_power () {", f'        related_pin : "{pin}";', f"        related_pg_pin : {supply};"]
+    for edge in ("rise", "fall"):
+        rows = [[value / ENERGY_UNIT for value in row] for row in tables[f"energy_{supply.lower()}_{edge}"]]
+        lines += _table(f"{edge}_power", energy, slews, loads, rows, 8)
+    return lines + ["      }"]
+
+
+def _leakage(states):
+    """A leakage_power group for each supply in each input state, the states given as (when, powers)."""
+    lines = []
+    for when, powers in states:
+        for supply in ("VDD", "IOVDD"):
+            lines += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {supply};",
+                      f"      value : {powers[supply] / LEAKAGE_UNIT:.6g};", "    }"]
+    return lines
+
+
 def shifter_cell(name, area, corner, table, slews, loads):
-    """A level shifter, Y = A, from VDD to IOVDD (LH) or back (HL), with its tables, energies and leakage."""
+    """A level shifter from VDD to IOVDD (LH) or back (HL), with its tables, energies and leakage.
+
+    Y = A has one arc. A shifter with an enable has an arc from each input, each with its tables under
+    table["arcs"], and the leakage of every input state; its inputs other than A are enable pins.
+    """
     grid = f"{len(slews)}x{len(loads)}_{loads[-1]:g}"
     template, energy = f"delay_{grid}", f"energy_{grid}"
-    up = "Y" in CELLS[name].iovdd_pins
-    supply_in, supply_out = ("VDD", "IOVDD") if up else ("IOVDD", "VDD")
-    swing_in, swing_out = (corner.vdd, corner.vddio) if up else (corner.vddio, corner.vdd)
+    record = CELLS[name]
+    up = "Y" in record.iovdd_pins
+    supply_out = "IOVDD" if up else "VDD"
+    swing_out = corner.vddio if up else corner.vdd
     power_down = "!IOVDD + !VDD + VSS" if up else "!VDD + VSS"
     leakage = table["leakage"]
+    if "arcs" in table:
+        arcs, states = table["arcs"], leakage.items()
+    else:
+        arcs, states = {"A": table}, (("!A", leakage[0]), ("A", leakage[1]))
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};", "    is_level_shifter : true;",
              f"    level_shifter_type : {'LH' if up else 'HL'};",
              f"    cell_leakage_power : {sum(sum(state.values()) for state in leakage.values()) / len(leakage) / LEAKAGE_UNIT:.6g};"]
     lines += pg_pins()
-    for state, when in ((0, "!A"), (1, "A")):
-        for supply in ("VDD", "IOVDD"):
-            lines += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {supply};",
-                      f"      value : {leakage[state][supply] / LEAKAGE_UNIT:.6g};", "    }"]
+    lines += _leakage(states)
     capacitance = table["capacitance"]
-    lines += ["    pin (A) {", "      direction : input;", "      level_shifter_data_pin : true;",
-              f"      capacitance : {capacitance['A'] / CAP_UNIT:.6g};",
-              f"      rise_capacitance : {capacitance['A_rise'] / CAP_UNIT:.6g};",
-              f"      fall_capacitance : {capacitance['A_fall'] / CAP_UNIT:.6g};",
-              f"      related_power_pin : {supply_in};", "      related_ground_pin : VSS;",
-              f"      input_voltage_range ({swing_in * 0.9:.4g}, {swing_in * 1.1:.4g});", "    }"]
+    for pin in arcs:
+        role = "level_shifter_data_pin" if pin == "A" else "level_shifter_enable_pin"
+        supply_in, swing_in = ("IOVDD", corner.vddio) if pin in record.iovdd_pins else ("VDD", corner.vdd)
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      {role} : true;",
+                  f"      capacitance : {capacitance[pin] / CAP_UNIT:.6g};"]
+        lines += [f"      {edge}_capacitance : {capacitance[f'{pin}_{edge}'] / CAP_UNIT:.6g};"
+                  for edge in ("rise", "fall") if f"{pin}_{edge}" in capacitance]
+        lines += [f"      related_power_pin : {supply_in};", "      related_ground_pin : VSS;",
+                  f"      input_voltage_range ({swing_in * 0.9:.4g}, {swing_in * 1.1:.4g});", "    }"]
     lines += poc_pin(capacitance["POC"] / CAP_UNIT)
-    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{CELLS[name].function}";',
+    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{record.function}";',
               f"      max_capacitance : {max(loads):g};", f"      related_power_pin : {supply_out};",
               "      related_ground_pin : VSS;", f'      power_down_function : "{power_down}";',
-              f"      output_voltage_range ({swing_out * 0.9:.4g}, {swing_out * 1.1:.4g});",
-              "      timing () {", '        related_pin : "A";', "        timing_sense : positive_unate;",
-              "        timing_type : combinational;"]
-    for key, group in (("delay_rise", "cell_rise"), ("slew_rise", "rise_transition"), ("delay_fall", "cell_fall"),
-                       ("slew_fall", "fall_transition")):
-        lines += _table(group, template, slews, loads, [[value / TIME_UNIT for value in row] for row in table[key]], 8)
-    lines += ["      }"]
-    for supply in ("IOVDD", "VDD"):
-        lines += ["      internal_power () {", '        related_pin : "A";', f"        related_pg_pin : {supply};"]
-        for edge in ("rise", "fall"):
-            rows = [[value / ENERGY_UNIT for value in row] for row in table[f"energy_{supply.lower()}_{edge}"]]
-            lines += _table(f"{edge}_power", energy, slews, loads, rows, 8)
-        lines += ["      }"]
+              f"      output_voltage_range ({swing_out * 0.9:.4g}, {swing_out * 1.1:.4g});"]
+    senses = {arc.pin: arc.sense for arc in record.arcs}
+    for pin, tables in arcs.items():
+        lines += _timing(pin, senses[pin], tables, template, slews, loads)
+    for pin, tables in arcs.items():
+        for supply in ("IOVDD", "VDD"):
+            lines += _internal_power(pin, supply, tables, energy, slews, loads)
     lines += ["    }", "  }"]
     return lines
 
@@ -175,10 +205,7 @@ def isolation_cell(name, area, corner, table, slews, loads):
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};", "    is_isolation_cell : true;",
              f"    cell_leakage_power : {average / LEAKAGE_UNIT:.6g};"]
     lines += pg_pins()
-    for when, powers in leakage.items():
-        for supply in ("VDD", "IOVDD"):
-            lines += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {supply};",
-                      f"      value : {powers[supply] / LEAKAGE_UNIT:.6g};", "    }"]
+    lines += _leakage(leakage.items())
     capacitance = table["capacitance"]
     for pin, role in (("A", "isolation_cell_data_pin"), ("ISO", "isolation_cell_enable_pin")):
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      {role} : true;",
@@ -189,17 +216,8 @@ def isolation_cell(name, area, corner, table, slews, loads):
               f"      max_capacitance : {max(loads):g};", "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;", '      power_down_function : "!VDD + VSS";']
     for pin, arc in table["arcs"].items():
-        lines += ["      timing () {", f'        related_pin : "{pin}";',
-                  f"        timing_sense : {arc['sense']}_unate;", "        timing_type : combinational;"]
-        for key, group in (("delay_rise", "cell_rise"), ("slew_rise", "rise_transition"),
-                           ("delay_fall", "cell_fall"), ("slew_fall", "fall_transition")):
-            lines += _table(group, template, slews, loads, [[value / TIME_UNIT for value in row] for row in arc[key]], 8)
-        lines += ["      }"]
+        lines += _timing(pin, f"{arc['sense']}_unate", arc, template, slews, loads)
     for pin, arc in table["arcs"].items():
-        lines += ["      internal_power () {", f'        related_pin : "{pin}";', "        related_pg_pin : VDD;"]
-        for edge in ("rise", "fall"):
-            rows = [[value / ENERGY_UNIT for value in row] for row in arc[f"energy_vdd_{edge}"]]
-            lines += _table(f"{edge}_power", energy, slews, loads, rows, 8)
-        lines += ["      }"]
+        lines += _internal_power(pin, "VDD", arc, energy, slews, loads)
     lines += ["    }", "  }"]
     return lines

@@ -1,8 +1,8 @@
 import pytest
 
 from talshift.characterise import Corner
-from talshift.liberty import library_text, passive_cell
-from talshift.verilog import VerilogError, passive_model
+from talshift.liberty import library_text, passive_cell, shifter_cell
+from talshift.verilog import VerilogError, passive_model, shifter_model
 
 TYPICAL = Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
 
@@ -46,3 +46,59 @@ def test_garbled_liberty_fails(tmp_path):
     path.write_text("library (talshift_test) { cell (pitch_filler) { pin (POC) { direction : input; }\n")
     with pytest.raises(Exception):
         passive_model("pitch_filler", path)
+
+
+# models with an arc from each input
+
+def enabled_table(pins=("A", "EN")):
+    """Tables of lsup_en_x1 on a grid of one point, each arc with delays of its own."""
+    arcs = {}
+    for number, pin in enumerate(pins, 1):
+        arcs[pin] = {key: [[number * 1e-9 + (0.5e-9 if key.endswith("fall") else 0.0)]]
+                     for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_iovdd_rise",
+                                 "energy_iovdd_fall", "energy_vdd_rise", "energy_vdd_fall")}
+        arcs[pin]["sense"] = "positive"
+    leakage = {when: {"VDD": 1e-10, "IOVDD": 1e-11} for when in ("!A & !EN", "!A & EN", "A & !EN", "A & EN")}
+    return {"arcs": arcs, "capacitance": {"A": 3e-15, "EN": 3e-15, "POC": 6e-15}, "leakage": leakage}
+
+
+def enabled_liberty(tmp_path, pins=("A", "EN")):
+    return liberty(tmp_path, [shifter_cell("lsup_en_x1", 948.0, TYPICAL, enabled_table(pins), [0.05], [0.01])])
+
+
+def test_enabled_shifter_model_times_both_arcs(tmp_path):
+    text = shifter_model("lsup_en_x1", enabled_liberty(tmp_path))
+    assert "module lsup_en_x1 (A, EN, Y, POC);" in text
+    assert "  input EN;" in text and "  assign Y = A & EN;" in text
+    specify = text.split("  specify\n")[1].split("  endspecify")[0]
+    assert specify == "    (A => Y) = (1.0000, 1.5000);\n    (EN => Y) = (2.0000, 2.5000);\n"
+
+
+def test_one_arc_shifter_model(tmp_path):
+    table = dict(enabled_table(("A",))["arcs"]["A"], capacitance={"A": 3e-15, "A_rise": 3e-15, "A_fall": 3e-15,
+                                                                 "POC": 6e-15},
+                 leakage={0: {"VDD": 1e-10, "IOVDD": 1e-11}, 1: {"VDD": 1e-10, "IOVDD": 1e-11}})
+    path = liberty(tmp_path, [shifter_cell("lsup_x1", 948.0, TYPICAL, table, [0.05], [0.01])])
+    text = shifter_model("lsup_x1", path)
+    assert "  assign Y = A;" in text
+    assert text.split("  specify\n")[1].split("  endspecify")[0] == "    (A => Y) = (1.0000, 1.5000);\n"
+
+
+def test_enabled_model_without_the_en_arc_fails(tmp_path):
+    with pytest.raises(VerilogError, match="lsup_en_x1 has 0 arcs from EN to Y, not one"):
+        shifter_model("lsup_en_x1", enabled_liberty(tmp_path, ("A",)))
+
+
+def test_enabled_model_with_an_arc_twice_fails(tmp_path):
+    path = enabled_liberty(tmp_path)
+    path.write_text(path.read_text().replace('related_pin : "EN";', 'related_pin : "A";'))
+    with pytest.raises(VerilogError, match="lsup_en_x1 has 2 arcs from A to Y, not one"):
+        shifter_model("lsup_en_x1", path)
+
+
+def test_enabled_model_off_the_table_grid_fails(tmp_path):
+    path = liberty(tmp_path, [])
+    path.write_text(library_text("talshift_test", TYPICAL, [0.2], [[0.01]], [
+        shifter_cell("lsup_en_x1", 948.0, TYPICAL, enabled_table(), [0.2], [0.01])]))
+    with pytest.raises(VerilogError, match="no entry at 0.05 ns and 0.01 pF"):
+        shifter_model("lsup_en_x1", path)

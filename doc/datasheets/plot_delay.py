@@ -15,8 +15,9 @@ COLOURS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
 EDGES = (("delay_rise", "-", "rising"), ("delay_fall", "--", "falling"))
 
 
-def plot_gate(cell, data, row, out):
-    """Both arcs of an isolation cell, side by side on one delay axis."""
+def plot_arcs(cell, data, row, out):
+    """Each arc of a cell with more than one (an isolation cell, or a shifter with an enable), side by side on
+    one delay axis."""
     loads = data["loads_pf"]
     pins = [arc.pin for arc in CELLS[cell].arcs]
     figure, panels = plt.subplots(1, len(pins), figsize=(9, 4.5), sharey=True)
@@ -52,8 +53,8 @@ def main(argv=None):
     row = slews.index(SLEW_NS)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    if CELLS[args.cell].family == "gate":
-        plot_gate(args.cell, data, row, out)
+    if len(CELLS[args.cell].arcs) > 1:
+        plot_arcs(args.cell, data, row, out)
         print(f"delay plot of {args.cell} written to {out}")
         return
 
