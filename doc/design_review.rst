@@ -74,8 +74,8 @@ budgets.
        the fault is sized to fail at the contention point alone.
      - Bench ``flip_lsup_x1``, row ``lsup_x1_flip`` and the fault
        ``lsup_narrow_pulldown``, which fails that row. Bench
-       ``flip_lsup_x4`` and row ``lsup_x4_flip``. The flip row of lsup_en_x1
-       is listed in ``signoff/pending``.
+       ``flip_lsup_x4`` and row ``lsup_x4_flip``. Bench ``flip_lsup_en_x1``
+       and row ``lsup_en_x1_flip``.
    * - 4
      - A latch gate tied to its own drain passes the logic check. With the
        kit's latch sizes Y still reaches 0 V and the full IOVDD at tt, ss and
@@ -87,8 +87,8 @@ budgets.
        catch.
      - Bench ``iddq_lsup_x1``, row ``lsup_x1_iddq`` and the fault
        ``lsup_gate_to_drain`` (``fails = "spec:lsup_x1_iddq"``). Bench
-       ``iddq_lsup_x4`` and row ``lsup_x4_iddq``. The iddq row of lsup_en_x1
-       is listed in ``signoff/pending``.
+       ``iddq_lsup_x4`` and row ``lsup_x4_iddq``. Bench ``iddq_lsup_en_x1`` and
+       row ``lsup_en_x1_iddq``.
    * - 5
      - A fault that makes a latch load an lv PMOS fails extraction before the
        stress row can run. Moved into the lv band, the device has IOVDD as its
@@ -193,8 +193,9 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        ``iso_hi_x1_clamp_level`` and ``iso_hi_x1_clamp_current`` (benches
        ``clamp_iso_lo_x1`` and ``clamp_iso_hi_x1``). Rows
        ``lsup_en_x1_flip``, ``lsup_en_x1_clamp_level`` and
-       ``lsup_en_x1_clamp_current`` are listed in ``signoff/pending`` until
-       lsup_en_x1 is built.
+       ``lsup_en_x1_clamp_current`` (benches ``flip_lsup_en_x1`` and
+       ``clamp_lsup_en_x1``), and the fault ``lsup_en_clamp_gate``, which
+       fails the clamp level row.
    * - 11
      - lsup_x1 drives a bond pad without latch-up rings. Y of lsup_x1 lies
        under the ``pad`` pin, so an abutted lsup_x1 is the output buffer of a
@@ -210,8 +211,8 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
      - Bench ``rings_lsup_x1`` and row ``lsup_x1_rings``, which pass, and
        ``tests/test_rings.py``. The block is described in the Slice template
        reference, section Output block. Bench ``rings_lsup_x4`` and row
-       ``lsup_x4_rings`` for lsup_x4. Row ``lsup_en_x1_rings`` is listed in
-       ``signoff/pending`` until lsup_en_x1 is built.
+       ``lsup_x4_rings`` for lsup_x4, and ``rings_lsup_en_x1`` with row
+       ``lsup_en_x1_rings`` for lsup_en_x1.
    * - 12
      - The ISO pin of lsup_en_x1 faces the pad. Both 3.3 V signals of
        lsup_en_x1 had pad-side pins at y = 0. With Y under ``pad`` and ISO
@@ -224,8 +225,9 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
        became a track of its own (finding 15).
      - The pin rule of the Slice template reference, section Supplies, POC
        and pins, and ``tests/test_render_devices.py`` for the pins of lsup_x1
-       and lsdn_x1. lsup_en_x1 and the pad ring are listed in
-       ``signoff/pending`` (``plan:cell:lsup_en_x1``, ``plan:padring``).
+       and lsdn_x1. lsup_en_x1 has A and EN at the core edge and Y at the pad
+       edge. The pad ring is listed in ``signoff/pending``
+       (``plan:padring``).
    * - 13
      - The lsup cells were characterised far below the load of a pad. A pad
        is the ``pad`` node of ``sg13g2_IOPadAnalog`` plus package and board.
@@ -254,9 +256,9 @@ specification raised four more cases. They repeat findings 10 to 13, 15 and
      - The clamp states of lsup_en_x1 are POC high with VDD at 0 V and A
        floating, POC high with A at 0 and at VDD, and EN low. The iso cells
        keep the mid-rail state.
-     - Rows ``lsup_en_x1_clamp_level`` and ``lsup_en_x1_clamp_current``,
-       listed in ``signoff/pending`` until lsup_en_x1 is built. The iso cells'
-       clamp rows pass (finding 10).
+     - Rows ``lsup_en_x1_clamp_level`` and ``lsup_en_x1_clamp_current`` on
+       bench ``clamp_lsup_en_x1``. The iso cells' clamp rows pass (finding
+       10).
    * - 15
      - Nothing could drive the clamp of lsup_en_x1 while the core is off.
        After finding 12 the clamp input left at the core edge, but the core
