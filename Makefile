@@ -19,7 +19,7 @@ LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
 	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/floorplan.py talshift/draw.py
 
-.PHONY: all views test unit signoff cell-% stick-%
+.PHONY: all views test unit signoff sweep cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
 CHARACTERISED := $(DRAWN)
@@ -38,6 +38,11 @@ DATASHEETS = $(DATASHEETED:%=build/doc/datasheets/%.rst) $(DATASHEETED:%=build/d
 padded = from talshift.cells import CELLS; print(*(cell for cell, record in CELLS.items() if record.pad_pin == "Y"))
 PADDED := $(or $(shell python3 -c '$(padded)'),$(error talshift.cells gives no cell whose pad pin is Y))
 PADS = $(PADDED:%=build/pad/%.json)
+# the corner study takes the lsup cells, the shifters whose Y is the pad pin
+swept = from talshift.cells import CELLS; print(*(cell for cell, record in CELLS.items() \
+	if record.family == "shifter" and record.pad_pin == "Y"))
+SWEPT := $(or $(shell python3 -c '$(swept)'),$(error talshift.cells gives no shifter whose pad pin is Y))
+JOBS ?= 2
 
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
@@ -119,6 +124,10 @@ stick-%:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the corner study needs the extracted netlists alone and no sign-off run; it is not part of test
+sweep: $(SWEPT:%=build/extracted/%.spice)
+	PYTHONPATH=. $(PYTHON) benches/sweep.py --jobs $(JOBS)
 
 signoff: all
 	$(SIGNOFF) run signoff/talshift.toml

@@ -190,3 +190,74 @@ library at three corners, and it fails past that limit.
 These figures appear in the output of ``make`` (stage make of ``.ci/run``) and
 in ``build/characterise/CELL.json``. They are CPU times of the machine that ran
 the build, so they are not committed.
+
+Corner study
+------------
+
+``make sweep`` runs the flip testbench of sign-off (``talshift.flip``) on the
+extracted netlist of every lsup cell, at every pairing of a ``cornerMOSlv``
+section with a ``cornerMOShv`` section. A sign-off corner has one process for
+both oxides, so these mixed pairings can only be run here. The lsup cells are
+the shifters whose pad pin is Y in ``talshift/cells.py``. The target needs the
+extracted netlists and nothing of sign-off, and it is not part of ``make
+test``. ``JOBS`` sets the number of local worker processes (2 unless given).
+
+A point flips when Y comes within 10% of each rail within 20 ns of each edge
+of A and the IOVDD current falls back below 1 uA after each edge, the
+criterion of the flip testbench. Every point runs its own deck with Y loaded
+by 10 fF. The flip testbench refuses a run in which Y does not start low, but
+the study counts it as a miss. Below its working VDD the input inverter turns
+neither pull-down on, so the latch settles either way and holds no state, and
+the bisection for the lowest VDD reaches such steps.
+
+=========================  ====================================================
+points                     values
+=========================  ====================================================
+lv and hv sections         mos_tt, mos_ss, mos_ff, mos_sf, mos_fs (25 pairings)
+rated temperatures (C)     -40, 27, 125
+supply settings            VDD 1.08 V with IOVDD 3.6 V, VDD 1.32 V with
+                           IOVDD 3.0 V
+beyond the rating (C)      -55 and 150 at every pairing and supply setting
+lowest VDD                 every pairing at -40 C and IOVDD 3.6 V
+mismatch                   100 seeds at lv mos_ss_mismatch, hv
+                           mos_sf_mismatch, -40 C, 1.08 V, 3.6 V
+stress                     tt, VDD 1.32 V, IOVDD 3.6 V, at -40 C and 125 C
+=========================  ====================================================
+
+The rated points are 75 for each supply setting, and the pass mark of a cell
+is the share of them that flips. Every miss is listed with its pairing,
+temperature and supplies. The lowest VDD that flips is found as the flip
+testbench finds it, by eight halvings between 0.5 V and 1.08 V, so it is
+resolved to 2.3 mV. A pairing that misses at 1.08 V has no lowest VDD, and it
+is listed as the one with the least margin. The points beyond the rating are
+reported apart and bind nothing.
+
+The stress testbench of sign-off runs with a model header written for each
+temperature, and its largest lv terminal-pair voltage and hv gate voltage
+stand in the report beside the ratings (1.65 V for lv devices, 3.3 V for hv
+gates by the SG13G2 Process Specification). IOVDD at 3.6 V is beyond the hv
+gate rating, so the hv figure is reported and not bound.
+
+The mismatch sections of the kit draw every device's parameters with
+``agauss`` while ngspice expands the netlist, so each sample is a run of its
+own with ``.option seed=N`` in its deck (seeds 1 to 100). The same seed gives
+the same circuit. The share that flips is a score and never a limit, and
+``tests/test_sweep.py`` only checks that two seeds give different edges of Y
+and that a repeated seed gives the same levels. The edges are compared by the
+mean of Y over the first 5 ns after each edge of A, a measure that follows the
+delay and exists at a miss as well.
+
+The runs go through any ``concurrent.futures.Executor`` or a Dask distributed
+client (only ``submit`` and ``result`` are used), a local process pool of
+``JOBS`` workers by default. Each run has its own folder under
+``build/sweep/CELL/KIND/POINT`` and sets ``num_threads=1``. The CPU time of a
+run is taken from the children of its worker process, so a threaded executor
+must give each process one thread. A run that fails stops the sweep, and a
+result that is missing, repeated or not a number fails the reduction. No point
+is counted as a flip or a miss without its own result.
+
+Each cell gets a report, ``doc/reports/sweep_CELL.txt``, and a flip map,
+``doc/datasheets/CELL_flip_map.png`` (lv section by hv section, a panel for
+each temperature, a row for each supply setting). The sweep prints the share
+of each cell at each supply setting, its misses and the core-minutes of all
+runs.

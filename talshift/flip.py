@@ -18,6 +18,10 @@ QUIESCENT_A = 1e-6
 BISECTION_STEPS = 8
 VDD_FLOOR = 0.5
 LEVELS = ("y_start", "y_high", "y_low", "i_high", "i_low")
+# the mean of Y over the first EDGE_MEAN_NS after each edge follows the delay, and unlike a crossing time it
+# is defined at a miss as well
+EDGE_MEAN_NS = 5
+EDGE_LEVELS = ("y_rising", "y_falling")
 
 
 class FlipError(Exception):
@@ -40,12 +44,17 @@ def held(cell, vdd):
         raise FlipError(f"{cell}: {error}") from None
 
 
-def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
-    """One rising and one falling edge of A, each given EDGE_NS, with the point's lv and hv sections apart."""
+def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10, seed=None):
+    """One rising and one falling edge of A, each given EDGE_NS, with the point's lv and hv sections apart.
+
+    A seed fixes the draws of the kit's mismatch sections; ngspice reads .option seed before it expands the
+    devices, so the same seed gives the same circuit.
+    """
     rise, fall = 2.0, 2.0 + EDGE_NS
     end = fall + EDGE_NS
     return "\n".join([
-        f"* {cell} flip at lv {point['lv']}, hv {point['hv']}, {point['temp']} C",
+        f"* {cell} flip at lv {point['lv']}, hv {point['hv']}, {point['temp']} C"
+        + (f", seed {seed}" if seed is not None else ""),
         *spice.model_lines(point["lv"], point["hv"], temp=point["temp"], error=FlipError),
         f'.include "{Path(netlist).resolve()}"',
         f"vdd vdd 0 {vdd}",
@@ -54,6 +63,7 @@ def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
         *held(cell, vdd),
         instance(netlist, cell),
         f"cload y 0 {LOAD_F}",
+        *([f".option seed={seed}"] if seed is not None else []),
         ".control",
         "set num_threads=1",
         f"tran {step_ps}p {end + 1}n",
@@ -62,15 +72,21 @@ def deck(netlist, point, vdd, cell="lsup_x1", step_ps=10):
         f"meas tran y_low find v(y) at={end}n",
         f"meas tran i_high avg i(viovdd) from={fall - QUIET_NS}n to={fall}n",
         f"meas tran i_low avg i(viovdd) from={end - QUIET_NS}n to={end}n",
+        f"meas tran y_rising avg v(y) from={rise}n to={rise + EDGE_MEAN_NS}n",
+        f"meas tran y_falling avg v(y) from={fall}n to={fall + EDGE_MEAN_NS}n",
         "print y_start",
         ".endc",
         ".end",
     ]) + "\n"
 
 
+def started_low(levels, vddio):
+    return levels["y_start"] <= 0.1 * vddio
+
+
 def classify(levels, vddio, vdd):
     """Which criteria a run misses: Y within 10% of each rail after each edge, IOVDD quiet after each."""
-    if levels["y_start"] > 0.1 * vddio:
+    if not started_low(levels, vddio):
         raise FlipError(f"the latch did not start low at vdd {vdd}: {levels}")
     misses = []
     if levels["y_high"] <= 0.9 * vddio:
@@ -83,9 +99,14 @@ def classify(levels, vddio, vdd):
     return misses
 
 
+def measure(netlist, point, vdd, cell="lsup_x1", step_ps=10, seed=None, folder=None, expected=LEVELS):
+    """The spice.Result of one flip deck: the levels named in expected and ngspice's CPU seconds."""
+    text = deck(netlist, point, vdd, cell, step_ps, seed)
+    return spice.run(text, expected, f"{cell} flip deck at vdd {vdd}", FlipError, folder=folder, name="flip.sp")
+
+
 def run(netlist, point, vdd, cell="lsup_x1", step_ps=10):
-    text = deck(netlist, point, vdd, cell, step_ps)
-    levels = spice.run(text, LEVELS, f"{cell} flip deck at vdd {vdd}", FlipError, name="flip.sp").values
+    levels = measure(netlist, point, vdd, cell, step_ps).values
     return classify(levels, point["vddio"], vdd)
 
 
@@ -93,15 +114,21 @@ def flips(netlist, point, vdd, cell="lsup_x1", step_ps=10):
     return not run(netlist, point, vdd, cell, step_ps)
 
 
-def lowest_vdd(netlist, point, cell="lsup_x1"):
-    """Lowest VDD that flips, by a bisection of a fixed count of steps; None when the point itself fails."""
-    if not flips(netlist, point, point["vdd"], cell):
+def bisect(flips_at, top):
+    """Lowest VDD for which flips_at(vdd) holds, by BISECTION_STEPS halvings between VDD_FLOOR and top; None
+    when top itself fails."""
+    if not flips_at(top):
         return None
-    low, high = VDD_FLOOR, point["vdd"]
+    low, high = VDD_FLOOR, top
     for _ in range(BISECTION_STEPS):
         middle = (low + high) / 2
-        if flips(netlist, point, middle, cell):
+        if flips_at(middle):
             high = middle
         else:
             low = middle
     return high
+
+
+def lowest_vdd(netlist, point, cell="lsup_x1"):
+    """Lowest VDD that flips, by a bisection of a fixed count of steps; None when the point itself fails."""
+    return bisect(lambda vdd: flips(netlist, point, vdd, cell), point["vdd"])

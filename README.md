@@ -15,6 +15,8 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 `make views` copies the built schematics, LEF, Liberty, Verilog, stick descriptions, datasheets and derivation tables to their committed paths (`cells/`, `lef/`, `lib/`, `verilog/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx, pytest, liberty-parser, dask[distributed] and matplotlib, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
+`make sweep JOBS=N` runs the corner study of the lsup cells on their extracted netlists with N local workers (2 unless given): every pairing of lv and hv process sections at three temperatures and two supply settings, the points beyond the rating, the lowest VDD that flips, the stress testbench at the extreme points and a mismatch score. It writes `doc/reports/sweep_CELL.txt` and `doc/datasheets/CELL_flip_map.png` for each cell and is described in the Characterisation reference, section Corner study. CI does not run it.
+
 Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists.
 
 ## Sign-off
