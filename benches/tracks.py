@@ -1,6 +1,7 @@
 import os
 import sys
 
+from talshift.cells import CELLS
 from talshift.layers import LayerError
 from talshift.rules import RuleError, Rules
 from talshift.template import TemplateError, derive, read_io_lef
@@ -15,7 +16,8 @@ def main(argv):
     try:
         if not netlist:
             raise TrackError("SIGNOFF_NETLIST is not set")
-        broken = broken_tracks(gds, name, derive(Rules(), read_io_lef()))
+        feed = CELLS[name].feed if name in CELLS else None
+        broken = broken_tracks(gds, name, derive(Rules(), read_io_lef()), feed=feed)
         broken += [f"{net} is no port of {netlist}" for net in unported_tracks(netlist, name)]
     except (TrackError, TemplateError, RuleError, LayerError) as error:
         sys.exit(f"track check of {name}: {error}")

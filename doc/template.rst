@@ -72,6 +72,7 @@ and Via3 at each end of the slice, with Metal2 and Metal3 pads between. The
 supply tracks and POC are pins of every slice and join by abutment. POC is an
 IOVDD-level control, high while the core supply is not good, fed at one place
 in a block by a poc_feed slice. A slice that does not use it only passes it on.
+IOVDD reaches the tracks from the pad ring through iovdd_feed slices.
 
 The pin rule is the same for every cell. The one signal that meets the pad has
 a Metal2 pin at y = 0 inside the x range of the pad pin that it lands on
@@ -80,7 +81,8 @@ and ``padres``, x 57.46 to 57.75 um, for an lsdn input). Every other signal, at
 either level, has a Metal2 pin at y = H. Metal2 and Metal3 are kept out of the
 bottom 0.5 um of the slice except at that pin stub, because the pads bring
 their own Metal2 and Metal3 pin stubs to their core edge at positions that
-differ between pad types.
+differ between pad types. The two feeds follow the same rule with IOVDD and
+POC as their pad-edge pins.
 
 Output block
 ------------
@@ -225,6 +227,108 @@ the rows ``tap_slice_iovdd_current`` to ``spacer_broken_tracks`` of
 ``tap_slice_height`` and ``spacer_height``. The abutment array holds both in
 R0 and MY beside every other drawn cell, and it keeps each slice's boundary,
 so its track bench finds the slice edges of slices of both widths.
+
+iovdd_feed
+----------
+
+The IOVDD feed is placed under an ``sg13g2_IOPadAnalog`` whose pad is bonded
+to 3.3 V, and joins the pad's ``pad`` pin to the IOVDD track. The pad brings
+``pad`` to its core edge on Metal2 and Metal3 at x 26.105 to 50.875 um. Over
+that x range the feed draws a Metal2 plate from the pad edge to y 2.58 um,
+across the POC track. Metal3 cannot cross POC, so it is split into two islands
+that keep the wide-metal space (Mn.e, 0.24 um) from the track. The lower island
+runs from the pad edge to y 1.00 um and meets the pad's own Metal3. The upper
+island runs from y 1.88 to 2.58 um. Each island takes one row of Via2 from the
+plate and one row of Via3 up to the IOVDD track. The lowest Via2 row starts a
+via space (0.22 um) above the pad edge, so it clears the pad's Via2, which
+stand 0.05 um inside the pad. The rest of the slice is the frame of
+pitch_filler.
+
+The stub is an IOVDD pin on Metal2 at y 0 to 0.29 um over the whole x range of
+``pad``. IOVDD is therefore one net with a pin on the Metal4 track and a pin at
+the pad edge, in the layout, the schematic and the LEF.
+
+The SG13G2 Process Specification (section 2.15, Maximum Current Densities)
+rates Metal2 to Metal4 at 2 mA/um for widths above 0.3 um, and Via1 to Via3 at
+0.4 mA per via. The IOVDD track is 2.0 um of Metal4, so it carries at most
+4 mA in each direction, and the feed, which feeds both directions, at most
+8 mA. Every part of the path is sized for 8 mA. Either island can carry the
+whole current alone, so the rows of one island are rated for it as well.
+
+=====================  =============  ============  ==========  =========
+element                size           current       load        of rating
+=====================  =============  ============  ==========  =========
+Metal2 stub and plate  24.77 um wide  8 mA          0.32 mA/um  16 %
+Metal3 island, each    24.77 um wide  8 mA          0.32 mA/um  16 %
+Via2, both islands     2 rows of 60   8 mA          0.067 mA    17 %
+Via2, one island       60             8 mA          0.133 mA    33 %
+Via3, both islands     2 rows of 60   8 mA          0.067 mA    17 %
+Via3, one island       60             8 mA          0.133 mA    33 %
+Metal4 track           2.0 um wide    4 mA per way  2.0 mA/um   100 %
+=====================  =============  ============  ==========  =========
+
+The track is at its rating by construction, because its rating sets the 8 mA.
+A ring that draws more IOVDD current needs more feeds, placed so that no
+stretch of track carries more than 4 mA.
+
+poc_feed
+--------
+
+The POC feed is placed under an ``sg13g2_IOPadAnalog`` and joins the pad's
+``padres`` pin to the POC track. The pad brings ``padres`` to its core edge on
+Metal2 at x 57.46 to 57.75 um (and on Metal3 at x 57.355 to 57.855 um). A
+Metal2 stub as wide as the Metal2 pin rises from the pad edge to the top of the
+POC track. It takes one Via2 in the middle of the track and a second one in a
+Metal3 tab under the track, from y 0.885 um, so the join does not depend on a
+single via and Metal3 stays clear of the pad edge. The stub is a POC pin on
+Metal2 at y 0 to 0.29 um. POC carries gate charge and leakage only, far below
+the 0.8 mA of the two vias. The rest of the slice is the frame of
+pitch_filler.
+
+Feed checks
+-----------
+
+Both feeds have no devices, and their schematics have the ports IOVDD, VDD,
+VSS and POC. LVS fails a feed whose stub is not joined to its track, because
+the port is then open between its two labels. The benches
+``supply_iovdd_feed`` and ``supply_poc_feed`` (``benches/filler.py``) report
+the larger of the currents that each supply draws with POC high and with POC
+low, which for poc_feed is its leakage to each supply. The rows bind them to
+1 nA as for pitch_filler.
+
+For a feed the track bench (``tracks_iovdd_feed`` and ``tracks_poc_feed``)
+also checks the join. It finds the Metal2 pin of the feed's net at the pad
+edge, and asks that it lie inside the x range of the pad pin. It then extracts
+the connectivity of Metal2, Via2, Metal3, Via3 and Metal4 with KLayout,
+ignoring labels, and probes the stub and the track at the middle of the stub.
+A missing stub, a stub outside the pad pin and a stub that is not joined to
+its track each count as a broken track. The cases of ``tests/test_tracks.py``
+are drawn by ``tests/cases/feed_cases.py`` at test time from each rendered
+feed: the feed as drawn, with its stub on the pad pin's edges (0), without
+its vias in the pad pin's column (1), without its Via2 there (1), without its
+stub pin (1), and with its stub moved 5 nm left, 5 nm right and 30 um left
+(1 each).
+
+The abutment array holds both feeds in R0 and MY. Its track label for IOVDD
+and POC is taken from the widest pin of the net, so it lands on the track and
+not on a feed's stub.
+
+=========================  ===================================================
+check or row               what each feed must show
+=========================  ===================================================
+drc                        no violation of the kit's DRC deck (density rules
+                           not run)
+lvs                        no devices, and the four ports match
+pex                        the extracted netlist that the supply bench
+                           simulates
+lef                        its LEF abstract is true of the layout
+iovdd_feed_height,         the slice height of the template
+poc_feed_height
+iovdd_feed_iovdd_current   1 nA or less from each supply and from POC, with
+to poc_feed_poc_current    POC high and low
+iovdd_feed_broken_tracks,  no track or strap short of the slice width, and the
+poc_feed_broken_tracks     stub inside the pad pin and joined to its track
+=========================  ===================================================
 
 Derivation
 ----------

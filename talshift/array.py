@@ -107,7 +107,8 @@ def render_array(name, names, gds_folder, layers=None):
         found = pins.get(supply, [])
         if not found:
             raise ArrayError(f"no slice carries a pin {supply}")
-        metal, box, _ = found[0]
+        # a feed's stub at the pad edge carries the label of its track too, so the widest pin is taken
+        metal, box, _ = max(found, key=lambda pin: pin[1].width())
         track = db.DBox(0.0, box.bottom, starts[-1], box.top)
         _label(layout, top, layers, metal, track, supply)
     ports += SUPPLIES

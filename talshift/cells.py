@@ -106,6 +106,7 @@ class Cell:
     floorplan: Floorplan = None
     frame: str = None
     poc_holds: float = None
+    feed: tuple = None
 
     @property
     def ports(self):
@@ -278,6 +279,9 @@ CELLS = {
     "pitch_filler": Cell("passive", {}, iovdd_pins=["POC"], frame="plain"),
     "tap_slice": Cell("passive", {}, iovdd_pins=["POC"], frame="taps"),
     "spacer": Cell("passive", {}, iovdd_pins=["POC"], frame="site"),
+    # a feed joins a track to the pad pin above it: (track net, pin of sg13g2_IOPadAnalog)
+    "iovdd_feed": Cell("passive", {}, iovdd_pins=["POC"], frame="iovdd_feed", feed=("IOVDD", "pad")),
+    "poc_feed": Cell("passive", {}, iovdd_pins=["POC"], frame="poc_feed", feed=("POC", "padres")),
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),

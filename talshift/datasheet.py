@@ -389,11 +389,17 @@ PORT_USES = {
                 "Y": "to the pad, pin at the pad edge", "POC": "power-on control, holds Y low while high"},
     "passive": {},
 }
+# the feeds take their track's net from the pad
+FEED_USES = {
+    "iovdd_feed": {"IOVDD": "supply track, Metal4, fed from the pad pin at the pad edge"},
+    "poc_feed": {"POC": "from the padres pin at the pad edge onto the POC track"},
+}
 
 
 def port_table(cell, typical):
     """Ports in port order, with directions and levels from the cell record."""
     uses = dict(SUPPLY_USES, **PORT_USES[kind(cell)])
+    uses.update(FEED_USES.get(cell, {}))
     record = CELLS[cell]
     unknown = sorted(set(uses) - set(record.ports))
     missing = [port for port in record.ports if port not in uses]
@@ -1434,6 +1440,11 @@ SLICES = {
                  "between two slices with devices, it ties their bands across the abutment.",
     "spacer": "It is the frame one io site wide and fills the gaps of a ring that are not a pad pitch. Two via "
               "stacks do not fit in that width, and each supply has one via in the middle of the slice instead.",
+    "iovdd_feed": "It stands under an sg13g2_IOPadAnalog whose pad is bonded to 3.3 V and joins the pad's pad pin "
+                  "to the IOVDD track, which it feeds in both directions. The join is sized for 8 mA, the 4 mA "
+                  "rating of the track in each direction.",
+    "poc_feed": "It stands under an sg13g2_IOPadAnalog and joins the pad's padres pin to the POC track, so the pad "
+                "drives POC for the slices on both sides.",
 }
 CURRENTS = [("iovdd", "IOVDD current"), ("vdd", "VDD current"), ("poc", "POC current")]
 

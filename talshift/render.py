@@ -5,6 +5,7 @@ import klayout.db as db
 
 from .layers import Layers
 from .rules import Rules
+from .template import CHOICES
 
 DBU = 0.001
 GRID = 0.005
@@ -202,7 +203,91 @@ def render_spacer(template, name="spacer"):
     return cell
 
 
-PASSIVE = {"plain": render_filler, "taps": render_taps, "site": render_spacer}
+def _via_row(cell, layer, x1, x2, low):
+    """One row of vias at the least pitch, centred between x1 and x2 with their end enclosure."""
+    r = cell.rules
+    size, pitch, end = r["Vn_a"], _um(r["Vn_a"] + r["Vn_b"]), r["Vn_c1"]
+    count = int((x2 - x1 - 2 * end - size) / pitch + 1e-9) + 1
+    if count < 1:
+        raise RenderError(f"no room for {layer} between x {x1} and {x2}")
+    start = on_grid(x1 + (x2 - x1 - (count - 1) * pitch - size) / 2)
+    for index in range(count):
+        x = _um(start + index * pitch)
+        cell.box(layer, x, low, _um(x + size), _um(low + size))
+
+
+def _stub_top(cell):
+    """Top of a pin stub at the pad edge, a Metal2 space below the IOVDD via stacks, as the drawn cells have it."""
+    return _um(cell.template.spans["via_iovdd"].low - cell.rules["Vn_c1"] - cell.rules["Mn_b"])
+
+
+def render_iovdd_feed(template, name="iovdd_feed"):
+    """The frame with the pad pin of an analog pad above it joined to the IOVDD track.
+
+    Metal2 rises from the pad edge across the POC track. Metal3 islands below and above the track each take a
+    row of Via2 from it and a row of Via3 up to the IOVDD track.
+    """
+    cell = Slice(name, template)
+    draw_frame(cell)
+    r, s = cell.rules, template.spans
+    x1, x2 = template.pins["pad"]
+    size, space, end = r["Vn_a"], r["Vn_b"], r["Vn_c1"]
+    track, poc = s["iovdd_m4"], s["poc_m3"]
+    lower_top, upper_low = _um(poc.low - r["Mn_e"]), _um(poc.high + r["Mn_e"])
+
+    # the lowest Via2 keeps a via space from the pad edge, so it clears the pad's own Via2 wherever they stand
+    via2_low = space
+    via3_low = _um(lower_top - end - size)
+    via3_high = _um(upper_low + end)
+    via2_high = _um(via3_high + size + space)
+    top = _um(via2_high + size + end)
+    if via3_low < via2_low + size + space or via3_low < track.low + end:
+        raise RenderError(f"{name}: the lower Metal3 island (y 0 to {lower_top}) holds no Via2 and Via3 row")
+    if via3_high + size > track.high - end:
+        raise RenderError(f"{name}: the upper Metal3 island at y {upper_low} lies above the IOVDD track")
+
+    cell.box("Metal2.drawing", x1, 0.0, x2, top)
+    cell.box("Metal3.drawing", x1, 0.0, x2, lower_top)
+    cell.box("Metal3.drawing", x1, upper_low, x2, top)
+    for layer, low in (("Via2.drawing", via2_low), ("Via3.drawing", via3_low), ("Via3.drawing", via3_high),
+                       ("Via2.drawing", via2_high)):
+        _via_row(cell, layer, x1, x2, low)
+    cell.pin("IOVDD", "Metal2", x1, 0.0, x2, _stub_top(cell))
+    return cell
+
+
+def render_poc_feed(template, name="poc_feed"):
+    """The frame with the padres pin of an analog pad above it joined to the POC track.
+
+    A Metal2 stub the width of the pin rises to the track and takes one Via2 in the middle of the track and one
+    in a Metal3 tab under it.
+    """
+    cell = Slice(name, template)
+    draw_frame(cell)
+    r, s = cell.rules, template.spans
+    x1, x2 = template.pins["padres"]
+    size, space, end = r["Vn_a"], r["Vn_b"], r["Vn_c1"]
+    poc = s["poc_m3"]
+    if _um(x2 - x1) < _um(size + 2 * end):
+        raise RenderError(f"{name}: the padres pin (x {x1} to {x2}) is narrower than a Via2 and its enclosure")
+
+    left = on_grid((x1 + x2 - size) / 2)
+    upper = on_grid(poc.center - size / 2)
+    lower = _um(upper - size - space)
+    tab = _um(lower - end)
+    if tab < CHOICES["edge_keepout"][0]:
+        raise RenderError(f"{name}: the Metal3 tab under the POC track reaches y {tab}, into the pad-edge keep-out")
+
+    cell.box("Metal2.drawing", x1, 0.0, x2, poc.high)
+    cell.box("Metal3.drawing", x1, tab, x2, poc.low)
+    for low in (lower, upper):
+        cell.box("Via2.drawing", left, low, _um(left + size), _um(low + size))
+    cell.pin("POC", "Metal2", x1, 0.0, x2, _stub_top(cell))
+    return cell
+
+
+PASSIVE = {"plain": render_filler, "taps": render_taps, "site": render_spacer, "iovdd_feed": render_iovdd_feed,
+           "poc_feed": render_poc_feed}
 
 
 def render_passive(template, name, frame):

@@ -6,7 +6,7 @@ from talshift.array import ArrayError, array_netlist, every_pair, render_array, 
 from talshift.layers import Layers
 from talshift.cells import CELLS
 from talshift.draw import draw
-from talshift.render import render_filler, render_spacer
+from talshift.render import render_filler, render_passive, render_spacer
 from talshift.rules import Rules
 from talshift.stick import build
 from talshift.template import derive, read_io_lef
@@ -83,3 +83,21 @@ def test_slice_without_a_boundary_refused(tmp_path):
     cell.write(tmp_path / "pitch_filler.gds")
     with pytest.raises(ArrayError, match="has no prBoundary"):
         render_array("abut_test", ["pitch_filler"], tmp_path)
+
+
+@pytest.mark.parametrize("names", [["iovdd_feed", "poc_feed", "pitch_filler"], ["pitch_filler", "poc_feed", "iovdd_feed"]])
+def test_track_labels_beside_feed_stubs(tmp_path, names):
+    template = derive(Rules(), read_io_lef())
+    for name in names:
+        render_passive(template, name, CELLS[name].frame).write(tmp_path / f"{name}.gds")
+    layout, top, order, ports = render_array("abut_test", names, tmp_path)
+    assert ports == ["IOVDD", "VDD", "VSS", "POC"]
+    labels = {}
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        index = layout.find_layer(*Layers()[f"{metal}.pin"])
+        if index is not None:
+            labels.update({shape.text.string: (metal, shape.dtext.trans.disp.y) for shape in top.shapes(index).each()
+                           if shape.is_text()})
+    spans = template.spans
+    assert labels["IOVDD"] == ("Metal4", pytest.approx(spans["iovdd_m4"].center))
+    assert labels["POC"] == ("Metal3", pytest.approx(spans["poc_m3"].center))

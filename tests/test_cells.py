@@ -72,7 +72,8 @@ def test_flip_deck_reads_the_kit_order(tmp_path):
 def test_families_in_the_order_named():
     assert family("gate") == ["iso_lo_x1", "iso_hi_x1"]
     assert family("shifter", "gate", "passive") == ["lsup_x1", "lsup_x4", "lsup_en_x1", "lsdn_x1", "lsdn_x4",
-                                                     "iso_lo_x1", "iso_hi_x1", "pitch_filler", "tap_slice", "spacer"]
+                                                     "iso_lo_x1", "iso_hi_x1", "pitch_filler", "tap_slice", "spacer",
+                                                     "iovdd_feed", "poc_feed"]
     with pytest.raises(CellError, match="not gates"):
         family("shifter", "gates")
     with pytest.raises(CellError, match="not none"):
@@ -88,7 +89,8 @@ def listing(*families):
 def test_listing_needs_only_the_standard_library():
     done = listing("passive", "shifter", "gate")
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "pitch_filler tap_slice spacer lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1\n"
+    assert done.stdout == ("pitch_filler tap_slice spacer iovdd_feed poc_feed lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 "
+                           "iso_lo_x1 iso_hi_x1\n")
 
 
 @pytest.mark.parametrize("families", [(), ("shifter", "gates")])

@@ -160,6 +160,21 @@ def test_tap_slice_by_name(tmp_path):
     assert "xfiller iovdd vdd 0 poc tap_slice" in (tmp_path / "run/filler.sp").read_text().splitlines()
 
 
+# the IOVDD stub leaks into POC only with POC low, the POC stub into VSS only with POC high
+@pytest.mark.parametrize("cell, expected", [
+    ("iovdd_feed", {"iovdd_current_na": 1.0, "vdd_current_na": 0.0, "poc_current_na": 1.0}),
+    ("poc_feed", {"iovdd_current_na": 0.0, "vdd_current_na": 0.0, "poc_current_na": 1.0}),
+])
+def test_feeds_by_name_in_both_poc_states(tmp_path, cell, expected):
+    done = run_bench(tmp_path, CASES / "feed_leak.spice", cell=cell)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert sorted(found) == sorted(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=0.01, abs=1e-6)
+    assert f"xfiller iovdd vdd 0 poc {cell}" in (tmp_path / "run/filler.sp").read_text().splitlines()
+
+
 @pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x9"])
 def test_cell_that_is_not_passive_refused(tmp_path, cell):
     done = run_bench(tmp_path, CASES / "filler_leak.spice", cell=cell)

@@ -1,3 +1,5 @@
+import copy
+
 import klayout.db as db
 import pytest
 
@@ -125,3 +127,78 @@ def test_spacer_is_one_site_wide(template):
 def test_unknown_passive_frame_refused(template):
     with pytest.raises(RenderError, match="no passive frame"):
         render_passive(template, "slice", "stripes")
+
+
+# feeds
+
+def moved_poc(template, low):
+    """The template with the POC track moved to start at low, its width kept."""
+    moved = copy.deepcopy(template)
+    width = template.spans["poc_m3"].high - template.spans["poc_m3"].low
+    moved.spans["poc_m3"] = type(template.spans["poc_m3"])(low, round(low + width, 3))
+    return moved
+
+
+def in_window(cell, name, x1, x2):
+    window = db.Region(db.DBox(x1, 0, x2, cell.template.height).to_itype(cell.layout.dbu))
+    return region(cell, name) & window
+
+
+def test_iovdd_feed_vias_and_islands(template):
+    cell = render_passive(template, "iovdd_feed", "iovdd_feed")
+    x1, x2 = template.pins["pad"]
+    for via in ("Via2.drawing", "Via3.drawing"):
+        assert in_window(cell, via, x1, x2).count() == 120, via
+    islands = in_window(cell, "Metal3.drawing", x1, x2) - db.Region(
+        db.DBox(0, template.spans["poc_m3"].low, template.width, template.spans["poc_m3"].high).to_itype(0.001))
+    poc, space = template.spans["poc_m3"], Rules()["Mn_e"]
+    edges = sorted((box.bbox().bottom * 0.001, box.bbox().top * 0.001) for box in islands.merged().each())
+    assert edges[0] == pytest.approx((0.0, poc.low - space)) and edges[1][0] == pytest.approx(poc.high + space)
+
+
+def test_feeds_keep_metal_off_the_pad_edge_outside_the_pad_pin(template):
+    for name, pin in (("iovdd_feed", "pad"), ("poc_feed", "padres")):
+        cell = render_passive(template, name, name)
+        x1, x2 = template.pins[pin]
+        for layer in ("Metal2.drawing", "Metal3.drawing"):
+            low = region(cell, layer) & db.Region(db.DBox(0, 0, template.width, 0.5).to_itype(0.001))
+            assert low.is_empty() or low.bbox().to_dtype(0.001).left >= x1 - 1e-9, (name, layer)
+            assert low.is_empty() or low.bbox().to_dtype(0.001).right <= x2 + 1e-9, (name, layer)
+
+
+def test_poc_feed_vias(template):
+    cell = render_passive(template, "poc_feed", "poc_feed")
+    x1, x2 = template.pins["padres"]
+    assert in_window(cell, "Via2.drawing", x1, x2).count() == 2
+    assert in_window(cell, "Via3.drawing", x1, x2).is_empty()
+
+
+@pytest.mark.parametrize("low, fits", [(1.11, True), (1.105, False), (1.57, True), (1.575, False)])
+def test_iovdd_feed_islands_just_fit(template, low, fits):
+    moved = moved_poc(template, low)
+    if fits:
+        render_passive(moved, "iovdd_feed", "iovdd_feed")
+    else:
+        with pytest.raises(RenderError, match="Metal3 island"):
+            render_passive(moved, "iovdd_feed", "iovdd_feed")
+
+
+@pytest.mark.parametrize("low, fits", [(0.855, True), (0.85, False)])
+def test_poc_feed_tab_stays_off_the_pad_edge(template, low, fits):
+    moved = moved_poc(template, low)
+    if fits:
+        render_passive(moved, "poc_feed", "poc_feed")
+    else:
+        with pytest.raises(RenderError, match="pad-edge keep-out"):
+            render_passive(moved, "poc_feed", "poc_feed")
+
+
+@pytest.mark.parametrize("right, fits", [(57.75, True), (57.745, False)])
+def test_poc_feed_needs_a_via_wide_pin(template, right, fits):
+    narrow = copy.deepcopy(template)
+    narrow.pins["padres"] = (57.46, right)
+    if fits:
+        render_passive(narrow, "poc_feed", "poc_feed")
+    else:
+        with pytest.raises(RenderError, match="narrower than a Via2"):
+            render_passive(narrow, "poc_feed", "poc_feed")

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from talshift.cells import CELLS
 from talshift.layers import Layers
 from talshift.render import render_filler, render_passive
 from talshift.rules import Rules
@@ -13,6 +14,9 @@ from talshift.template import derive, read_io_lef
 from talshift.tracks import TrackError, broken_tracks, unported_tracks
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests/cases"))
+
+from feed_cases import write_case  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -144,3 +148,84 @@ def test_slice_without_a_boundary_fails(tmp_path, template):
     cell.write(tmp_path / "f.gds")
     with pytest.raises(TrackError, match="has no prBoundary"):
         broken_tracks(tmp_path / "f.gds", "pitch_filler", template)
+
+
+# feeds
+
+FEEDS = ["iovdd_feed", "poc_feed"]
+
+
+def feed_case(tmp_path, template, feed, variant, shift=0.0):
+    return broken_tracks(write_case(tmp_path / f"{feed}.gds", template, feed, variant, shift), feed, template,
+                         feed=CELLS[feed].feed)
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+def test_intact_feed(tmp_path, template, feed):
+    assert feed_case(tmp_path, template, feed, "intact") == []
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+@pytest.mark.parametrize("variant", ["no_vias", "no_via2"])
+def test_feed_without_its_vias(tmp_path, template, feed, variant):
+    broken = feed_case(tmp_path, template, feed, variant)
+    net = CELLS[feed].feed[0]
+    assert len(broken) == 1
+    assert broken[0].startswith(f"{net} feed: stub at x") and "not joined to the" in broken[0]
+
+
+def test_labels_join_nothing(tmp_path, template):
+    # the stub and the track both carry the label IOVDD, and still count as apart without their vias
+    gds = write_case(tmp_path / "f.gds", template, "iovdd_feed", "no_vias")
+    assert broken_tracks(gds, "iovdd_feed", template) == []
+    assert len(broken_tracks(gds, "iovdd_feed", template, feed=("IOVDD", "pad"))) == 1
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+@pytest.mark.parametrize("shift, count", [(-0.005, 1), (0.005, 1), (-30.0, 1)])
+def test_feed_stub_outside_the_pad_pin(tmp_path, template, feed, shift, count):
+    broken = feed_case(tmp_path, template, feed, "stub_shifted", shift)
+    assert len(broken) == count
+    assert f"is not inside the pad pin {CELLS[feed].feed[1]}" in broken[0]
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+def test_feed_stub_on_the_pad_pin_edges(tmp_path, template, feed):
+    assert feed_case(tmp_path, template, feed, "stub_shifted", 0.0) == []
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+def test_feed_without_a_stub(tmp_path, template, feed):
+    broken = feed_case(tmp_path, template, feed, "no_stub")
+    assert broken == [f"{CELLS[feed].feed[0]} feed: no Metal2 pin {CELLS[feed].feed[0]} at the pad edge"]
+
+
+def test_filler_is_no_feed(tmp_path, template):
+    gds = filler_with_cuts(tmp_path / "f.gds", template, [])
+    assert broken_tracks(gds, "pitch_filler", template, feed=("POC", "padres")) == [
+        "POC feed: no Metal2 pin POC at the pad edge"]
+
+
+def test_feed_to_an_unknown_pad_pin_or_track(tmp_path, template):
+    gds = write_case(tmp_path / "f.gds", template, "poc_feed", "intact")
+    with pytest.raises(TrackError, match="has no pin iovdd"):
+        broken_tracks(gds, "poc_feed", template, feed=("POC", "iovdd"))
+    with pytest.raises(TrackError, match="SUPPLY is not a track"):
+        broken_tracks(gds, "poc_feed", template, feed=("SUPPLY", "padres"))
+
+
+def test_feed_without_layout(tmp_path, template):
+    with pytest.raises(TrackError, match="not found"):
+        broken_tracks(tmp_path / "none.gds", "iovdd_feed", template, feed=CELLS["iovdd_feed"].feed)
+
+
+@pytest.mark.parametrize("feed", FEEDS)
+def test_script_checks_the_feed_by_its_record(tmp_path, template, feed):
+    gds = write_case(tmp_path / f"{feed}.gds", template, feed, "no_vias")
+    environment = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"],
+                   "SIGNOFF_NETLIST": str(ROOT / f"cells/{feed}.spice")}
+    done = subprocess.run([sys.executable, "benches/tracks.py", str(gds), feed], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "broken_tracks = 1"
+    assert f"broken track of {feed}: {CELLS[feed].feed[0]} feed: stub at" in done.stderr

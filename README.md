@@ -1,6 +1,6 @@
 # talshift
 
-talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in the Slice template reference. Nine cells (`lsup_x1`, `lsup_x4`, `lsdn_x1`, `lsdn_x4`, `iso_lo_x1`, `iso_hi_x1`, `pitch_filler`, `tap_slice` and `spacer`) are drawn, characterised and pass every check of sign-off, alone and abutted in `abut_central`. lsup_en_x1 and the ring's two feed slices are not built yet.
+talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in the Slice template reference. Nine cells (`lsup_x1`, `lsup_x4`, `lsdn_x1`, `lsdn_x4`, `iso_lo_x1`, `iso_hi_x1`, `pitch_filler`, `tap_slice` and `spacer`) are drawn, characterised and pass every check of sign-off, alone and abutted in `abut_central`. lsup_en_x1 is not built yet. The ring's two feed slices, `iovdd_feed` and `poc_feed`, are described in the Slice template reference.
 
 Every cell is drawn by one renderer, `talshift.draw`, from its stick description and the floorplan in its record. A floorplan names rows and nets and never a coordinate, and every deck runs through one ngspice runner, `talshift.spice`.
 
@@ -28,5 +28,6 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | lsup_x4 | lsup description at drive 4 with a taper, sized into the pad load; layout, LEF, Liberty at three corners, Verilog with specify delays and cell reference; every sign-off check, its flip, stress, iddq, ring and pad benches pass |
 | lsdn_x1, lsdn_x4 | lsdn description at drives 1 and 4, layout, LEF, Liberty at three corners, Verilog with specify delays, cell references and datasheets; every sign-off check and their stress benches pass |
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
-| abut_central | abutment array of every drawn cell in R0 and MY, 325 slices with every ordered pair of cell and orientation adjacent once; drc, lvs and its track bench pass |
+| iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
+| abut_central | abutment array of every drawn cell in R0 and MY, 577 slices with every ordered pair of cell and orientation adjacent once; drc, lvs and its track bench pass |
 | every other cell of the plan | not built, listed in `signoff/pending` |
