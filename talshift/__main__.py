@@ -10,7 +10,7 @@ from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS
                            check_core_minutes, loads, gate_table, passive_table, read_corners, shifter_table)
 from .datasheet import DatasheetError, lef_size
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
-from .verilog import gate_model, passive_model, shifter_model
+from .verilog import VerilogError, write_model
 from .cells import CELLS, family
 from .draw import draw
 from .netlist import write_deviceless
@@ -128,12 +128,14 @@ def characterise_library(out):
     for cell in SHIFTERS + GATES:
         summary = {"slews_ns": SLEWS_NS, "loads_pf": loads(cell), "core_minutes": minutes, "corners": records[cell]}
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
-        model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
-        (out / "verilog" / f"{cell}.v").write_text(model)
     for cell in PASSIVE:
         summary = {"core_minutes": minutes, "corners": records[cell]}
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
-        (out / "verilog" / f"{cell}.v").write_text(passive_model(cell, typical))
+    try:
+        for cell in SHIFTERS + GATES + PASSIVE:
+            write_model(cell, typical, out / "verilog")
+    except VerilogError as error:
+        raise SystemExit(str(error)) from None
     try:
         check_core_minutes(total)
     except CharacteriseError as error:

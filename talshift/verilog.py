@@ -154,6 +154,15 @@ def check_model(path, name):
                                f"({_listed(found)}), not {name} ({_listed(ports)})")
 
 
+def write_model(cell, typical, folder):
+    """Write the cell's model from the typical Liberty into folder and read it back in Yosys."""
+    writer = passive_model if CELLS[cell].family == "passive" else shifter_model
+    path = Path(folder) / f"{cell}.v"
+    path.write_text(writer(cell, typical))
+    check_model(path, cell)
+    return path
+
+
 def main(argv=None):
     from .characterise import read_corners
     parser = argparse.ArgumentParser(prog="talshift.verilog",
@@ -169,10 +178,7 @@ def main(argv=None):
         for cell in args.cells or family("shifter", "gate", "passive"):
             if cell not in CELLS:
                 raise VerilogError(f"{cell} has no record in talshift.cells")
-            writer = passive_model if CELLS[cell].family == "passive" else shifter_model
-            path = out / "verilog" / f"{cell}.v"
-            path.write_text(writer(cell, typical))
-            check_model(path, cell)
+            path = write_model(cell, typical, out / "verilog")
             print(f"{path}: read in Yosys with and without {POWER_PINS}")
     except VerilogError as error:
         raise SystemExit(str(error)) from None
