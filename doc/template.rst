@@ -248,7 +248,8 @@ The stub is an IOVDD pin on Metal2 at y 0 to 0.29 um over the whole x range of
 ``pad``. IOVDD is therefore one net with a pin on the Metal4 track and a pin at
 the pad edge, in the layout, the schematic and the LEF.
 
-The SG13G2 Process Specification (section 2.15, Maximum Current Densities)
+The SG13G2 Layout Rules give no current density, so the path is sized by the
+SG13G2 Process Specification (section 2.15, Maximum Current Densities), which
 rates Metal2 to Metal4 at 2 mA/um for widths above 0.3 um, and Via1 to Via3 at
 0.4 mA per via. The IOVDD track is 2.0 um of Metal4, so it carries at most
 4 mA in each direction, and the feed, which feeds both directions, at most
