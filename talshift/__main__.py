@@ -104,20 +104,12 @@ def characterise_library(out):
         passive = {cell: passive_table([job for job in at if job.cell == cell], corner, cell) for cell in PASSIVE}
         measured_tables = {**tables, **gates, **passive}
         array_poc = sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order)
-        signals = {}
-        for index, (name, _) in enumerate(order):
-            for signal in CELLS[name].signals:
-                power = "IOVDD" if signal in CELLS[name].iovdd_pins else "VDD"
-                if CELLS[name].signals[signal] == "OUTPUT":
-                    signals[f"{signal}_{index}"] = ("output", 0.0, power)
-                else:
-                    signals[f"{signal}_{index}"] = ("input", measured_tables[name]["capacitance"][signal], power)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
         cells += [passive_cell(cell, widths[cell] * template.height, passive[cell]["capacitance"]["POC"])
                   for cell in PASSIVE]
         array_area = sum(widths[name] for name, _ in order) * template.height
-        cells += [passive_cell("abut_central", array_area, array_poc, signals)]
+        cells += [passive_cell("abut_central", array_area, array_poc)]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))

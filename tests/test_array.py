@@ -53,11 +53,13 @@ def test_array_labels_and_netlist(folder):
         index = layout.find_layer(*Layers()[f"{metal}.pin"])
         if index is not None:
             texts += [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(texts) == sorted(ports)
+    assert sorted(texts) == sorted(ports) == sorted(["IOVDD", "VDD", "VSS", "POC"])
     lsups = sum(1 for name, _ in order if name == "lsup_x1")
-    assert len(ports) == 2 * lsups + 4
     text = array_netlist("abut_test", order, ports, "test")
     assert text.count(" lsup_x1\n") == lsups and text.count(" pitch_filler\n") == len(order) - lsups
+    assert ".subckt abut_test IOVDD VDD VSS POC\n" in text
+    first = order.index(("lsup_x1", "R0"))
+    assert f"x{first} A_{first} Y_{first} IOVDD VDD VSS POC lsup_x1\n" in text
     assert top.dbbox().width() == pytest.approx(len(order) * template.width)
 
 

@@ -326,9 +326,8 @@ def test_library_views_of_the_enabled_shifter(tmp_path, monkeypatch, records):
     cell = library.get_group("cell", ENABLED)
     assert [str(group["related_pin"]).strip('"') for group in cell.get_group("pin", "Y").get_groups("timing")] \
         == ["A", "EN"]
-    first = [name for name, _ in slots(kept)].index(ENABLED)
     array = library.get_group("cell", "abut_central")
-    assert float(array.get_group("pin", f"EN_{first}")["capacitance"]) == pytest.approx(0.002)
+    assert [str(pin.args[0]) for pin in array.get_groups("pin")] == ["POC"]
     model = (tmp_path / "verilog" / f"{ENABLED}.v").read_text()
     assert "    (A => Y) = (1.0000, 1.0000);\n    (EN => Y) = (2.0000, 2.0000);\n" in model
 
