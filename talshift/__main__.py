@@ -10,7 +10,7 @@ from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS
                            check_core_minutes, loads, gate_table, passive_table, read_corners, shifter_table)
 from .datasheet import DatasheetError, lef_size
 from .liberty import isolation_cell, library_text, passive_cell, shifter_cell
-from .verilog import gate_model, passive_model, shifter_model
+from .verilog import VerilogError, write_model
 from .cells import CELLS, family
 from .draw import draw
 from .netlist import write_deviceless
@@ -104,20 +104,12 @@ def characterise_library(out):
         passive = {cell: passive_table([job for job in at if job.cell == cell], corner, cell) for cell in PASSIVE}
         measured_tables = {**tables, **gates, **passive}
         array_poc = sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order)
-        signals = {}
-        for index, (name, _) in enumerate(order):
-            for signal in CELLS[name].signals:
-                power = "IOVDD" if signal in CELLS[name].iovdd_pins else "VDD"
-                if CELLS[name].signals[signal] == "OUTPUT":
-                    signals[f"{signal}_{index}"] = ("output", 0.0, power)
-                else:
-                    signals[f"{signal}_{index}"] = ("input", measured_tables[name]["capacitance"][signal], power)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
         cells += [passive_cell(cell, widths[cell] * template.height, passive[cell]["capacitance"]["POC"])
                   for cell in PASSIVE]
         array_area = sum(widths[name] for name, _ in order) * template.height
-        cells += [passive_cell("abut_central", array_area, array_poc, signals)]
+        cells += [passive_cell("abut_central", array_area, array_poc)]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))
@@ -128,12 +120,14 @@ def characterise_library(out):
     for cell in SHIFTERS + GATES:
         summary = {"slews_ns": SLEWS_NS, "loads_pf": loads(cell), "core_minutes": minutes, "corners": records[cell]}
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
-        model = shifter_model(cell, typical) if cell in SHIFTERS else gate_model(cell, typical)
-        (out / "verilog" / f"{cell}.v").write_text(model)
     for cell in PASSIVE:
         summary = {"core_minutes": minutes, "corners": records[cell]}
         (out / "characterise" / f"{cell}.json").write_text(json.dumps(summary, indent=1))
-        (out / "verilog" / f"{cell}.v").write_text(passive_model(cell, typical))
+    try:
+        for cell in SHIFTERS + GATES + PASSIVE:
+            write_model(cell, typical, out / "verilog")
+    except VerilogError as error:
+        raise SystemExit(str(error)) from None
     try:
         check_core_minutes(total)
     except CharacteriseError as error:
