@@ -755,6 +755,26 @@ def rings_section(rings):
     ]
 
 
+def corner_study_section(cell):
+    """The corner study's flip map and report, which ``make sweep`` writes and the datasheet takes as they are."""
+    return [
+        heading("Corner study", "-"),
+        f"The corner study runs the flip criterion of the flip testbench on the extracted netlist of {cell} at "
+        "every pairing of the kit's lv and hv MOS sections, at -40, 27 and 125 C and at two supply settings, with "
+        "points beyond the rating and a mismatch run at the contention point (Characterisation chapter, section "
+        "Corner study). The flip map and the report below come from the sweep run that the report's first line "
+        "names.",
+        "",
+        f".. figure:: {cell}_flip_map.png",
+        "",
+        f"   Points of {cell} that flip, lv section by hv section, one panel per temperature (corner study run).",
+        "",
+        f".. include:: ../reports/sweep_{cell}.txt",
+        "   :literal:",
+        "",
+    ]
+
+
 def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, size=None):
     ours, points, characterised_run = characterised
     _, compared_run, conditions = compared
@@ -889,6 +909,7 @@ def render(characterised, compared, pad, kit_pads, limits, sources, cell=CELL, s
         ]
     parts += [
         *rings_section(rings),
+        *corner_study_section(cell),
     ]
     if described.area:
         width, height = size
@@ -1427,6 +1448,7 @@ def render_enabled(cell, characterised, compared, limits, sources):
         f"{points['slew_ns']:g} ns, rising and falling, at each corner (characterisation run).",
         "",
         *rings_section(rings),
+        *corner_study_section(cell),
     ]
     return "\n".join(parts)
 
