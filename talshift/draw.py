@@ -372,30 +372,33 @@ class Drawing:
         elif not isinstance(step, GateJoin):
             raise RenderError(f"{self.name}: unknown route {step!r}")
 
+    def of_rows(self, rows, net, kind):
+        """The terminals of net of one kind (diffusion or gate) in the named rows."""
+        found = []
+        for name in rows:
+            self.extent(name)
+            found += [terminal for region in self.rows[name] for terminal in region.terminals
+                      if terminal.net == net and terminal.kind == kind]
+        return found
+
     def strap(self, step):
         if step.net not in STRAPS:
             raise RenderError(f"{self.name}: {step.net} has no supply strap")
         strap = self.spans[STRAPS[step.net]]
-        found = 0
-        for name in step.rows:
-            self.extent(name)
-            for region in self.rows[name]:
-                for terminal in region.terminals:
-                    if terminal.net != step.net or terminal.kind != "diffusion":
-                        continue
-                    found += 1
-                    if step.metal == "Metal1":
-                        target = strap.high if strap.high < terminal.y_low else strap.low
-                        low, high = sorted((target, terminal.y_low if target < terminal.y_low else terminal.y_high))
-                        self.cell.box("Metal1.drawing", _um(terminal.x - self.contact / 2), low,
-                                      _um(terminal.x + self.contact / 2), high)
-                    elif step.metal == "Metal2":
-                        rail = strap.center
-                        y = self.stripe_via(terminal, "high" if rail > terminal.y_high else "low")
-                        self.metal2(terminal.x, y, rail)
-                        self.via(terminal.x, rail, landing=False)
-                    else:
-                        raise RenderError(f"{self.name}: a strap runs on Metal1 or Metal2, not {step.metal}")
+        found = self.of_rows(step.rows, step.net, "diffusion")
+        for terminal in found:
+            if step.metal == "Metal1":
+                target = strap.high if strap.high < terminal.y_low else strap.low
+                low, high = sorted((target, terminal.y_low if target < terminal.y_low else terminal.y_high))
+                self.cell.box("Metal1.drawing", _um(terminal.x - self.contact / 2), low,
+                              _um(terminal.x + self.contact / 2), high)
+            elif step.metal == "Metal2":
+                rail = strap.center
+                y = self.stripe_via(terminal, "high" if rail > terminal.y_high else "low")
+                self.metal2(terminal.x, y, rail)
+                self.via(terminal.x, rail, landing=False)
+            else:
+                raise RenderError(f"{self.name}: a strap runs on Metal1 or Metal2, not {step.metal}")
         if not found:
             raise RenderError(f"{self.name}: rows {', '.join(step.rows)} have no {step.net} diffusion to strap")
 
@@ -420,9 +423,7 @@ class Drawing:
         self.metal2(x, _um(y - reach), _um(y + reach))
 
     def jumper(self, step):
-        self.extent(step.row)
-        stripes = [terminal for region in self.rows[step.row] for terminal in region.terminals
-                   if terminal.net == step.net and terminal.kind == "diffusion"]
+        stripes = self.of_rows((step.row,), step.net, "diffusion")
         if len(stripes) < 2:
             raise RenderError(f"{self.name}: {step.net} has fewer than two stripes to join in row {step.row}")
         r = self.cell.rules
@@ -438,17 +439,11 @@ class Drawing:
         if step.net not in TRACKS:
             raise RenderError(f"{self.name}: {step.net} has no Metal3 track")
         track = self.spans[TRACKS[step.net]]
-        found = 0
-        for name in step.rows:
-            self.extent(name)
-            for region in self.rows[name]:
-                for terminal in region.terminals:
-                    if terminal.net != step.net or terminal.kind != "gate":
-                        continue
-                    found += 1
-                    y = self.drop(terminal, "low")
-                    self.metal2(terminal.x, y, track.center)
-                    self.via2(terminal.x, track.center)
+        found = self.of_rows(step.rows, step.net, "gate")
+        for terminal in found:
+            y = self.drop(terminal, "low")
+            self.metal2(terminal.x, y, track.center)
+            self.via2(terminal.x, track.center)
         if not found:
             raise RenderError(f"{self.name}: rows {', '.join(step.rows)} have no gate contact of {step.net}")
 
