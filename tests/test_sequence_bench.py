@@ -272,7 +272,7 @@ def steady_and_peak(tmp_path):
 def test_peak_iovdd_current_against_the_output_pmos_alone(tmp_path):
     # with VDD up first and A and EN high, Y lags IOVDD until the output PMOS reaches its threshold and then
     # catches up, so the ramp's peak is that catch-up and not C dV/dt; the PMOS alone into the same load
-    # gives the peak, and its own late current is anchored to C dV/dt by hand
+    # gives the peak, and its own late current must equal C dV/dt (10 pF, 3.3 V over 10 us)
     steady, alone = steady_and_peak(tmp_path)
     assert steady == pytest.approx(10e-12 * 3.3 / 10e-6, rel=0.02)
     result = bench(tmp_path, "vdd_first", "lsup_en_x1")
