@@ -115,14 +115,23 @@ def read_ports(path, power_pins=False):
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder) / "model.json"
         script = f'read_verilog {define}"{path.resolve()}"; write_json "{out}"'
+
+        # no time-out, since a wall-time bound would fail a sound model on a slow machine; a hung run ends at
+        # CI's own time-out, which fails
         try:
-            run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120)
+            run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
         except FileNotFoundError:
             raise VerilogError("yosys is not on the PATH") from None
         if run.returncode or not out.is_file():
             errors = [line for line in (run.stderr + run.stdout).splitlines() if "ERROR" in line]
-            raise VerilogError(f"yosys refuses {path} {mode}: {errors[-1] if errors else 'no message'}")
-        modules = json.loads(out.read_text())["modules"]
+            raise VerilogError(f"yosys refuses {path} {mode}: {errors[-1] if errors else 'no message'} "
+                               f"(exit {run.returncode})")
+        try:
+            modules = json.loads(out.read_text())["modules"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise VerilogError(f"yosys wrote no readable modules for {path} {mode}: {error!r}") from None
+        if not isinstance(modules, dict):
+            raise VerilogError(f"yosys wrote no readable modules for {path} {mode}")
     if len(modules) != 1:
         raise VerilogError(f"{path} {mode} has {len(modules)} modules, not one")
     (name, module), = modules.items()

@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -302,6 +303,42 @@ def test_check_without_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(VerilogError, match="yosys is not on the PATH"):
         read_ports(ROOT / "verilog/lsup_x1.v")
+
+
+def fake_yosys(folder, body):
+    """A yosys on PATH alone that runs body with the JSON path of the script in out."""
+    path = folder / "yosys"
+    path.write_text(f"#!{sys.executable}\nimport os, re, signal, sys\n"
+                    f"out = re.search(r'write_json \"([^\"]+)\"', sys.argv[-1])[1]\n{body}\n")
+    path.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("body, problem", [
+    ("os.kill(os.getpid(), signal.SIGKILL)", r"yosys refuses .*: no message \(exit -9\)"),
+    ("print('ERROR: syntax error'); sys.exit(1)", r"yosys refuses .*: ERROR: syntax error \(exit 1\)"),
+    ("pass", r"yosys refuses .*: no message \(exit 0\)"),
+    ("open(out, 'w').write('{\"modules\": ')", "yosys wrote no readable modules"),
+    ("open(out, 'w').write('{\"cells\": {}}')", "yosys wrote no readable modules"),
+    ("open(out, 'w').write('{\"modules\": []}')", "yosys wrote no readable modules"),
+])
+def test_killed_failed_or_garbled_yosys_run_fails(tmp_path, monkeypatch, body, problem):
+    monkeypatch.setenv("PATH", str(fake_yosys(tmp_path, body)))
+    with pytest.raises(VerilogError, match=problem):
+        read_ports(ROOT / "verilog/lsup_x1.v")
+
+
+def test_yosys_run_has_no_wall_time_bound(monkeypatch):
+    import talshift.verilog as verilog
+    calls, original = [], subprocess.run
+
+    def recorded(command, **options):
+        calls.append(options)
+        return original(command, **options)
+
+    monkeypatch.setattr(verilog.subprocess, "run", recorded)
+    assert read_ports(ROOT / "verilog/pitch_filler.v") == ("pitch_filler", [("POC", "input")])
+    assert len(calls) == 1 and "timeout" not in calls[0]
 
 
 def test_array_model_takes_the_supplies_after_its_signals(tmp_path):
