@@ -364,12 +364,12 @@ def test_poc_deck_missing_or_repeated_fails(count):
         passive_table([job] * count, SLOW, "pitch_filler")
 
 
-def passive_library(tmp_path, monkeypatch, widths):
-    """characterise_library with every cell but the passive ones left out and made-up POC charges."""
+def passive_library(tmp_path, monkeypatch, records, widths):
+    """characterise_library with every cell but the passive ones left out of records and made-up POC charges."""
     import talshift.__main__ as program
     passive = family("passive")
-    for cell in [cell for cell, record in CELLS.items() if record.family != "passive"]:
-        monkeypatch.delitem(CELLS, cell)
+    for cell in [cell for cell, record in records.items() if record.family != "passive"]:
+        del records[cell]
     monkeypatch.setattr(program, "SHIFTERS", [])
     monkeypatch.setattr(program, "GATES", [])
     monkeypatch.setitem(program.ARRAYS, "abut_central", passive)
@@ -395,10 +395,10 @@ def passive_library(tmp_path, monkeypatch, widths):
     return passive
 
 
-def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch):
+def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch, records):
     from liberty.parser import parse_liberty
     widths = {cell: 80.0 if index else 1.0 for index, cell in enumerate(family("passive"))}
-    passive = passive_library(tmp_path, monkeypatch, widths)
+    passive = passive_library(tmp_path, monkeypatch, records, widths)
     library = parse_liberty((tmp_path / "lib/talshift_slow_1p08V_3p0V_125C.lib").read_text())
     for index, cell in enumerate(passive):
         group = library.get_group("cell", cell)
@@ -410,10 +410,10 @@ def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch):
     assert float(array["area"]) == pytest.approx(slices * 11.85, abs=1e-3)
 
 
-def test_passive_cell_without_its_layout_abstract_fails(tmp_path, monkeypatch):
+def test_passive_cell_without_its_layout_abstract_fails(tmp_path, monkeypatch, records):
     cell = family("passive")[-1]
     with pytest.raises(SystemExit, match=f"{cell}.lef is missing"):
-        passive_library(tmp_path, monkeypatch, {name: 80.0 for name in family("passive") if name != cell})
+        passive_library(tmp_path, monkeypatch, records, {name: 80.0 for name in family("passive") if name != cell})
 
 
 @pytest.mark.parametrize("cell", family("passive"))
