@@ -119,11 +119,24 @@ lsup_en_x1_*_glitch                0.1         10% of IOVDD, the clamp rows' bou
 lsup_en_x1_*_iovdd_peak            100 uA      charging 10 pF over 10 us takes about 3 uA and
                                                the output stage's late turn-on about 20 uA;
                                                an output stage conducting with both gates at
-                                               mid-rail draws 126 uA or more
+                                               mid-rail draws 126 uA or more at every library
+                                               corner (Crowbar currents of lsup_en_x1)
 lsup_en_x1_*_vdd_peak              1 uA        VDD charges gate capacitance only, nanoamperes,
-                                               while an lv inverter conducting at mid-VDD
-                                               draws 4 uA or more
+                                               while an lv gate of the cell conducting with
+                                               its inputs at mid-VDD draws 2.97 uA or more at
+                                               every library corner (Crowbar currents of
+                                               lsup_en_x1)
 =================================  ==========  ===============================================
+
+The crowbar figures are DC operating points of single stages of the
+schematic, each on a supply of its own with its output free: the output
+inverter with Y_N at IOVDD/2, and the NAND and the inverter with their inputs
+at VDD/2, at the three library corners. Both least figures fall at the slow
+corner, the IOVDD one in the output inverter and the VDD one in the NAND with
+A and EN both at VDD/2 (Crowbar currents of lsup_en_x1, from
+``benches/crowbar.py``).
+The supplies are at their full corner value there, so a stage that conducts
+while its supply is still ramping draws less.
 
 With VDD first and A and EN high, Y follows IOVDD only once the output PMOS
 turns on, near 0.6 to 0.9 V, and then catches up. That catch-up sets the IOVDD
