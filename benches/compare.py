@@ -84,7 +84,7 @@ def setting(cell, netlist, ports, corner):
     return [*model_lines(f"mos_{corner['process']}", temp=corner["temp"], error=BenchError),
             f'.include "{netlist}"',
             "",
-            bench_instance(cell, ports, VSS="0", POC="0"),
+            bench_instance(cell, ports, VSS="0", **CELLS[owner(cell)].poc_low),
             f"vvdd vdd 0 {corner['vdd']:g}",
             f"viovdd iovdd 0 {corner['vddio']:g}"]
 

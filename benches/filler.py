@@ -6,7 +6,7 @@ from pathlib import Path
 
 from talshift.cells import CELLS
 from talshift.characterise import CharacteriseError, corner_arguments, corner_header, read_corners
-from talshift.netlist import NetlistError, subckt_ports
+from talshift.netlist import NetlistError, inner_nets, subckt_ports
 from talshift.spice import SpiceError
 from talshift.spice import run as run_deck
 
@@ -35,10 +35,26 @@ def check_ports(netlist, cell=CELL):
         raise BenchError(f"{netlist} gives {cell} the ports {' '.join(ports)}, not {' '.join(CELLS[cell].ports)}")
 
 
+def poc_node(netlist, cell=CELL):
+    """The deck's node of the POC track: the pin where the slice has one, else the one net of the extracted slice
+    that is no port, by the name that ngspice gives it inside the instance."""
+    if CELLS[cell].poc:
+        return "poc"
+    try:
+        nets = inner_nets(netlist, cell)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    if len(nets) != 1:
+        raise BenchError(f"{netlist}: {cell} has no POC pin, so its track must be its one inner net, but it has "
+                         f"{len(nets)} ({' '.join(nets) or 'none'})")
+    return f"xfiller.{nets[0].lower()}"
+
+
 def deck_text(header, netlist, cell=CELL):
     lines = [f"* {cell} supply and poc leakage", f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += [CELLS[cell].instance("filler", CELLS[cell].nodes(VSS="0"), cell)]
-    lines += ["viovdd iovdd 0 {vddio}", "vvdd vdd 0 {vdd}", "vpoc poc 0 {vddio}", "", ".control", "set num_threads=1"]
+    lines += ["viovdd iovdd 0 {vddio}", "vvdd vdd 0 {vdd}", f"vpoc {poc_node(netlist, cell)} 0 {{vddio}}", "",
+              ".control", "set num_threads=1"]
     for state in STATES:
         if state == "low":
             lines += ["alter vpoc dc = 0"]

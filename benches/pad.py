@@ -30,7 +30,7 @@ def deck(cell, header, netlist, vdd, vddio, load_pf):
     record = CELLS[cell]
     if record.pad_pin != "Y" or "A" in record.iovdd_pins:
         raise PadError(f"{cell} does not take A from the core to Y on the pad")
-    nodes = record.nodes(VSS="0", POC="0")
+    nodes = record.nodes(VSS="0", **record.poc_low)
     rise, fall = START_NS, START_NS + EDGE_NS
     end = fall + EDGE_NS
     return "\n".join([

@@ -5,7 +5,7 @@ from talshift.hdl import lv_nmos, lv_pmos, write
 
 @h.module
 class iso_hi_x1:
-    A, ISO, Y, IOVDD, VDD, VSS, POC = h.Ports(7)
+    A, ISO, Y, IOVDD, VDD, VSS = h.Ports(6)
     Y_N, STACK = h.Signals(2)
 
     # Y_N = !(A | ISO); the series stack opens while ISO is high

@@ -14,7 +14,7 @@ def lsdn(drive):
     if drive not in DRIVES:
         raise ValueError(f"lsdn has no drive {drive}; it has {sorted(DRIVES)}")
     m = h.Module(name=f"lsdn_x{drive}")
-    for port in ("A", "Y", "IOVDD", "VDD", "VSS", "POC"):
+    for port in ("A", "Y", "IOVDD", "VDD", "VSS"):
         setattr(m, port, h.Port())
     m.A_N = h.Signal()
 

@@ -21,7 +21,7 @@ def lsup(drive):
         raise ValueError(f"lsup has no drive {drive}; it has {sorted(DRIVES)}")
     sizes = DRIVES[drive]
     m = h.Module(name=f"lsup_x{drive}")
-    for port in ("A", "Y", "IOVDD", "VDD", "VSS", "POC"):
+    for port in ("A", "Y", "IOVDD", "VDD", "VSS"):
         setattr(m, port, h.Port())
     for signal in ("A_N", "Y_N", "LATCH"):
         setattr(m, signal, h.Signal())

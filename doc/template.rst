@@ -69,10 +69,14 @@ VDD          tie strap over the ntap1 strip         11.310 to 11.610  Metal1
 
 Each Metal1 strap reaches its Metal4 track through a stack of two Via1, Via2
 and Via3 at each end of the slice, with Metal2 and Metal3 pads between. The
-supply tracks and POC are pins of every slice and join by abutment. POC is an
+supply tracks are pins of every slice and join by abutment. POC is an
 IOVDD-level control, high while the core supply is not good, fed at one place
-in a block by a poc_feed slice. A slice that does not use it only passes it on.
-IOVDD reaches the tracks from the pad ring through iovdd_feed slices.
+in a block by a poc_feed slice. Every slice carries the POC track across its
+full width, so abutment joins it too, but POC is a pin only of the cells that
+read or feed it (lsup_en_x1 and poc_feed). In every other slice the track is
+plain metal under the LEF's OBS, with no label and no port in the schematic,
+so the chip's POC net has two loads and keeps within the kit's fanout limit
+of 8. IOVDD reaches the tracks from the pad ring through iovdd_feed slices.
 
 The pin rule is the same for every cell. The one signal that meets the pad has
 a Metal2 pin at y = 0 inside the x range of the pad pin that it lands on
@@ -158,20 +162,26 @@ pitch_filler
 
 The filler is the frame alone: both NWells, the three pSD strips, the three
 ties with their straps, the via stacks, the three Metal4 supply tracks and the
-POC track, with pins labelled on the pin layers in the top cell. Its schematic
-(``cells/pitch_filler.spice``) has ports IOVDD, VDD, VSS and POC and no
+POC track, with the supply pins labelled on the pin layers in the top cell. Its
+schematic (``cells/pitch_filler.spice``) has ports IOVDD, VDD and VSS and no
 devices, so LVS compares its wiring and pins. It has no logic, so the bench
 ``filler`` stands in for logic and arcs. The bench drives IOVDD at the
-corner's vddio, VDD at vdd and POC high and low, and reports the current that
-each source draws. The rows bind each current to 1 nA, a thousandth of the
+corner's vddio, VDD at vdd and the POC track high and low, and reports the
+current that each source draws. The track is no port, so the bench finds it
+as the one net of the extracted slice that is no port and drives it by the
+name that ngspice gives it inside the instance. A netlist with no such net or
+with more than one fails the bench. The extraction ties a net without a
+device to ground through 1 POhm, so the POC current is about 3.3 fA at the
+typical corner, the IOVDD level over that resistance. The rows bind each current to 1 nA, a thousandth of the
 quiescent limit of an lsup slice. The extracted netlist holds no junction
 diodes, so the bench sees a resistive path or short between the tracks, not
 well leakage.
 
 The bench ``tracks`` proves that the slice joins its neighbours. It reads the
 GDS and counts every supply track, the POC track and every Metal1 strap of the
-template that is not covered from x = 0 to the slice width, and every track
-net that is not a port of the extracted netlist. The row
+template that is not covered from x = 0 to the slice width, and every supply
+track net (and POC for a cell that has the pin) that is not a port of the
+extracted netlist. The row
 ``filler_broken_tracks`` binds the count to 0.
 
 ``signoff run signoff/talshift.toml``, which ``make test`` runs, judges the
@@ -218,8 +228,8 @@ the slices on both sides. Two via stacks of the pad pitch do not fit, so each
 supply has one via in the middle of the slice, and its Metal2 and Metal3 pads
 are widened to 0.5 um to meet their least area (M2.d and M3.d).
 
-Both slices have no devices. Their schematics have the ports IOVDD, VDD, VSS
-and POC, so LVS compares wiring and pins. The benches ``supply_tap_slice``
+Both slices have no devices. Their schematics have the ports IOVDD, VDD and
+VSS, so LVS compares wiring and pins. The benches ``supply_tap_slice``
 and ``supply_spacer`` (``benches/filler.py``) and ``tracks_tap_slice`` and
 ``tracks_spacer`` (``benches/tracks.py``) stand in for logic and arcs, with
 the rows ``tap_slice_iovdd_current`` to ``spacer_broken_tracks`` of
@@ -282,15 +292,15 @@ Metal2 stub as wide as the Metal2 pin rises from the pad edge to the top of the
 POC track. It takes one Via2 in the middle of the track and a second one in a
 Metal3 tab under the track, from y 0.885 um, so the join does not depend on a
 single via and Metal3 stays clear of the pad edge. The stub is a POC pin on
-Metal2 at y 0 to 0.29 um. POC carries gate charge and leakage only, far below
+Metal2 at y 0 to 0.29 um, and the track is a POC pin on Metal3. POC carries gate charge and leakage only, far below
 the 0.8 mA of the two vias. The rest of the slice is the frame of
 pitch_filler.
 
 Feed checks
 -----------
 
-Both feeds have no devices, and their schematics have the ports IOVDD, VDD,
-VSS and POC. LVS fails a feed whose stub is not joined to its track, because
+Both feeds have no devices. The schematic of iovdd_feed has the ports IOVDD,
+VDD and VSS, and that of poc_feed has POC as well. LVS fails a feed whose stub is not joined to its track, because
 the port is then open between its two labels. The benches
 ``supply_iovdd_feed`` and ``supply_poc_feed`` (``benches/filler.py``) report
 the larger of the currents that each supply draws with POC high and with POC
@@ -310,9 +320,11 @@ its vias in the pad pin's column (1), without its Via2 there (1), without its
 stub pin (1), and with its stub moved 5 nm left, 5 nm right and 30 um left
 (1 each).
 
-The abutment array holds both feeds in R0 and MY. Its track label for IOVDD
-and POC is taken from the widest pin of the net, so it lands on the track and
-not on a feed's stub.
+The abutment arrays hold both feeds in R0 and MY. An array's track label for
+IOVDD is taken from the widest pin of the net, so it lands on the track and
+not on a feed's stub. POC is no port of an array: the schematic of the array
+joins the POC pins of its poc_feed and lsup_en_x1 slices on one inner net, and
+LVS finds them joined through the track.
 
 =========================  ===================================================
 check or row               what each feed must show

@@ -103,13 +103,12 @@ def characterise_library(out):
         gates = {cell: gate_table([job for job in at if job.cell == cell], corner, cell) for cell in GATES}
         passive = {cell: passive_table([job for job in at if job.cell == cell], corner, cell) for cell in PASSIVE}
         measured_tables = {**tables, **gates, **passive}
-        array_poc = sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
-        cells += [passive_cell(cell, widths[cell] * template.height, passive[cell]["capacitance"]["POC"])
-                  for cell in PASSIVE]
+        cells += [passive_cell(cell, widths[cell] * template.height,
+                               passive[cell]["capacitance"]["POC"] if CELLS[cell].poc else None) for cell in PASSIVE]
         array_area = sum(widths[name] for name, _ in order) * template.height
-        cells += [passive_cell("abut_central", array_area, array_poc)]
+        cells += [passive_cell("abut_central", array_area)]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin, Jumper,
                         Over, Pin, Row, Strap, TrackDrop)
 
-SUPPLIES = ["IOVDD", "VDD", "VSS", "POC"]
+RAILS = ["IOVDD", "VDD", "VSS"]
 FAMILIES = ("shifter", "gate", "passive")
 
 
@@ -107,14 +107,20 @@ class Cell:
     frame: str = None
     poc_holds: float = None
     feed: tuple = None
+    poc: bool = False
 
     @property
     def ports(self):
-        return list(self.signals) + SUPPLIES
+        return list(self.signals) + RAILS + (["POC"] if self.poc else [])
 
     @property
     def directions(self):
-        return dict(self.signals, IOVDD="INOUT", VDD="INOUT", VSS="INOUT", POC="INPUT")
+        return dict(self.signals, IOVDD="INOUT", VDD="INOUT", VSS="INOUT", **({"POC": "INPUT"} if self.poc else {}))
+
+    @property
+    def poc_low(self):
+        """The tie of POC to 0 V for nodes(), empty where the cell has no POC pin."""
+        return {"POC": "0"} if self.poc else {}
 
     @property
     def edges(self):
@@ -273,34 +279,36 @@ ISOLATION = Floorplan(
 SHIFT = (Arc("A", "positive_unate"),)
 ENABLED = (Arc("A", "positive_unate", (("EN", 1.0),)), Arc("EN", "positive_unate", (("A", 1.0),)))
 
-# signal pins in LEF order, then the supplies and POC that every slice carries; kit_pins maps each pin of
-# the datasheet's kit cell to the port that it takes
+# signal pins in LEF order, then the supplies; POC is a pin only of the cells that read or feed it, and every
+# other slice carries its track as plain metal; kit_pins maps each pin of the datasheet's kit cell to the port
+# that it takes
 CELLS = {
-    "pitch_filler": Cell("passive", {}, iovdd_pins=["POC"], frame="plain"),
-    "tap_slice": Cell("passive", {}, iovdd_pins=["POC"], frame="taps"),
-    "spacer": Cell("passive", {}, iovdd_pins=["POC"], frame="site"),
+    "pitch_filler": Cell("passive", {}, frame="plain"),
+    "tap_slice": Cell("passive", {}, frame="taps"),
+    "spacer": Cell("passive", {}, frame="site"),
     # a feed joins a track to the pad pin above it: (track net, pin of sg13g2_IOPadAnalog)
-    "iovdd_feed": Cell("passive", {}, iovdd_pins=["POC"], frame="iovdd_feed", feed=("IOVDD", "pad")),
-    "poc_feed": Cell("passive", {}, iovdd_pins=["POC"], frame="poc_feed", feed=("POC", "padres")),
-    "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
+    "iovdd_feed": Cell("passive", {}, frame="iovdd_feed", feed=("IOVDD", "pad")),
+    "poc_feed": Cell("passive", {}, iovdd_pins=["POC"], frame="poc_feed", feed=("POC", "padres"),
+                     poc=True),
+    "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),
-    "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"], function="A",
+    "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, floorplan=lsup_floorplan(4)),
     "lsup_en_x1": Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"],
-                       function="A & EN", arcs=ENABLED, floorplan=lsup_en_floorplan(1), poc_holds=0.0),
+                       function="A & EN", arcs=ENABLED, floorplan=lsup_en_floorplan(1), poc_holds=0.0, poc=True),
     # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the
     # comparison deck's transient at every corner (timestep too small)
-    "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",
+    "lsdn_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A"], function="A",
                     arcs=SHIFT, floorplan=LSDN),
-    "lsdn_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A", "POC"], function="A",
+    "lsdn_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="A", iovdd_pins=["A"], function="A",
                     arcs=SHIFT, floorplan=LSDN),
     # sg13g2_nor2b_1 gives Y = !(A + !B_N), so its A takes ISO and B_N the data
-    "iso_lo_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"], function="A & !ISO",
+    "iso_lo_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, function="A & !ISO",
                       arcs=(Arc("A", "positive_unate", (("ISO", 0.0),)), Arc("ISO", "negative_unate", (("A", 1.0),))),
                       kit="sg13g2_nor2b_1", kit_pins={"Y": "Y", "A": "ISO", "B_N": "A", "VDD": "VDD", "VSS": "VSS"},
                       floorplan=ISOLATION),
-    "iso_hi_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"], function="A | ISO",
+    "iso_hi_x1": Cell("gate", {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}, function="A | ISO",
                       arcs=(Arc("A", "positive_unate", (("ISO", 0.0),)), Arc("ISO", "positive_unate", (("A", 0.0),))),
                       kit="sg13g2_or2_1", kit_pins={"X": "Y", "A": "A", "B": "ISO", "VDD": "VDD", "VSS": "VSS"},
                       floorplan=ISOLATION),

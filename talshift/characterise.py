@@ -138,7 +138,7 @@ def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive
     lines = [f"* {cell} {pin} to Y at {corner.name}, input slew {slew_ns} ns", header(corner),
              f'.include "{Path(netlist).resolve()}"',
              f".param cload={loads(cell)[0]}p rise={1.0}n fall={1.0 + _window(loads(cell)[0])}n ramp={ramp}n",
-             CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0", POC="0"), cell),
+             CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0", **CELLS[cell].poc_low), cell),
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}",
              f".param swing={swing_in:g}",
              f"v{node} {node} 0 " + "pwl(0 0 {rise - ramp/2} 0 {rise + ramp/2} {swing} {fall - ramp/2} {swing} "
@@ -179,13 +179,33 @@ def arc_deck(cell, corner, netlist, slew_ns, pin="A", held=None, sense="positive
     return "\n".join(lines), expected
 
 
+# a POC pin's charge over a swing to IOVDD, for the cells that have one
+POC_SWING = "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})"
+POC_CHARGE = "meas tran q_poc integ i(vpoc) from=0.9n to=3n"
+
+
+def _poc_swing(cell):
+    return [POC_SWING] if CELLS[cell].poc else []
+
+
+def _pin_charges(cell, lines, expected):
+    """The transient that gives q_poc where the cell has a POC pin."""
+    if CELLS[cell].poc:
+        lines += ["tran 1p 3n", POC_CHARGE]
+        expected.append("q_poc")
+
+
+def _poc_capacitance(cell, result, vddio):
+    return {"POC": abs(result["q_poc"]) / vddio} if CELLS[cell].poc else {}
+
+
 def static_deck(cell, corner, netlist):
-    """Leakage of each supply in both input states, and the charge that A and POC draw over a swing."""
+    """Leakage of each supply in both input states, and the charge that POC draws over a swing where the cell
+    has it."""
     lines = [f"* {cell} leakage and pin charge at {corner.name}", header(corner),
              f'.include "{Path(netlist).resolve()}"',
              CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),
-             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "cload y 0 10f",
-             "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})",
+             "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", "va a 0 0", "cload y 0 10f", *_poc_swing(cell),
              ".control", "set num_threads=1"]
     expected = []
     # the pull-down that is on sets the latch, so each operating point is the held state
@@ -193,8 +213,8 @@ def static_deck(cell, corner, netlist):
         lines += [f"alter va dc={level:.6g}", "op", f"let i_vdd_a{state} = i(vvdd)",
                   f"let i_iovdd_a{state} = i(viovdd)", f"print i_vdd_a{state} i_iovdd_a{state}"]
         expected += [f"i_vdd_a{state}", f"i_iovdd_a{state}"]
-    lines += ["alter va dc=0", "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n"]
-    expected.append("q_poc")
+    lines += ["alter va dc=0"]
+    _pin_charges(cell, lines, expected)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), expected
 
@@ -210,6 +230,8 @@ def jobs_for(cell, corners, netlist):
     if CELLS[cell].family == "gate" or len(CELLS[cell].arcs) > 1:
         return arc_jobs(cell, corners, netlist)
     if CELLS[cell].family == "passive":
+        if not CELLS[cell].poc:
+            return []
         return [Job(cell, corner.name, "poc", 0.0, *poc_deck(cell, corner, netlist)) for corner in corners]
     jobs = []
     for corner in corners:
@@ -239,17 +261,18 @@ def poc_deck(cell, corner, netlist):
     """The charge that the POC track draws over a swing, for a cell with no other input."""
     lines = [f"* {cell} POC charge at {corner.name}", header(corner), f'.include "{Path(netlist).resolve()}"',
              CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell), "vvdd vdd 0 {vdd}",
-             "viovdd iovdd 0 {vddio}", "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1",
-             "tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
+             "viovdd iovdd 0 {vddio}", POC_SWING, ".control", "set num_threads=1", "tran 1p 3n", POC_CHARGE,
+             ".endc", ".end", ""]
     return "\n".join(lines), ["q_poc"]
 
 
 def passive_table(jobs, corner, cell):
-    """The POC capacitance of a passive cell at one corner, in F."""
+    """The POC capacitance of a passive cell at one corner, in F; a cell without a POC pin has no deck and no
+    capacitance."""
     found = [job for job in jobs if job.kind == "poc"]
-    if len(found) != 1:
-        raise CharacteriseError(f"{cell} at {corner.name}: {len(found)} POC decks, not one")
-    return {"capacitance": {"POC": abs(found[0].result["q_poc"]) / corner.vddio}}
+    if len(found) != (1 if CELLS[cell].poc else 0):
+        raise CharacteriseError(f"{cell} at {corner.name}: {len(found)} POC decks, not {int(CELLS[cell].poc)}")
+    return {"capacitance": _poc_capacitance(cell, found[0].result, corner.vddio) if found else {}}
 
 
 def shifter_table(jobs, corner, cell="lsup_x1"):
@@ -291,7 +314,7 @@ def shifter_table(jobs, corner, cell="lsup_x1"):
     smallest = arcs[0].result
     table["capacitance"] = {"A_rise": abs(smallest["q_a_rise_0"]) / swing_in,
                             "A_fall": abs(smallest["q_a_fall_0"]) / swing_in,
-                            "POC": abs(value["q_poc"]) / vddio}
+                            **_poc_capacitance(cell, value, vddio)}
     table["capacitance"]["A"] = (table["capacitance"]["A_rise"] + table["capacitance"]["A_fall"]) / 2
     table["leakage"] = leakage
     return table
@@ -303,7 +326,7 @@ def states_deck(cell, corner, netlist):
     lines = [f"* {cell} leakage and POC charge at {corner.name}", header(corner),
              f'.include "{Path(netlist).resolve()}"', CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),
              "vvdd vdd 0 {vdd}", "viovdd iovdd 0 {vddio}", *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in inputs),
-             "cload y 0 10f", "vpoc poc 0 pwl(0 0 1n 0 1.2n {vddio})", ".control", "set num_threads=1"]
+             "cload y 0 10f", *_poc_swing(cell), ".control", "set num_threads=1"]
     expected = []
     for index, levels in enumerate(input_states(cell).values()):
         lines += [f"alter v{pin.lower()} dc={level * rails(cell, corner, pin)[0]:.6g}"
@@ -312,8 +335,8 @@ def states_deck(cell, corner, netlist):
                   f"print i_vdd_s{index} i_iovdd_s{index}"]
         expected += [f"i_vdd_s{index}", f"i_iovdd_s{index}"]
     lines += [f"alter v{pin.lower()} dc=0" for pin in inputs]
-    lines += ["tran 1p 3n", "meas tran q_poc integ i(vpoc) from=0.9n to=3n", ".endc", ".end", ""]
-    expected.append("q_poc")
+    _pin_charges(cell, lines, expected)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines), expected
 
 
@@ -350,7 +373,7 @@ def gate_table(jobs, corner, cell):
     output_supply = "iovdd" if "Y" in record.iovdd_pins else "vdd"
     average = {supply: sum(state[supply.upper()] for state in leakage.values()) / len(leakage) for supply in supplies}
 
-    arcs, capacitance = {}, {"POC": abs(static.result["q_poc"]) / vddio}
+    arcs, capacitance = {}, _poc_capacitance(cell, static.result, vddio)
     for arc in record.arcs:
         pin, sense = arc.pin, arc.polarity
         decks = sorted((job for job in jobs if job.kind == f"arc {pin}"), key=lambda job: job.slew)

@@ -375,8 +375,7 @@ def conditions_table(ours, conditions):
 
 # ports
 
-SUPPLY_USES = {"IOVDD": "supply track, Metal4", "VDD": "supply track, Metal4", "VSS": "strap track, Metal4",
-               "POC": "passed on, not used"}
+SUPPLY_USES = {"IOVDD": "supply track, Metal4", "VDD": "supply track, Metal4", "VSS": "strap track, Metal4"}
 PASSED_ON = {"IOVDD": "supply track, Metal4 (passed on)"}
 ISOLATION_USES = {"A": "data from the domain that may be off", "ISO": "isolation enable, active high",
                   "Y": "to the core", **PASSED_ON}
@@ -1508,7 +1507,8 @@ def passive_currents(path, cell):
 
 
 def passive_poc(path, cell, currents):
-    """The POC pin capacitance of a passive slice at each corner of its supply run, in F."""
+    """The POC pin capacitance of a passive slice at each corner of its supply run, in F; None for a slice whose
+    POC track is no pin."""
     data = read_json(path)
     where = str(path)
     found = corners_of(data, where)
@@ -1520,12 +1520,16 @@ def passive_poc(path, cell, currents):
         for key in ("vdd", "vddio", "temp"):
             if not math.isclose(number(field(found[name], key, at), f"{at}: {key}"), values[key], abs_tol=1e-9):
                 raise DatasheetError(f"the supply and characterisation runs disagree on the conditions of {name}")
-        value = number(field(field(found[name], "capacitance", at), "POC", f"{at}: capacitance"),
-                       f"{at}: capacitance POC")
+        pins = field(found[name], "capacitance", at)
+        if not CELLS[cell].poc:
+            if pins != {}:
+                raise DatasheetError(f"{at}: {cell} has no POC pin, but the run gives capacitances {pins}")
+            continue
+        value = number(field(pins, "POC", f"{at}: capacitance"), f"{at}: capacitance POC")
         if value <= 0:
             raise DatasheetError(f"{at}: the POC capacitance is {value:g}")
         capacitance[name] = value
-    return capacitance, f"talshift.characterise in make, on build/extracted/{cell}.spice"
+    return (capacitance if CELLS[cell].poc else None), f"talshift.characterise in make, on build/extracted/{cell}.spice"
 
 
 def render_passive(cell, currents, poc, size, sources):
@@ -1543,6 +1547,19 @@ def render_passive(cell, currents, poc, size, sources):
                  "between the tracks.")
     if CELLS[cell].signals:
         raise DatasheetError(f"{cell} is a passive cell with the signal pins {', '.join(CELLS[cell].signals)}")
+    if CELLS[cell].poc:
+        poc_text = ("The POC pin capacitance is the charge that POC draws over a swing from 0 V to IOVDD, divided by "
+                    "IOVDD.")
+        poc_part = [heading("POC pin", "-"),
+                    rst_table(columns, [["POC capacitance"] + [f"{capacitance[corner] * 1e15:.2f}" for corner in corners]
+                                        + ["fF"]]),
+                    "Every figure is from the characterisation run, which also writes it into the Liberty library of "
+                    "each corner as the capacitance of POC.", ""]
+    else:
+        poc_text = ("The slice has no POC pin, and its POC track is plain metal under the LEF's OBS. The supply run "
+                    "drives the track through its one inner net in the extracted netlist, so the POC current is the "
+                    "leakage that the extraction gives that net.")
+        poc_part = []
 
     parts = [
         generated(sources),
@@ -1557,8 +1574,7 @@ def render_passive(cell, currents, poc, size, sources):
         heading("Conditions", "-"),
         conditions_table(ours, ours),
         "Each supply current is a DC operating point with IOVDD and VDD at the values above, taken once with POC at "
-        "IOVDD and once at 0 V, and the larger magnitude of the two is given. The POC pin capacitance is the charge "
-        "that POC draws over a swing from 0 V to IOVDD, divided by IOVDD.",
+        f"IOVDD and once at 0 V, and the larger magnitude of the two is given. {poc_text}",
         "",
         heading("Runs", "-"),
         "The figures come from the runs below, and the note under each table names the run of its figures.",
@@ -1569,12 +1585,7 @@ def render_passive(cell, currents, poc, size, sources):
         rst_table(columns, rows),
         note,
         "",
-        heading("POC pin", "-"),
-        rst_table(columns, [["POC capacitance"] + [f"{capacitance[corner] * 1e15:.2f}" for corner in corners]
-                            + ["fF"]]),
-        "Every figure is from the characterisation run, which also writes it into the Liberty library of each "
-        "corner as the capacitance of POC.",
-        "",
+        *poc_part,
         heading("Size", "-"),
         rst_table(["cell", "width (um)", "height (um)", "area (um2)"],
                   [[cell, f"{width:g}", f"{height:g}", f"{width * height:g}"]]),

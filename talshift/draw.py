@@ -515,7 +515,7 @@ class Drawing:
             self.draw_block()
         self.place()
         self.draw_rows()
-        draw_frame(self.cell, block=self.block[:2] if self.block else None)
+        draw_frame(self.cell, block=self.block[:2] if self.block else None, poc=self.description.poc)
         self.find_joins()
         for step in self.plan.routes:
             self.route(step)

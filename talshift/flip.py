@@ -31,7 +31,7 @@ class FlipError(Exception):
 def instance(netlist, cell):
     """The deck's line of our cell, or of the kit's level shifter, in the port order of the netlist's .subckt."""
     try:
-        return bench_instance(cell, subckt_ports(netlist, cell), VSS="0", POC="0")
+        return bench_instance(cell, subckt_ports(netlist, cell), VSS="0", **CELLS[owner(cell)].poc_low)
     except (CellError, NetlistError) as error:
         raise FlipError(str(error)) from None
 

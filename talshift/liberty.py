@@ -158,7 +158,8 @@ def shifter_cell(name, area, corner, table, slews, loads):
                   for edge in ("rise", "fall") if f"{pin}_{edge}" in capacitance]
         lines += [f"      related_power_pin : {supply_in};", "      related_ground_pin : VSS;",
                   f"      input_voltage_range ({swing_in * 0.9:.4g}, {swing_in * 1.1:.4g});", "    }"]
-    lines += poc_pin(capacitance["POC"] / CAP_UNIT)
+    if record.poc:
+        lines += poc_pin(capacitance["POC"] / CAP_UNIT)
     lines += ["    pin (Y) {", "      direction : output;", f'      function : "{record.function}";',
               f"      max_capacitance : {max(loads):g};", f"      related_power_pin : {supply_out};",
               "      related_ground_pin : VSS;", f'      power_down_function : "{power_down}";',
@@ -173,16 +174,13 @@ def shifter_cell(name, area, corner, table, slews, loads):
     return lines
 
 
-def passive_cell(name, area, poc_capacitance, signals=None):
-    """A cell with no arc: the filler, or an array whose slices carry their own timing."""
+def passive_cell(name, area, poc_capacitance=None):
+    """A cell with no arc: a slice with no devices, or an array whose slices carry their own timing. It has a POC
+    pin only when the capacitance of one is given."""
     lines = [f"  cell ({name}) {{", f"    area : {area:.4f};", "    dont_use : true;"]
     lines += pg_pins()
-    lines += poc_pin(poc_capacitance / CAP_UNIT)
-    for signal, (direction, capacitance, power) in (signals or {}).items():
-        lines += [f"    pin ({signal}) {{", f"      direction : {direction};"]
-        if direction == "input":
-            lines += [f"      capacitance : {capacitance / CAP_UNIT:.6g};"]
-        lines += [f"      related_power_pin : {power};", "      related_ground_pin : VSS;", "    }"]
+    if poc_capacitance is not None:
+        lines += poc_pin(poc_capacitance / CAP_UNIT)
     lines += ["  }"]
     return lines
 
@@ -211,7 +209,6 @@ def isolation_cell(name, area, corner, table, slews, loads):
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      {role} : true;",
                   f"      capacitance : {capacitance[pin] / CAP_UNIT:.6g};", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;", "    }"]
-    lines += poc_pin(capacitance["POC"] / CAP_UNIT)
     lines += ["    pin (Y) {", "      direction : output;", f'      function : "{CELLS[name].function}";',
               f"      max_capacitance : {max(loads):g};", "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;", '      power_down_function : "!VDD + VSS";']

@@ -29,3 +29,22 @@ def subckt_ports(path, name):
     if not found:
         raise NetlistError(f"{path} has no .subckt {name} line")
     return [port.upper() for port in found[1].split() if "=" not in port]
+
+
+def inner_nets(path, name):
+    """Nets of a subcircuit with no devices that are not its ports: the metal that it carries as no pin. Only
+    capacitors and resistors may stand in it, and node 0 is ground."""
+    ports = set(subckt_ports(path, name))
+    text = re.sub(r"\n[ \t]*\+", " ", Path(path).read_text())
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\b[^\n]*\n(.*?)^\s*\.ends\b", text)
+    if not body:
+        raise NetlistError(f"{path}: .subckt {name} has no .ends")
+    nets = set()
+    for line in body[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0].upper() not in "CR" or len(fields) < 4:
+            raise NetlistError(f"{path}: {name} holds {line.strip()!r}, not a capacitor or resistor")
+        nets |= {net.upper() for net in fields[1:3]}
+    return sorted(nets - ports - {"0"})

@@ -92,7 +92,8 @@ def _floating(levels):
 
 def deck(header_lines, netlist, cell, ports, devices, states, held=None):
     """Operating points of the cell in each state: {state: {port: volts}}, every state naming the same ports and
-    floating the same ones (a level of None). VSS is at 0, and so is POC unless the states name it."""
+    floating the same ones (a level of None). VSS is at 0, and so is POC, where the cell has it, unless the states
+    name it."""
     nets = sorted({net for device in devices for net in (device.d, device.g, device.s, device.b)})
     first = next(iter(states.values()))
     named = list(first)
@@ -110,7 +111,7 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
 
     lines = [f"* {cell} operating points", header_lines, f'.include "{Path(netlist).resolve()}"',
              f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvss vss 0 0"]
-    if "POC" not in named:
+    if "POC" in ports and "POC" not in named:
         lines.append("vpoc poc 0 0")
     lines.append("cload y 0 10f")
     for port in driven:

@@ -98,8 +98,10 @@ class Slice:
         self.layout.write(str(path))
 
 
-def draw_frame(cell, block=None):
+def draw_frame(cell, block=None, poc=False):
     """Wells, implants, ties, supply straps and tracks, POC track and pins common to every slice.
+
+    The POC track is a pin only where poc is set; elsewhere it is plain metal, which the LEF puts under OBS.
 
     block is the x range of an output block, where the pad-side P band gives way to the block's own
     wells and rings. Its IOVDD tie and strap run on into the N+ isolator at each end of the block.
@@ -159,7 +161,10 @@ def draw_frame(cell, block=None):
     cell.pin("IOVDD", "Metal4", 0.0, s["iovdd_m4"].low, width, s["iovdd_m4"].high)
     cell.pin("VSS", "Metal4", 0.0, s["vss_m4"].low, width, s["vss_m4"].high)
     cell.pin("VDD", "Metal4", 0.0, s["vdd_m4"].low, width, s["vdd_m4"].high)
-    cell.pin("POC", "Metal3", 0.0, s["poc_m3"].low, width, s["poc_m3"].high)
+    if poc:
+        cell.pin("POC", "Metal3", 0.0, s["poc_m3"].low, width, s["poc_m3"].high)
+    else:
+        cell.box("Metal3.drawing", 0.0, s["poc_m3"].low, width, s["poc_m3"].high)
     cell.boundary()
 
 
@@ -263,7 +268,7 @@ def render_poc_feed(template, name="poc_feed"):
     in a Metal3 tab under it.
     """
     cell = Slice(name, template)
-    draw_frame(cell)
+    draw_frame(cell, poc=True)
     r, s = cell.rules, template.spans
     x1, x2 = template.pins["padres"]
     size, space, end = r["Vn_a"], r["Vn_b"], r["Vn_c1"]

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .cells import CELLS
 from .layers import Layers
 from .netlist import NetlistError, subckt_ports
 
@@ -126,9 +127,14 @@ def feed_breaks(layout, cell, template, net, pad_pin, layers):
 
 
 def unported_tracks(netlist, name):
-    """Track nets that are not ports of the cell's netlist, so abutment would join nothing."""
+    """Track nets that the cell must have as ports but its netlist lacks, so abutment would join nothing. The
+    supplies are ports of every cell and array; POC only of a cell whose record has it, since every other slice
+    carries its track as plain metal."""
     try:
         ports = subckt_ports(netlist, name)
     except NetlistError as error:
         raise TrackError(str(error)) from None
-    return sorted({track[0].split()[0] for track in TRACKS} - set(ports))
+    nets = {track[0].split()[0] for track in TRACKS}
+    if not (name in CELLS and CELLS[name].poc):
+        nets.discard("POC")
+    return sorted(nets - set(ports))

@@ -53,13 +53,13 @@ def test_array_labels_and_netlist(folder):
         index = layout.find_layer(*Layers()[f"{metal}.pin"])
         if index is not None:
             texts += [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(texts) == sorted(ports) == sorted(["IOVDD", "VDD", "VSS", "POC"])
+    assert sorted(texts) == sorted(ports) == sorted(["IOVDD", "VDD", "VSS"])
     lsups = sum(1 for name, _ in order if name == "lsup_x1")
     text = array_netlist("abut_test", order, ports, "test")
     assert text.count(" lsup_x1\n") == lsups and text.count(" pitch_filler\n") == len(order) - lsups
-    assert ".subckt abut_test IOVDD VDD VSS POC\n" in text
+    assert ".subckt abut_test IOVDD VDD VSS\n" in text
     first = order.index(("lsup_x1", "R0"))
-    assert f"x{first} A_{first} Y_{first} IOVDD VDD VSS POC lsup_x1\n" in text
+    assert f"x{first} A_{first} Y_{first} IOVDD VDD VSS lsup_x1\n" in text
     assert top.dbbox().width() == pytest.approx(len(order) * template.width)
 
 
@@ -93,7 +93,7 @@ def test_track_labels_beside_feed_stubs(tmp_path, names):
     for name in names:
         render_passive(template, name, CELLS[name].frame).write(tmp_path / f"{name}.gds")
     layout, top, order, ports = render_array("abut_test", names, tmp_path)
-    assert ports == ["IOVDD", "VDD", "VSS", "POC"]
+    assert ports == ["IOVDD", "VDD", "VSS"]
     labels = {}
     for metal in ("Metal2", "Metal3", "Metal4"):
         index = layout.find_layer(*Layers()[f"{metal}.pin"])
@@ -102,4 +102,7 @@ def test_track_labels_beside_feed_stubs(tmp_path, names):
                            if shape.is_text()})
     spans = template.spans
     assert labels["IOVDD"] == ("Metal4", pytest.approx(spans["iovdd_m4"].center))
-    assert labels["POC"] == ("Metal3", pytest.approx(spans["poc_m3"].center))
+    assert "POC" not in labels
+    text = array_netlist("abut_test", order, ports, "test")
+    joined = [line for line in text.splitlines() if line.startswith("x")]
+    assert [line.endswith("VSS POC poc_feed") for line in joined] == [name == "poc_feed" for name, _ in order]

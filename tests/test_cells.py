@@ -14,8 +14,10 @@ GATE = {"A": "INPUT", "ISO": "INPUT", "Y": "OUTPUT"}
 # instance lines
 
 def test_instance_follows_the_port_order():
-    nodes = {"Y": "out", "A": "in", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "0"}
-    assert CELLS["lsup_x1"].instance("dut", nodes, "lsup_x1") == "xdut in out iovdd vdd 0 0 lsup_x1"
+    nodes = {"Y": "out", "A": "in", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0"}
+    assert CELLS["lsup_x1"].instance("dut", nodes, "lsup_x1") == "xdut in out iovdd vdd 0 lsup_x1"
+    nodes = {"Y": "out", "EN": "on", "A": "in", "IOVDD": "iovdd", "VDD": "vdd", "VSS": "0", "POC": "poc"}
+    assert CELLS["lsup_en_x1"].instance("dut", nodes, "lsup_en_x1") == "xdut in on out iovdd vdd 0 poc lsup_en_x1"
 
 
 def test_instance_without_a_node_fails():
@@ -26,10 +28,20 @@ def test_instance_without_a_node_fails():
 
 
 def test_nodes_are_the_ports_in_lower_case_unless_tied():
-    assert CELLS["iso_hi_x1"].nodes(VSS="0", POC="0") == {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd",
-                                                         "VDD": "vdd", "VSS": "0", "POC": "0"}
+    assert CELLS["iso_hi_x1"].nodes(VSS="0") == {"A": "a", "ISO": "iso", "Y": "y", "IOVDD": "iovdd",
+                                                "VDD": "vdd", "VSS": "0"}
     with pytest.raises(CellError, match="GND is not a port"):
         CELLS["iso_hi_x1"].nodes(GND="0")
+    with pytest.raises(CellError, match="POC is not a port"):
+        CELLS["iso_hi_x1"].nodes(POC="0")
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_poc_is_a_pin_of_the_cells_that_read_or_feed_it_alone(cell):
+    record = CELLS[cell]
+    assert ("POC" in record.ports) == (cell in ("lsup_en_x1", "poc_feed")) == record.poc
+    assert ("POC" in record.directions) == record.poc
+    assert record.nodes(VSS="0", **record.poc_low).get("POC") == ("0" if record.poc else None)
 
 
 def test_kit_cell_keeps_its_own_pin_order():
@@ -45,9 +57,11 @@ def test_kit_cell_with_other_pins_fails():
 
 
 def test_our_cell_in_another_order_fails():
-    assert bench_instance("lsdn_x1", CELLS["lsdn_x1"].ports, VSS="0", POC="0") == "xdut a y iovdd vdd 0 0 lsdn_x1"
-    with pytest.raises(CellError, match="gives lsdn_x1 the ports Y A IOVDD VDD VSS POC"):
-        bench_instance("lsdn_x1", ["Y", "A", "IOVDD", "VDD", "VSS", "POC"])
+    assert bench_instance("lsdn_x1", CELLS["lsdn_x1"].ports, VSS="0") == "xdut a y iovdd vdd 0 lsdn_x1"
+    with pytest.raises(CellError, match="gives lsdn_x1 the ports Y A IOVDD VDD VSS"):
+        bench_instance("lsdn_x1", ["Y", "A", "IOVDD", "VDD", "VSS"])
+    with pytest.raises(CellError, match="gives lsdn_x1 the ports A Y IOVDD VDD VSS POC"):
+        bench_instance("lsdn_x1", ["A", "Y", "IOVDD", "VDD", "VSS", "POC"])
 
 
 def test_unknown_cell_fails():

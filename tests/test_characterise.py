@@ -76,15 +76,14 @@ def fake_jobs(delay):
         job.result = result
         jobs.append(job)
     static = Job("lsup_x1", TYPICAL.name, "static", 0.0, "", [])
-    static.result = {"i_vdd_a0": -2e-11, "i_iovdd_a0": -1e-12, "i_vdd_a1": -4e-11, "i_iovdd_a1": 5e-13,
-                     "q_poc": -3.3e-14}
+    static.result = {"i_vdd_a0": -2e-11, "i_iovdd_a0": -1e-12, "i_vdd_a1": -4e-11, "i_iovdd_a1": 5e-13}
     return jobs + [static]
 
 
 def test_table_units_and_charge_over_swing():
     table = shifter_table(fake_jobs(1e-9), TYPICAL)
     assert table["capacitance"]["A"] == pytest.approx(1e-13 / 1.2)
-    assert table["capacitance"]["POC"] == pytest.approx(1e-14)
+    assert "POC" not in table["capacitance"]
     assert table["leakage"][1]["IOVDD"] == pytest.approx(5e-13 * 3.3)
     # rising output: IOVDD's energy less the charge it puts on the load
     load = LOADS_PF[-1] * 1e-12
@@ -170,7 +169,9 @@ def test_enabled_shifter_takes_a_deck_for_each_arc_and_its_states():
 def test_one_arc_shifter_keeps_its_decks():
     jobs = jobs_for("lsup_x1", [TYPICAL], ROOT / "build/extracted/lsup_x1.spice")
     assert [job.kind for job in jobs] == ["arc"] * len(SLEWS_NS) + ["static"]
-    assert jobs[-1].expected == ["i_vdd_a0", "i_iovdd_a0", "i_vdd_a1", "i_iovdd_a1", "q_poc"]
+    assert jobs[-1].expected == ["i_vdd_a0", "i_iovdd_a0", "i_vdd_a1", "i_iovdd_a1"]
+    assert "xdut a y iovdd vdd 0 lsup_x1" in jobs[-1].deck.splitlines()
+    assert "vpoc" not in jobs[-1].deck and "vpoc" not in jobs[0].deck
 
 
 # made-up currents, each state and supply its own, so that a state read in the wrong order shows
@@ -326,8 +327,9 @@ def test_library_views_of_the_enabled_shifter(tmp_path, monkeypatch, records):
     cell = library.get_group("cell", ENABLED)
     assert [str(group["related_pin"]).strip('"') for group in cell.get_group("pin", "Y").get_groups("timing")] \
         == ["A", "EN"]
+    assert float(cell.get_group("pin", "POC")["capacitance"]) == pytest.approx(1.98e-14 / 3.3 / 1e-12)
     array = library.get_group("cell", "abut_central")
-    assert [str(pin.args[0]) for pin in array.get_groups("pin")] == ["POC"]
+    assert [str(pin.args[0]) for pin in array.get_groups("pin")] == []
     model = (tmp_path / "verilog" / f"{ENABLED}.v").read_text()
     assert "    (A => Y) = (1.0000, 1.0000);\n    (EN => Y) = (2.0000, 2.0000);\n" in model
 
@@ -337,31 +339,36 @@ def test_library_views_of_the_enabled_shifter(tmp_path, monkeypatch, records):
 SLOW = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
 
 
-@pytest.mark.parametrize("cell", family("passive"))
-def test_passive_cells_take_the_poc_deck_alone(cell):
-    jobs = jobs_for(cell, [TYPICAL, SLOW], ROOT / f"build/extracted/{cell}.spice")
+def test_poc_feed_takes_the_poc_deck_alone():
+    jobs = jobs_for("poc_feed", [TYPICAL, SLOW], ROOT / "build/extracted/poc_feed.spice")
     assert [(job.kind, job.corner) for job in jobs] == [("poc", TYPICAL.name), ("poc", SLOW.name)]
-    assert f"xdut iovdd vdd 0 poc {cell}" in jobs[0].deck.splitlines()
+    assert "xdut iovdd vdd 0 poc poc_feed" in jobs[0].deck.splitlines()
     assert jobs[0].expected == ["q_poc"] and "set num_threads=1" in jobs[0].deck
 
 
+@pytest.mark.parametrize("cell", [cell for cell in family("passive") if cell != "poc_feed"])
+def test_passive_cells_without_a_poc_pin_take_no_deck(cell):
+    assert jobs_for(cell, [TYPICAL, SLOW], ROOT / f"build/extracted/{cell}.spice") == []
+    assert passive_table([], SLOW, cell) == {"capacitance": {}}
+
+
 def test_passive_deck_by_the_family_not_the_name(monkeypatch):
-    monkeypatch.setitem(CELLS, "poc_spare", Cell("passive", {}, iovdd_pins=["POC"]))
+    monkeypatch.setitem(CELLS, "poc_spare", Cell("passive", {}, iovdd_pins=["POC"], poc=True))
     assert [job.kind for job in jobs_for("poc_spare", [TYPICAL], "poc_spare.spice")] == ["poc"]
 
 
 def test_poc_capacitance_over_the_swing():
-    job = Job("pitch_filler", SLOW.name, "poc", 0.0, "", ["q_poc"])
+    job = Job("poc_feed", SLOW.name, "poc", 0.0, "", ["q_poc"])
     job.result = {"q_poc": -3.3e-14}
-    assert passive_table([job], SLOW, "pitch_filler") == {"capacitance": {"POC": pytest.approx(1.1e-14)}}
+    assert passive_table([job], SLOW, "poc_feed") == {"capacitance": {"POC": pytest.approx(1.1e-14)}}
 
 
-@pytest.mark.parametrize("count", [0, 2])
-def test_poc_deck_missing_or_repeated_fails(count):
-    job = Job("pitch_filler", SLOW.name, "poc", 0.0, "", ["q_poc"])
+@pytest.mark.parametrize("cell, count", [("poc_feed", 0), ("poc_feed", 2), ("pitch_filler", 1)])
+def test_poc_deck_missing_or_repeated_fails(cell, count):
+    job = Job(cell, SLOW.name, "poc", 0.0, "", ["q_poc"])
     job.result = {"q_poc": -3.3e-14}
-    with pytest.raises(CharacteriseError, match=f"pitch_filler at {SLOW.name}: {count} POC decks"):
-        passive_table([job] * count, SLOW, "pitch_filler")
+    with pytest.raises(CharacteriseError, match=f"{cell} at {SLOW.name}: {count} POC decks"):
+        passive_table([job] * count, SLOW, cell)
 
 
 def passive_library(tmp_path, monkeypatch, records, widths):
@@ -377,7 +384,7 @@ def passive_library(tmp_path, monkeypatch, records, widths):
     def charges(cells, corners, netlists):
         jobs = []
         for index, cell in enumerate(cells):
-            for corner in corners:
+            for corner in corners if CELLS[cell].poc else []:
                 job = Job(cell, corner.name, "poc", 0.0, "", ["q_poc"], seconds=0.1)
                 job.result = {"q_poc": -(index + 1) * 1e-14 * corner.vddio}
                 jobs.append(job)
@@ -387,7 +394,7 @@ def passive_library(tmp_path, monkeypatch, records, widths):
     for folder in ("extracted", "lef"):
         (tmp_path / folder).mkdir()
     for cell in passive:
-        (tmp_path / "extracted" / f"{cell}.spice").write_text(f".subckt {cell} IOVDD VDD VSS POC\n.ends\n")
+        (tmp_path / "extracted" / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(CELLS[cell].ports)}\n.ends\n")
     for cell, width in widths.items():
         (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE {width} BY 11.850 ;\nEND {cell}\n")
     monkeypatch.chdir(ROOT)
@@ -403,8 +410,12 @@ def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch, record
     for index, cell in enumerate(passive):
         group = library.get_group("cell", cell)
         assert float(group["area"]) == pytest.approx(widths[cell] * 11.85, abs=1e-4)
-        assert float(group.get_group("pin", "POC")["capacitance"]) == pytest.approx((index + 1) * 0.01)
-        assert f"module {cell} (POC);" in (tmp_path / f"verilog/{cell}.v").read_text()
+        model = (tmp_path / f"verilog/{cell}.v").read_text()
+        if CELLS[cell].poc:
+            assert float(group.get_group("pin", "POC")["capacitance"]) == pytest.approx((index + 1) * 0.01)
+            assert f"module {cell} (POC);" in model
+        else:
+            assert group.get_groups("pin") == [] and f"module {cell} ();" in model
     array = library.get_group("cell", "abut_central")
     slices = sum(widths[cell] for cell, _ in slots(passive))
     assert float(array["area"]) == pytest.approx(slices * 11.85, abs=1e-3)
@@ -421,5 +432,7 @@ def test_committed_views_of_every_passive_cell(cell):
     from liberty.parser import parse_liberty
     for name in ("typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C", "fast_1p32V_3p6V_m40C"):
         library = parse_liberty((ROOT / f"lib/talshift_{name}.lib").read_text())
-        assert float(library.get_group("cell", cell).get_group("pin", "POC")["capacitance"]) > 0
-    assert f"module {cell} (POC);" in (ROOT / f"verilog/{cell}.v").read_text()
+        pins = library.get_group("cell", cell).get_groups("pin")
+        assert [str(pin.args[0]) for pin in pins] == (["POC"] if CELLS[cell].poc else [])
+        assert all(float(pin["capacitance"]) > 0 for pin in pins)
+    assert f"module {cell} ({'POC' if CELLS[cell].poc else ''});" in (ROOT / f"verilog/{cell}.v").read_text()

@@ -105,7 +105,7 @@ def test_edge_that_ends_before_it_starts_fails():
 
 def test_failed_run_names_its_deck(tmp_path):
     netlist = tmp_path / "lsup_x1.spice"
-    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
     corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
     with pytest.raises(BenchError, match=f"deck lsup_x1 at {TYPICAL}: ngspice failed"):
         run(("lsup_x1", netlist, corner, tmp_path / "failed"))
@@ -114,7 +114,7 @@ def test_failed_run_names_its_deck(tmp_path):
 
 def test_bench_exits_with_the_failed_deck(tmp_path):
     netlist = tmp_path / "lsup_x1.spice"
-    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
     done = subprocess.run([sys.executable, "benches/compare.py", "--netlist", str(netlist), "--out",
                            str(tmp_path / "compare.json")], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"PYTHONPATH": str(ROOT)})
@@ -125,7 +125,7 @@ def test_bench_exits_with_the_failed_deck(tmp_path):
 
 
 def test_failed_schematic_keeps_its_deck_apart(tmp_path):
-    body = ".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n"
+    body = ".subckt lsup_x1 A Y IOVDD VDD VSS\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n"
     (tmp_path / "extracted.spice").write_text(body)
     (tmp_path / "schematic.spice").write_text(body)
     done = subprocess.run([sys.executable, "benches/compare.py", "--netlist", str(tmp_path / "extracted.spice"),
@@ -140,7 +140,7 @@ def test_failed_schematic_keeps_its_deck_apart(tmp_path):
 
 def test_bench_refuses_a_cell_with_other_ports(tmp_path):
     netlist = tmp_path / "lsup_x1.spice"
-    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\n.ends\n")
+    netlist.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\n.ends\n")
     corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
     with pytest.raises(BenchError, match=f"deck lsup_x1 at {TYPICAL}: .* gives lsup_x1 the ports"):
         run(("lsup_x1", netlist, corner, tmp_path / "failed"))
@@ -149,9 +149,9 @@ def test_bench_refuses_a_cell_with_other_ports(tmp_path):
 def test_bench_refuses_a_cell_with_its_ports_in_another_order(tmp_path):
     # the deck writes lsup_x1 in the port order of talshift.cells
     netlist = tmp_path / "lsup_x1.spice"
-    netlist.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS POC\n.ends\n")
+    netlist.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS\n.ends\n")
     corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
-    with pytest.raises(BenchError, match="gives lsup_x1 the ports Y A IOVDD VDD VSS POC"):
+    with pytest.raises(BenchError, match="gives lsup_x1 the ports Y A IOVDD VDD VSS"):
         run(("lsup_x1", netlist, corner, tmp_path / "failed"))
 
 
@@ -314,7 +314,7 @@ def test_corners_that_share_a_first_word_fail():
 def test_ports_from_the_cell_record():
     rows = [line.split(None, 3) for line in port_table(CELL, {"vdd": 1.2, "vddio": 3.3}).splitlines()[3:-1]]
     assert [row[:3] for row in rows] == [["A", "input", "VDD"], ["Y", "output", "IOVDD"], ["IOVDD", "inout", "3.3"],
-                                         ["VDD", "inout", "1.2"], ["VSS", "inout", "0"], ["POC", "input", "IOVDD"]]
+                                         ["VDD", "inout", "1.2"], ["VSS", "inout", "0"]]
     rows = [line.split()[:3] for line in port_table(DOWN, {"vdd": 1.2, "vddio": 3.3}).splitlines()[3:5]]
     assert rows == [["A", "input", "IOVDD"], ["Y", "output", "VDD"]]
 
@@ -599,7 +599,7 @@ def test_kinds_from_the_record():
 
 
 def test_unknown_kind_of_cell_fails(monkeypatch):
-    monkeypatch.setitem(CELLS, "lsmid_x1", Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, iovdd_pins=["POC"],
+    monkeypatch.setitem(CELLS, "lsmid_x1", Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"},
                                                 function="A"))
     with pytest.raises(SystemExit, match="datasheet of lsmid_x1: lsmid_x1 is a shifter cell with the pad pin None, "
                                          "a kind that no datasheet describes"):
@@ -806,7 +806,7 @@ def test_contention_current_by_a_second_simulation(tmp_path, built):
         "* lsup_x1 edges written out for integration",
         models("tt", 25),
         f'.include "{EXTRACTED_NETLIST}"',
-        "xcell a y iovdd vdd 0 0 lsup_x1",
+        "xcell a y iovdd vdd 0 lsup_x1",
         f"vvdd vdd 0 {vdd}", f"vio iovdd 0 {vddio}",
         f"vin a 0 pulse(0 {vdd} 2n {0.05 / 0.6}n {0.05 / 0.6}n 15n 40n)",
         f"cy y 0 {load}",
@@ -839,7 +839,7 @@ def test_schematic_delays_by_a_second_simulation(tmp_path, built):
         "* lsup_x1 schematic edges written out for interpolation",
         models("ss", 125),
         f'.include "{SCHEMATIC_NETLIST}"',
-        "xcell a y iovdd vdd 0 0 lsup_x1",
+        "xcell a y iovdd vdd 0 lsup_x1",
         f"vvdd vdd 0 {vdd}", f"vio iovdd 0 {vddio}",
         f"vin a 0 pulse(0 {vdd} 2n {0.05 / 0.6}n {0.05 / 0.6}n 15n 40n)",
         "cy y 0 10f",
@@ -861,7 +861,7 @@ def test_standby_currents_by_a_dc_sweep(tmp_path, built):
         models("ss", 125),
         f'.include "{EXTRACTED_NETLIST}"',
         f'.include "{KIT_NETLIST}"',
-        "xcell a y1 iovdd1 vdd1 0 0 lsup_x1",
+        "xcell a y1 iovdd1 vdd1 0 lsup_x1",
         "xkit vdd2 iovdd2 0 a y2 sg13g2_LevelUp",
         f"vcore1 vdd1 0 {vdd}", f"vpad1 iovdd1 0 {vddio}", f"vcore2 vdd2 0 {vdd}", f"vpad2 iovdd2 0 {vddio}",
         "vin a 0 0",
@@ -933,8 +933,8 @@ def test_missing_garbled_or_repeated_threshold_fails(text, problem):
 
 def test_down_deck_swings_a_to_iovdd():
     corner = {"name": TYPICAL, "process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 25.0}
-    text = deck(DOWN, Path("lsdn_x1.spice"), ["A", "Y", "IOVDD", "VDD", "VSS", "POC"], corner)
-    assert "xdut a y iovdd vdd 0 0 lsdn_x1" in text
+    text = deck(DOWN, Path("lsdn_x1.spice"), ["A", "Y", "IOVDD", "VDD", "VSS"], corner)
+    assert "xdut a y iovdd vdd 0 lsdn_x1" in text
     assert " 1.08333n 3.3 21n 3.3 " in text and "alter va dc=3.3" in text
     assert "trig v(a) val=1.65 rise=1 targ v(y) val=0.6 rise=1" in text
     assert "trig v(a) val=1.65 fall=1 targ v(y) val=0.6 fall=1" in text
@@ -944,7 +944,7 @@ def test_down_deck_swings_a_to_iovdd():
 
 def test_down_bench_runs_lsdn_x1_alone(tmp_path):
     netlist = tmp_path / "lsdn_x1.spice"
-    netlist.write_text(".subckt lsdn_x1 A Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    netlist.write_text(".subckt lsdn_x1 A Y IOVDD VDD VSS\nx1 Y A VSS VSS no_such_model w=1u l=1u\n.ends\n")
     done = subprocess.run([sys.executable, "benches/compare.py", "--cell", DOWN, "--netlist", str(netlist), "--out",
                            str(tmp_path / "compare.json")], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"PYTHONPATH": str(ROOT)})
@@ -1145,7 +1145,7 @@ def test_down_distortion_by_a_second_simulation(tmp_path, built_down):
         "* lsdn_x1 threshold and edges written out for interpolation",
         models("tt", 25),
         f'.include "{DOWN_EXTRACTED}"',
-        "xcell in out pad core 0 0 lsdn_x1",
+        "xcell in out pad core 0 lsdn_x1",
         f"vcore core 0 {vdd}", f"vpad pad 0 {vddio}",
         f"vin in 0 dc 0 pulse(0 {vddio} 2n {ramp}n {ramp}n 15n 40n)",
         "cout out 0 10f",

@@ -33,6 +33,9 @@ poc_low = 1.714286e-09
 Note: Simulation executed from .control section
 """
 
+# a slice whose track passes the bench's reading of the netlist, and whose second resistor ngspice refuses
+BROKEN = ".subckt pitch_filler IOVDD VDD VSS\nr1 IOVDD POC 1g\nr2 VDD VSS no_such_value\n.ends\n"
+
 HEADER = """.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 25
 .param vdd=1.2 vddio=3.3
@@ -122,7 +125,7 @@ def test_leak_run(tmp_path):
 def test_ports_in_another_order_fail(tmp_path):
     done = run_bench(tmp_path, ROOT / "tests/cases/filler_reordered.spice")
     assert done.returncode != 0
-    assert "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS POC" in done.stderr
+    assert "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS" in done.stderr
     assert done.stdout == ""
 
 
@@ -135,11 +138,30 @@ def test_no_subckt_line(tmp_path):
 
 def test_ngspice_error(tmp_path):
     netlist = tmp_path / "broken.spice"
-    netlist.write_text(".subckt pitch_filler IOVDD VDD VSS POC\nx1 IOVDD VSS no_such_cell\n.ends\n")
+    netlist.write_text(BROKEN)
     done = run_bench(tmp_path, netlist)
     assert done.returncode != 0
-    assert "filler.sp" in done.stderr
+    assert "filler.sp" in done.stderr and "ngspice failed" in done.stderr
     assert done.stdout == ""
+
+
+@pytest.mark.parametrize("body, problem", [
+    ("r1 IOVDD VSS 1g\n", "its track must be its one inner net, but it has 0 (none)"),
+    ("r1 IOVDD POC 1g\nr2 VDD TRACK 1g\n", "but it has 2 (POC TRACK)"),
+    ("r1 IOVDD POC 1g\nx1 IOVDD VSS inverter\n", "not a capacitor or resistor"),
+])
+def test_track_of_a_slice_without_a_poc_pin_must_be_its_one_inner_net(tmp_path, body, problem):
+    netlist = tmp_path / "pitch_filler.spice"
+    netlist.write_text(f".subckt pitch_filler IOVDD VDD VSS\n{body}.ends\n")
+    done = run_bench(tmp_path, netlist)
+    assert done.returncode != 0 and problem in done.stderr
+    assert done.stdout == ""
+
+
+def test_track_driven_by_its_inner_net(tmp_path):
+    done = run_bench(tmp_path, ROOT / "tests/cases/filler_leak.spice")
+    assert done.returncode == 0, done.stderr
+    assert "vpoc xfiller.poc 0 {vddio}" in (tmp_path / "run/filler.sp").read_text().splitlines()
 
 
 def test_missing_header(tmp_path):
@@ -157,7 +179,7 @@ def test_tap_slice_by_name(tmp_path):
     done = run_bench(tmp_path, netlist, cell="tap_slice")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["iovdd_current_na"] == pytest.approx(1.0, rel=0.01)
-    assert "xfiller iovdd vdd 0 poc tap_slice" in (tmp_path / "run/filler.sp").read_text().splitlines()
+    assert "xfiller iovdd vdd 0 tap_slice" in (tmp_path / "run/filler.sp").read_text().splitlines()
 
 
 # the IOVDD stub leaks into POC only with POC low, the POC stub into VSS only with POC high
@@ -172,7 +194,11 @@ def test_feeds_by_name_in_both_poc_states(tmp_path, cell, expected):
     assert sorted(found) == sorted(expected)
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.01, abs=1e-6)
-    assert f"xfiller iovdd vdd 0 poc {cell}" in (tmp_path / "run/filler.sp").read_text().splitlines()
+    deck = (tmp_path / "run/filler.sp").read_text().splitlines()
+    if cell == "poc_feed":
+        assert "xfiller iovdd vdd 0 poc poc_feed" in deck and "vpoc poc 0 {vddio}" in deck
+    else:
+        assert f"xfiller iovdd vdd 0 {cell}" in deck and "vpoc xfiller.poc 0 {vddio}" in deck
 
 
 @pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x9"])
@@ -231,8 +257,8 @@ def test_make_mode_at_each_corner(tmp_path):
     (None, "not found"),
     ("", "has no .subckt pitch_filler line"),
     ((CASES / "filler_nosubckt.spice").read_text(), "has no .subckt pitch_filler line"),
-    ((CASES / "filler_reordered.spice").read_text(), "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS POC"),
-    (".subckt pitch_filler IOVDD VDD VSS POC\nx1 IOVDD VSS no_such_cell\n.ends\n", "ngspice failed"),
+    ((CASES / "filler_reordered.spice").read_text(), "the ports POC VSS VDD IOVDD, not IOVDD VDD VSS"),
+    (BROKEN, "ngspice failed"),
 ])
 def test_make_mode_with_a_missing_or_garbled_netlist_fails(tmp_path, text, problem):
     netlist = tmp_path / "pitch_filler.spice"

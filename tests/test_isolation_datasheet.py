@@ -112,7 +112,7 @@ def test_bench_refuses_a_kit_gate_with_other_ports(tmp_path):
 
 def test_isolation_bench_exits_with_the_failed_deck(tmp_path):
     netlist = tmp_path / "iso_hi_x1.spice"
-    netlist.write_text(".subckt iso_hi_x1 A ISO Y IOVDD VDD VSS POC\nx1 Y A VSS VSS no_such_model w=1u l=1u\n"
+    netlist.write_text(".subckt iso_hi_x1 A ISO Y IOVDD VDD VSS\nx1 Y A VSS VSS no_such_model w=1u l=1u\n"
                        ".ends\n")
     done = subprocess.run([sys.executable, "benches/compare.py", "--cell", "iso_hi_x1", "--netlist", str(netlist),
                            "--jobs", "2", "--out", str(tmp_path / "compare.json")], cwd=ROOT, capture_output=True,

@@ -47,13 +47,13 @@ def test_worst_of_unequal_states_in_both_orders(order):
 
 def test_read_devices_of_the_extracted_netlist():
     ports, found = read_devices(ROOT / "build/extracted/lsup_x1.spice", "lsup_x1")
-    assert ports == ["A", "Y", "IOVDD", "VDD", "VSS", "POC"]
+    assert ports == ["A", "Y", "IOVDD", "VDD", "VSS"]
     assert {device.oxide for device in found} == {"lv", "hv"}
 
 
 def test_garbled_and_missing_netlists(tmp_path):
     path = tmp_path / "bad.spice"
-    path.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nx1 a b c sg13_lv_nmos w=1u\n.ends\n")
+    path.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\nx1 a b c sg13_lv_nmos w=1u\n.ends\n")
     with pytest.raises(OperatingError, match="cannot read device x1"):
         read_devices(path, "lsup_x1")
     with pytest.raises(OperatingError, match="not found"):

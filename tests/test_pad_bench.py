@@ -54,7 +54,7 @@ def test_delay_outside_its_edge_fails(rising, falling):
 
 def test_deck_instance_from_the_port_order():
     text = deck("lsup_x1", "* header", "cell.spice", 1.2, 3.3, 10.3)
-    assert "xdut a y iovdd vdd 0 0 lsup_x1" in text.splitlines()
+    assert "xdut a y iovdd vdd 0 lsup_x1" in text.splitlines()
     assert "cpad y 0 10.3p" in text.splitlines()
     assert "set num_threads=1" in text
 

@@ -24,8 +24,10 @@ def supplied(currents=(0.0, 0.0, 0.0)):
             "corners": corners}
 
 
-def characterised():
-    corners = {name: {"capacitance": {"POC": 1.1444e-14}, "vdd": conditions["vdd"], "vddio": conditions["vddio"],
+def characterised(poc=False):
+    """The characterisation record of a slice: a POC capacitance only for one with a POC pin."""
+    capacitance = {"POC": 1.1444e-14} if poc else {}
+    corners = {name: {"capacitance": dict(capacitance), "vdd": conditions["vdd"], "vddio": conditions["vddio"],
                       "temp": conditions["temp"]} for name, conditions in CONDITIONS.items()}
     return {"core_minutes": {"spacer": 0.01}, "corners": corners}
 
@@ -52,7 +54,7 @@ def test_datasheet_from_small_runs(tmp_path):
     assert not re.search(r"\d{4}-\d{2}-\d{2}|core-minutes", text)
     assert SLICES["spacer"] in text and "Slice template reference, section spacer" in text
     assert "benches/filler.py --cell spacer in make, on build/extracted/spacer.spice" in text
-    assert re.search(r"^POC capacitance +11\.44 +11\.44 +fF$", text, re.M)
+    assert "POC capacitance" not in text and "POC track is plain metal under the LEF's OBS" in text
     assert re.search(r"^spacer +1 +11\.85 +11\.85$", text, re.M)
     assert "holds no DC path" in text
 
@@ -103,7 +105,7 @@ def test_missing_or_garbled_supply_run_fails(tmp_path, text, problem):
 
 
 def garbled_characterisation(change):
-    data = characterised()
+    data = characterised(poc=change in ("capacitance", "zero"))
     if change == "capacitance":
         data["corners"][SLOW]["capacitance"]["POC"] = None
     elif change == "zero":
@@ -121,8 +123,7 @@ def garbled_characterisation(change):
     (None, "characterised.json is missing"),
     ("[1, 2", "characterised.json is not JSON"),
     ('{"corners": {}, "corners": {}}', "corners is given twice"),
-    (garbled_characterisation("capacitance"), "capacitance POC is not a number"),
-    (garbled_characterisation("zero"), "the POC capacitance is 0"),
+    (garbled_characterisation("capacitance"), "spacer has no POC pin, but the run gives capacitances"),
     (garbled_characterisation("corner"), "the supply run typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C"),
     (garbled_characterisation("conditions"), "disagree on the conditions of slow_1p08V_3p0V_125C"),
     (garbled_characterisation("no capacitance"), "has no capacitance"),
@@ -131,6 +132,29 @@ def test_missing_or_garbled_characterisation_fails(tmp_path, text, problem):
     with pytest.raises(SystemExit, match=f"datasheet of spacer: .*{problem}"):
         main(inputs(tmp_path, json.dumps(supplied()), text))
     assert not (tmp_path / "spacer.rst").exists()
+
+
+def poc_feed_inputs(tmp_path, poc):
+    supply = supplied()
+    supply["cell"] = "poc_feed"
+    arguments = inputs(tmp_path, json.dumps(supply), poc, "MACRO poc_feed\n  SIZE 80.000 BY 11.850 ;\nEND poc_feed\n")
+    arguments[1] = "poc_feed"
+    return arguments
+
+
+def test_poc_capacitance_of_the_poc_feed(tmp_path):
+    main(poc_feed_inputs(tmp_path, json.dumps(characterised(poc=True))))
+    assert re.search(r"^POC capacitance +11\.44 +11\.44 +fF$", (tmp_path / "spacer.rst").read_text(), re.M)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (garbled_characterisation("capacitance"), "capacitance POC is not a number"),
+    (garbled_characterisation("zero"), "the POC capacitance is 0"),
+    (json.dumps(characterised()), "capacitance has no POC"),
+])
+def test_missing_or_garbled_poc_capacitance_fails(tmp_path, text, problem):
+    with pytest.raises(SystemExit, match=f"datasheet of poc_feed: .*{problem}"):
+        main(poc_feed_inputs(tmp_path, text))
 
 
 @pytest.mark.parametrize("lef, problem", [
@@ -144,7 +168,7 @@ def test_missing_or_garbled_layout_abstract_fails(tmp_path, lef, problem):
 
 
 def test_passive_kind_by_the_family_not_the_name(monkeypatch, tmp_path):
-    monkeypatch.setitem(CELLS, "poc_spare", Cell("passive", {}, iovdd_pins=["POC"]))
+    monkeypatch.setitem(CELLS, "poc_spare", Cell("passive", {}))
     assert kind("poc_spare") == "passive"
     supply = supplied()
     supply["cell"] = "poc_spare"
@@ -171,13 +195,13 @@ def test_committed_datasheet_of_every_passive_cell(cell):
 
 
 @pytest.mark.parametrize("cell, port, use, other, passed", [
-    ("iovdd_feed", "IOVDD", "supply track, Metal4, fed from the pad pin at the pad edge", "POC", "passed on, not used"),
+    ("iovdd_feed", "IOVDD", "supply track, Metal4, fed from the pad pin at the pad edge", "VDD", "supply track, Metal4"),
     ("poc_feed", "POC", "from the padres pin at the pad edge onto the POC track", "IOVDD", "supply track, Metal4"),
 ])
 def test_feed_datasheet_names_its_pad_pin(tmp_path, cell, port, use, other, passed):
     supply = supplied()
     supply["cell"] = cell
-    arguments = inputs(tmp_path, json.dumps(supply), json.dumps(characterised()),
+    arguments = inputs(tmp_path, json.dumps(supply), json.dumps(characterised(poc=CELLS[cell].poc)),
                        f"MACRO {cell}\n  SIZE 80.000 BY 11.850 ;\nEND {cell}\n")
     arguments[1] = cell
     main(arguments)

@@ -3,6 +3,7 @@ import copy
 import klayout.db as db
 import pytest
 
+from talshift.cells import CELLS
 from talshift.layers import LayerError, Layers, read_layers
 from talshift.render import RenderError, Slice, render_filler, render_passive
 from talshift.rules import Rules
@@ -56,20 +57,29 @@ def test_filler_layers(filler):
     layers = Layers()
     expected = ["NWell.drawing", "pSD.drawing", "Activ.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
                 "Metal2.drawing", "Via2.drawing", "Metal3.drawing", "Via3.drawing", "Metal4.drawing",
-                "Metal3.pin", "Metal4.pin", "prBoundary.boundary"]
+                "Metal4.pin", "prBoundary.boundary"]
     assert {"%d/%d" % layers[name] for name in expected} == used
 
 
 def test_filler_labels_in_top_cell(filler):
     layers = Layers()
     labels = {}
-    for name in ("Metal3.pin", "Metal4.pin"):
+    assert filler.layout.find_layer(*layers["Metal3.pin"]) is None
+    for name in ("Metal4.pin",):
         index = filler.layout.find_layer(*layers[name])
         for shape in filler.top.shapes(index).each():
             if shape.is_text():
                 labels[shape.text.string] = name
-    assert labels == {"IOVDD": "Metal4.pin", "VDD": "Metal4.pin", "VSS": "Metal4.pin", "POC": "Metal3.pin"}
+    assert labels == {"IOVDD": "Metal4.pin", "VDD": "Metal4.pin", "VSS": "Metal4.pin"}
     assert filler.top.child_cells() == 0
+
+
+def test_poc_track_is_a_pin_only_of_the_poc_feed(template):
+    for name, pins in (("poc_feed", {"POC"}), ("iovdd_feed", set())):
+        cell = render_passive(template, name, CELLS[name].frame)
+        index = cell.layout.find_layer(*Layers()["Metal3.pin"])
+        shapes = [] if index is None else list(cell.top.shapes(index).each())
+        assert {shape.text.string for shape in shapes if shape.is_text()} == pins, name
 
 
 def test_filler_wells_at_template_edges(filler, template):
@@ -83,7 +93,7 @@ def test_filler_wells_at_template_edges(filler, template):
 
 def test_filler_tracks_continuous(filler, template):
     dbu = filler.layout.dbu
-    for layer, count in (("Metal4.drawing", 3), ("Metal3.pin", 1), ("Metal1.drawing", 3)):
+    for layer, count in (("Metal4.drawing", 3), ("Metal3.drawing", 1), ("Metal1.drawing", 3)):
         full = [box for box in region(filler, layer).each()
                 if box.bbox().left == 0 and box.bbox().right * dbu == pytest.approx(template.width)]
         assert len(full) == count, layer

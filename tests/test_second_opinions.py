@@ -166,8 +166,8 @@ def test_kit_gate_standby_against_its_liberty(cell):
 
 SLOW = Corner("slow_1p08V_3p0V_125C", "ss", 1.08, 125.0, 3.0)
 TYPICAL = Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
-PORTS = {"lsup_x1": "A Y IOVDD VDD VSS POC", "lsdn_x1": "A Y IOVDD VDD VSS POC",
-         "iso_lo_x1": "A ISO Y IOVDD VDD VSS POC", "iso_hi_x1": "A ISO Y IOVDD VDD VSS POC"}
+PORTS = {"lsup_x1": "A Y IOVDD VDD VSS", "lsdn_x1": "A Y IOVDD VDD VSS", "iso_lo_x1": "A ISO Y IOVDD VDD VSS",
+         "iso_hi_x1": "A ISO Y IOVDD VDD VSS"}
 # the rail that A swings on
 INPUT_RAIL = {"lsup_x1": "VDD", "lsdn_x1": "IOVDD"}
 # a settled transient and an operating point of the same state agree to 1e-4, and the clamp states of iso_lo_x1
@@ -195,7 +195,7 @@ def settled(folder, cell, corner, start, end):
     10 ns: a transient averaged over its last 5 ms, long after a floating latch node has found its level. Y is
     also read before the step."""
     folder.mkdir()
-    nodes = {"VSS": "0", "POC": "0"}
+    nodes = {"VSS": "0"}
     sources = [f"v{port.lower()} {port.lower()} 0 pwl(0 {start[port]:g} 10n {start[port]:g} 11n {level:g})"
                for port, level in end.items()]
     deck = "\n".join([

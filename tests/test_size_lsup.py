@@ -61,7 +61,7 @@ def test_sized_netlist_changes_only_the_latch():
 
 def test_sized_netlist_needs_the_latch():
     with pytest.raises(SizingError, match="xpull_down_a"):
-        sized_netlist("* empty\n.subckt lsup_x1 A Y IOVDD VDD VSS POC\n.ends\n", 2.5, 0.8)
+        sized_netlist("* empty\n.subckt lsup_x1 A Y IOVDD VDD VSS\n.ends\n", 2.5, 0.8)
 
 
 # the latch of lsup_en_x1 as the generator writes it

@@ -5,7 +5,7 @@ import pytest
 from talshift.stick import StickError, build, describe, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS_LSUP = "A Y IOVDD VDD VSS POC"
+PORTS_LSUP = "A Y IOVDD VDD VSS"
 
 
 def lsup(tmp_path, lines):
@@ -89,7 +89,7 @@ def test_multiplier_refused(tmp_path):
 
 def test_port_order_checked(tmp_path):
     path = tmp_path / "lsup_x1.spice"
-    path.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS POC\n" + "\n".join(LATCH) + "\n.ends\n")
+    path.write_text(".subckt lsup_x1 Y A IOVDD VDD VSS\n" + "\n".join(LATCH) + "\n.ends\n")
     with pytest.raises(StickError, match="LEF order"):
         build(path, "lsup_x1")
 

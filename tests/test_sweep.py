@@ -263,7 +263,7 @@ def test_flip_map_is_small(tmp_path):
 
 def broken_netlist(folder):
     path = folder / "broken.spice"
-    path.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS POC\nxbad Y A VSS VSS nokit_nmos w=1u l=1u\n.ends\n")
+    path.write_text(".subckt lsup_x1 A Y IOVDD VDD VSS\nxbad Y A VSS VSS nokit_nmos w=1u l=1u\n.ends\n")
     return path
 
 

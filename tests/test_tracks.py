@@ -99,8 +99,9 @@ def test_every_track_net_is_a_port():
 
 def test_track_net_missing_from_ports(tmp_path):
     netlist = tmp_path / "cut.spice"
-    netlist.write_text(".subckt pitch_filler IOVDD VDD\n+ VSS\n.ends\n")
-    assert unported_tracks(netlist, "pitch_filler") == ["POC"]
+    netlist.write_text(".subckt pitch_filler IOVDD VDD\n.ends\n.subckt poc_feed IOVDD VDD\n+ VSS\n.ends\n")
+    assert unported_tracks(netlist, "pitch_filler") == ["VSS"]
+    assert unported_tracks(netlist, "poc_feed") == ["POC"]
 
 
 def test_netlist_without_the_cell(tmp_path):

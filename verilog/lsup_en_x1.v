@@ -15,7 +15,7 @@ module lsup_en_x1 (A, EN, Y, POC);
   inout VSS;
 `endif
 
-  assign Y = A & EN;
+  assign Y = POC ? 1'b0 : A & EN;
 
   specify
     (A => Y) = (0.6437, 3.0168);

@@ -17,7 +17,6 @@ Y        output     VDD          to the core, pin at the core edge
 IOVDD    inout      3.3 V        supply track, Metal4 (passed on)
 VDD      inout      1.2 V        supply track, Metal4
 VSS      inout      0 V          strap track, Metal4
-POC      input      IOVDD        passed on, not used
 =======  =========  ===========  ==========================================
 
 Circuit

@@ -164,6 +164,24 @@ poly gate, their drains joined on Metal1.
 
 The ring check ``rings_lsup_en_x1`` finds both output devices ringed.
 
+Models
+------
+
+The Verilog model holds Y low while POC is high, whatever A and EN do
+(``assign Y = POC ? 1'b0 : A & EN``), so a chip's bench sees the pad held in a
+phase with POC high. A unit test proves this with Yosys over every state of A,
+EN and POC, with and without ``USE_POWER_PINS``, and fails a model that
+ignores POC.
+
+The Liberty function of Y stays ``A & EN``, with POC an input pin of its own
+and no timing arc. POC is a static control of the block, and the
+characteriser times only the A and EN arcs. Sign-off's logic check holds POC
+at 0 V (the cell's bias in ``signoff/talshift.toml``) and compares the
+transistors with both views there. A Liberty function that names POC, with a
+characterised POC arc, has not been tried. The Liberty
+``power_down_function`` gives Y as undefined with VDD off, since Liberty has
+no way to say that POC holds it low.
+
 Sign-off
 --------
 
