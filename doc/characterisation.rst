@@ -217,7 +217,8 @@ lv and hv sections         mos_tt, mos_ss, mos_ff, mos_sf, mos_fs (25 pairings)
 rated temperatures (C)     -40, 27, 125
 supply settings            VDD 1.08 V with IOVDD 3.6 V, VDD 1.32 V with
                            IOVDD 3.0 V
-beyond the rating (C)      -55 and 150 at every pairing and supply setting
+beyond the rating (C)      -55, 150 and 175 at every pairing and supply
+                           setting
 lowest VDD                 every pairing at -40 C and IOVDD 3.6 V
 mismatch                   100 seeds at lv mos_ss_mismatch, hv
                            mos_sf_mismatch, -40 C, 1.08 V, 3.6 V

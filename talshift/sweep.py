@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 TEMPERATURES = (-40, 27, 125)
-BEYOND_TEMPERATURES = (-55, 150)
+BEYOND_TEMPERATURES = (-55, 150, 175)
 # (VDD, IOVDD) in V: the weakest pull-down against the strongest load, then the reverse
 SUPPLIES = ((1.08, 3.6), (1.32, 3.0))
 LOWEST_TEMP = -40
@@ -383,6 +383,12 @@ def _setting(supplies):
     return f"VDD {supplies[0]:g} V, IOVDD {supplies[1]:g} V"
 
 
+def _listed(values):
+    """The values as a sentence names them: -55, 150 and 175."""
+    names = [f"{value:g}" for value in values]
+    return " and ".join(filter(None, (", ".join(names[:-1]), names[-1])))
+
+
 def _miss_lines(found):
     return [f"- {point.label}: {'; '.join(reasons)}" for point, reasons in found]
 
@@ -417,8 +423,8 @@ def report(summary, command, netlist):
     value = f"{top[1]:.3f} V" if top[1] is not None else f"no flip at {LOWEST_SUPPLIES[0]:g} V"
     lines += ["", f"Least margin: lv {top[0][0]}, hv {top[0][1]} at {value}."]
 
-    lines += ["", f"Beyond the rating: {' and '.join(f'{temp:g}' for temp in BEYOND_TEMPERATURES)} C at every "
-              "pairing. These points are reported and bind nothing.", "",
+    lines += ["", f"Beyond the rating: {_listed(BEYOND_TEMPERATURES)} C at every pairing. These points are reported "
+              "and bind nothing.", "",
               "| VDD (V) | IOVDD (V) | points | flip | share |", "|---|---|---|---|---|"]
     for supplies, judged in by_supplies(summary.beyond).items():
         flipped = sum(1 for found in judged.values() if not found)

@@ -67,7 +67,8 @@ def test_point_counts():
     assert {point.temp for point in rated} == {-40, 27, 125}
     assert {(point.lv, point.hv) for point in rated} == {(lv, hv) for lv in sweep.SECTIONS for hv in sweep.SECTIONS}
     beyond = beyond_points(CELL)
-    assert len(set(beyond)) == 100 and {point.temp for point in beyond} == {-55, 150}
+    assert len(beyond) == len(set(beyond)) == 150 and {point.temp for point in beyond} == {-55, 150, 175}
+    assert not set(beyond) & set(rated)
     assert {(point.temp, point.vdd, point.vddio) for point in lowest_points(CELL)} == {(-40, 1.08, 3.6)}
     assert [point.seed for point in mismatch_points(CELL, 3)] == [1, 2, 3]
     assert [(point.lv, point.temp, point.vdd, point.vddio) for point in stress_points(CELL)] == [
@@ -85,7 +86,7 @@ def test_all_flip():
     summary = judge(outcomes())
     assert [summary.fraction(supplies) for supplies in SUPPLIES] == [1.0, 1.0]
     assert sweep.misses(summary.rated) == []
-    assert summary.seconds == pytest.approx(150 + 100 + SAMPLES + 25 * 9 + 2 * 0.5)
+    assert summary.seconds == pytest.approx(150 + 150 + SAMPLES + 25 * 9 + 2 * 0.5)
 
 
 def test_miss_in_the_first_and_the_last_point():
@@ -247,7 +248,36 @@ def test_report_names_its_command_and_lists_the_misses():
     assert f"- {points[0].label}: Y reached 1.800 V after the rising edge" in lines
     assert "| mos_ss | 0.850 | 0.850 | 0.850 | 0.850 | 0.850 |" in lines
     assert "| -40 | 1.320 | 1.65 (within) | 3.600 | 3.3 (beyond, not bound) |" in lines
+    assert ("Beyond the rating: -55, 150 and 175 C at every pairing. These points are reported and bind "
+            "nothing.") in lines
     assert "Misses beyond the rating: none" in lines
+
+
+@pytest.mark.parametrize("temp", [-55, 150, 175])
+def test_miss_beyond_the_rating_is_listed_and_binds_nothing(temp):
+    point = Point(CELL, "mos_ss", "mos_ss", temp, 1.08, 3.6)
+    found = replaced(outcomes(), point, {"levels": missed(point), "seconds": 1.0}, "beyond")
+    summary = judge(found)
+    assert sweep.misses(summary.beyond) == [(point, ["Y reached 1.800 V after the rising edge"])]
+    assert [summary.fraction(supplies) for supplies in SUPPLIES] == [1.0, 1.0]
+    lines = report(summary, "make sweep", "build/extracted/lsup_x1.spice").splitlines()
+    assert "| 1.08 | 3.6 | 75 | 74 | 0.9867 |" in lines
+    assert "| 1.32 | 3 | 75 | 75 | 1 |" in lines
+    assert "Misses beyond the rating: 1" in lines
+    assert f"- {point.label}: Y reached 1.800 V after the rising edge" in lines
+
+
+def test_missing_result_beyond_the_rating_fails():
+    point = Point(CELL, "mos_tt", "mos_tt", 175, 1.32, 3.0)
+    found = [(task, result) for task, result in outcomes() if not (task.kind == "beyond" and task.point == point)]
+    with pytest.raises(SweepError, match="175 C.*no beyond result"):
+        judge(found)
+
+
+def test_temperatures_listed_as_a_sentence():
+    assert sweep._listed((-55, 150, 175)) == "-55, 150 and 175"
+    assert sweep._listed((-55, 150)) == "-55 and 150"
+    assert sweep._listed((150,)) == "150"
 
 
 def test_flip_map_is_small(tmp_path):
