@@ -259,36 +259,40 @@ is counted as a flip or a miss without its own result.
 
 Each cell gets a report, ``doc/reports/sweep_CELL.txt``, and a flip map,
 ``doc/datasheets/CELL_flip_map.png`` (lv section by hv section, a panel for
-each temperature, a row for each supply setting). The sweep prints the share
-of each cell at each supply setting, its misses and the core-minutes of all
-runs.
+each rated temperature, a row for each supply setting). The points beyond the
+rating stand in the report alone. The sweep prints the share of each cell at
+each supply setting, its misses and the core-minutes of all runs.
 
 Results
 ~~~~~~~
 
-The figures below are from the sweep run whose reports are committed as
-``doc/reports/sweep_CELL.txt`` (``benches/sweep.py --jobs 2``, on the extracted
-netlists of this release). Every lsup cell flips at all 75 rated points of
-both supply settings and at every point beyond the rating, so no cell has a
-miss.
+The figures below are from one sweep run, ``make sweep JOBS=2``
+(``benches/sweep.py --jobs 2``), made on commit eaee593 on the extracted
+netlists of that commit. Its reports, committed as
+``doc/reports/sweep_CELL.txt``, give the bench command in their first line. The
+run took 20.8 minutes with 2 jobs and 40.9 core-minutes in all. Every lsup cell
+flips at all 75 rated points of both supply settings and at all 150 points
+beyond the rating (-55, 150 and 175 C at 25 pairings and two supply settings),
+so no cell has a miss.
 
-==========  ===============  ===============  ======  ===================  ==============  ========
-cell        share at 1.08 V  share at 1.32 V  misses  lowest VDD, lv ss    least margin    mismatch
-            and 3.6 V        and 3.0 V                with hv sf (V)       (hv, V)         share
-==========  ===============  ===============  ======  ===================  ==============  ========
-lsup_x1     1 (75 of 75)     1 (75 of 75)     none    0.853                ss, 0.878       1
-lsup_x4     1 (75 of 75)     1 (75 of 75)     none    0.842                ss, 0.867       1
-lsup_en_x1  1 (75 of 75)     1 (75 of 75)     none    0.831                ss, 0.856       1
-==========  ===============  ===============  ======  ===================  ==============  ========
+==========  ===============  ===============  ======  ==============  =================  ==============  ========
+cell        share at 1.08 V  share at 1.32 V  rated   share beyond    lowest VDD, lv ss  least margin    mismatch
+            and 3.6 V        and 3.0 V        misses  the rating      with hv sf (V)     (hv, V)         share
+==========  ===============  ===============  ======  ==============  =================  ==============  ========
+lsup_x1     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.853              ss, 0.878       1
+lsup_x4     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.842              ss, 0.867       1
+lsup_en_x1  1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.831              ss, 0.856       1
+==========  ===============  ===============  ======  ==============  =================  ==============  ========
 
 The lowest VDD at lv ss with hv sf equals the flip testbench's figure at its
 contention point, as it must. The least margin, however, falls at hv ss, about
 25 mV above hv sf, with almost no effect of the lv section, because lv devices
 drive only the pull-down gates. At hv ss the slow load PMOS completes the
 transition late, and below the lowest VDD the latch is still switching when the
-20 ns window of the criterion closes (lsup_x1 at 0.87 V still draws 156 uA from
-IOVDD at the end of the window). The window, not the DC fight, sets the lowest
-VDD there. The full 5 by 5 tables, the stress figures at the extreme points
-and the mismatch run are in each report, and the flip maps are in the
-datasheets.
+20 ns window of the criterion closes. In this run the bisection step of lsup_x1
+at lv tt, hv ss and VDD 0.872 V leaves Y at 2.13 V after the falling edge of A
+and still draws 162 uA from IOVDD at the end of the window. The window, not the
+DC fight, sets the lowest VDD there. The full 5 by 5 tables, the stress figures
+at the extreme points and the mismatch run are in each report, and the flip
+maps are in the datasheets.
 
