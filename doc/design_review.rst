@@ -3,7 +3,7 @@ Design review
 
 The tables below hold the known failing cases of the talshift design, each
 with its severity, the design decision that answers it (or the reason for
-none) and the test or run that checks it. The cases were found in three
+none) and the test or run that checks it. The cases were found in four
 readings of the plan against the requirements, and no requirement was eased to
 close one. The figures in the failing-case and decision columns come from
 the short ngspice runs on the kit models that each reading made and from its
@@ -398,6 +398,104 @@ The third reading also found that the re-size it examined used 0.45 um on
 gates that swing to IOVDD. The stick step already refuses such a gate (an hv
 NMOS below 0.6 um or an hv PMOS below 0.5 um), as ``tests/test_stick.py``
 shows, so no row was added.
+
+Fourth reading of the plan, pad ring, drive and aspect
+------------------------------------------------------
+
+After the family and the corner study were built, the plan gained the pad
+ring's floorplan, ports, bench and timing, the ring side with VDD off, drive
+and aspect as parameters with lsup_x16, and lsup_pn_x1. The changed parts were
+read against the kit's sg13g2_io views, OpenSTA and Verilator, with one
+Verilator case and two OpenSTA cases. All five findings are in the pad ring.
+None was found in the parts on drive, aspect and lsup_pn_x1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Design decision
+     - Test or run
+   * - 23
+     - The analog pad's Liberty breaks the chip's port timing. Every sg13g2_io
+       Liberty file gives ``sg13g2_IOPadAnalog`` an abstract arc of 1000 ns
+       (200 ns transition) from ``pad`` to ``pad`` and no arc from ``pad`` to
+       ``padres``. At slow, with a register, lsup_x1, the pad and 10 pF,
+       OpenSTA gave -991.5 ns of slack on the output, found no path from
+       shift_in and left the register behind lsdn_x1 unconstrained, so the
+       locked crossing bound matches nothing.
+     - blocker
+     - The SDC disables the pad-to-pad arc of each analog pad, with a
+       comment. A Liberty view of the analog pad from the project's own
+       ngspice run on the kit's netlist, with arcs between ``pad`` and
+       ``padres`` through the secondary protection, takes the place of the
+       kit's abstract model of that cell at the pad ring's corners.
+     - ``plan:padring:analog_pad_liberty`` in ``signoff/pending``, then the
+       pad ring's timing and crossing checks and a test of the Liberty view
+       against a second simulation.
+   * - 24
+     - The chip's bench cannot pass a signal through an analog pad. The kit's
+       Verilog model of ``sg13g2_IOPadAnalog`` is two continuous assigns,
+       ``pad`` from ``padres`` and back. Verilator reported the pair as
+       circular logic, and with the board loop driving shift_in the
+       ``padres`` net (the A of lsdn_x1) stayed at 0, so the loopback
+       register never saw data and POC never reached poc_feed.
+     - blocker
+     - The pad ring names its own one-way model of the analog pad (``padres``
+       follows ``pad``) under ``[[macro]]``. It holds for every analog pad of
+       the chip, since nothing drives ``padres`` from the core side. If
+       sign-off refuses a model for a kit pad, that item becomes a row whose
+       reason starts with 'tool:'.
+     - ``plan:padring:analog_pad_model`` in ``signoff/pending``, then the chip
+       bench's loopback and POC phases and a bench case that fails with the
+       kit's two-way model.
+   * - 25
+     - The ring side's power-up transients cannot run in CI. A transient
+       through the full ``sg13g2_IOPadAnalog`` netlist spends its time in the
+       kit's dantenna diodes (a 20 ns window took over 600 s of CPU). Seven
+       pads, two orders and three corners come to at least 7,200 s.
+     - blocker
+     - The DC off state runs on the full pad netlist as an operating point.
+       The two power-up orders run with the pad node as the pad bench's
+       capacitor, or with the pad netlist less its dantenna diodes, and each
+       bench prints its core-minutes. The full netlist in transient runs in
+       ``make sweep``.
+     - ``talshift:spec:ring_side_held_out``, ``ring_side_off_current``,
+       ``ring_side_iovdd_first_glitch`` and ``ring_side_vdd_first_glitch`` in
+       ``signoff/pending``, locked rows whose benches come with the ring side.
+   * - 26
+     - POC breaks the kit's fanout limit of 8. Every slice had a POC pin in LEF
+       and Liberty, so the one POC net of the analog side had at least nine
+       loads, driven from the poc pad's ``padres``, an inout pin. OpenSTA
+       showed a fanout of 13 against the limit of 8, and sg13g2_stdcell has
+       no 3.3 V buffer to split the net.
+     - major
+     - POC is a pin only of the cells that read or feed it (lsup_en_x1 and
+       poc_feed). In every other slice the POC track is plain metal under the
+       LEF's OBS, with no label and no port in the schematic, Liberty or
+       Verilog, so abutment still joins it and the chip's POC net has two
+       loads.
+     - ``tests/test_cells.py`` (POC is a port of those two cells alone),
+       ``tests/test_render.py`` (no POC label on the other slices),
+       ``tests/test_characterise.py`` and ``tests/test_verilog.py`` (the
+       committed Liberty and models), LVS, LEF and the track benches of every
+       cell and abutment array in ``signoff run signoff/talshift.toml``. The
+       chip's electrical check follows with ``plan:padring``.
+   * - 27
+     - The locked pad row of lsup_x1 does not fit the chip's clock. With the
+       40 ns clock, 4.0 ns of output delay, 0.2 ns of uncertainty, the 5%
+       late derate and 0.33 ns from clock to output, lsup_x1 may take at most
+       33.8 ns in STA. Its row allows 34.4 ns, and STA, which loads the pad
+       with its default 1 pF plus 10 pF, already shows 27.2 ns where the pad
+       bench gives 25.5 ns.
+     - minor
+     - The row stays. The pad ring's setup check at slow binds lsup_x1 too,
+       and a re-size of lsup_x1 is signed off only together with the pad
+       ring.
+     - ``plan:padring:lsup_x1_setup`` in ``signoff/pending``, then the pad
+       ring's setup check at the slow corner.
 
 Checked and found sound
 -----------------------

@@ -21,7 +21,17 @@ Each cell's ports in port order, family, function, timing arcs, kit cell with it
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` is the locked specification, and `signoff/talshift.toml` lists the built cells, the project's benches and the rebuilt views. Every item that is not met or not built yet stands in `signoff/pending` with its reason, so a run today ends in SIGNOFF OPEN.
+The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` and `signoff/padring.limits.toml` are the locked specification, and `signoff/talshift.toml` lists the built cells, the project's benches and the rebuilt views.
+
+Every item that is not met or not built yet stands in `signoff/pending` with its reason, and `make test` prints the list. Rows keyed `talshift:CHECK:ITEM` are items of sign-off. Rows keyed `plan:...` are the project's own: parts of the plan that are not built yet and stretch rows that are measured and unmet, which sign-off does not judge. The verdicts read as follows while the list holds rows.
+
+| last line | meaning |
+|---|---|
+| SIGNOFF PASS | every check of the run passed; rows of the project's own may still stand, so the library is signed off as built but not complete |
+| SIGNOFF OPEN | every item that failed is listed in `signoff/pending`; not signed off |
+| SIGNOFF FAIL | an item failed that the list does not hold; `make test` fails |
+
+A run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. No release is cut while `signoff/pending` holds any row.
 
 | cell | status |
 |---|---|
