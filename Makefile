@@ -9,7 +9,8 @@ cells = $(or $(shell python3 -m talshift.cells $(1)),$(error talshift.cells give
 DRAWN := $(call cells,passive shifter gate)
 DESCRIBED := $(call cells,shifter gate)
 RENDERED := $(DESCRIBED)
-ARRAYS = abut_central
+# the abutment arrays of talshift/abutment.py, which needs only the standard library too
+ARRAYS := $(or $(shell python3 -m talshift.abutment),$(error talshift.abutment gives no arrays))
 SCHEMATICS = $(DESCRIBED:%=build/cells/%.spice)
 STICKS = $(DESCRIBED:%=build/doc/cells/%_stick.txt)
 PASSIVE := $(call cells,passive)
@@ -83,9 +84,13 @@ $(LIBERTY) &: $(EXTRACTED) $(PASSIVE:%=build/lef/%.lef) talshift/characterise.py
 		talshift/verilog.py talshift/cells.py
 	$(PYTHON) -m talshift characterise --out build
 
-build/gds/abut_central.gds build/cells/abut_central.spice &: $(DRAWN:%=build/gds/%.gds) talshift/array.py \
-		talshift/cells.py
-	$(PYTHON) -m talshift array abut_central --out build
+# an array is drawn again when a cell that it holds is
+define array_rule
+build/gds/$(1).gds build/cells/$(1).spice &: $(patsubst %,build/gds/%.gds,$(shell python3 -m talshift.abutment \
+		--cells $(1))) talshift/array.py talshift/abutment.py talshift/cells.py
+	$$(PYTHON) -m talshift array $(1) --out build
+endef
+$(foreach array,$(ARRAYS),$(eval $(call array_rule,$(array))))
 
 $(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build

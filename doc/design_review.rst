@@ -390,8 +390,8 @@ added.
      - Two route kinds are added (a gate join on one poly line, and a drain
        to a gate along the gate-contact line), with an anchor that places one
        region against another.
-     - The drc and lvs checks of lsdn_x1, iso_lo_x1, iso_hi_x1 and
-       ``abut_central``, on the cells as drawn by ``talshift.draw`` from their
+     - The drc and lvs checks of lsdn_x1, iso_lo_x1, iso_hi_x1 and the
+       abutment arrays, on the cells as drawn by ``talshift.draw`` from their
        floorplans, and ``tests/test_draw.py`` for each route kind and anchor.
 
 The third reading also found that the re-size it examined used 0.45 um on

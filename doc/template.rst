@@ -224,9 +224,9 @@ and ``supply_spacer`` (``benches/filler.py``) and ``tracks_tap_slice`` and
 ``tracks_spacer`` (``benches/tracks.py``) stand in for logic and arcs, with
 the rows ``tap_slice_iovdd_current`` to ``spacer_broken_tracks`` of
 ``signoff/talshift.toml`` bound as the filler's, and the locked rows
-``tap_slice_height`` and ``spacer_height``. The abutment array holds both in
-R0 and MY beside every other drawn cell, and it keeps each slice's boundary,
-so its track bench finds the slice edges of slices of both widths.
+``tap_slice_height`` and ``spacer_height``. The abutment arrays hold both in
+R0 and MY beside every drawn cell, and they keep each slice's boundary,
+so their track bench finds the slice edges of slices of both widths.
 
 iovdd_feed
 ----------
@@ -310,9 +310,9 @@ its vias in the pad pin's column (1), without its Via2 there (1), without its
 stub pin (1), and with its stub moved 5 nm left, 5 nm right and 30 um left
 (1 each).
 
-The abutment array holds both feeds in R0 and MY. Its track label for IOVDD
-and POC is taken from the widest pin of the net, so it lands on the track and
-not on a feed's stub.
+The abutment arrays hold both feeds in R0 and MY. An array's track label for
+IOVDD and POC is taken from the widest pin of the net, so it lands on the track
+and not on a feed's stub.
 
 =========================  ===================================================
 check or row               what each feed must show
@@ -330,6 +330,59 @@ to poc_feed_poc_current    POC high and low
 iovdd_feed_broken_tracks,  no track or strap short of the slice width, and the
 poc_feed_broken_tracks     stub inside the pad pin and joined to its track
 =========================  ===================================================
+
+Abutment arrays
+---------------
+
+Slices abut in rows that share the tracks, so every drawn cell must be clean
+beside every other, and beside itself, in R0 and MY. The abutment arrays hold
+each ordered pair of (cell, orientation) of the twelve drawn cells side by
+side exactly once, 576 pairs in all, and sign-off's DRC and LVS of each array
+prove those junctions. ``talshift.abutment`` lists the arrays and the slices of
+each, left to right; it needs the standard library alone, so the Makefile
+reads the array names with ``python3 -m talshift.abutment``, and
+``talshift.array`` draws each array as one flat cell.
+
+The cells are ordered iso_lo_x1, lsup_en_x1 and lsup_x1 first, the cells that
+the faults rebuild, then the other cells with devices, then the passive
+slices. The hub array ``abut_CELL`` of each cell with devices holds its pairs
+with itself and, on either side, with every cell after it, in all four
+combinations of R0 and MY. Every (cell, orientation) of such a set of pairs has
+as many pairs on its left as on its right and all of them touch the hub cell,
+so one Eulerian circuit, taken by Hierholzer's method in a fixed order, sets
+them all in one row of E + 1 slices for E pairs, starting and ending with the
+hub cell in R0. The passive slices come last, and ``abut_passive`` holds every
+ordered pair among them (a de Bruijn order of their ten variants), since
+their own hubs would be small.
+
+=================  ======  ============================================
+array              slices  pairs held
+=================  ======  ============================================
+abut_iso_lo_x1     93      iso_lo_x1 with itself and all eleven others
+abut_lsup_en_x1    85      lsup_en_x1 with itself and the ten after it
+abut_lsup_x1       77      lsup_x1 with itself and the nine after it
+abut_lsup_x4       69      lsup_x4 with itself and the eight after it
+abut_lsdn_x1       61      lsdn_x1 with itself and the seven after it
+abut_lsdn_x4       53      lsdn_x4 with itself and the six after it
+abut_iso_hi_x1     45      iso_hi_x1 with itself and the five passive
+                           slices
+abut_passive       101     the five passive slices among themselves
+=================  ======  ============================================
+
+A cell stands in its own array and in the arrays of the cells before it, so
+a fault that rebuilds iso_lo_x1 changes ``abut_iso_lo_x1`` alone, and one that
+rebuilds lsup_x1 the first three arrays. Sign-off extracts the arrays side by
+side, each in under a minute, where one array of every pair in 577 slices took
+27 minutes. Each array's ports are the supplies and POC, and each slice's signals
+are inner nets of its schematic ``cells/ARRAY.spice``. The bench
+``tracks_array`` (``benches/tracks.py --arrays``) names every array, so the
+logic check finds it standing in for each and sign-off gives it each array's
+extracted netlist; it runs the track check over every array's GDS, asks that
+each array's netlist have the tracks as ports, and fails when an array is
+missing. The row ``array_broken_tracks`` bounds its count at 0.
+``tests/test_array.py`` counts the pairs of all arrays together, none
+missing and none twice, and checks that each array is one row of its own
+pairs.
 
 Derivation
 ----------

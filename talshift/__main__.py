@@ -5,7 +5,8 @@ import time
 from pathlib import Path
 
 from .abstract import write_lef
-from .array import array_netlist, render_array, slots
+from .abutment import arrays
+from .array import array_netlist, render_array
 from .characterise import (CHIP_LOADS_PF, LIMIT_CORE_MINUTES, LOADS_PF, SLEWS_NS, CharacteriseError, characterise,
                            check_core_minutes, loads, gate_table, passive_table, read_corners, shifter_table)
 from .datasheet import DatasheetError, lef_size
@@ -51,12 +52,14 @@ def layout(name, out):
     print(f"{name} drawn in {time.process_time() - start:.1f} s of CPU")
 
 
-# an array holds every drawn cell
-ARRAYS = {"abut_central": family("shifter", "gate", "passive")}
+# the abutment arrays, each its slices left to right; together they set every drawn cell beside every other
+ARRAYS = arrays()
 
 
 def array(name, out):
     out = Path(out)
+    if name not in ARRAYS:
+        raise SystemExit(f"{name} is none of the arrays {' '.join(ARRAYS)}")
     layout, top, order, ports = render_array(name, ARRAYS[name], out / "gds")
     layout.write(str(out / "gds" / f"{name}.gds"))
     path = out / "cells" / f"{name}.spice"
@@ -93,7 +96,6 @@ def characterise_library(out):
     template = derive(Rules(), read_io_lef())
     area = template.width * template.height
     widths.update({cell: template.width for cell in SHIFTERS + GATES})
-    order = slots(ARRAYS["abut_central"])
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "characterise").mkdir(parents=True, exist_ok=True)
     records = {cell: {} for cell in SHIFTERS + GATES + PASSIVE}
@@ -103,13 +105,14 @@ def characterise_library(out):
         gates = {cell: gate_table([job for job in at if job.cell == cell], corner, cell) for cell in GATES}
         passive = {cell: passive_table([job for job in at if job.cell == cell], corner, cell) for cell in PASSIVE}
         measured_tables = {**tables, **gates, **passive}
-        array_poc = sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order)
         cells = [shifter_cell(cell, area, corner, tables[cell], SLEWS_NS, loads(cell)) for cell in SHIFTERS]
         cells += [isolation_cell(cell, area, corner, gates[cell], SLEWS_NS, loads(cell)) for cell in GATES]
         cells += [passive_cell(cell, widths[cell] * template.height, passive[cell]["capacitance"]["POC"])
                   for cell in PASSIVE]
-        array_area = sum(widths[name] for name, _ in order) * template.height
-        cells += [passive_cell("abut_central", array_area, array_poc)]
+        # an array's area and POC load are those of its slices
+        cells += [passive_cell(array_name, sum(widths[name] for name, _ in order) * template.height,
+                               sum(measured_tables[name]["capacitance"]["POC"] for name, _ in order))
+                  for array_name, order in ARRAYS.items()]
         name = f"talshift_{corner.name}"
         grids = [LOADS_PF, CHIP_LOADS_PF]
         (out / "lib" / f"{name}.lib").write_text(library_text(name, corner, SLEWS_NS, grids, cells))

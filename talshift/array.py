@@ -2,54 +2,31 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .abutment import ORIENTATIONS, held
 from .cells import CELLS, SUPPLIES
 from .layers import Layers
-
-ORIENTATIONS = ("R0", "MY")
 
 
 class ArrayError(Exception):
     pass
 
 
-def every_pair(count):
-    """Symbols 0..count-1 in an order where every ordered pair, a symbol beside itself too, is adjacent once."""
-    if count < 1:
-        raise ArrayError("an array needs at least one slice")
-    sequence, word = [], [0] * (2 + 1)
-
-    def search(t, p):
-        # Lyndon words of the de Bruijn sequence of order two
-        if t > 2:
-            if 2 % p == 0:
-                sequence.extend(word[1:p + 1])
-            return
-        word[t] = word[t - p]
-        search(t + 1, p)
-        for symbol in range(word[t - p] + 1, count):
-            word[t] = symbol
-            search(t + 1, t)
-
-    search(1, 1)
-    return sequence + sequence[:1]
-
-
-def slots(names):
-    """(cell, orientation) for each slice of the array, left to right."""
-    variants = [(name, orientation) for name in names for orientation in ORIENTATIONS]
-    return [variants[index] for index in every_pair(len(variants))]
-
-
-def render_array(name, names, gds_folder, layers=None):
-    """One flat cell of slices side by side, every pair of cells and flips adjacent once, labelled anew.
+def render_array(name, order, gds_folder, layers=None):
+    """One flat cell of slices side by side, labelled anew; order gives (cell, orientation) for each slice, left
+    to right, as talshift.abutment lists them.
 
     Each slice is as wide as its prBoundary, so slices of a pad pitch and of one io site mix.
     """
+    if not order:
+        raise ArrayError(f"{name} has no slices")
+    unknown = sorted({orientation for _, orientation in order} - set(ORIENTATIONS))
+    if unknown:
+        raise ArrayError(f"{name}: orientations {', '.join(unknown)} are none of {', '.join(ORIENTATIONS)}")
     layers = layers or Layers()
     layout = db.Layout()
     layout.dbu = 0.001
     sources, widths = {}, {}
-    for cell_name in names:
+    for cell_name in held(order):
         path = Path(gds_folder) / f"{cell_name}.gds"
         if not path.is_file():
             raise ArrayError(f"layout not found: {path}")
@@ -66,7 +43,6 @@ def render_array(name, names, gds_folder, layers=None):
         sources[cell_name] = target
 
     top = layout.create_cell(name)
-    order = slots(names)
     starts = [0.0]
     for cell_name, _ in order:
         starts.append(round(starts[-1] + widths[cell_name], 3))

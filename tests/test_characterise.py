@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from talshift.array import slots
+from talshift.abutment import hub, slots
 from talshift.cells import CELLS, Cell, family
 from talshift.characterise import (LOADS_PF, SLEWS_NS, CharacteriseError, Corner, Job, arc_deck, characterise,
                                    gate_table, input_states, jobs_for, passive_table, read_corners, run_job,
@@ -295,7 +295,7 @@ def test_library_views_of_the_enabled_shifter(tmp_path, monkeypatch, records):
         del records[cell]
     monkeypatch.setattr(program, "SHIFTERS", [ENABLED])
     monkeypatch.setattr(program, "GATES", [])
-    monkeypatch.setitem(program.ARRAYS, "abut_central", kept)
+    monkeypatch.setattr(program, "ARRAYS", {"abut_test": slots(kept)})
 
     def made_up(cells, corners, netlists):
         jobs = [job for cell in cells for job in jobs_for(cell, corners, netlists[cell])]
@@ -326,7 +326,7 @@ def test_library_views_of_the_enabled_shifter(tmp_path, monkeypatch, records):
     cell = library.get_group("cell", ENABLED)
     assert [str(group["related_pin"]).strip('"') for group in cell.get_group("pin", "Y").get_groups("timing")] \
         == ["A", "EN"]
-    array = library.get_group("cell", "abut_central")
+    array = library.get_group("cell", "abut_test")
     assert [str(pin.args[0]) for pin in array.get_groups("pin")] == ["POC"]
     model = (tmp_path / "verilog" / f"{ENABLED}.v").read_text()
     assert "    (A => Y) = (1.0000, 1.0000);\n    (EN => Y) = (2.0000, 2.0000);\n" in model
@@ -372,7 +372,7 @@ def passive_library(tmp_path, monkeypatch, widths):
         monkeypatch.delitem(CELLS, cell)
     monkeypatch.setattr(program, "SHIFTERS", [])
     monkeypatch.setattr(program, "GATES", [])
-    monkeypatch.setitem(program.ARRAYS, "abut_central", passive)
+    monkeypatch.setattr(program, "ARRAYS", {"abut_test": slots(passive), "abut_hub": hub(passive)})
 
     def charges(cells, corners, netlists):
         jobs = []
@@ -405,9 +405,12 @@ def test_liberty_and_verilog_of_every_passive_cell(tmp_path, monkeypatch):
         assert float(group["area"]) == pytest.approx(widths[cell] * 11.85, abs=1e-4)
         assert float(group.get_group("pin", "POC")["capacitance"]) == pytest.approx((index + 1) * 0.01)
         assert f"module {cell} (POC);" in (tmp_path / f"verilog/{cell}.v").read_text()
-    array = library.get_group("cell", "abut_central")
-    slices = sum(widths[cell] for cell, _ in slots(passive))
-    assert float(array["area"]) == pytest.approx(slices * 11.85, abs=1e-3)
+    for name, slices in (("abut_test", slots(passive)), ("abut_hub", hub(passive))):
+        array = library.get_group("cell", name)
+        width = sum(widths[cell] for cell, _ in slices)
+        assert float(array["area"]) == pytest.approx(width * 11.85, abs=1e-3)
+        charge = sum(passive.index(cell) + 1 for cell, _ in slices) * 0.01
+        assert float(array.get_group("pin", "POC")["capacitance"]) == pytest.approx(charge)
 
 
 def test_passive_cell_without_its_layout_abstract_fails(tmp_path, monkeypatch):

@@ -229,3 +229,59 @@ def test_script_checks_the_feed_by_its_record(tmp_path, template, feed):
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "broken_tracks = 1"
     assert f"broken track of {feed}: {CELLS[feed].feed[0]} feed: stub at" in done.stderr
+
+
+@pytest.fixture(scope="module")
+def passive_array(tmp_path_factory, template):
+    """abut_passive drawn from the passive slices in a folder of its own, the hub arrays left out."""
+    from talshift.abutment import arrays
+    from talshift.array import render_array
+    folder = tmp_path_factory.mktemp("arrays")
+    for name in ("pitch_filler", "tap_slice", "spacer", "iovdd_feed", "poc_feed"):
+        render_passive(template, name, CELLS[name].frame).write(folder / f"{name}.gds")
+    layout, _, _, _ = render_array("abut_passive", arrays()["abut_passive"], folder)
+    layout.write(str(folder / "abut_passive.gds"))
+    return folder
+
+
+def test_array_bench_fails_naming_every_missing_array(passive_array):
+    from talshift.abutment import arrays
+    environment = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"],
+                   "SIGNOFF_NETLIST": str(ROOT / "cells/pitch_filler.spice")}
+    done = subprocess.run([sys.executable, "benches/tracks.py", "--arrays", str(passive_array)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0 and "broken_tracks" not in done.stdout
+    hubs = [name for name in arrays() if name != "abut_passive"]
+    assert f"no layout in {passive_array} of the arrays {', '.join(hubs)}" in done.stderr
+
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("tracks_bench", ROOT / "benches/tracks.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("ports, broken", [("IOVDD VDD VSS POC", 0), ("IOVDD VDD VSS", 1), (None, None)])
+def test_array_bench_reads_the_ports_of_every_array_in_the_netlist(passive_array, tmp_path, monkeypatch, capsys,
+                                                                   ports, broken):
+    from talshift.abutment import arrays
+    bench = bench_module()
+    monkeypatch.setattr(bench, "arrays", lambda: {"abut_passive": arrays()["abut_passive"]})
+    extracted = tmp_path / "extracted.spice"
+    # the netlist of the cells that the bench names; an array missing from it fails the bench
+    text = ".subckt abut_iso_hi_x1 IOVDD VDD VSS POC\n.ends\n"
+    if ports is not None:
+        text += f".subckt abut_passive {ports}\n.ends\n"
+    extracted.write_text(text)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    if ports is None:
+        with pytest.raises(SystemExit, match="has no .subckt abut_passive"):
+            bench.main(["--arrays", str(passive_array)])
+        return
+    bench.main(["--arrays", str(passive_array)])
+    out, err = capsys.readouterr()
+    assert out.strip() == f"broken_tracks = {broken}"
+    assert ("POC is no port of" in err) == bool(broken)
+    assert "abut_passive: " in err

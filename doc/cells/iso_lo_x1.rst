@@ -34,6 +34,9 @@ ISO is high the ISO_N device is off, so the stack is open and an A at VDD/2
 draws no crossbar current through it. Y_N is then held at VDD by the ISO_N
 PMOS alone. The cell is not symmetric in A and ISO, so a swap of the two
 changes its function, which the logic check sees (fault ``iso_lo_swap``).
+iso_lo_x1 is the first cell of the abutment arrays' order, so it stands in
+``abut_iso_lo_x1`` alone, beside itself and every other drawn cell in R0 and
+MY, and the fault's rebuild of the cell changes that array only.
 
 ================  ==============  ==========  ============  =======
 device            model           W (um)      L (um)        fingers

@@ -60,8 +60,9 @@ lsdn_x1 (lsdn_x1 chapter, section Sign-off) and the rows
 ``lsdn_x4_lv_stress``, ``lsdn_x4_hv_gate_stress`` and
 ``lsdn_x4_sequence_current`` on the bench ``stress_lsdn_x4``, and
 ``lsdn_x4_height``. The figures are in the report of that run. The abutment
-array ``abut_central`` holds lsdn_x4 in R0 and MY beside every other drawn
-cell.
+arrays hold lsdn_x4 in R0 and MY beside every drawn cell, the arrays of the
+cells before it beside those cells, and ``abut_lsdn_x4`` beside itself, iso_hi_x1
+and the passive slices.
 
 Stick description
 -----------------

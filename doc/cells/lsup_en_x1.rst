@@ -181,5 +181,6 @@ and VDD, and EN low with A at 0 and VDD.
 
 The fault ``lsup_en_clamp_gate`` moves the clamp's gate from POC to D_N. With
 POC high and D_N low nothing then holds the latch, and the clamp row
-``lsup_en_x1_clamp_level`` fails. The abutment array ``abut_central`` holds
-lsup_en_x1 in R0 and MY beside every other drawn cell.
+``lsup_en_x1_clamp_level`` fails. The abutment arrays hold
+lsup_en_x1 in R0 and MY beside every drawn cell: ``abut_iso_lo_x1`` beside
+iso_lo_x1, and ``abut_lsup_en_x1`` beside itself and the ten cells after it.

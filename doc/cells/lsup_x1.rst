@@ -177,10 +177,13 @@ VDD        Metal1 from the inverter source to the VDD strap
 
 The kit's DRC does not check the rings of the Layout Rules, section 7.2.1, so
 the project's ring check (Slice template reference, section Ring check) runs
-as the bench ``rings_lsup_x1``. The abutment array ``abut_central`` holds
-every drawn cell of the library in R0 and MY, with every ordered pair of
-cell and orientation side by side once, so its DRC and LVS prove that the
-slices abut, and its track bench finds every track and strap joined.
+as the bench ``rings_lsup_x1``. The abutment arrays
+(Slice template reference, section Abutment arrays) hold every drawn cell of
+the library in R0 and MY, with every ordered pair of cell and orientation side
+by side once in one of them, so their DRC and LVS prove that the slices abut,
+and their track bench finds every track and strap joined. lsup_x1 stands in
+``abut_iso_lo_x1`` and ``abut_lsup_en_x1`` beside those cells, and in
+``abut_lsup_x1`` beside itself and the nine cells after it.
 
 Sign-off
 --------

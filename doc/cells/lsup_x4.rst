@@ -122,6 +122,7 @@ lsup_x4_pad_distortion    pad_lsup_x4       every corner
 lsup_x4_height            none              the layout
 ========================  ================  =================================
 
-The abutment array ``abut_central`` holds lsup_x4 in R0 and MY beside every
-other drawn cell. The faults of the lsup description are judged on lsup_x1
+The abutment arrays hold lsup_x4 in R0 and MY beside every drawn cell, the
+arrays of the cells before it beside those cells, and ``abut_lsup_x4`` beside
+itself and the eight cells after it. The faults of the lsup description are judged on lsup_x1
 (lsup_x1 chapter, section Faults).

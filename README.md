@@ -1,6 +1,6 @@
 # talshift
 
-talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in the Slice template reference. Twelve cells (`lsup_x1`, `lsup_x4`, `lsup_en_x1`, `lsdn_x1`, `lsdn_x4`, `iso_lo_x1`, `iso_hi_x1`, `pitch_filler`, `tap_slice`, `spacer`, `iovdd_feed` and `poc_feed`) are drawn, characterised and pass every check of sign-off, alone and abutted in `abut_central`. The ring's two feed slices, `iovdd_feed` and `poc_feed`, join an analog pad's pins to the IOVDD and POC tracks and are described in the Slice template reference.
+talshift generates level shifters and isolation cells for IHP SG13G2 as slices one sg13g2_io pad pitch wide, placed between the 1.2 V core and the 3.3 V pad ring. The slice frame, its bands, tracks, pins and the output block of the lsup cells are described in the Slice template reference. Twelve cells (`lsup_x1`, `lsup_x4`, `lsup_en_x1`, `lsdn_x1`, `lsdn_x4`, `iso_lo_x1`, `iso_hi_x1`, `pitch_filler`, `tap_slice`, `spacer`, `iovdd_feed` and `poc_feed`) are drawn, characterised and pass every check of sign-off, alone and abutted in the abutment arrays. The ring's two feed slices, `iovdd_feed` and `poc_feed`, join an analog pad's pins to the IOVDD and POC tracks and are described in the Slice template reference.
 
 Every cell is drawn by one renderer, `talshift.draw`, from its stick description and the floorplan in its record. A floorplan names rows and nets and never a coordinate, and every deck runs through one ngspice runner, `talshift.spice`.
 
@@ -17,7 +17,7 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 `make sweep JOBS=N` runs the corner study of the lsup cells on their extracted netlists with N local workers (2 unless given): every pairing of lv and hv process sections at three temperatures and two supply settings, the points beyond the rating, the lowest VDD that flips, the stress testbench at the extreme points and a mismatch score. It writes `doc/reports/sweep_CELL.txt` and `doc/datasheets/CELL_flip_map.png` for each cell and is described in the Characterisation reference, section Corner study. CI does not run it.
 
-Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists.
+Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists. The abutment arrays, each with its slices left to right, are recorded in `talshift/abutment.py`, standard library alone too, and make reads their names with `python3 -m talshift.abutment` and the cells that an array holds with `python3 -m talshift.abutment --cells ARRAY`.
 
 ## Sign-off
 
@@ -32,5 +32,5 @@ The project needs the machine's `signoff` command. Only a run whose last line is
 | lsdn_x1, lsdn_x4 | lsdn description at drives 1 and 4, layout, LEF, Liberty at three corners, Verilog with specify delays, cell references and datasheets; every sign-off check and their stress benches pass |
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
 | iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
-| abut_central | abutment array of every drawn cell in R0 and MY, 577 slices with every ordered pair of cell and orientation adjacent once; drc, lvs and its track bench pass |
+| abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. A fault that rebuilds iso_lo_x1 changes its array alone (Slice template reference, section Abutment arrays) |
 | every other cell of the plan | not built, listed in `signoff/pending` |
