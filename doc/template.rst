@@ -383,15 +383,19 @@ abut_passive       101     the five passive slices among themselves
 
 A cell stands in its own array and in the arrays of the cells before it, so
 a fault that rebuilds iso_lo_x1 changes ``abut_iso_lo_x1`` alone, and one that
-rebuilds lsup_x1 the first three arrays. Sign-off extracts the arrays side by
+rebuilds lsup_x1 the first three arrays. Sign-off runs each fault in a copy of
+the project and extracts every cell and array there again, so the order does
+not shorten a fault's run. The split does: sign-off extracts the arrays side by
 side, each in under a minute, where one array of every pair in 577 slices took
-27 minutes. Each array's ports are the supplies and POC, and each slice's signals
-are inner nets of its schematic ``cells/ARRAY.spice``. The bench
+27 minutes. Each array's ports are the supplies IOVDD, VDD and VSS. Each
+slice's signals are inner nets of its schematic ``cells/ARRAY.spice``, and POC
+is one inner net that joins the POC pins of the array's lsup_en_x1 and
+poc_feed slices through the track. The bench
 ``tracks_array`` (``benches/tracks.py --arrays``) names every array, so the
 logic check finds it standing in for each and sign-off gives it each array's
 extracted netlist; it runs the track check over every array's GDS, asks that
-each array's netlist have the tracks as ports, and fails when an array is
-missing. The row ``array_broken_tracks`` bounds its count at 0.
+each array's netlist have the supply tracks as ports, and fails when an array
+is missing. The row ``array_broken_tracks`` bounds its count at 0.
 ``tests/test_array.py`` counts the pairs of all arrays together, none
 missing and none twice, and checks that each array is one row of its own
 pairs.

@@ -1,22 +1,10 @@
-"""The abutment arrays: which slices each holds, left to right, so that all of them together set every ordered pair
-of (cell, orientation) of the drawn cells side by side exactly once.
-
-One array would need every slice of the library in one extraction, and a fault that rebuilds one cell would
-extract it all again. So the pairs are split into hub arrays: with the cells in the order of order(), the array of
-a cell holds its pairs with itself and, in both orders, with every cell after it. The passive slices come last and
-share one array of the pairs among them, since their hubs would be small. A cell therefore stands in its own array
-and in the arrays of the cells before it, and the first cell in its own array alone.
-
-This module needs the standard library alone, so make reads the arrays with python3 -m talshift.abutment before
-.venv exists; talshift.array draws them.
-"""
 import argparse
 
 from .cells import CELLS, family
 
 ORIENTATIONS = ("R0", "MY")
-# the cells that a fault rebuilds come first, the one whose fault extracts arrays again first of all, so that each
-# stands in as few arrays as the order allows
+# make reads this module with python3 before .venv exists, so it needs the standard library alone; a cell stands
+# in its own hub array and in the hubs of the cells before it, so the cells that a fault rebuilds come first
 FIRST = ("iso_lo_x1", "lsup_en_x1", "lsup_x1")
 PASSIVE_ARRAY = "abut_passive"
 

@@ -42,5 +42,5 @@ A run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows hav
 | lsdn_x1, lsdn_x4 | lsdn description at drives 1 and 4, layout, LEF, Liberty at three corners, Verilog with specify delays, cell references and datasheets; every sign-off check and their stress benches pass |
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
 | iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
-| abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. A fault that rebuilds iso_lo_x1 changes its array alone (Slice template reference, section Abutment arrays) |
+| abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. (Slice template reference, section Abutment arrays) |
 | every other cell of the plan | not built, listed in `signoff/pending` |
