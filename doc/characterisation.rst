@@ -296,3 +296,32 @@ DC fight, sets the lowest VDD there. The full 5 by 5 tables, the stress figures
 at the extreme points and the mismatch run are in each report, and the flip
 maps are in the datasheets.
 
+
+CI budget
+---------
+
+``.ci/run`` prints the time of each stage and its total against the limit of
+60 minutes. The stages run one after the other. The figures below are from
+``.ci/run`` on a clean clone of commit 869d04a with an empty HOME, on this
+machine's 8 cores. The plan's figure of each stage on 8 cores is given beside
+it.
+
+==========================================  ==========  ============
+stage                                       plan (min)  measured (s)
+==========================================  ==========  ============
+install (both virtual environments)         3           49
+make: build, extract, characterise, views   5           255
+unit tests                                  none        130
+signoff run talshift, faults included       20          230
+pad ring flow                               8           not built
+signoff run padring                         12          not built
+total                                       48          666
+==========================================  ==========  ============
+
+In that run the characteriser took 13.77 core-minutes against its limit of
+25, and the six faults took 135 s of the sign-off run. The split of the
+abutment proof into eight arrays (Slice template reference, section Abutment
+arrays) brought the sign-off run from 2,709 s, most of it one Magic extraction
+of a 577-slice array, to 230 s. The pad ring's stages are not built, and the
+budget on a 2-core machine has not been measured, so ``plan:padring`` and
+``plan:ci:two_cores`` stand in ``signoff/pending``.

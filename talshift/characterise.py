@@ -321,7 +321,7 @@ def shifter_table(jobs, corner, cell="lsup_x1"):
 
 
 def states_deck(cell, corner, netlist):
-    """Leakage of each supply in every input state, and the charge of POC."""
+    """Leakage of each supply in every input state, and the charge of POC where the cell has it."""
     inputs = CELLS[cell].inputs
     lines = [f"* {cell} leakage and POC charge at {corner.name}", header(corner),
              f'.include "{Path(netlist).resolve()}"', CELLS[cell].instance("dut", CELLS[cell].nodes(VSS="0"), cell),

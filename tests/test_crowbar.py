@@ -175,4 +175,5 @@ def test_typical_currents_near_the_square_law():
     # fitted at the saturation current, where velocity saturation holds the current down, the square law falls
     # short at mid-rail, so the simulated current lies above it; the window is narrower than 2x either way
     for name, hand in (("output", output), ("inverter", inverter)):
-        assert 1.0 < found[name] / hand < 1.6, f"{name}: {found[name]:.4g} uA against {hand:.4g} uA by hand"
+        assert 1.0 < found[name] / hand < 1.6, \
+            f"{name}: {found[name]:.4g} uA against {hand:.4g} uA from the square law"

@@ -149,10 +149,12 @@ def test_ngspice_error(tmp_path):
     ("r1 IOVDD VSS 1g\n", "its track must be its one inner net, but it has 0 (none)"),
     ("r1 IOVDD POC 1g\nr2 VDD TRACK 1g\n", "but it has 2 (POC TRACK)"),
     ("r1 IOVDD POC 1g\nx1 IOVDD VSS inverter\n", "not a capacitor or resistor"),
+    ("r1 IOVDD POC\n", "not a capacitor or resistor"),
+    ("r1 IOVDD POC 1g\n* the .ends line is cut\n", "has no .ends"),
 ])
 def test_track_of_a_slice_without_a_poc_pin_must_be_its_one_inner_net(tmp_path, body, problem):
     netlist = tmp_path / "pitch_filler.spice"
-    netlist.write_text(f".subckt pitch_filler IOVDD VDD VSS\n{body}.ends\n")
+    netlist.write_text(f".subckt pitch_filler IOVDD VDD VSS\n{body}" + ("" if "cut" in body else ".ends\n"))
     done = run_bench(tmp_path, netlist)
     assert done.returncode != 0 and problem in done.stderr
     assert done.stdout == ""
