@@ -321,7 +321,7 @@ total                                       48          666
 In that run the characteriser took 13.77 core-minutes against its limit of
 25, and the six faults took 135 s of the sign-off run. The split of the
 abutment proof into eight arrays (Slice template reference, section Abutment
-arrays) brought the sign-off run from 2,709 s, most of it one Magic extraction
-of a 577-slice array, to 230 s. The pad ring's stages are not built, and the
+arrays) brought the sign-off run from 2,709 s on a clean clone of 0b836f2,
+most of it one Magic extraction of a 577-slice array, to 230 s. The pad ring's stages are not built, and the
 budget on a 2-core machine has not been measured, so ``plan:padring`` and
 ``plan:ci:two_cores`` stand in ``signoff/pending``.
