@@ -382,3 +382,12 @@ def test_model_of_a_cell_without_a_record_is_not_written(tmp_path):
     path = liberty(tmp_path, [passive_cell("abut_test", 948.0)])
     with pytest.raises(VerilogError, match="abut_test has no record"):
         passive_model("abut_test", path)
+
+
+@pytest.mark.parametrize("changes", [{"poc_holds": 0.5}, {"poc": False}], ids=["half rail", "no POC pin"])
+def test_hold_that_a_model_cannot_give_fails(changes, tmp_path, monkeypatch):
+    import dataclasses
+    path = enabled_liberty(tmp_path)
+    monkeypatch.setitem(CELLS, "lsup_en_x1", dataclasses.replace(CELLS["lsup_en_x1"], **changes))
+    with pytest.raises(VerilogError, match="POC holds Y at"):
+        shifter_model("lsup_en_x1", path)
