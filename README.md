@@ -17,7 +17,7 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 `make sweep JOBS=N` runs the corner study of the lsup cells on their extracted netlists with N local workers (2 unless given): every pairing of lv and hv process sections at three temperatures and two supply settings, the points beyond the rating, the lowest VDD that flips, the stress testbench at the extreme points and a mismatch score. It writes `doc/reports/sweep_CELL.txt` and `doc/datasheets/CELL_flip_map.png` for each cell and is described in the Characterisation reference, section Corner study. CI does not run it.
 
-Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists. The abutment arrays, each with its slices left to right, are recorded in `talshift/abutment.py`, standard library alone too, and make reads their names with `python3 -m talshift.abutment` and the cells that an array holds with `python3 -m talshift.abutment --cells ARRAY`.
+Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists. The abutment arrays, each with its slices left to right, are recorded in `talshift/abutment.py`, standard library alone too, and make reads their names with `python3 -m talshift.abutment` and the cells that an array holds with `python3 -m talshift.abutment --cells ARRAY`. The positions of the pad ring's analog side, each pad or filler gap with the slices under it, are recorded in `padring/ring.py`, and `python3 -m padring.ring` checks them against the kit's sg13g2_io LEF and prints them as a table (Pad ring reference, section Analog side).
 
 ## Sign-off
 
