@@ -45,10 +45,24 @@ swept = from talshift.cells import CELLS; print(*(cell for cell, record in CELLS
 SWEPT := $(or $(shell python3 -c '$(swept)'),$(error talshift.cells gives no shifter whose pad pin is Y))
 JOBS ?= 2
 
+# the pad ring's top, its synthesis in a run folder of its own, and the flow's results
+PADRING_TOP = build/padring/padring.sv
+PADRING_RESULTS = build/padring/results/ihp-sg13g2/padring/base
+PADRING_SYNTH = $(PADRING_RESULTS)/1_2_yosys.v
+PADRING_SOURCES = padring/rtl/padring.sv padring/rtl/padring_core.sv padring/padring.sdc padring/config.mk
+
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
-	$(DATASHEETS)
+	$(DATASHEETS) $(PADRING_TOP) $(PADRING_SYNTH)
+
+$(PADRING_TOP): padring/ring.py padring/top.py talshift/cells.py talshift/template.py
+	python3 -m padring.top --out $@
+
+$(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib)
+	mkdir -p build/padring
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk) WORK_HOME=$(abspath build/padring) \
+		PROJECT=$(abspath .) synth > build/padring/synth.out 2>&1 || { tail -20 build/padring/synth.out; exit 1; }
 
 build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compare.py talshift/characterise.py \
 		talshift/cells.py
@@ -116,6 +130,7 @@ views: all
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/
 	mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
+	cp $(PADRING_TOP) padring/rtl/padring.sv
 
 # remake one cell's schematic and layout alone, as a fault's build does
 cell-%:
@@ -142,5 +157,8 @@ test: all
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); $(SIGNOFF) run signoff/talshift.toml; signed=$$?; \
 	echo "stage signoff run talshift: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(SIGNOFF) run signoff/padring.toml --early $(PADRING_SYNTH); early=$$?; \
+	$(SIGNOFF) run signoff/padring.toml; ring=$$?; \
+	echo "stage signoff run padring: $$(( $$(date +%s) - start )) s"; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$status -eq 0 && test $$signed -eq 0
+	test $$status -eq 0 && test $$signed -eq 0 && test $$early -eq 0 && test $$ring -eq 0
