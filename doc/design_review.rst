@@ -448,9 +448,13 @@ None was found in the parts on drive, aspect and lsup_pn_x1.
        the chip, since nothing drives ``padres`` from the core side. If
        sign-off refuses a model for a kit pad, that item becomes a row whose
        reason starts with 'tool:'.
-     - ``plan:padring:analog_pad_model`` in ``signoff/pending``, then the chip
-       bench's loopback and POC phases and a bench case that fails with the
-       kit's two-way model.
+     - ``padring/models/sg13g2_IOPadAnalog.v`` under ``[[macro]]`` in
+       ``signoff/padring.toml``, with the chip bench's loopback and POC phases
+       passing in the pad ring's bench check, and
+       ``tests/test_padring_pad_model.py``, which runs a loopback bench on the
+       kit's model and shows the value lost. The fault ``padring_poc_ignored``
+       of ``signoff/padring.toml`` (a lsup_en_x1 model that ignores POC)
+       fails the chip bench in its POC phase.
    * - 25
      - The ring side's power-up transients cannot run in CI. A transient
        through the full ``sg13g2_IOPadAnalog`` netlist spends its time in the
@@ -482,7 +486,8 @@ None was found in the parts on drive, aspect and lsup_pn_x1.
        ``tests/test_characterise.py`` and ``tests/test_verilog.py`` (the
        committed Liberty and models), LVS, LEF and the track benches of every
        cell and abutment array in ``signoff run signoff/talshift.toml``. The
-       chip's electrical check follows with ``plan:padring``.
+       chip's electrical check follows with the routed pad ring
+       (``padring:electrical`` in ``signoff/pending``).
    * - 27
      - The locked pad row of lsup_x1 does not fit the chip's clock. With the
        40 ns clock, 4.0 ns of output delay, 0.2 ns of uncertainty, the 5%

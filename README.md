@@ -11,7 +11,7 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 | command | what it does |
 |---|---|
 | `make` | builds every view under `build/`: the schematics (Hdl21 in `.venv-hdl21`), the stick descriptions, GDS and LEF of each drawn cell, the extracted netlists (`signoff extract`), the Liberty files of the three corners, the Verilog models, the datasheets and the template's derivation tables |
-| `make test` | runs the unit tests and `signoff run signoff/talshift.toml`, prints `signoff/pending`, and fails when either fails |
+| `make test` | runs the unit tests, `signoff run signoff/talshift.toml`, then the pad ring's early run on its synthesised netlist and its whole run (`signoff run signoff/padring.toml`), prints `signoff/pending`, and fails when any of them fails |
 
 `make views` copies the built schematics, LEF, Liberty, Verilog, stick descriptions, datasheets and derivation tables to their committed paths (`cells/`, `lef/`, `lib/`, `verilog/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx, pytest, liberty-parser, dask[distributed] and matplotlib, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
@@ -19,9 +19,13 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists. The abutment arrays, each with its slices left to right, are recorded in `talshift/abutment.py`, standard library alone too, and make reads their names with `python3 -m talshift.abutment` and the cells that an array holds with `python3 -m talshift.abutment --cells ARRAY`. The positions of the pad ring's analog side, each pad or filler gap with the slices under it, are recorded in `padring/ring.py`, and `python3 -m padring.ring` checks them against the kit's sg13g2_io LEF and prints them as a table (Pad ring reference, section Analog side).
 
+## Pad ring
+
+`padring` is a small chip of sg13g2_io pads whose analog side carries every slice of the library under its pads, described in the Pad ring reference (`doc/padring.rst`). Its core and top are in `padring/rtl/`, the top written by `python3 -m padring.top` from the position list, its Verilator testbench in `padring/tb/`, and its constraints in `padring/design.json` and `padring/padring.sdc`. `make` runs the synthesis of OpenROAD-flow-scripts on `padring/config.mk` in `build/padring`, and `make test` runs its sign-off. The floorplan, routing and merged GDS are not built yet.
+
 ## Sign-off
 
-The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` and `signoff/padring.limits.toml` are the locked specification, and `signoff/talshift.toml` lists the built cells, the project's benches and the rebuilt views.
+The project needs the machine's `signoff` command. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/talshift.limits.toml` and `signoff/padring.limits.toml` are the locked specification, and `signoff/talshift.toml` lists the built cells, the project's benches and the rebuilt views, and `signoff/padring.toml` the pad ring's design, macros, corners and fault.
 
 Every item that is not met or not built yet stands in `signoff/pending` with its reason, and `make test` prints the list. Rows keyed `talshift:CHECK:ITEM` are items of sign-off. Rows keyed `plan:...` are the project's own: parts of the plan that are not built yet and stretch rows that are measured and unmet, which sign-off does not judge. The verdicts read as follows while the list holds rows.
 
@@ -31,7 +35,7 @@ Every item that is not met or not built yet stands in `signoff/pending` with its
 | SIGNOFF OPEN | every item that failed is listed in `signoff/pending`; not signed off |
 | SIGNOFF FAIL | an item failed that the list does not hold; `make test` fails |
 
-A run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. No release is cut while `signoff/pending` holds any row.
+The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. The pad ring's whole run ends in SIGNOFF OPEN too, with its function group (design, bench, coverage, mutants) passing and every check that needs the layout listed as `padring:CHECK`. No release is cut while `signoff/pending` holds any row.
 
 | cell | status |
 |---|---|
@@ -43,4 +47,5 @@ A run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows hav
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
 | iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
 | abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. (Slice template reference, section Abutment arrays) |
+| padring | position list, RTL, Verilator testbench with its POC phase and the fault `padring_poc_ignored`, the one-way analog pad model, SDC and synthesis; design, bench, coverage, mutants, size, rebuilt and faults pass in its whole run, sdc, constrained and exceptions in its early run; floorplan, routing, merged GDS and every check that needs them not built, listed in `signoff/pending` |
 | every other cell of the plan | not built, listed in `signoff/pending` |
