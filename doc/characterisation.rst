@@ -302,26 +302,27 @@ CI budget
 
 ``.ci/run`` prints the time of each stage and its total against the limit of
 60 minutes. The stages run one after the other. The figures below are from
-``.ci/run`` on a clean clone of commit 869d04a with an empty HOME, on this
+``.ci/run`` on a clean clone of commit 836fc0c with an empty HOME, on this
 machine's 8 cores. The plan's figure of each stage on 8 cores is given beside
-it.
+it. The pad ring's synthesis runs inside the make stage, and its layout is not
+built yet.
 
 ==========================================  ==========  ============
 stage                                       plan (min)  measured (s)
 ==========================================  ==========  ============
 install (both virtual environments)         3           49
-make: build, extract, characterise, views   5           255
-unit tests                                  none        130
-signoff run talshift, faults included       20          230
-pad ring flow                               8           not built
-signoff run padring                         12          not built
-total                                       48          666
+make: build, extract, characterise, views,  5           226
+pad ring synthesis
+unit tests                                  none        98
+signoff run talshift, faults included       20          175
+pad ring flow (floorplan to GDS)            8           not built
+signoff run padring, early and whole        12          16
+total                                       48          566
 ==========================================  ==========  ============
 
-In that run the characteriser took 13.77 core-minutes against its limit of
-25, and the six faults took 135 s of the sign-off run. The split of the
-abutment proof into eight arrays (Slice template reference, section Abutment
-arrays) brought the sign-off run from 2,709 s on a clean clone of 0b836f2,
-most of it one Magic extraction of a 577-slice array, to 230 s. The pad ring's stages are not built, and the
+The split of the abutment proof into eight arrays (Slice template reference,
+section Abutment arrays) brought the library's sign-off run from 2,709 s on a
+clean clone of 0b836f2, most of it one Magic extraction of a 577-slice array,
+to 230 s on 869d04a. The pad ring's layout stages are not built, and the
 budget on a 2-core machine has not been measured, so ``plan:padring`` and
 ``plan:ci:two_cores`` stand in ``signoff/pending``.
