@@ -320,6 +320,8 @@ signoff run padring, early and whole        12          16
 total                                       48          566
 ==========================================  ==========  ============
 
+In that run the characteriser took 11.86 core-minutes against its limit of
+25, and the six faults took 116 s of the library's sign-off run.
 The split of the abutment proof into eight arrays (Slice template reference,
 section Abutment arrays) brought the library's sign-off run from 2,709 s on a
 clean clone of 0b836f2, most of it one Magic extraction of a 577-slice array,
