@@ -105,8 +105,8 @@ position  x um  width um  ring cell           port        slice         orientat
 ========  ====  ========  ==================  ==========  ============  ===========
 1         0     5         sg13g2_Filler1000               5 x spacer    R0
 2         5     80        sg13g2_IOPadIOVss   IOVSS       tap_slice     R0
-3         85    80        sg13g2_IOPadAnalog  poc         poc_feed      R0
-4         165   80        sg13g2_IOPadAnalog  iovdd_core  iovdd_feed    R0
+3         85    80        sg13g2_IOPadAnalog  iovdd_core  iovdd_feed    R0
+4         165   80        sg13g2_IOPadAnalog  poc         poc_feed      R0
 5         245   80        sg13g2_IOPadAnalog  held_out    lsup_en_x1    R0
 6         325   80        sg13g2_IOPadAnalog  shift_out   lsup_x4       R0
 7         405   80        sg13g2_IOPadAnalog  slow_out    lsup_x1       R0
@@ -141,6 +141,11 @@ the position:
 * No digital pad (``sg13g2_IOPadIn``, ``sg13g2_IOPadOut*``, ``sg13g2_IOPadTriOut*``
   or ``sg13g2_IOPadInOut*``) stands on the side, because a slice would cover
   its core pins.
+* The slices with a POC pin (poc_feed and lsup_en_x1) stand side by side. The
+  POC track crosses every other slice as plain metal under its LEF's OBS,
+  which the router and the layout checks of the database do not see, so the
+  chip's POC net joins the two pins and the poc pad's ``padres`` by touching
+  shapes alone, with no routed wire.
 
 An lsup cell drives the ``pad`` pin and an lsdn cell reads ``padres``, behind
 the secondary protection. The feed slices meet the pin that their record

@@ -61,8 +61,8 @@ def gap(fillers, spacers):
 POSITIONS = (
     gap(["sg13g2_Filler1000"], 5),
     pad("sg13g2_IOPadIOVss", "IOVSS", "tap_slice"),
-    pad(ANALOG, "poc", "poc_feed"),
     pad(ANALOG, "iovdd_core", "iovdd_feed"),
+    pad(ANALOG, "poc", "poc_feed"),
     pad(ANALOG, "held_out", "lsup_en_x1"),
     pad(ANALOG, "shift_out", "lsup_x4"),
     pad(ANALOG, "slow_out", "lsup_x1"),
@@ -277,6 +277,19 @@ def _check_span(placed, length):
                             f"corner at {length:g} um")
 
 
+def _check_poc(placed):
+    # the POC track crosses the other slices under their OBS, which the router and the layout checks of the
+    # database do not see, so the slices with a POC pin must touch
+    row = [(item, name) for item in placed for name in item.position.slices]
+    holders = [index for index, (item, name) in enumerate(row) if CELLS[name].poc]
+    for before, after in zip(holders, holders[1:]):
+        if after != before + 1:
+            first, second = row[before], row[after]
+            raise PositionError(f"{second[1]} at {describe(second[0])} does not abut {first[1]} at "
+                                f"{describe(first[0])}; the slices with a POC pin stand side by side, so that "
+                                "their POC pins join with no routed wire")
+
+
 def check(positions=POSITIONS, lef=None, die=DIE):
     """The placed positions of a list that passes every rule of the analog side; PositionError names the first
     rule broken."""
@@ -296,6 +309,8 @@ def check(positions=POSITIONS, lef=None, die=DIE):
     for port in PORTS:
         if served.count(port) != 1:
             raise PositionError(f"the analog port {port} stands at {served.count(port)} positions, not one")
+
+    _check_poc(placed)
 
     standing = {name for item in placed for name in item.position.slices}
     missing = [name for name in family(*FAMILIES) if name not in standing]

@@ -41,10 +41,10 @@ module padring (
   (* keep *) spacer slice_01_spacer_5 ();
   (* keep *) sg13g2_IOPadIOVss pad_iovss ();
   (* keep *) tap_slice slice_02_tap_slice ();
-  (* keep *) sg13g2_IOPadAnalog pad_poc (.pad(poc), .padres(poc_res));
-  (* keep *) poc_feed slice_03_poc_feed (.POC(poc_res));
   (* keep *) sg13g2_IOPadAnalog pad_iovdd_core (.pad(iovdd_core), .padres());
-  (* keep *) iovdd_feed slice_04_iovdd_feed ();
+  (* keep *) iovdd_feed slice_03_iovdd_feed ();
+  (* keep *) sg13g2_IOPadAnalog pad_poc (.pad(poc), .padres(poc_res));
+  (* keep *) poc_feed slice_04_poc_feed (.POC(poc_res));
   (* keep *) sg13g2_IOPadAnalog pad_held_out (.pad(held_out), .padres());
   (* keep *) lsup_en_x1 slice_05_lsup_en_x1 (.A(held_a), .EN(held_en), .Y(held_out), .POC(poc_res));
   (* keep *) sg13g2_IOPadAnalog pad_shift_out (.pad(shift_out), .padres());
