@@ -20,7 +20,7 @@ LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
 	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/floorplan.py talshift/draw.py
 
-.PHONY: all views test unit signoff sweep cell-% stick-%
+.PHONY: all views test unit signoff sweep padring cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
 CHARACTERISED := $(DRAWN)
@@ -49,20 +49,33 @@ JOBS ?= 2
 PADRING_TOP = build/padring/padring.sv
 PADRING_RESULTS = build/padring/results/ihp-sg13g2/padring/base
 PADRING_SYNTH = $(PADRING_RESULTS)/1_2_yosys.v
+PADRING_FINAL = $(PADRING_RESULTS)/6_final.gds
 PADRING_SOURCES = padring/rtl/padring.sv padring/rtl/padring_core.sv padring/padring.sdc padring/config.mk
+PADRING_TCL = build/padring/footprint.tcl build/padring/pdn.tcl
+PADRING_LAYOUT = padring/global_connect.tcl padring/make_tracks.tcl padring/fastroute.tcl padring/post_cts.tcl
+PADRING_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk) WORK_HOME=$(abspath build/padring) \
+	PROJECT=$(abspath .)
 
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
-	$(DATASHEETS) $(PADRING_TOP) $(PADRING_SYNTH)
+	$(DATASHEETS) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL)
 
 $(PADRING_TOP): padring/ring.py padring/top.py talshift/cells.py talshift/template.py
 	python3 -m padring.top --out $@
 
 $(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib)
 	mkdir -p build/padring
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk) WORK_HOME=$(abspath build/padring) \
-		PROJECT=$(abspath .) synth > build/padring/synth.out 2>&1 || { tail -20 build/padring/synth.out; exit 1; }
+	$(PADRING_FLOW) synth > build/padring/synth.out 2>&1 || { tail -20 build/padring/synth.out; exit 1; }
+
+$(PADRING_TCL) &: padring/floorplan.py padring/ring.py padring/top.py lef/lsup_x1.lef
+	python3 -m padring.floorplan --footprint build/padring/footprint.tcl --pdn build/padring/pdn.tcl
+
+# the floorplan, placement, clock tree, routing, fill and merged GDS, once the slices' views exist
+padring: $(PADRING_FINAL)
+$(PADRING_FINAL): $(PADRING_SYNTH) $(PADRING_TCL) $(PADRING_LAYOUT) $(DRAWN:%=build/gds/%.gds)
+	start=$$(date +%s); $(PADRING_FLOW) > build/padring/flow.out 2>&1 || { tail -30 build/padring/flow.out; exit 1; }; \
+	echo "stage padring flow: $$(( $$(date +%s) - start )) s"
 
 build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compare.py talshift/characterise.py \
 		talshift/cells.py

@@ -43,6 +43,23 @@ def pins(name):
     return [(pin, nets[pin]) for pin in wanted]
 
 
+def pad_instance(position):
+    """The instance name of a position's pad, or None for a filler gap."""
+    cell = position.ring[0] if len(position.ring) == 1 else None
+    if cell == ANALOG:
+        return f"pad_{position.port}"
+    if cell in SUPPLIES:
+        return f"pad_{position.port.lower()}"
+    return None
+
+
+def slice_instances(positions=POSITIONS):
+    """For each position, its slices as (instance, cell) in ring order."""
+    return [[(f"slice_{index:02d}_{name}" + (f"_{number}" if len(position.slices) > 1 else ""), name)
+             for number, name in enumerate(position.slices, 1)]
+            for index, position in enumerate(positions, 1)]
+
+
 def connections(pairs):
     return ", ".join(f".{pin}({net})" for pin, net in pairs)
 
@@ -68,20 +85,19 @@ def top_text(positions=POSITIONS, source="padring/top.py"):
 
     lines.append("  // analog side, corner to corner: each pad and the slices under it")
     used, supplies = set(), set()
-    for index, position in enumerate(positions, 1):
+    for position, instances in zip(positions, slice_instances(positions)):
         cell = position.ring[0] if len(position.ring) == 1 else None
         if cell == ANALOG:
             padres = f"{position.port}_res"
             pin = padres if padres in wires else ""
-            lines.append(f"  (* keep *) {cell} pad_{position.port} (.pad({position.port}), .padres({pin}));")
+            lines.append(f"  (* keep *) {cell} {pad_instance(position)} (.pad({position.port}), .padres({pin}));")
         elif cell in SUPPLIES:
             supplies.add(cell)
-            lines.append(f"  (* keep *) {cell} pad_{position.port.lower()} ();")
-        for number, name in enumerate(position.slices, 1):
+            lines.append(f"  (* keep *) {cell} {pad_instance(position)} ();")
+        for instance, name in instances:
             if name in used and pins(name):
                 raise TopError(f"{name} stands twice on the side, and its nets would join")
             used.add(name)
-            instance = f"slice_{index:02d}_{name}" + (f"_{number}" if len(position.slices) > 1 else "")
             lines.append(f"  (* keep *) {name} {instance} ({connections(pins(name))});")
     missing = sorted(set(SUPPLIES) - supplies)
     if missing:
