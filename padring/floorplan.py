@@ -92,15 +92,14 @@ source $::env(PADRING)/global_connect.tcl
 set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
 
 # core ring, whose bottom bands of Metal5 lie on the slices' VSS and VDD tracks at y {y + vss[0]:g} and
-# {y + vdd[1] - width:g} um, and the stripes of the core
+# {y + vdd[1] - width:g} um, joined to the pads by TopMetal2 straps; the core has no TopMetal1 stripes, because
+# the straps to the north pads would extend them across the pads' rails of the other net
 define_pdn_grid -name {{grid}} -voltage_domains {{CORE}}
 add_pdn_ring -grid {{grid}} -layers {{Metal5 TopMetal1}} -widths {{{width:g} {RING_WIDTH:g}}} \\
   -spacings {{{spacing:g} {RING_SPACING:g}}} -core_offsets {{{RING_OFFSET:g} {bottom:g} {RING_OFFSET:g} {RING_OFFSET:g}}} \\
-  -starts_with POWER -connect_to_pads
+  -starts_with POWER -connect_to_pads -connect_to_pad_layers {{TopMetal2}}
 add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{0.44}} -pitch {{7.56}} -offset {{0}} -followpins \\
   -extend_to_core_ring
-add_pdn_stripe -grid {{grid}} -layer {{TopMetal1}} -width {{{STRIPE_WIDTH:g}}} -pitch {{{STRIPE_PITCH:g}}} \\
-  -offset {{{STRIPE_OFFSET:g}}} -extend_to_core_ring
 add_pdn_stripe -grid {{grid}} -layer {{TopMetal2}} -width {{{STRIPE_WIDTH:g}}} -pitch {{{STRIPE_PITCH:g}}} \\
   -offset {{{STRIPE_OFFSET:g}}} -extend_to_core_ring
 add_pdn_connect -grid {{grid}} -layers {{Metal1 TopMetal1}}

@@ -9,11 +9,8 @@ add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 
 # the slices' IOVDD track is the chip's iovdd_core, fed from its own pad through the iovdd_feed slice and joined
-# along the row by abutment, so it is a supply net of its own and never the pads' IOVDD; the net comes from the
-# port and is turned into a supply before the pins are joined to it
-set iovdd_core [[ord::get_db_block] findNet iovdd_core]
-$iovdd_core setSigType POWER
-$iovdd_core setSpecial
+# along the row by abutment, so it is a supply net of its own and never the pads' IOVDD
 add_global_connection -net {iovdd_core} -inst_pattern {slice_.*} -pin_pattern {^IOVDD$} -power
+add_global_connection -net {iovdd_core} -inst_pattern {pad_iovdd_core} -pin_pattern {^pad$} -power
 
 global_connect

@@ -9,7 +9,10 @@ from .ring import ANALOG, POSITIONS, SUPPLIES, PositionError, check
 # the pads of the other sides, which no slice serves
 DIGITAL = [("sg13g2_IOPadIn", "clk", "p2c", "clk_core"), ("sg13g2_IOPadIn", "rst_n", "p2c", "rst_n_core"),
            ("sg13g2_IOPadOut4mA", "status", "c2p", "status_core")]
-INPUTS = ["clk", "rst_n", "shift_in", "wide_in", "iovdd_core", "poc"]
+INPUTS = ["clk", "rst_n", "shift_in", "wide_in", "poc"]
+# the slices' IOVDD pad is a supply pad, as the core's are, so its pad pin joins the supply net iovdd_core in the
+# layout and is no port of the RTL
+SUPPLY_PORTS = {"iovdd_core"}
 OUTPUTS = ["status", "shift_out", "slow_out", "held_out"]
 
 # the net on each signal pin of each slice; an analog pad's pad pin is the chip's port and its padres pin the net
@@ -90,7 +93,8 @@ def top_text(positions=POSITIONS, source="padring/top.py"):
         if cell == ANALOG:
             padres = f"{position.port}_res"
             pin = padres if padres in wires else ""
-            lines.append(f"  (* keep *) {cell} {pad_instance(position)} (.pad({position.port}), .padres({pin}));")
+            port = "" if position.port in SUPPLY_PORTS else position.port
+            lines.append(f"  (* keep *) {cell} {pad_instance(position)} (.pad({port}), .padres({pin}));")
         elif cell in SUPPLIES:
             supplies.add(cell)
             lines.append(f"  (* keep *) {cell} {pad_instance(position)} ();")

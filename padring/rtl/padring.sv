@@ -4,7 +4,6 @@ module padring (
   input  wire rst_n,
   input  wire shift_in,
   input  wire wide_in,
-  input  wire iovdd_core,
   input  wire poc,
   output wire status,
   output wire shift_out,
@@ -41,7 +40,7 @@ module padring (
   (* keep *) spacer slice_01_spacer_5 ();
   (* keep *) sg13g2_IOPadIOVss pad_iovss ();
   (* keep *) tap_slice slice_02_tap_slice ();
-  (* keep *) sg13g2_IOPadAnalog pad_iovdd_core (.pad(iovdd_core), .padres());
+  (* keep *) sg13g2_IOPadAnalog pad_iovdd_core (.pad(), .padres());
   (* keep *) iovdd_feed slice_03_iovdd_feed ();
   (* keep *) sg13g2_IOPadAnalog pad_poc (.pad(poc), .padres(poc_res));
   (* keep *) poc_feed slice_04_poc_feed (.POC(poc_res));

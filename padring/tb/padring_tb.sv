@@ -5,13 +5,12 @@ module padring_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic poc = 1'b1;
-  logic iovdd_core = 1'b1;
   wire status, shift_out, slow_out, held_out;
   wire shift_in, wide_in;
   real period_ns = 40.0;
 
   padring dut (.clk(clk), .rst_n(rst_n), .status(status), .shift_out(shift_out), .slow_out(slow_out),
-               .held_out(held_out), .shift_in(shift_in), .wide_in(wide_in), .iovdd_core(iovdd_core), .poc(poc));
+               .held_out(held_out), .shift_in(shift_in), .wide_in(wide_in), .poc(poc));
 
   // board: shift_out returns on shift_in and slow_out on wide_in, each after a delay of its own and with no clock
   assign #3.1 shift_in = shift_out;
