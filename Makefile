@@ -50,6 +50,9 @@ PADRING_TOP = build/padring/padring.sv
 PADRING_RESULTS = build/padring/results/ihp-sg13g2/padring/base
 PADRING_SYNTH = $(PADRING_RESULTS)/1_2_yosys.v
 PADRING_FINAL = $(PADRING_RESULTS)/6_final.gds
+# the analog pad's Liberty from its own ngspice runs, and the kit's sg13g2_io Liberty less that cell
+ANALOG_PAD = $(CORNERS:%=build/lib/sg13g2_IOPadAnalog_%.lib)
+PADRING_IO = $(CORNERS:%=build/padring/lib/sg13g2_io_%_less_analog.lib)
 PADRING_SOURCES = padring/rtl/padring.sv padring/rtl/padring_core.sv padring/padring.sdc padring/config.mk
 PADRING_TCL = build/padring/footprint.tcl build/padring/pdn.tcl
 PADRING_LAYOUT = padring/global_connect.tcl padring/make_tracks.tcl padring/fastroute.tcl padring/post_cts.tcl
@@ -59,12 +62,20 @@ PADRING_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
-	$(DATASHEETS) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL)
+	$(DATASHEETS) $(ANALOG_PAD) $(PADRING_IO) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL)
 
 $(PADRING_TOP): padring/ring.py padring/top.py talshift/cells.py talshift/template.py
 	python3 -m padring.top --out $@
 
-$(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib)
+$(ANALOG_PAD) &: padring/analog_pad.py padring/ring.py padring/top.py talshift/spice.py talshift/liberty.py \
+		signoff/talshift.limits.toml $(CORNERS:%=lib/talshift_%.lib)
+	$(PYTHON) -m padring.analog_pad --out build/lib
+
+$(PADRING_IO) &: padring/analog_pad.py
+	$(PYTHON) -m padring.analog_pad --kit-copy build/padring/lib
+
+$(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib) \
+		$(CORNERS:%=lib/sg13g2_IOPadAnalog_%.lib) $(PADRING_IO)
 	mkdir -p build/padring
 	$(PADRING_FLOW) synth > build/padring/synth.out 2>&1 || { tail -20 build/padring/synth.out; exit 1; }
 

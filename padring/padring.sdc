@@ -18,19 +18,22 @@ set outputs [get_ports {status shift_out slow_out held_out}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 10 $outputs
 
-# port budgets, from the mean clock arrival at the registers
+# port budgets: the input and status against the clock at its pad, the analog outputs from the mean clock arrival at the registers,
+# since sign-off sees the slices and not a pad at the analog outputs
+set_input_delay -clock clk -min 0.5 [get_ports rst_n]
+set_input_delay -clock clk -max 4.0 [get_ports rst_n]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -min 0.5 [get_ports rst_n]
-set_input_delay {*}$outside -max 4.0 [get_ports rst_n]
-set_output_delay {*}$outside -min 0.0 $outputs
-set_output_delay {*}$outside -max 4.0 $outputs
+set analog_outputs [get_ports {shift_out slow_out held_out}]
+set_output_delay {*}$outside -min 0.0 $analog_outputs
+set_output_delay {*}$outside -max 4.0 $analog_outputs
+set_output_delay -clock clk -min 0.0 [get_ports status]
+set_output_delay -clock clk -max 4.0 [get_ports status]
 
 # shift_in and wide_in carry the board's copies of shift_out and slow_out, which have no clock of their own, into
 # two-register synchronisers; the bound keeps the path from the pad to the first stage short
 set_max_delay -ignore_clock_latency 20 -from [get_ports {shift_in wide_in}]
 set_false_path -hold -from [get_ports {shift_in wide_in}]
 
-# the kit's Liberty gives each analog pad an abstract arc of 1000 ns from pad to pad, which no signal of this chip
-# takes, since nothing drives padres from the core side
-set_disable_timing -from pad -to pad [get_cells {pad_shift_out pad_slow_out pad_held_out pad_shift_in pad_wide_in pad_iovdd_core pad_poc}]
+# the analog pads are timed by the project's own Liberty, whose one arc runs from pad to padres; the kit's abstract
+# arc from pad to pad is not read, so no arc is disabled here
