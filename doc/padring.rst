@@ -23,12 +23,13 @@ shift_in       sg13g2_IOPadAnalog  lsdn_x1 (padres),     synchroniser and loopba
                                    then iso_lo_x1
 wide_in        sg13g2_IOPadAnalog  lsdn_x4 (padres),     synchroniser and its register
                                    then iso_hi_x1
-iovdd_core     sg13g2_IOPadAnalog  iovdd_feed (pad)      IOVDD of every slice, bonded to 3.3 V
+iovdd_core     sg13g2_IOPadAnalog  iovdd_feed (pad)      IOVDD of every slice, a supply pad bonded to 3.3 V
 poc            sg13g2_IOPadAnalog  poc_feed (padres)     POC of every slice, driven high by the board while
                                                          the core supply is not good
-VDD, VSS,      IOPadVdd, IOPadVss, iso_lo_x1, iso_hi_x1,  core grid and pad ring
-IOVDD, IOVSS   IOPadIOVdd,         pitch_filler,
-               IOPadIOVss          tap_slice
+VDD, VSS,      IOPadVdd, IOPadVss, iso_lo_x1,            core grid and pad ring
+IOVDD, IOVSS   IOPadIOVdd,         iso_hi_x1,
+               IOPadIOVss          pitch_filler,
+                                   tap_slice
 =============  ==================  ====================  ====================================================
 
 The board returns shift_out to shift_in and slow_out to wide_in. Each
@@ -208,47 +209,242 @@ Constraints and synthesis
 bench. The SDC, ``padring/padring.sdc``, sets the locked budgets: 0.05 and
 0.2 ns of clock uncertainty for hold and setup, 5% derates on cells and nets,
 sg13g2_buf_4 driving every input, the board's 10 pF on every output, and port
-delays from the mean clock arrival (0.5 and 4.0 ns in, 0.0 and 4.0 ns out).
-shift_in and wide_in are asynchronous inputs with a bound of 20 ns and no hold
-check. The SDC disables the kit's abstract arc from ``pad`` to ``pad`` of each
-analog pad, which no signal of the chip takes. iovdd_core and poc are listed
-as analog ports with their reasons.
+delays of 0.5 and 4.0 ns on rst_n and 0.0 and 4.0 ns on the outputs. rst_n
+and status count from the clock at its pad. The analog outputs count from the
+mean clock arrival at the registers, because sign-off sees their slices and
+not a pad there. shift_in and wide_in are asynchronous inputs with a bound of
+20 ns and no hold check. poc is listed as an analog port with its reason.
+iovdd_core is a supply pad like the core's, so it is no port of the RTL. Its
+``pad`` pin joins the supply net iovdd_core in the layout.
 
-``make`` runs the synthesis of OpenROAD-flow-scripts on ``padring/config.mk``
-in ``build/padring`` with the kit's sg13g2_io views, since the platform's copy
-of the sg13g2_io Liberty lacks ``sg13g2_IOPadAnalog``, and with the slices'
-LEF and Liberty as macros. The synthesised netlist holds 39 cells besides the
-pads and slices.
+``make`` (or ``make padring``) runs OpenROAD-flow-scripts on
+``padring/config.mk`` in ``build/padring`` with the kit's sg13g2_io views and
+the slices' LEF, Liberty and GDS as macros. ``python3 -m padring.floorplan``
+writes the footprint and grid Tcl from the position list. The die is 1.53 mm
+on a side, and the core (345.6 to 1185.6 um by 351.54 to 453.6 um) lies just
+above the slice row. The pads stand on the platform's IO rows, the analog side
+in the order of the list, clk and rst_n on the west side and status on the
+east side, with sg13g2_Filler cells in the gaps and a bondpad_70x70 on each
+pad. Each slice is placed at its pad's x with its pad edge on the pads' inner
+edge (y 320 um), in R0, and fixed. The core ring's bottom bands of Metal5 lie
+on the slices' VSS and VDD tracks, and each slice but the spacer meets them
+through Via4 arrays, which stay 40 columns wide so that the arrays of two
+abutting slices keep their space. TopMetal2 straps join the ring to the pads.
+The core has no TopMetal1 stripes, because the straps to the north pads
+extended them across the pads' rails of the other net. iovdd_core is a supply
+net of its own, its track drawn again as a Metal4 wire of the net over the
+slices' own, fed at the iovdd_feed slice (``power.sources``). The whole flow
+took 52 s in ``make padring`` on this machine, in the run that the sign-off
+states below come from.
+
+``python3 -m padring.placement`` (run under ``openroad -python``) reads the
+final database and fails when a slice is more than the manufacturing grid off
+its position, turned, not fixed, or when a pad pin and its slice pin do not
+meet. ``python3 -m padring.gds_contents`` fails when the merged GDS lacks a
+slice of the list, or holds a cell that is not the top, a via of the flow, or
+a cell of the kit or of a slice's own GDS with its shapes unchanged.
 
 Sign-off
 --------
 
 ``signoff/padring.toml`` includes the locked ``signoff/padring.limits.toml``.
 It names every slice as a ``[[macro]]`` with its LEF, GDS, Liberty at the
-three corners by role and model, and gives each locked corner the sg13g2_io
-Liberty of that corner. ``make test`` runs the early run on the synthesised
+three corners by role and model, and gives each locked corner the kit's sg13g2_io
+Liberty of that corner less sg13g2_IOPadAnalog, whose Liberty is the
+project's own (section Analog pad timing). ``make test`` runs the early run on the synthesised
 netlist (``signoff run signoff/padring.toml --early``) and then the whole run,
 after the library's run, and fails when either fails.
 
-==========================================  ==========================================================
-check                                       state
-==========================================  ==========================================================
-lock, rebuilt, design, bench, coverage,     pass in the whole run
-mutants, size, faults
-gatesim                                     passes on the synthesised netlist; the final netlist is
-                                            pending
-sdc, constrained, exceptions                pass in the early run on the synthesised netlist; pending
-                                            in the whole run until the routed database exists
-structure, equiv, rtl                       pass on the synthesised database
-                                            (``-D stage=1_synth --only logic``); pending in the whole run
-crossings                                   pending: no path reaches the synchronisers from shift_in or
-                                            wide_in, because the kit's Liberty of the analog pad has no
-                                            arc from ``pad`` to ``padres`` (Design review, finding 23)
-placement, macros, grid, routing, antenna,  pending until the floorplan, routing and merged GDS exist
-power, ir, drc, lvs, corners, parasitics,
-slack, clocks, electrical, levels, record
-==========================================  ==========================================================
+=================================  ==========================================================
+check                              state in the whole run
+=================================  ==========================================================
+every other check                  passes, DRC with the kit's main and extra rules on the
+                                   merged GDS and LVS with each slice compared at transistor
+                                   level with its schematic
+parasitics                         open, 'tool:' row: held_out, shift_out and slow_out are
+                                   joined by abutment alone, with no wire to extract
+electrical                         open: port_buffers ('tool:' row) and the analog pad
+                                   Liberty's slew limit of 4 ns
+record                             open until the run passes
+=================================  ==========================================================
 
 The whole run therefore ends in SIGNOFF OPEN, and every open item stands in
-``signoff/pending`` with its reason.
+``signoff/pending`` with its reason. The pictures of the chip are not drawn
+yet.
 
+Analog pad timing
+-----------------
+
+The pad ring times its analog input ports through a Liberty view of
+``sg13g2_IOPadAnalog`` of its own, ``lib/sg13g2_IOPadAnalog_CORNER.lib`` at
+each of the three library corners, which ``python3 -m padring.analog_pad --out
+DIR`` writes from ngspice runs on the kit's netlist of the cell. The view
+describes the cell as the pad ring's Verilog model does. ``pad`` is an input
+whose capacitance is the pad node, and ``padres`` is an output with the
+function ``pad`` and one combinational, positive-unate arc from ``pad``, with
+``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``
+tables over input slew and load. The cell keeps the kit's area of 14400, its
+supply pins ``vss``, ``vdd``, ``iovss`` and ``iovdd``, and ``pad_cell``,
+``dont_touch`` and ``dont_use``. Delays are taken at 50% of IOVDD and slews
+from 20% to 80%, as in sg13g2_stdcell.
+
+The kit's Liberty gives the cell only an abstract arc from ``pad`` to ``pad``
+(Design review, finding 23), and OpenSTA must not read both definitions.
+``python3 -m padring.analog_pad --kit-copy DIR`` therefore writes a run-time
+copy of the kit's sg13g2_io Liberty of each corner without that cell,
+``DIR/sg13g2_io_CORNER_less_analog.lib``, and reads the copy back to check
+that no other cell was lost. The pad ring's corners read that copy and this
+view in place of the kit's file. With the kit's whole file read as well,
+OpenSTA warned that the two definitions differ in their arcs, and the path from
+the input port either vanished or took the kit's ``padres`` pin of 15 pF,
+depending on the order in which the files were read.
+
+Netlist and decks
+~~~~~~~~~~~~~~~~~
+
+In the kit's netlist the clamps and the primary diodes (sg13g2_DCNDiode and
+sg13g2_DCPDiode) stand on ``pad``, and ``padres`` is reached through
+``sg13g2_SecondaryProtection``. That is an rppd resistor of 2 um by 1 um from
+``pad`` to ``padres``, a dantenna diode of 3.1 um by 0.64 um from IOVSS and a
+dpantenna diode of 0.64 um by 4.98 um to IOVDD. In STA the board's driver
+drives ``pad``, so the timing deck drives ``pad`` with an ideal ramp from 0 V
+to IOVDD and loads ``padres`` with a capacitor. The clamps and primary diodes
+then hang on the ideal source and cannot change ``padres``, so the timing deck
+holds the secondary protection alone. Their capacitance belongs to the ``pad``
+pin, where OpenSTA adds it to the load of the board's driver.
+
+Each figure comes from one of two decks on the kit's
+``libs.ref/sg13g2_io/spice/sg13g2_io.spi``. Both declare ``sub!`` global and
+tie it to ground, since the kit netlist leaves it undeclared.
+
+=========================  =================================  ===============================================
+figure                     netlist                            analysis
+=========================  =================================  ===============================================
+``pad`` capacitance        the whole ``sg13g2_IOPadAnalog``,  AC at 1 MHz with ``pad`` at 0 V, half IOVDD and
+                           VDD and IOVDD at the corner's      IOVDD, the largest of the three taken
+                           supplies
+arc tables                 ``sg13g2_SecondaryProtection``     transient, both edges of an ideal ramp on
+                           alone, a capacitor on ``padres``   ``pad`` at each input slew, the loads stepped
+                                                              with ``alter``
+=========================  =================================  ===============================================
+
+Every deck takes the corner's temperature and supplies, the kit's MOS section
+of the corner's process for lv and hv devices, and the res_typ, dio_tt and
+cap_typ sections, as the characterisation of the slices does.
+
+The kit's dantenna model carries a transit time of 0.7 us together with a
+soft reverse breakdown current. ngspice adds that current only beyond three
+thermal voltages of reverse bias, so the current, and the diffusion charge
+that the transit time makes of it, steps at about 0.1 V. Every edge of
+``padres`` crosses that point, the time step collapses to femtoseconds, and
+the charge is not conserved. On a ramp from 0 V to 3.0 V at the slow corner a
+single dantenna of the secondary protection took 13.1 fC in 50 s of CPU, 2.9
+times the 4.49 fC that its junction models give when integrated in closed form. Each deck therefore
+sets the transit time of the dantenna's area model to 0 (``altermod darea
+tt=0``) at the start of its control section, and the same ramp then takes
+4.14 fC in 0.15 s. The loads are stepped with ``alter``, because ``reset``
+reads the kit's model again. What the tables leave out is the transit time
+times the reverse current, 2.1 nA at 3.0 V and 125 C, which is 1.5 fC over the
+swing, about 0.5 fF of ``padres``. The rising edge at the second opinion's
+point below, run once with the kit's transit time, took 121 s of CPU and gave
+13.5 ps in place of 8.2 ps, a figure that carries the excess charge.
+
+With the same setting the whole pad netlist runs a transient of 40 ns in 20 s
+of CPU, against over 600 s for 20 ns without it (Design review, finding 25).
+The setting holds only while every dantenna junction stays reverse-biased,
+since a forward-biased junction stores charge that the transit time describes.
+
+Grid and loads
+~~~~~~~~~~~~~~
+
+=================  ==========================================
+grid               values
+=================  ==========================================
+input slew (ns)    0.01, 0.05, 0.2, 0.6, 1.5, 4
+load (pF)          0.002, 0.01, 0.03, 0.1, 0.3, 1
+=================  ==========================================
+
+sg13g2_buf_4, the SDC's driving cell, gives the pad node a slew of 0.52 ns
+rising and 0.42 ns falling at the slow corner in OpenSTA. The last slew is the
+``max_transition`` of ``pad``, and the last load the ``max_capacitance`` of
+``padres``. The loads on ``padres`` in this chip are slice pins, whose
+capacitances the generator reads from the slices' committed Liberty.
+
+==============  ===================================  ========  ========  ========
+net             pins                                 slow fF   typ fF    fast fF
+==============  ===================================  ========  ========  ========
+shift_in_res    lsdn_x1 A                            5.9       6.1       6.4
+wide_in_res     lsdn_x4 A                            10.9      11.3      11.8
+poc_res         poc_feed POC and lsup_en_x1 POC      29.7      30.0      30.3
+==============  ===================================  ========  ========  ========
+
+The generator stops when ten times the pins of the heaviest net exceed the
+last load. The margin leaves room for the wiring, chiefly the POC track, which
+crosses the whole analog side in Metal3 and which no pin capacitance counts.
+
+Results
+~~~~~~~
+
+The arc is an RC lag of a few picoseconds. The table gives the pad node and
+the delay at an input slew of 0.6 ns into 0.01 pF, near the board's driver and
+lsdn_x4's A.
+
+=======================  ==========  ==========  ==========  =========  ==========  ==========
+corner                   pad at      pad at      pad at      ``pad``    delay       delay
+                         0 V (pF)    half (pF)   IOVDD (pF)  pin (pF)   rise (ps)   fall (ps)
+=======================  ==========  ==========  ==========  =========  ==========  ==========
+slow_1p08V_3p0V_125C     0.2883      0.2700      0.3241      0.3241     8.16        8.22
+typ_1p2V_3p3V_25C        0.2716      0.2561      0.2956      0.2956     8.02        8.07
+fast_1p32V_3p6V_m40C     0.2594      0.2441      0.2772      0.2772     7.93        7.96
+=======================  ==========  ==========  ==========  =========  ==========  ==========
+
+The ``pad`` pin takes the largest of the three, as the pad load does. The
+largest entry of any table is 0.589 ns, at the slow corner with a slew of 4 ns
+into 1 pF. At the smallest slews the protection diodes add less than their
+junction capacitance, because the kit's diode models set it behind series
+resistances of 54 kOhm to 226 kOhm. Into 2 fF at 0.01 ns the delay is 1.5 ps,
+where the resistor times the load and the diodes would give 3.3 ps.
+
+In OpenSTA at the slow corner, with sg13g2_stdcell, the slices' Liberty, the
+copy of the kit's file and this view, an input port through the analog pad
+and lsdn_x1 into a sg13g2_dfrbpq_1 clocked at 40 ns has its path through the
+pad's arc, 5.6 ps rising and 5.7 ps falling, and a worst slack of 38.6 ns. The
+generation of the three corners takes about 25 s on one core, of which 0.41
+core-minutes are ngspice's.
+
+Second opinion
+~~~~~~~~~~~~~~
+
+``python3 -m padring.analog_pad --check`` prints the figures below.
+``tests/test_analog_pad.py`` requires each edge within 25% of the hand
+calculation, the whole pad within 1% of the secondary protection, and the pad
+node within 5% of the pad node bench.
+
+================================================  ===================  ===================
+figure                                            generator            second opinion
+================================================  ===================  ===================
+delay, slow corner, 1.5 ns into 0.01 pF           8.17 ps both edges   8.01 ps, R times C
+same point on the whole ``sg13g2_IOPadAnalog``    8.17 ps both edges   8.17 ps both edges
+``pad`` pin at the typical corner                 0.2956 pF            0.2956 pF
+================================================  ===================  ===================
+
+For a ramp much longer than its time constant an RC lags the ramp by R times
+C, so the hand delay is the rppd's resistance times the load and the diodes.
+The resistance comes from the r3_cmc parameters of the kit's res_typ section
+at 125 C. The body is 260 Ohm/sq times 2 um over the effective width of
+1.006 um, times a depletion factor of 0.9968 and a temperature factor of
+1.0205 (tc1 and tc2 from 27 C), which gives 525.8 Ohm. Each of the two
+contacts is 35 Ohm, rzspec over the width, less 9.3% by tc1rc, which gives
+31.7 Ohm. R is therefore 589.3 Ohm. The diodes are taken at half IOVDD, 1.5 V
+of reverse bias on each, as CJ (1 + VR / VJ)^-M of the area and perimeter
+models with their values at 27 C, which gives 1.44 fF for the dantenna and
+2.14 fF for the dpantenna. R times 13.59 fF is 8.01 ps, 2% under the
+simulation. The rppd's own end capacitance and the diodes' rise with
+temperature are left out of the hand figure. Both edges pass through the same
+network, so the hand figure stands for each of them.
+
+The whole pad netlist, driven in the same way, gives the same delays to four
+digits (3.1 s of CPU against 0.2 s), which confirms that the clamps and the
+primary diodes do not reach ``padres``. The pad node at the typical corner is
+compared with the pad node bench (Characterisation reference, section Pad
+load), whose figure lies 7% above its own hand estimate there.

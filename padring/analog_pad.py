@@ -487,7 +487,7 @@ CHECK_CAPACITANCE_CORNER = "typ_1p2V_3p3V_25C"
 
 
 def second_opinion(limits="signoff/talshift.limits.toml"):
-    """The delay at one table point from the secondary protection, from the whole pad netlist and by hand, and
+    """The delay at one table point from the secondary protection, from the whole pad netlist and from the RC formula, and
     the pad node of the typical corner from this generator and from the pad node bench."""
     from benches.pad_node import PadNodeError, measure
 

@@ -313,7 +313,7 @@ def dantenna_deck(item, transit):
 
 def test_dantenna_charge_with_the_transit_time_at_zero(tmp_path):
     # the kit's transit time makes ngspice give the dantenna about three times its junction charge on this ramp,
-    # in minutes; with it at 0, as the decks set it, the charge must match the junction's by hand
+    # in minutes; with it at 0, as the decks set it, the charge must match the junction's integrated charge
     item = corner(SLOW)
     charge = abs(run(dantenna_deck(item, False), ["charge"], folder=tmp_path, name="dantenna.sp").values["charge"])
     hand = 0.0
