@@ -74,8 +74,7 @@ $(ANALOG_PAD) &: padring/analog_pad.py padring/ring.py padring/top.py talshift/s
 $(PADRING_IO) &: padring/analog_pad.py
 	$(PYTHON) -m padring.analog_pad --kit-copy build/padring/lib
 
-$(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib) \
-		$(CORNERS:%=lib/sg13g2_IOPadAnalog_%.lib) $(PADRING_IO)
+$(PADRING_SYNTH): $(PADRING_SOURCES) $(DRAWN:%=lef/%.lef) $(CORNERS:%=lib/talshift_%.lib)
 	mkdir -p build/padring
 	$(PADRING_FLOW) synth > build/padring/synth.out 2>&1 || { tail -20 build/padring/synth.out; exit 1; }
 

@@ -13,8 +13,9 @@ export CORE_AREA := $(shell cd $(PROJECT) && python3 -m padring.floorplan --core
 export FOOTPRINT_TCL = $(WORK_HOME)/footprint.tcl
 export PDN_TCL = $(WORK_HOME)/pdn.tcl
 
-# the pad steps of the platform; its copy of the sg13g2_io Liberty lacks sg13g2_IOPadAnalog, so the kit's own
-# views of the pads are loaded in place of the platform's
+# the platform's copy of the sg13g2_io Liberty lacks sg13g2_IOPadAnalog, so the kit's own views of the pads are
+# loaded in place of the platform's; the project's Liberty of the analog pad is read by sign-off alone, because
+# repair_timing aborted in the floorplan step with it
 export LOAD_ADDITIONAL_FILES = 0
 IO = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 export ADDITIONAL_LEFS += $(IO)/lef/sg13g2_io.lef $(PLATFORM_DIR)/lef/bondpad_70x70.lef

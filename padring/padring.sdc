@@ -35,5 +35,5 @@ set_output_delay -clock clk -max 4.0 [get_ports status]
 set_max_delay -ignore_clock_latency 20 -from [get_ports {shift_in wide_in}]
 set_false_path -hold -from [get_ports {shift_in wide_in}]
 
-# the analog pads are timed by the project's own Liberty, whose one arc runs from pad to padres; the kit's abstract
-# arc from pad to pad is not read, so no arc is disabled here
+# sign-off times the analog pads by the project's own Liberty, whose one arc runs from pad to padres; the flow still
+# reads the kit's sg13g2_io Liberty with its abstract arc from pad to pad
