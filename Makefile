@@ -55,6 +55,7 @@ ANALOG_PAD = $(CORNERS:%=build/lib/sg13g2_IOPadAnalog_%.lib)
 PADRING_IO = $(CORNERS:%=build/padring/lib/sg13g2_io_%_less_analog.lib)
 PADRING_SOURCES = padring/rtl/padring.sv padring/rtl/padring_core.sv padring/padring.sdc padring/config.mk
 PADRING_TCL = build/padring/footprint.tcl build/padring/pdn.tcl
+PADRING_PICTURES = build/doc/padring.png build/doc/padring_analog_side.png
 PADRING_LAYOUT = padring/global_connect.tcl padring/make_tracks.tcl padring/fastroute.tcl padring/post_cts.tcl
 PADRING_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk) WORK_HOME=$(abspath build/padring) \
 	PROJECT=$(abspath .)
@@ -62,7 +63,7 @@ PADRING_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
 all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
-	$(DATASHEETS) $(ANALOG_PAD) $(PADRING_IO) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL)
+	$(DATASHEETS) $(ANALOG_PAD) $(PADRING_IO) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL) $(PADRING_PICTURES)
 
 $(PADRING_TOP): padring/ring.py padring/top.py talshift/cells.py talshift/template.py
 	python3 -m padring.top --out $@
@@ -86,6 +87,10 @@ padring: $(PADRING_FINAL)
 $(PADRING_FINAL): $(PADRING_SYNTH) $(PADRING_TCL) $(PADRING_LAYOUT) $(DRAWN:%=build/gds/%.gds)
 	start=$$(date +%s); $(PADRING_FLOW) > build/padring/flow.out 2>&1 || { tail -30 build/padring/flow.out; exit 1; }; \
 	echo "stage padring flow: $$(( $$(date +%s) - start )) s"
+
+$(PADRING_PICTURES) &: $(PADRING_FINAL) padring/picture.py
+	$(PYTHON) -m padring.picture --gds $(PADRING_FINAL) --chip build/doc/padring.png \
+		--analog-side build/doc/padring_analog_side.png
 
 build/compare/%.json: build/extracted/%.spice build/cells/%.spice benches/compare.py talshift/characterise.py \
 		talshift/cells.py
@@ -154,6 +159,7 @@ views: all
 	mkdir -p lib verilog && cp build/lib/*.lib lib/ && cp build/verilog/*.v verilog/
 	mkdir -p doc/datasheets && cp $(DATASHEETS) doc/datasheets/
 	cp $(PADRING_TOP) padring/rtl/padring.sv
+	cp $(PADRING_PICTURES) doc/
 
 # remake one cell's schematic and layout alone, as a fault's build does
 cell-%:

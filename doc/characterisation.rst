@@ -302,29 +302,31 @@ CI budget
 
 ``.ci/run`` prints the time of each stage and its total against the limit of
 60 minutes. The stages run one after the other. The figures below are from
-``.ci/run`` on a clean clone of commit 836fc0c with an empty HOME, on this
+``.ci/run`` on a clean clone of commit ba61f02 with an empty HOME, on this
 machine's 8 cores. The plan's figure of each stage on 8 cores is given beside
-it. The pad ring's synthesis runs inside the make stage, and its layout is not
-built yet.
+it. The pad ring's synthesis and layout flow run inside the make stage, and
+the flow's own time is printed apart.
 
 ==========================================  ==========  ============
 stage                                       plan (min)  measured (s)
 ==========================================  ==========  ============
-install (both virtual environments)         3           49
-make: build, extract, characterise, views,  5           226
-pad ring synthesis
-unit tests                                  none        98
-signoff run talshift, faults included       20          175
-pad ring flow (floorplan to GDS)            8           not built
-signoff run padring, early and whole        12          16
-total                                       48          566
+install (both virtual environments)         3           50
+make: build, extract, characterise, views,  5           446
+pad ring synthesis and flow
+of which the pad ring flow (floorplan to    8           63
+merged GDS)
+unit tests                                  none        164
+signoff run talshift, faults included       20          240
+signoff run padring, early and whole        12          203
+total                                       48          1105
 ==========================================  ==========  ============
 
-In that run the characteriser took 11.86 core-minutes against its limit of
-25, and the six faults took 116 s of the library's sign-off run.
-The split of the abutment proof into eight arrays (Slice template reference,
-section Abutment arrays) brought the library's sign-off run from 2,709 s on a
-clean clone of 0b836f2, most of it one Magic extraction of a 577-slice array,
-to 230 s on 869d04a. The pad ring's layout stages are not built, and the
-budget on a 2-core machine has not been measured, so ``plan:padring`` and
-``plan:ci:two_cores`` stand in ``signoff/pending``.
+In that run the characteriser took 14.18 core-minutes against its limit of
+25, the library's six faults took 141 s of its sign-off run, and the
+drc check of the pad ring, with the kit's main and extra rules on the merged
+GDS, took 196 s of the pad ring's. The split of the abutment proof into eight
+arrays (Slice template reference, section Abutment arrays) brought the
+library's sign-off run from 2,709 s on a clean clone of 0b836f2, most of it
+one Magic extraction of a 577-slice array, to 230 s on 869d04a. The budget on
+a 2-core machine has not been measured, so ``plan:ci:two_cores`` stands in
+``signoff/pending``.

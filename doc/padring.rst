@@ -26,10 +26,10 @@ wide_in        sg13g2_IOPadAnalog  lsdn_x4 (padres),     synchroniser and its re
 iovdd_core     sg13g2_IOPadAnalog  iovdd_feed (pad)      IOVDD of every slice, a supply pad bonded to 3.3 V
 poc            sg13g2_IOPadAnalog  poc_feed (padres)     POC of every slice, driven high by the board while
                                                          the core supply is not good
-VDD, VSS,      IOPadVdd, IOPadVss, iso_lo_x1,            core grid and pad ring
-IOVDD, IOVSS   IOPadIOVdd,         iso_hi_x1,
-               IOPadIOVss          pitch_filler,
-                                   tap_slice
+VDD, VSS,      IOPadVdd,           iso_lo_x1,            core grid and pad ring
+IOVDD, IOVSS   IOPadVss,           iso_hi_x1,
+               IOPadIOVdd,         pitch_filler,
+               IOPadIOVss          tap_slice
 =============  ==================  ====================  ====================================================
 
 The board returns shift_out to shift_in and slow_out to wide_in. Each
@@ -234,8 +234,24 @@ The core has no TopMetal1 stripes, because the straps to the north pads
 extended them across the pads' rails of the other net. iovdd_core is a supply
 net of its own, its track drawn again as a Metal4 wire of the net over the
 slices' own, fed at the iovdd_feed slice (``power.sources``). The whole flow
-took 52 s in ``make padring`` on this machine, in the run that the sign-off
-states below come from.
+took 63 s in the clean-clone run of ``.ci/run`` on ba61f02 (Characterisation
+reference, section CI budget).
+
+.. figure:: padring.png
+   :width: 100%
+
+   The chip from the final GDS, with the analog side at the bottom.
+
+.. figure:: padring_analog_side.png
+   :width: 100%
+
+   The analog side from x 560 um to 900 um: the pads of held_out, shift_out,
+   slow_out and VDD, their slices (lsup_en_x1, lsup_x4, lsup_x1 and
+   iso_lo_x1) on the pads' inner edge, and the lowest rows of the core.
+
+``python3 -m padring.picture`` draws both pictures from the final GDS with
+KLayout in batch mode and the kit's layer properties, and ``make views``
+copies them here.
 
 ``python3 -m padring.placement`` (run under ``openroad -python``) reads the
 final database and fails when a slice is more than the manufacturing grid off
@@ -261,16 +277,31 @@ check                              state in the whole run
 every other check                  passes, DRC with the kit's main and extra rules on the
                                    merged GDS and LVS with each slice compared at transistor
                                    level with its schematic
+drc, rule NBL.d                    open, 'tool:' row: two markers inside lsup_x4, where the
+                                   check keeps the slice's NWell without its contacts
 parasitics                         open, 'tool:' row: held_out, shift_out and slow_out are
                                    joined by abutment alone, with no wire to extract
-electrical                         open: port_buffers ('tool:' row) and the analog pad
-                                   Liberty's slew limit of 4 ns
+electrical                         open, port_buffers only ('tool:' row); the slews at the
+                                   output pads pass
 record                             open until the run passes
 =================================  ==========================================================
 
 The whole run therefore ends in SIGNOFF OPEN, and every open item stands in
-``signoff/pending`` with its reason. The pictures of the chip are not drawn
-yet.
+``signoff/pending`` with its reason.
+
+Once the library's run has passed, the drc check takes the seven slices with
+devices as black boxes. In the database that it checks, such a slice keeps its
+NWell and its metal but not its Activ and contacts, so the kit deck's NWell
+nets no longer reach the slice's ties. Two wells of lsup_x4 near its pad
+edge, 0.78 um apart and one net in the drawn cell, then read as different
+nets, and NBL.d marks them at (679.17, 324.79) and (686.08, 322.35) um. The
+library's own drc of lsup_x4 passes that rule. ``python3 -m padring.wells``
+runs the kit deck's NWell and nBuLay tables on the flat merged GDS, with every
+slice whole, and ``tests/test_padring_wells.py`` requires it to find no
+marker. On the database that the clean-clone run of ba61f02 checked, the same
+tables found nine NBL.d markers, at the same place in each of lsup_en_x1,
+lsup_x4 and lsup_x1, and eleven NW.b1 markers beside them, so the stand-in sees
+the case. Sign-off counted two of them.
 
 Analog pad timing
 -----------------
@@ -360,14 +391,16 @@ Grid and loads
 =================  ==========================================
 grid               values
 =================  ==========================================
-input slew (ns)    0.01, 0.05, 0.2, 0.6, 1.5, 4
+input slew (ns)    0.01, 0.05, 0.2, 0.6, 1.5, 4, 15, 50
 load (pF)          0.002, 0.01, 0.03, 0.1, 0.3, 1
 =================  ==========================================
 
 sg13g2_buf_4, the SDC's driving cell, gives the pad node a slew of 0.52 ns
-rising and 0.42 ns falling at the slow corner in OpenSTA. The last slew is the
-``max_transition`` of ``pad``, and the last load the ``max_capacitance`` of
-``padres``. The loads on ``padres`` in this chip are slice pins, whose
+rising and 0.42 ns falling at the slow corner in OpenSTA. At an output pad the
+``pad`` pin sits on the net of an lsup slice's Y, whose slew into the board's
+10 pF reaches 34.8 ns (lsup_x1 at the slow corner), so the grid runs to 50 ns.
+The last slew is the ``max_transition`` of ``pad``, and the last load the
+``max_capacitance`` of ``padres``. The loads on ``padres`` in this chip are slice pins, whose
 capacitances the generator reads from the slices' committed Liberty.
 
 ==============  ===================================  ========  ========  ========
@@ -399,8 +432,7 @@ fast_1p32V_3p6V_m40C     0.2594      0.2441      0.2772      0.2772     7.93    
 =======================  ==========  ==========  ==========  =========  ==========  ==========
 
 The ``pad`` pin takes the largest of the three, as the pad load does. The
-largest entry of any table is 0.589 ns, at the slow corner with a slew of 4 ns
-into 1 pF. At the smallest slews the protection diodes add less than their
+largest delay of any table is 0.590 ns, at the slow corner into 1 pF. At the smallest slews the protection diodes add less than their
 junction capacitance, because the kit's diode models set it behind series
 resistances of 54 kOhm to 226 kOhm. Into 2 fF at 0.01 ns the delay is 1.5 ps,
 where the resistor times the load and the diodes would give 3.3 ps.
@@ -409,8 +441,8 @@ In OpenSTA at the slow corner, with sg13g2_stdcell, the slices' Liberty, the
 copy of the kit's file and this view, an input port through the analog pad
 and lsdn_x1 into a sg13g2_dfrbpq_1 clocked at 40 ns has its path through the
 pad's arc, 5.6 ps rising and 5.7 ps falling, and a worst slack of 38.6 ns. The
-generation of the three corners takes about 25 s on one core, of which 0.41
-core-minutes are ngspice's.
+generation of the three corners took 48 s on one core in a run on this
+machine, of which 0.80 core-minutes were ngspice's.
 
 Second opinion
 ~~~~~~~~~~~~~~

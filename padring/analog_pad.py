@@ -24,10 +24,11 @@ PROTECTION = "sg13g2_SecondaryProtection"
 SOURCE = "padring/analog_pad.py"
 AREA = 14400.0
 
-# the pad pin's slew is the board driver's into the pad node (sg13g2_buf_4 in the SDC gives about 0.5 ns at
-# slow); the loads reach 1 pF because the POC net also carries the POC track along the whole side, which no
-# pin capacitance counts
-SLEWS_NS = [0.01, 0.05, 0.2, 0.6, 1.5, 4.0]
+# the pad pin's slew is the board driver's into the pad node at an input (sg13g2_buf_4 in the SDC gives about
+# 0.5 ns at slow), and an lsup slice's into the board's 10 pF at an output (34.8 ns from lsup_x1 at slow); the
+# loads reach 1 pF because the POC net also carries the POC track along the whole side, which no pin
+# capacitance counts
+SLEWS_NS = [0.01, 0.05, 0.2, 0.6, 1.5, 4.0, 15.0, 50.0]
 LOADS_PF = [0.002, 0.01, 0.03, 0.1, 0.3, 1.0]
 LOAD_MARGIN = 10.0
 REPORT_SLEW_NS = 0.6

@@ -21,7 +21,7 @@ Each cell's ports in port order, family, function, timing arcs, kit cell with it
 
 ## Pad ring
 
-`padring` is a small chip of sg13g2_io pads whose analog side carries every slice of the library under its pads, described in the Pad ring reference (`doc/padring.rst`). Its core and top are in `padring/rtl/`, the top written by `python3 -m padring.top` from the position list, its Verilator testbench in `padring/tb/`, and its constraints in `padring/design.json` and `padring/padring.sdc`. `make` runs the synthesis of OpenROAD-flow-scripts on `padring/config.mk` in `build/padring`, and `make test` runs its sign-off. The floorplan, routing and merged GDS are not built yet.
+`padring` is a small chip of sg13g2_io pads whose analog side carries every slice of the library under its pads, described in the Pad ring reference (`doc/padring.rst`). Its core and top are in `padring/rtl/`, the top written by `python3 -m padring.top` from the position list, its Verilator testbench in `padring/tb/`, and its constraints in `padring/design.json` and `padring/padring.sdc`. `make` runs OpenROAD-flow-scripts on `padring/config.mk` in `build/padring`, from synthesis to the merged GDS with every slice fixed at its pad (`make padring` for the flow alone), and draws `doc/padring.png` and `doc/padring_analog_side.png` from that GDS; `make test` runs its sign-off.
 
 ## Sign-off
 
@@ -35,7 +35,7 @@ Every item that is not met or not built yet stands in `signoff/pending` with its
 | SIGNOFF OPEN | every item that failed is listed in `signoff/pending`; not signed off |
 | SIGNOFF FAIL | an item failed that the list does not hold; `make test` fails |
 
-The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. The pad ring's whole run ends in SIGNOFF OPEN too, with its function group (design, bench, coverage, mutants) passing and every check that needs the layout listed as `padring:CHECK`. No release is cut while `signoff/pending` holds any row.
+The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. The pad ring's whole run ends in SIGNOFF OPEN too: every check passes except the items of `padring:parasitics`, `padring:electrical:port_buffers` and `padring:drc:rule/NBL.d`, which are rows of the 'tool:' kind with their reasons and stand-in checks, and `padring:record`, which waits for a run that passes. No release is cut while `signoff/pending` holds any row.
 
 | cell | status |
 |---|---|
@@ -47,5 +47,5 @@ The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
 | iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
 | abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. (Slice template reference, section Abutment arrays) |
-| padring | position list, RTL, Verilator testbench with its POC phase and the fault `padring_poc_ignored`, the one-way analog pad model, SDC and synthesis; design, bench, coverage, mutants, size, rebuilt and faults pass in its whole run, sdc, constrained and exceptions in its early run; floorplan, routing, merged GDS and every check that needs them not built, listed in `signoff/pending` |
+| padring | position list, RTL, Verilator testbench with its POC phase and the fault `padring_poc_ignored`, the one-way analog pad model and its Liberty view, SDC, synthesis, floorplan with the slices fixed at their pads, grid, routing and merged GDS; every check of its early and whole runs passes except the three 'tool:' rows and record in `signoff/pending` |
 | every other cell of the plan | not built, listed in `signoff/pending` |
