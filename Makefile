@@ -20,9 +20,10 @@ LAYOUTS = $(RENDERED:%=build/gds/%.gds) $(RENDERED:%=build/lef/%.lef)
 FRAME_SOURCES = talshift/template.py talshift/rules.py talshift/layers.py talshift/render.py talshift/abstract.py \
 	talshift/netlist.py talshift/cells.py talshift/__main__.py talshift/floorplan.py talshift/draw.py
 
-.PHONY: all views test unit signoff sweep padring cell-% stick-%
+.PHONY: all views test unit signoff sweep padring ring-side cell-% stick-%
 
 ARRAY_VIEWS = $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/cells/%.spice)
+RING_SIDE = build/gds/ring_side.gds build/cells/ring_side.spice build/extracted/ring_side.spice
 CHARACTERISED := $(DRAWN)
 EXTRACTED = $(CHARACTERISED:%=build/extracted/%.spice)
 CORNERS = typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C fast_1p32V_3p6V_m40C
@@ -62,7 +63,7 @@ PADRING_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath padring/config.mk
 
 # the comparison, pad and supply results stay for the second-opinion tests, so they are targets of their own and
 # not intermediate
-all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
+all: $(FRAME) $(SCHEMATICS) $(STICKS) $(LAYOUTS) $(ARRAY_VIEWS) $(RING_SIDE) $(LIBERTY) $(COMPARED) $(PADS) $(SUPPLIED) \
 	$(DATASHEETS) $(ANALOG_PAD) $(PADRING_IO) $(PADRING_TOP) $(PADRING_SYNTH) $(PADRING_FINAL) $(PADRING_PICTURES)
 
 $(PADRING_TOP): padring/ring.py padring/top.py talshift/cells.py talshift/template.py
@@ -134,6 +135,16 @@ build/gds/$(1).gds build/cells/$(1).spice &: $(patsubst %,build/gds/%.gds,$(shel
 endef
 $(foreach array,$(ARRAYS),$(eval $(call array_rule,$(array))))
 
+# the analog side of the pad ring as one array, its slices in ring order
+$(filter-out build/extracted/%,$(RING_SIDE)) &: $(DRAWN:%=build/gds/%.gds) padring/ring_side.py padring/ring.py \
+		padring/top.py talshift/array.py talshift/cells.py
+	$(PYTHON) -m padring.ring_side --out build
+
+# draw the side again and take its schematic, as a fault's build does
+ring-side:
+	$(PYTHON) -m padring.ring_side --out build
+	cp build/cells/ring_side.spice cells/ring_side.spice
+
 $(FRAME) &: $(FRAME_SOURCES)
 	$(PYTHON) -m talshift build --out build
 
@@ -152,7 +163,7 @@ build/gds/%.gds build/lef/%.lef &: build/cells/%.spice $(FRAME_SOURCES) talshift
 
 # schematics keep their build time, so the extracted netlists stay newer and are not made again
 views: all
-	for cell in $(DRAWN) $(DESCRIBED) $(ARRAYS); do cp -p build/cells/$$cell.spice cells/; done
+	for cell in $(DRAWN) $(DESCRIBED) $(ARRAYS) ring_side; do cp -p build/cells/$$cell.spice cells/; done
 	for cell in $(DRAWN); do cp build/lef/$$cell.lef lef/; done
 	cp build/doc/template_derivation.rst doc/
 	mkdir -p doc/cells && cp $(STICKS) doc/cells/
@@ -175,8 +186,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the corner study needs the extracted netlists alone and no sign-off run; it is not part of test
-sweep: $(SWEPT:%=build/extracted/%.spice)
+sweep: $(SWEPT:%=build/extracted/%.spice) build/extracted/ring_side.spice
 	PYTHONPATH=. $(PYTHON) benches/sweep.py --jobs $(JOBS)
+	PYTHONPATH=. $(PYTHON) -m padring.side --pad-pf $$(PYTHONPATH=. $(PYTHON) benches/pad_node.py | \
+		sed -n 's/^pad_node_pf = //p')
 
 signoff: all
 	$(SIGNOFF) run signoff/talshift.toml

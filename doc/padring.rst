@@ -303,6 +303,152 @@ tables found nine NBL.d markers, at the same place in each of lsup_en_x1,
 lsup_x4 and lsup_x1, and eleven NW.b1 markers beside them, so the stand-in sees
 the case. Sign-off counted two of them.
 
+The side with VDD off
+---------------------
+
+Sign-off takes every supply as on, so the states of the analog side with the
+core supply off are proved by the project's own benches on ``ring_side``, a
+cell of ``signoff/talshift.toml``. ``python3 -m padring.ring_side`` draws it
+from the position list as one flat array of the side's 21 slices in ring
+order, in R0, and writes its schematic. Its ports are the supplies, POC, the
+pad pins and the core pins, so that the benches reach every pin of the side.
+
+===============  ==============================================================
+port             pin of the side
+===============  ==============================================================
+IOVDD, VDD, VSS  the tracks, labelled along the whole array
+POC              poc_feed's stub under the poc pad's ``padres``; the track
+                 carries it to lsup_en_x1
+held_out,        Y of lsup_en_x1, lsup_x4 and lsup_x1, on the pad node of
+shift_out,       their pads
+slow_out
+shift_in_res,    A of lsdn_x1 and lsdn_x4, behind the secondary protection
+wide_in_res
+CELL_PIN         every core pin (lsup_en_x1_A, iso_lo_x1_ISO, lsdn_x1_Y and
+                 so on); the chip joins some of them by routing that the side
+                 does not hold
+===============  ==============================================================
+
+The array has a bench and a reason in place of logic and arcs, and no
+Liberty or LEF. Its DRC, LVS and extraction run with the library's, and
+``tests/test_ring_side.py`` checks its ports, labels and schematic.
+
+Benches
+~~~~~~~
+
+``benches/ring_side.py`` runs three benches on the extracted side at every
+corner, with the deck code in ``padring.side``.
+
+==================================  ==============================================================
+bench                               state
+==================================  ==============================================================
+ring_side_off                       VDD at 0 V, the poc pad driven to IOVDD, the iovdd_core pad's
+                                    ``pad`` node on IOVDD, the board holding the input pads at 0 V,
+                                    10 pF beyond each output pad, every core pin floating on
+                                    1 TOhm; the kit's sg13g2_IOPadAnalog netlist on all seven analog
+                                    pads; one operating point for each start of the three lsup
+                                    latches (Y high and Y low)
+ring_side_sequence_iovdd_first      IOVDD and iovdd_core ramp in 10 us with POC following from its
+                                    pad, then VDD, then POC falls; lsup_en_x1's A and EN follow
+                                    VDD, so held_out must rise once POC has fallen
+ring_side_sequence_vdd_first        VDD first, then IOVDD, POC low; lsup_en_x1's A follows VDD
+                                    and EN is at 0 V, so held_out stays low
+==================================  ==============================================================
+
+In both power-up orders the isolation cells' ISO follows VDD, the other core
+inputs are at 0 V, the board holds the input pads at 0 V, and each analog pad
+node is the pad bench's capacitor (0.2956 pF, the pad node bench's largest
+value) in place of the kit's netlist, whose dantenna diodes would take the
+transient to femtosecond steps (Design review, finding 25). The time step is
+a 500th of a ramp. Each bench prints its core-minutes.
+
+The off state must be a DC solution. With the input pads' board nodes
+floating, Newton found none, and ngspice fell back to its transient op, whose
+10 us leave the nodes that only leakage holds where the start put them. That
+state showed lsup_x1 and lsup_x4 with Y_N near mid-rail and 268 uA through
+their output stages at the typical corner, a figure of the start and not of
+the circuit. The board therefore holds the input pads low, as an idle driver
+does, and the bench fails when the log shows the transient op. With VDD off
+each lsup latch keeps either state, since neither pull-down conducts, so the
+bench solves the side from both and judges the worse.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/talshift.toml BENCH`` of each
+bench, run on the working tree that became the commit adding this section.
+
+=====================  =============  ==============  =============  ============  ================
+corner                 held_out_frac  iovdd current   iovdd_first    vdd_first     iovdd_first
+                       (off)          (off, uA)       glitch         glitch        IOVDD peak (uA)
+=====================  =============  ==============  =============  ============  ================
+typ_1p2V_3p3V_25C      1.6e-08        0.0042          8.0e-05        7.3e-05       1074
+slow_1p08V_3p0V_125C   1.3e-06        0.0204          1.6e-04        1.3e-04       632
+fast_1p32V_3p6V_m40C   6.3e-08        0.0003          6.7e-05        6.3e-05       1649
+=====================  =============  ==============  =============  ============  ================
+
+Every row holds at every corner: held_out stays within 10% of ground with
+VDD off and in both power-up orders, and the side draws at most 20 nA from
+iovdd_core with VDD off. While IOVDD ramps with VDD off, lsup_x1 and lsup_x4
+have no pull-down on either side of their latches, their Y_N nodes pass
+through mid-rail, and their output stages draw up to 1.6 mA at the fast
+corner. No row bounds that peak, and the per-cell sequence benches see the
+same for lsup_en_x1 alone.
+
+``make sweep`` runs both orders at each corner once more with the kit's
+sg13g2_IOPadAnalog on every pad node, its dantenna's transit time set to 0 as
+in the analog pad's Liberty decks (section Analog pad timing), and writes
+``doc/reports/ring_side_full_pads.txt``. There held_out rises to at most 0.40%
+of IOVDD (slow corner, IOVDD first), against 0.016% with the capacitor, since
+the pad's junctions and clamps couple the pad ring's own IOVDD ramp into the
+pad node. The IOVDD peaks differ by less than 10%, the VDD peaks, all under
+0.5 uA, by up to 16%, and each run with the pad netlist took between 0.25 and
+0.51 core-minutes.
+
+Second opinion
+~~~~~~~~~~~~~~
+
+``tests/test_ring_side_second_opinion.py`` solves the off state at the
+typical corner again, slice by slice. Each lsup slice runs alone on its own
+extracted netlist with its latch in the same start, and the current that its
+Y gives an sg13g2_IOPadAnalog held at Y's level is added where Y is high,
+with the iovdd_core pad held at IOVDD. The sum must lie within 10% of the
+side's current from the iovdd_core source, and held_out must be below 1% of
+IOVDD in both.
+
+=================  ===============  ===============
+start              side (nA)        slices alone (nA)
+=================  ===============  ===============
+Y high             4.17             4.26
+Y low              1.39             1.39
+=================  ===============  ===============
+
+Most of the current is the pads' junctions, 1.39 nA for each pad node at
+IOVDD, and the slices' own leakage is below 0.01 nA.
+
+Fault
+~~~~~
+
+The fault ``ring_side_poc_cut`` of ``signoff/talshift.toml`` cuts the Metal3
+POC track where poc_feed meets lsup_en_x1 and ties the east part to VSS
+through the last spacer's VSS via stack, in the layout and the schematic
+alike, so LVS still matches. It must fail ``ring_side_iovdd_first_glitch``.
+
+=====================  ======================  ==========================================
+corner                 iovdd_first glitch      off state (held_out_frac)
+=====================  ======================  ==========================================
+typ_1p2V_3p3V_25C      1.000                   1.000
+slow_1p08V_3p0V_125C   1.000                   1.000
+fast_1p32V_3p6V_m40C   1.004                   0.931
+=====================  ======================  ==========================================
+
+The row sees the fault at every corner because it does not rest on leakage.
+In the IOVDD-first order lsup_en_x1's A and EN follow VDD, so once VDD is up
+its pull-down drives Y_N low while the poc pad still holds POC high. With the
+track cut, the clamp's gate and the opener's inverter see 0 V, nothing opposes
+the pull-down, and held_out rises to IOVDD, ten times the bound, until POC
+falls. The off state fails as well, from the start with Y high.
+
 Analog pad timing
 -----------------
 

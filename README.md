@@ -15,7 +15,7 @@ A fresh machine with the kit under `PDK_ROOT` and the machine's `signoff` comman
 
 `make views` copies the built schematics, LEF, Liberty, Verilog, stick descriptions, datasheets and derivation tables to their committed paths (`cells/`, `lef/`, `lib/`, `verilog/`, `doc/`), and sign-off's rebuilt check compares the two. `.ci/run` creates both virtual environments (`.venv` with klayout, networkx, pytest, liberty-parser, dask[distributed] and matplotlib, `.venv-hdl21` with hdl21 7.0.0 and ihp-hdl21 7.0.0), runs `make` and then `make test`.
 
-`make sweep JOBS=N` runs the corner study of the lsup cells on their extracted netlists with N local workers (2 unless given): every pairing of lv and hv process sections at three temperatures and two supply settings, the points beyond the rating, the lowest VDD that flips, the stress testbench at the extreme points and a mismatch score. It writes `doc/reports/sweep_CELL.txt` and `doc/datasheets/CELL_flip_map.png` for each cell and is described in the Characterisation reference, section Corner study. CI does not run it.
+`make sweep JOBS=N` runs the corner study of the lsup cells on their extracted netlists with N local workers (2 unless given): every pairing of lv and hv process sections at three temperatures and two supply settings, the points beyond the rating, the lowest VDD that flips, the stress testbench at the extreme points and a mismatch score. It writes `doc/reports/sweep_CELL.txt` and `doc/datasheets/CELL_flip_map.png` for each cell and is described in the Characterisation reference, section Corner study. It then runs the ring side's two power-up orders at each corner with the kit's pad netlist on every pad node beside the capacitor that sign-off's benches take, into `doc/reports/ring_side_full_pads.txt`. CI does not run it.
 
 Each cell's ports in port order, family, function, timing arcs, kit cell with its pin map, and floorplan are recorded once in `talshift/cells.py`, and the Makefile's cell lists, the characteriser, the benches and the datasheets read them there. make reads its lists with `python3 -m talshift.cells FAMILY...`, which needs no package beyond the standard library, so make can read them before `.venv` exists. The abutment arrays, each with its slices left to right, are recorded in `talshift/abutment.py`, standard library alone too, and make reads their names with `python3 -m talshift.abutment` and the cells that an array holds with `python3 -m talshift.abutment --cells ARRAY`. The positions of the pad ring's analog side, each pad or filler gap with the slices under it, are recorded in `padring/ring.py`, and `python3 -m padring.ring` checks them against the kit's sg13g2_io LEF and prints them as a table (Pad ring reference, section Analog side).
 
@@ -35,7 +35,7 @@ Every item that is not met or not built yet stands in `signoff/pending` with its
 | SIGNOFF OPEN | every item that failed is listed in `signoff/pending`; not signed off |
 | SIGNOFF FAIL | an item failed that the list does not hold; `make test` fails |
 
-The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side_*` rows have no bench until the ring side of the pad ring is built. The pad ring's whole run ends in SIGNOFF OPEN too: every check passes except the items of `padring:parasitics`, `padring:electrical:port_buffers` and `padring:drc:rule/NBL.d`, which are rows of the 'tool:' kind with their reasons and stand-in checks, and `padring:record`, which waits for a run that passes. No release is cut while `signoff/pending` holds any row.
+The library's run ends in SIGNOFF PASS, the four `ring_side_*` rows of the pad ring's side included. The pad ring's whole run ends in SIGNOFF OPEN: every check passes except the items of `padring:parasitics`, `padring:electrical:port_buffers` and `padring:drc:rule/NBL.d`, which are rows of the 'tool:' kind with their reasons and stand-in checks, and `padring:record`, which waits for a run that passes. No release is cut while `signoff/pending` holds any row.
 
 | cell | status |
 |---|---|
@@ -47,5 +47,6 @@ The library's run today ends in SIGNOFF OPEN, because the four locked `ring_side
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
 | iovdd_feed, poc_feed | slices with no devices under an sg13g2_IOPadAnalog that join its pad pin to the IOVDD track and its padres pin to the POC track; supply-current and track benches, the track bench also proving each join through the drawn metal and vias; Liberty and Verilog black boxes and short datasheets as for the other slices |
 | abut_iso_lo_x1, abut_lsup_en_x1, abut_lsup_x1, abut_lsup_x4, abut_lsdn_x1, abut_lsdn_x4, abut_iso_hi_x1, abut_passive | abutment arrays (93, 85, 77, 69, 61, 53, 45 and 101 slices) that together set every ordered pair of drawn cell and orientation (R0, MY) side by side exactly once: the array of each cell with devices holds its pairs with itself and, on either side, with every cell after it in the order of `talshift/abutment.py`, and abut_passive the pairs among the passive slices; their drc and lvs prove that every cell abuts every other, and one track bench over every array passes. (Slice template reference, section Abutment arrays) |
+| ring_side | the analog side of the pad ring as one array of 21 slices in ring order, drawn by `python3 -m padring.ring_side` from the position list; drc, lvs and pex pass, and its benches prove the side with VDD off and in both power-up orders with the kit's sg13g2_IOPadAnalog on its pads, with the fault `ring_side_poc_cut` caught (Pad ring reference, section The side with VDD off) |
 | padring | position list, RTL, Verilator testbench with its POC phase and the fault `padring_poc_ignored`, the one-way analog pad model and its Liberty view, SDC, synthesis, floorplan with the slices fixed at their pads, grid, routing and merged GDS; every check of its early and whole runs passes except the three 'tool:' rows and record in `signoff/pending` |
 | every other cell of the plan | not built, listed in `signoff/pending` |
