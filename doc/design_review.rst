@@ -466,9 +466,13 @@ None was found in the parts on drive, aspect and lsup_pn_x1.
        capacitor, or with the pad netlist less its dantenna diodes, and each
        bench prints its core-minutes. The full netlist in transient runs in
        ``make sweep``.
-     - ``talshift:spec:ring_side_held_out``, ``ring_side_off_current``,
-       ``ring_side_iovdd_first_glitch`` and ``ring_side_vdd_first_glitch`` in
-       ``signoff/pending``, locked rows whose benches come with the ring side.
+     - ``ring_side_held_out``, ``ring_side_off_current``,
+       ``ring_side_iovdd_first_glitch`` and ``ring_side_vdd_first_glitch``
+       (benches ``ring_side_off`` and ``ring_side_sequence_*``), with the pad
+       node as the pad bench's capacitor in both orders; the fault
+       ``ring_side_poc_cut``, which fails the IOVDD-first glitch row at every
+       corner (Pad ring reference, section The side with VDD off); and
+       ``doc/reports/ring_side_full_pads.txt`` from ``make sweep``.
    * - 26
      - POC breaks the kit's fanout limit of 8. Every slice had a POC pin in LEF
        and Liberty, so the one POC net of the analog side had at least nine

@@ -5,6 +5,7 @@ from pathlib import Path
 from talshift import spice
 from talshift.cells import CELLS
 from talshift.kit import kit_file
+from talshift.printed import number as printed_number
 
 from .ring import ANALOG, POSITIONS
 from .ring_side import NAME, labels, order, ports
@@ -13,7 +14,7 @@ IO_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 BEYOND_PAD_PF = 10.0
 HELD = "held_out"
 OUTPUTS = ("held_out", "shift_out", "slow_out")
-# an off-state share of IOVDD that the row bounds, and the share within which held_out must end at its level
+# the share of IOVDD within which held_out must end a power-up at its level
 SETTLED = 0.1
 
 RAMP_US = 10.0
@@ -37,7 +38,7 @@ class SideError(Exception):
 
 @dataclass(frozen=True)
 class Pad:
-    """One analog pad of the side: its instance, its board node and the node that the side meets."""
+    """One analog pad of the side: its port, its board node, the node that the side meets and its padres node."""
     port: str
     board: str
     side: str
@@ -121,23 +122,24 @@ def off_deck(header, netlist, vddio, start):
         raise SideError(f"the starts are {', '.join(STARTS)}, not {start!r}")
     side_ports = ports(labels())
     side_line(netlist_ports(netlist))
-    lines = [f"* {NAME} with VDD off, held_out starting {start}", header, f'.include "{Path(netlist).resolve()}"',
-             *io_lines(), side_line(side_ports), "vvdd vdd 0 0", f"viovdd_core IOVDD 0 {vddio:.6g}",
-             f"vring_iovdd ring_iovdd 0 {vddio:.6g}", f"vpoc poc_board 0 {vddio:.6g}"]
-    board = set()
-    for pad in pads():
+    lines = [f"* {NAME} with VDD off, the lsup latches starting {start}", header,
+             f'.include "{Path(netlist).resolve()}"', *io_lines(), side_line(side_ports), "vvdd vdd 0 0",
+             f"viovdd_core IOVDD 0 {vddio:.6g}", f"vring_iovdd ring_iovdd 0 {vddio:.6g}",
+             f"vpoc poc_board 0 {vddio:.6g}"]
+    side_pads = pads()
+    for pad in side_pads:
         lines.append(f"xpad_{pad.port} 0 vdd 0 ring_iovdd {pad.board} {pad.padres} {ANALOG}")
-        board.add(pad.board)
         if pad.port in OUTPUTS:
             lines.append(f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p")
-    floating = [port for port in side_ports if port not in ("IOVDD", "VDD", "VSS", "POC") and port not in board
-                and port not in {pad.side for pad in pads()}]
+    met = {pad.board for pad in side_pads} | {pad.side for pad in side_pads} | {"IOVDD", "VDD", "VSS", "POC"}
+    floating = [port for port in side_ports if port not in met]
     # a floating input pad node left Newton without a solution, and ngspice's fallback, a transient op of
     # 10 us, ends where no leakage has settled, so the board holds the inputs low as an idle driver does
-    lines += [f"vboard_{pad.port} {pad.board} 0 0" for pad in pads() if pad.port not in ("iovdd_core", "poc", *OUTPUTS)]
+    lines += [f"vboard_{pad.port} {pad.board} 0 0" for pad in side_pads
+              if pad.port not in ("iovdd_core", "poc", *OUTPUTS)]
     lines.append("* a floating node has no source, only 1 TOhm to ground to define its dc level")
     lines += [f"rfloat_{node} {node} 0 1T" for node in floating]
-    lines += [f"rfloat_{pad.port}_res {pad.padres} 0 1T" for pad in pads()
+    lines += [f"rfloat_{pad.port}_res {pad.padres} 0 1T" for pad in side_pads
               if pad.port in OUTPUTS or pad.port == "iovdd_core"]
     # with VDD off an lsup latch keeps either state, the side low that no pull-down holds settling where its
     # leakages meet, so the side is solved from both; POC must clear held_out from each
@@ -150,13 +152,8 @@ def off_deck(header, netlist, vddio, start):
     return "\n".join(lines), expected
 
 
-def number(values, name, error=SideError):
-    if name not in values:
-        raise error(f"no value for {name}")
-    value = values[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise error(f"{name} is {value!r}, not a number")
-    return float(value)
+def number(values, name):
+    return printed_number(values, name, SideError)
 
 
 def check_supply(vddio, error=SideError):
@@ -236,12 +233,13 @@ def sequence_deck(order_name, header, netlist, vdd, vddio, pad_pf, full_pads=Fal
     if timeline.poc_falls is None:
         lines.append("vpoc poc_board 0 0")
     else:
-        up = timeline.starts["iovdd"]
-        lines.append("vpoc poc_board 0 " + pwl(((0.0, 0.0), (up, 0.0), (up + RAMP_US, 1.0), (timeline.poc_falls, 1.0),
-                                          (timeline.poc_falls + RAMP_US, 0.0)), vddio))
+        up, falls = timeline.starts["iovdd"], timeline.poc_falls
+        poc = ((0.0, 0.0), (up, 0.0), (up + RAMP_US, 1.0), (falls, 1.0), (falls + RAMP_US, 0.0))
+        lines.append(f"vpoc poc_board 0 {pwl(poc, vddio)}")
     if full_pads:
         lines.append(f"vring_iovdd ring_iovdd 0 {ramp(timeline.starts['iovdd'], vddio)}")
-    for pad in pads():
+    side_pads = pads()
+    for pad in side_pads:
         if full_pads:
             lines.append(f"xpad_{pad.port} 0 vdd 0 ring_iovdd {pad.board} {pad.padres} {ANALOG}")
         elif pad.port == "poc":
@@ -255,7 +253,7 @@ def sequence_deck(order_name, header, netlist, vdd, vddio, pad_pf, full_pads=Fal
             lines.append(f"vboard_{pad.port} {pad.board if full_pads else pad.side} 0 0")
         if full_pads and pad.port in OUTPUTS:
             lines.append(f"rfloat_{pad.port}_res {pad.padres} 0 1T")
-    pads_met = {pad.side for pad in pads()} | {"IOVDD", "VDD", "VSS", "POC"}
+    pads_met = {pad.side for pad in side_pads} | {"IOVDD", "VDD", "VSS", "POC"}
     for port in side_ports:
         if port in pads_met:
             continue

@@ -25,3 +25,13 @@ def printed_values(text, expected, where, error, shown=None):
     if missing:
         raise error(f"{where}: no value for {', '.join(missing[:shown])}")
     return found
+
+
+def number(values, name, error):
+    """A value that a deck printed, as a float; a missing or non-finite one raises error."""
+    if name not in values:
+        raise error(f"no value for {name}")
+    value = values[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{name} is {value!r}, not a number")
+    return float(value)

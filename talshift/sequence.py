@@ -5,6 +5,7 @@ from pathlib import Path
 from . import spice
 from .cells import CELLS, CellError
 from .netlist import NetlistError, subckt_ports
+from .printed import number
 
 ORDERS = ("iovdd_first", "vdd_first")
 SUPPLIES = ("iovdd", "vdd")
@@ -142,12 +143,7 @@ def deck(order, cell, header, netlist, vdd, vddio):
 
 
 def _number(values, name):
-    if name not in values:
-        raise SequenceError(f"no value for {name}")
-    value = values[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SequenceError(f"{name} is {value!r}, not a number")
-    return float(value)
+    return number(values, name, SequenceError)
 
 
 def peak(values, case, ramp, supply):
