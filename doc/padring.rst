@@ -376,7 +376,8 @@ Results
 ~~~~~~~
 
 The figures come from ``signoff sim signoff/talshift.toml BENCH`` of each
-bench, run on the working tree that became the commit adding this section.
+bench on the working tree of afcc96b. The worst value of each row is the same
+in the library's sign-off run of the clean-clone CI run of afcc96b.
 
 =====================  =============  ==============  =============  ============  ================
 corner                 held_out_frac  iovdd current   iovdd_first    vdd_first     iovdd_first
@@ -398,7 +399,9 @@ same for lsup_en_x1 alone.
 ``make sweep`` runs both orders at each corner once more with the kit's
 sg13g2_IOPadAnalog on every pad node, its dantenna's transit time set to 0 as
 in the analog pad's Liberty decks (section Analog pad timing), and writes
-``doc/reports/ring_side_full_pads.txt``. There held_out rises to at most 0.40%
+``doc/reports/ring_side_full_pads.txt``. In the run that wrote the committed
+report (``python3 -m padring.side``, the step of ``make sweep``, on the
+working tree of afcc96b) held_out rises to at most 0.40%
 of IOVDD (slow corner, IOVDD first), against 0.016% with the capacitor, since
 the pad's junctions and clamps couple the pad ring's own IOVDD ramp into the
 pad node. The IOVDD peaks differ by less than 10%, the VDD peaks, all under
@@ -414,7 +417,8 @@ extracted netlist with its latch in the same start, and the current that its
 Y gives an sg13g2_IOPadAnalog held at Y's level is added where Y is high,
 with the iovdd_core pad held at IOVDD. The sum must lie within 10% of the
 side's current from the iovdd_core source, and held_out must be below 1% of
-IOVDD in both.
+IOVDD in both. The figures below come from the test's computation run once
+on the working tree of afcc96b.
 
 =================  ===============  ===============
 start              side (nA)        slices alone (nA)
@@ -433,6 +437,9 @@ The fault ``ring_side_poc_cut`` of ``signoff/talshift.toml`` cuts the Metal3
 POC track where poc_feed meets lsup_en_x1 and ties the east part to VSS
 through the last spacer's VSS via stack, in the layout and the schematic
 alike, so LVS still matches. It must fail ``ring_side_iovdd_first_glitch``.
+The table gives ``signoff sim`` of both benches on a copy of the working tree
+of afcc96b with the patch applied. The clean-clone CI run of afcc96b caught
+the fault with the same row, 1.0038 at the fast corner.
 
 =====================  ======================  ==========================================
 corner                 iovdd_first glitch      off state (held_out_frac)
