@@ -1,11 +1,12 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
+from talshift.kit import kit_file
+
 from .ring import DIE
 
-LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 
 # the pads of held_out, shift_out, slow_out and VDD, with their slices and the lower rows of the core, um
 ANALOG_SIDE = (560.0, 270.0, 900.0, 400.0)
@@ -21,7 +22,7 @@ def draw(gds, out, box, width, height):
 
     if not Path(gds).is_file():
         raise PictureError(f"{gds} does not exist")
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
+    properties = kit_file(LAYER_PROPERTIES, PictureError)
     if not properties.is_file():
         raise PictureError(f"{properties} does not exist")
 

@@ -1,11 +1,12 @@
 import argparse
-import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+from talshift.kit import kit_file
+
+DECK = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
 TABLES = "nwell nbulay"
 RULES = ("NW.b", "NW.b1", "NW.f1", "NW.f1.digibnd", "NBL.b", "NBL.c", "NBL.d", "NBL.e", "NBL.f")
 TOP = "padring"
@@ -17,7 +18,7 @@ class WellsError(Exception):
 
 
 def deck_path():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DECK
+    path = kit_file(DECK, WellsError)
     if not path.is_file():
         raise WellsError(f"{path} does not exist")
     return path

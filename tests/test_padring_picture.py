@@ -40,3 +40,9 @@ def test_missing_layer_properties(tmp_path, monkeypatch):
 def test_command_fails_on_missing_gds(tmp_path, capsys):
     assert main(["--gds", str(tmp_path / "none.gds"), "--chip", str(tmp_path / "chip.png")]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_unset_kit_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(PictureError, match="PDK_ROOT is not set"):
+        draw(small_gds(tmp_path / "small.gds"), tmp_path / "chip.png", (0.0, 0.0, 20.0, 20.0), 64, 64)

@@ -80,3 +80,11 @@ def test_final_gds_flat(tmp_path):
     if not FINAL.is_file():
         pytest.fail(f"{FINAL} does not exist: run make padring")
     assert check(FINAL, tmp_path) == []
+
+
+def test_unset_kit_root(monkeypatch):
+    from padring.wells import deck_path
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(WellsError, match="PDK_ROOT is not set"):
+        deck_path()
