@@ -3,7 +3,7 @@ from pathlib import Path
 
 from pad import PadError, pad_node
 from pad_node import PadNodeError
-from padring.side import ORDERS, STARTS, SideError, run_off, run_sequence
+from padring.side import OFF_CASES, OFF_RAMPS_US, ORDERS, STARTS, SideError, run_off, run_sequence
 from talshift.operating import OperatingError, bench_environment
 
 USAGE = f"usage: ring_side.py off | {' | '.join(ORDERS)} [--full-pads]"
@@ -19,12 +19,19 @@ def main(argv):
         bench = bench_environment()
         header = Path(bench.header).read_text()
         if mode == "off":
-            found, values, seconds = run_off(header, bench.netlist, bench.vddio, bench.folder)
+            capacitance = pad_node()
+            found, values, seconds = run_off(header, bench.netlist, bench.vdd, bench.vddio, capacitance, bench.folder)
             for start in STARTS:
                 held, core = values[f"{start}_held_out"], abs(values[f"{start}_iovdd_core"])
                 vdd, poc = abs(values[f"{start}_vdd"]), abs(values[f"{start}_poc"])
                 print(f"ring_side off, the lsup latches starting {start}: held_out {held:.4g} V, iovdd_core draws "
                       f"{core * 1e6:.4g} uA, VDD {vdd * 1e9:.4g} nA, the poc pad {poc * 1e9:.4g} nA", file=sys.stderr)
+            for ramp in OFF_RAMPS_US:
+                for case in OFF_CASES:
+                    label = f"{case}_{ramp:g}us"
+                    print(f"ring_side {case.replace('_', ' ')} in {ramp:g} us, {capacitance:.4g} pF on each pad node: "
+                          f"held_out at most {values[f'{label}_held_out']:.4g} V and iovdd_core "
+                          f"{values[f'{label}_iovdd_core'] * 1e6:.4g} uA once settled", file=sys.stderr)
         else:
             capacitance = pad_node()
             found, values, seconds = run_sequence(mode, header, bench.netlist, bench.vdd, bench.vddio, capacitance,

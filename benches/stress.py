@@ -1,7 +1,9 @@
 import sys
 from pathlib import Path
 
+from talshift import off_state
 from talshift.cells import CELLS
+from talshift.off_state import OffStateError
 from talshift.operating import OperatingError, bench_environment, run, sequence_current, stress
 
 
@@ -41,20 +43,28 @@ def states(cell, vdd, vddio):
 
 
 def held(cell, powered):
-    """The inner nodes of the powered state with the same input, as a nodeset for a state with VDD off.
-
-    With VDD off both pull-downs are off, so a latch has a balanced operating point as well as the held one;
-    turning VDD off leaves it held, and the nodeset steers the operating point there.
-    """
+    """The inner nodes of a powered state, as a nodeset for a state with VDD off."""
     ports = set(CELLS[cell].ports)
     return {net: volts for net, volts in powered.items() if net.upper() not in ports and not net.startswith("I_")}
 
 
-def seed(name, levels):
-    """The powered state whose inner nodes start a VDD-off state, or None where POC high holds the latch."""
+def seeds(cell, name, levels, sequence):
+    """The powered states whose inner nodes start a VDD-off state, one operating point each, or [None] where POC
+    high holds the latch.
+
+    With VDD off neither pull-down conducts, so VDD falling leaves a latch where it was, and every held state is
+    a start of its own. A cell with POC is promised POC high whenever VDD is off, so its state with POC low is
+    started from the powered state with the same inputs alone.
+    """
     if not name.startswith("vdd_off_") or (levels.get("POC") or 0.0) > 0.0:
-        return None
-    return name.removeprefix("vdd_off_")
+        return [None]
+    if CELLS[cell].poc:
+        found = [name.removeprefix("vdd_off_")]
+    else:
+        found = [other for other in sequence if "_off_" not in other]
+    if not found or any(other not in sequence for other in found):
+        raise OperatingError(f"no powered state starts {name}")
+    return found
 
 
 def main(argv):
@@ -68,19 +78,35 @@ def main(argv):
         devices, voltages = run(bench.header, bench.netlist, cell,
                                 {name: levels for name, levels in sequence.items() if not name.startswith("vdd_off_")},
                                 bench.folder)
+        solved = [name for name in sequence if not name.startswith("vdd_off_")]
         for name, levels in sequence.items():
-            if name.startswith("vdd_off_"):
-                powered = seed(name, levels)
+            if not name.startswith("vdd_off_"):
+                continue
+            for powered in seeds(cell, name, levels, sequence):
                 if powered is not None and powered not in voltages:
                     raise OperatingError(f"state {powered} was not simulated, so {name} has no starting point")
                 start = held(cell, voltages[powered]) if powered is not None else None
-                _, found = run(bench.header, bench.netlist, cell, {name: levels}, Path(bench.folder) / name,
+                label = name if powered is None else f"{name}_from_{powered}"
+                _, found = run(bench.header, bench.netlist, cell, {name: levels}, Path(bench.folder) / label,
                                held=start)
                 if name not in found:
                     raise OperatingError(f"state {name} was not simulated")
-                voltages[name] = found[name]
-        current = sequence_current(voltages, list(sequence))
-    except (OperatingError, OSError, ValueError) as error:
+                voltages[label] = found[name]
+                solved.append(label)
+        current = sequence_current(voltages, solved)
+
+        # a latch settles with VDD off only as its leakages let it, so the transients after IOVDD rises and after
+        # VDD falls count beside the operating points
+        if off_state.latched(cell):
+            powered = {name: levels for name, levels in sequence.items() if "_off_" not in name}
+            results, seconds = off_state.run(cell, bench.header, bench.netlist, vdd, vddio,
+                                             powered, Path(bench.folder) / "off_state")
+            for name, (amperes, y_end) in results.items():
+                print(f"{cell} {name}: {amperes * 1e6:.4g} uA once settled, Y ends at {y_end:.4g} V",
+                      file=sys.stderr)
+            current = max(current, off_state.largest(results))
+            print(f"{cell} off-state transients: {seconds / 60:.3g} core-minutes", file=sys.stderr)
+    except (OperatingError, OffStateError, OSError, ValueError) as error:
         sys.exit(f"stress bench of {cell}: {error}")
     lv_worst, hv_worst, over = stress(devices, voltages)
     for line in over:

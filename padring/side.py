@@ -180,7 +180,77 @@ def check_solved(output, where):
         raise SideError(f"{where}: Newton found no operating point, and ngspice fell back to its transient op")
 
 
-def run_off(header, netlist, vddio, folder=None):
+# the off-state transients: IOVDD ramping up with VDD at 0 V, and VDD falling with the lsup latches held high or
+# low; the current and held_out count from this many ramp times after the ramp, up to twice as many
+OFF_RAMPS_US = (10.0, 1000.0)
+OFF_CASES = ("iovdd_ramp", "vdd_fall_high", "vdd_fall_low")
+SETTLED_RAMPS = 10
+OFF_START_US = 1.0
+OFF_POINTS_PER_RAMP = 200
+# core pins that carry the lsup inputs; with the latches held high they sit on VDD and fall with it
+LSUP_INPUTS = ("lsup_en_x1_A", "lsup_en_x1_EN", "lsup_x4_A", "lsup_x1_A")
+
+
+def off_window(ramp_us):
+    ramp_end = OFF_START_US + ramp_us
+    return ramp_end + SETTLED_RAMPS * ramp_us, ramp_end + 2 * SETTLED_RAMPS * ramp_us
+
+
+def off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf):
+    """One off-state case on the side with each analog pad node taken as the pad bench's capacitor: POC rises at
+    its pad with IOVDD or as VDD falls, as the board drives it while the core supply is not good, the board holds
+    the input pads at 0 V, the isolation cells isolate and their data inputs are low, and the core outputs are
+    open."""
+    if case not in OFF_CASES:
+        raise SideError(f"the off-state cases are {', '.join(OFF_CASES)}, not {case!r}")
+    side_ports = ports(labels())
+    side_line(netlist_ports(netlist))
+    start, stop = off_window(ramp_us)
+    rise = pwl(((0.0, 0.0), (OFF_START_US, 0.0), (OFF_START_US + ramp_us, 1.0)), vddio)
+    fall = pwl(((0.0, 1.0), (OFF_START_US, 1.0), (OFF_START_US + ramp_us, 0.0)), vdd)
+    ramping = case == "iovdd_ramp"
+    lines = [f"* {NAME} with VDD at 0 V, {case.replace('_', ' ')} in {ramp_us:g} us", header,
+             f'.include "{Path(netlist).resolve()}"', side_line(side_ports),
+             f"vvdd vdd 0 {0 if ramping else fall}",
+             f"viovdd_core IOVDD 0 {rise if ramping else f'{vddio:.6g}'}",
+             f"vpoc poc_board 0 {rise}"]
+    side_pads = pads()
+    for pad in side_pads:
+        if pad.port == "poc":
+            lines.append("rpoc poc_board POC 1m")
+        elif pad.port != "iovdd_core":
+            lines.append(f"cpad_{pad.port} {pad.side} 0 {pad_pf:.6g}p")
+        if pad.port in OUTPUTS:
+            lines.append(f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p")
+        elif pad.port not in ("iovdd_core", "poc"):
+            lines.append(f"vboard_{pad.port} {pad.side} 0 0")
+    met = {pad.side for pad in side_pads} | {"IOVDD", "VDD", "VSS", "POC"}
+    for port in side_ports:
+        if port in met:
+            continue
+        if port.endswith("_Y"):
+            lines.append(f"rfloat_{port} {port} 0 1T")
+        elif port in ON_VDD or (case == "vdd_fall_high" and port in LSUP_INPUTS):
+            lines.append(f"rcore_{port} {port} vdd 1m")
+        else:
+            lines.append(f"vcore_{port} {port} 0 0")
+
+    step = ramp_us / OFF_POINTS_PER_RAMP
+    lines += [".control", "set num_threads=1", f"tran {step:g}u {stop:g}u 0 {step:g}u",
+              f"meas tran held_max max v({HELD}) from={start:g}u to={stop:g}u",
+              f"meas tran iovdd_max max i(viovdd_core) from={start:g}u to={stop:g}u",
+              f"meas tran iovdd_min min i(viovdd_core) from={start:g}u to={stop:g}u",
+              ".endc", ".end", ""]
+    return "\n".join(lines), ["held_max", "iovdd_max", "iovdd_min"]
+
+
+def off_transient_figures(values):
+    """The highest held_out, in V, and the largest size of the iovdd_core current, in A, of one case."""
+    return number(values, "held_max"), max(abs(number(values, f"iovdd_{kind}")) for kind in ("max", "min"))
+
+
+def run_off_points(header, netlist, vddio, folder=None):
+    """The operating points from both starts of the lsup latches, with the kit's pad netlist."""
     values, seconds = {}, 0.0
     for start in STARTS:
         text, expected = off_deck(header, netlist, vddio, start)
@@ -189,7 +259,33 @@ def run_off(header, netlist, vddio, folder=None):
         check_solved(result.output, where)
         values.update(result.values)
         seconds += result.seconds
-    return off_figures(values, vddio), values, seconds
+    return values, seconds
+
+
+def run_off_transients(header, netlist, vdd, vddio, pad_pf, folder=None):
+    """Each off-state case at each ramp time: {f"{case}_{ramp}us_held_out": V, f"..._iovdd_core": A}."""
+    values, seconds = {}, 0.0
+    for ramp_us in OFF_RAMPS_US:
+        for case in OFF_CASES:
+            text, expected = off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf)
+            label = f"{case}_{ramp_us:g}us"
+            where = f"off-state deck of {NAME}, {case.replace('_', ' ')} in {ramp_us:g} us"
+            result = spice.run(text, expected, where, SideError, folder, f"ring_side_off_{label}.sp", shown=4)
+            seconds += result.seconds
+            values[f"{label}_held_out"], values[f"{label}_iovdd_core"] = off_transient_figures(result.values)
+    return values, seconds
+
+
+def run_off(header, netlist, vdd, vddio, pad_pf, folder=None):
+    """The operating points and the off-state transients; the figures take the worst of them all."""
+    values, seconds = run_off_points(header, netlist, vddio, folder)
+    found = off_figures(values, vddio)
+    transients, more = run_off_transients(header, netlist, vdd, vddio, pad_pf, folder)
+    values.update(transients)
+    for label in (f"{case}_{ramp_us:g}us" for ramp_us in OFF_RAMPS_US for case in OFF_CASES):
+        found["held_out_frac"] = max(found["held_out_frac"], number(values, f"{label}_held_out") / vddio)
+        found["iovdd_current_ua"] = max(found["iovdd_current_ua"], number(values, f"{label}_iovdd_core") * 1e6)
+    return found, values, seconds + more
 
 
 @dataclass

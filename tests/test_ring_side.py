@@ -5,8 +5,10 @@ import pytest
 
 from padring.ring import POSITIONS, pad
 from padring.ring_side import RingSideError, labels, order, ports, render
-from padring.side import (BEYOND_PAD_PF, OUTPUTS, SETTLED, SideError, check_solved, latch_nodes, off_deck,
-                          off_figures, pads, plan, sequence_deck, sequence_figures, side_line)
+from padring import side
+from padring.side import (BEYOND_PAD_PF, OFF_CASES, OFF_RAMPS_US, OUTPUTS, SETTLED, SideError, check_solved,
+                          latch_nodes, off_deck, off_figures, off_transient_deck, off_transient_figures, off_window,
+                          pads, plan, run_off, sequence_deck, sequence_figures, side_line)
 from talshift.array import ArrayError, array_netlist, render_array
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,6 +146,82 @@ def test_off_deck_drives_poc_and_floats_the_core(tmp_path):
     assert (".nodeset v(xside.x8_latch)=3 v(xside.x8_y_n)=0 v(xside.x9_latch)=3 v(xside.x9_y_n)=0 "
             "v(xside.x10_latch)=3 v(xside.x10_y_n)=0 v(held_out)=3") in lines
     assert expected == ["high_held_out", "high_iovdd_core", "high_vdd", "high_poc"]
+
+
+def test_off_transient_ramp_deck(tmp_path):
+    text, expected = off_transient_deck("iovdd_ramp", 10.0, HEADER, netlist(tmp_path), 1.2, 3.3, 0.3)
+    lines = text.splitlines()
+    assert "vvdd vdd 0 0" in lines
+    assert "viovdd_core IOVDD 0 pwl(0u 0 1u 0 11u 3.3)" in lines and "vpoc poc_board 0 pwl(0u 0 1u 0 11u 3.3)" in lines
+    assert "vcore_lsup_x4_A lsup_x4_A 0 0" in lines and "rfloat_lsdn_x4_Y lsdn_x4_Y 0 1T" in lines
+    assert "cpad_held_out held_out 0 0.3p" in lines and "vboard_wide_in wide_in_res 0 0" in lines
+    assert not any(line.startswith("xpad_") for line in lines)
+    control = text.split(".control\n")[1].splitlines()
+    assert control[:2] == ["set num_threads=1", "tran 0.05u 211u 0 0.05u"]
+    assert "meas tran iovdd_min min i(viovdd_core) from=111u to=211u" in lines
+    assert expected == ["held_max", "iovdd_max", "iovdd_min"]
+
+
+def test_off_transient_fall_decks(tmp_path):
+    high, _ = off_transient_deck("vdd_fall_high", 1000.0, HEADER, netlist(tmp_path), 1.2, 3.3, 0.3)
+    low, _ = off_transient_deck("vdd_fall_low", 1000.0, HEADER, netlist(tmp_path), 1.2, 3.3, 0.3)
+    for text in (high, low):
+        assert "vvdd vdd 0 pwl(0u 1.2 1u 1.2 1001u 0)" in text and "viovdd_core IOVDD 0 3.3" in text
+        assert "vpoc poc_board 0 pwl(0u 0 1u 0 1001u 3.3)" in text
+        assert "rcore_iso_lo_x1_ISO iso_lo_x1_ISO vdd 1m" in text and "vcore_iso_lo_x1_A iso_lo_x1_A 0 0" in text
+    for port in ("lsup_en_x1_A", "lsup_en_x1_EN", "lsup_x4_A", "lsup_x1_A"):
+        assert f"rcore_{port} {port} vdd 1m" in high and f"vcore_{port} {port} 0 0" in low
+    assert off_window(1000.0) == (11001.0, 21001.0)
+
+
+def test_unknown_off_case_refused(tmp_path):
+    with pytest.raises(SideError, match="the off-state cases are"):
+        off_transient_deck("vdd_wobble", 10.0, HEADER, netlist(tmp_path), 1.2, 3.3, 0.3)
+
+
+@pytest.mark.parametrize("first, second", [(4e-7, -9e-7), (-9e-7, 4e-7)])
+def test_off_transient_current_of_either_sign(first, second):
+    assert off_transient_figures({"held_max": 0.1, "iovdd_max": first, "iovdd_min": second}) == (0.1, 9e-7)
+
+
+def test_off_transient_garbled_value_fails():
+    with pytest.raises(SideError, match="not a number"):
+        off_transient_figures({"held_max": 0.0, "iovdd_max": math.nan, "iovdd_min": 0.0})
+
+
+def stand_in_off(monkeypatch, transients):
+    points = off_values(0.01, 0.0, current_high=-2e-9, current_low=-1e-9)
+    monkeypatch.setattr(side, "run_off_points", lambda *arguments: (dict(points), 1.0))
+    monkeypatch.setattr(side, "run_off_transients", lambda *arguments: (dict(transients), 2.0))
+
+
+def transient_values(**given):
+    found = {f"{case}_{ramp:g}us_{name}": 0.0 for ramp in OFF_RAMPS_US for case in OFF_CASES
+             for name in ("held_out", "iovdd_core")}
+    found.update(given)
+    return found
+
+
+@pytest.mark.parametrize("amperes, expected", [(0.999e-6, 0.999), (1.001e-6, 1.001), (1e-12, 0.002)])
+def test_off_current_takes_the_worst_transient(monkeypatch, amperes, expected):
+    stand_in_off(monkeypatch, transient_values(iovdd_ramp_1000us_iovdd_core=amperes))
+    found, _, seconds = run_off(HEADER, "side.spice", 1.2, 3.3, 0.3)
+    assert found["iovdd_current_ua"] == pytest.approx(expected) and seconds == 3.0
+
+
+@pytest.mark.parametrize("held", [0.0, 0.33])
+def test_off_held_out_takes_the_worst_transient(monkeypatch, held):
+    stand_in_off(monkeypatch, transient_values(vdd_fall_high_10us_held_out=held))
+    found, _, _ = run_off(HEADER, "side.spice", 1.2, 3.3, 0.3)
+    assert found["held_out_frac"] == pytest.approx(max(held, 0.01) / 3.3)
+
+
+def test_off_missing_transient_fails(monkeypatch):
+    values = transient_values()
+    del values["vdd_fall_low_1000us_iovdd_core"]
+    stand_in_off(monkeypatch, values)
+    with pytest.raises(SideError, match="no value for vdd_fall_low_1000us_iovdd_core"):
+        run_off(HEADER, "side.spice", 1.2, 3.3, 0.3)
 
 
 def test_unknown_start_refused(tmp_path):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from padring.side import io_lines, run_off
+from padring.side import io_lines, run_off_points
 from talshift import spice
 from talshift.cells import CELLS
 from talshift.operating import run
@@ -55,7 +55,7 @@ def test_off_state_against_the_slices_alone(tmp_path, start):
     if not SIDE.is_file():
         pytest.fail(f"{SIDE} does not exist: run make")
     header_path = header(tmp_path)
-    _, values, _ = run_off(header_path.read_text(), SIDE, VDDIO, tmp_path / "side")
+    values, _ = run_off_points(header_path.read_text(), SIDE, VDDIO, tmp_path / "side")
     side_current = abs(values[f"{start}_iovdd_core"])
     alone_current, alone_held = slices_alone(tmp_path, header_path, start)
     assert side_current == pytest.approx(alone_current, rel=0.1)

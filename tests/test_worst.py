@@ -123,6 +123,12 @@ def environment():
     return Bench("header.spice", "cell.spice", "run", 1.2, 3.3)
 
 
+@pytest.fixture(autouse=True)
+def quiet_off_state(monkeypatch):
+    """The off-state transients of a latched cell, settled at a picoampere unless a test says otherwise."""
+    monkeypatch.setattr(stress.off_state, "run", lambda *arguments: ({"iovdd_ramp_10us": (1e-12, 0.0)}, 0.0))
+
+
 def stand_in(values):
     """The operating-point runner, giving the states asked for that values holds."""
     return lambda header, netlist, cell, states, folder, held=None: (
@@ -167,9 +173,10 @@ def test_iddq_bench_fails_on_a_garbled_current(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_vdd_off_states_start_from_the_powered_state(monkeypatch):
+def test_vdd_off_state_starts_from_each_powered_state(monkeypatch):
     values = sequence()
     values["a0"] = dict(values["a0"], y_n=3.3, latch=0.0, A=0.0)
+    values["a1"] = dict(values["a1"], y_n=0.0, latch=3.3, A=1.2)
     asked = []
 
     def run(header, netlist, cell, states, folder, held=None):
@@ -180,7 +187,64 @@ def test_vdd_off_states_start_from_the_powered_state(monkeypatch):
     monkeypatch.setattr(stress, "run", run)
     stress.main(["lsup_x1"])
     assert (["vdd_off_a0"], {"y_n": 3.3, "latch": 0.0}) in asked
+    assert (["vdd_off_a0"], {"y_n": 0.0, "latch": 3.3}) in asked
     assert all(held is None for states, held in asked if "a0" in states)
+
+
+@pytest.mark.parametrize("high, low", [(-2.9e-4, -1e-12), (-1e-12, -2.9e-4)])
+def test_vdd_off_current_is_the_worse_start(monkeypatch, capsys, high, low):
+    def run(header, netlist, cell, states, folder, held=None):
+        if list(states) == ["vdd_off_a0"]:
+            return [], {"vdd_off_a0": state(i_iovdd=high if held["latch"] > 1 else low)}
+        return [], {name: dict(sequence()[name], latch=3.3 if name == "a1" else 0.0) for name in states}
+
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", run)
+    stress.main(["lsup_x1"])
+    assert capsys.readouterr().out.splitlines()[-1] == "sequence_current_ua = 290"
+
+
+@pytest.mark.parametrize("settled, printed", [(0.999e-6, "0.999"), (1.001e-6, "1.001")])
+def test_off_state_transient_counts_in_the_sequence_current(monkeypatch, capsys, settled, printed):
+    results = {"iovdd_ramp_10us": (settled, 3.3), "vdd_fall_a1_1000us": (2e-12, 0.0)}
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(sequence(iovdd_off_a1=state(i_vdd=-4e-10))))
+    monkeypatch.setattr(stress.off_state, "run", lambda *arguments: (results, 0.0))
+    stress.main(["lsup_x1"])
+    assert capsys.readouterr().out.splitlines()[-1] == f"sequence_current_ua = {printed}"
+
+
+def test_off_state_transients_run_on_the_powered_states(monkeypatch):
+    asked = []
+
+    def off_run(cell, header, netlist, vdd, vddio, held, folder):
+        asked.append((cell, sorted(held)))
+        return {"iovdd_ramp_10us": (1e-12, 0.0)}, 0.0
+
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(sequence()))
+    monkeypatch.setattr(stress.off_state, "run", off_run)
+    stress.main(["lsup_x1"])
+    assert asked == [("lsup_x1", ["a0", "a1"])]
+
+
+def test_failed_off_state_transient_fails_the_bench(monkeypatch, capsys):
+    def off_run(*arguments):
+        raise stress.OffStateError("off-state deck of lsup_x1 after 10 us ramps: no value for iovdd_ramp_vdd_max")
+
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(sequence()))
+    monkeypatch.setattr(stress.off_state, "run", off_run)
+    with pytest.raises(SystemExit, match="no value for iovdd_ramp_vdd_max"):
+        stress.main(["lsup_x1"])
+    assert capsys.readouterr().out == ""
+
+
+def test_lsdn_runs_no_off_state_transient(monkeypatch):
+    monkeypatch.setattr(stress, "bench_environment", environment)
+    monkeypatch.setattr(stress, "run", stand_in(sequence(vdd_off_a1=state())))
+    monkeypatch.setattr(stress.off_state, "run", lambda *arguments: pytest.fail("lsdn_x1 has no latch"))
+    stress.main(["lsdn_x1"])
 
 
 # a cell that POC holds
@@ -222,10 +286,18 @@ def test_iddq_bench_takes_the_worst_of_four_input_states(monkeypatch, capsys, wo
 
 
 def test_vdd_off_with_poc_high_has_no_starting_point():
-    assert stress.seed("vdd_off_poc", {"A": None, "POC": 3.3, "VDD": 0.0}) is None
-    assert stress.seed("vdd_off_a0_en0", {"A": 0.0, "POC": 0.0, "VDD": 0.0}) == "a0_en0"
-    assert stress.seed("vdd_off_a0", {"A": 0.0, "VDD": 0.0}) == "a0"
-    assert stress.seed("iovdd_off_a0", {"A": 0.0, "VDD": 1.2, "IOVDD": 0.0}) is None
+    poc = stress.states("lsup_en_x1", 1.2, 3.3)
+    plain = stress.states("lsup_x1", 1.2, 3.3)
+    assert stress.seeds("lsup_en_x1", "vdd_off_poc", poc["vdd_off_poc"], poc) == [None]
+    assert stress.seeds("lsup_en_x1", "vdd_off_a0_en0", poc["vdd_off_a0_en0"], poc) == ["a0_en0"]
+    assert stress.seeds("lsup_x1", "vdd_off_a0", plain["vdd_off_a0"], plain) == ["a0", "a1"]
+    assert stress.seeds("lsup_x1", "iovdd_off_a0", plain["iovdd_off_a0"], plain) == [None]
+
+
+def test_vdd_off_state_without_a_powered_state_fails():
+    plain = {"vdd_off_a0": {"A": 0.0, "VDD": 0.0, "IOVDD": 3.3}}
+    with pytest.raises(stress.OperatingError, match="no powered state starts vdd_off_a0"):
+        stress.seeds("lsup_x1", "vdd_off_a0", plain["vdd_off_a0"], plain)
 
 
 def test_poc_states_run_in_three_decks(monkeypatch):
