@@ -10,6 +10,7 @@ LV_LIMIT = 1.65
 HV_GATE_LIMIT = 3.3
 # a supply rail sits exactly at a limit in some states; the solver's last microvolt is no stress
 RESOLUTION = 1e-6
+TRANSIENT_OP = "Transient op started"
 
 
 class OperatingError(Exception):
@@ -123,6 +124,9 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
         lines.append(f"rfloat_{port.lower()} {port.lower()} 0 1T")
     if held:
         lines.append(".nodeset " + " ".join(f"v({_node(net, ports)})={volts:.6g}" for net, volts in held.items()))
+    # from a nodeset far from the solution the default reltol leaves Newton half a millivolt short of it, which
+    # the stress check would read as stress; at 1e-6 Newton found no solution for lsup_x4 at the fast corner
+    lines.append(".option reltol=1e-5")
     lines += [".control", "set num_threads=1"]
     expected = []
     for state, levels in states.items():
@@ -146,8 +150,11 @@ def run(header_path, netlist, cell, states, folder, held=None):
         raise OperatingError(f"header not found: {header_path}")
     ports, devices = read_devices(netlist, cell)
     text, expected, nets = deck(header_path.read_text(), netlist, cell, ports, devices, states, held)
-    values = spice.run(text, expected, error=OperatingError, folder=folder or None, name="operating.sp",
-                       shown=4).values
+    result = spice.run(text, expected, error=OperatingError, folder=folder or None, name="operating.sp", shown=4)
+    # ngspice's fallback when Newton finds no operating point is a short transient, not a DC solution
+    if TRANSIENT_OP in result.output:
+        raise OperatingError(f"{cell}: Newton found no operating point, and ngspice fell back to its transient op")
+    values = result.values
     return devices, {state: {net: values[f"{state}_{_name(net)}"] for net in nets}
                      | {"I_VDD": values[f"{state}_i_vdd"], "I_IOVDD": values[f"{state}_i_iovdd"]}
                      for state in states}

@@ -213,3 +213,20 @@ def test_sequence_states_of_a_cell_that_poc_holds():
     }
     assert [name for name in found if "_off_" in name] == [
         "iovdd_off_a0", "iovdd_off_a1", "vdd_off_poc", "vdd_off_a0_en0"]
+
+
+def test_transient_op_fallback_fails(tmp_path, monkeypatch):
+    from talshift import operating, spice
+
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "lsup_x1.spice"
+    netlist.write_text(".subckt lsup_x1 A Y VDD VSS\nxn Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+
+    def fallback(text, expected, **options):
+        values = {name: 0.0 for name in expected}
+        return spice.Result(values, "Note: Transient op started\nNote: Transient op finished successfully\n", 0.1)
+
+    monkeypatch.setattr(operating.spice, "run", fallback)
+    with pytest.raises(OperatingError, match="fell back to its transient op"):
+        operating.run(header, netlist, "lsup_x1", {"a0": {"A": 0.0, "VDD": 1.2}}, tmp_path)
