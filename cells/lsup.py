@@ -8,6 +8,10 @@ PULL_DOWN_FINGERS = 2
 LOAD_W = 0.3
 LOAD_L = 1.0
 
+# VDD-off detector (W, L): two diode-connected PMOS drop the source of sense_p about two thresholds below IOVDD,
+# so that with VDD on it passes about a nanoampere; with VDD at 0 V it lifts VDD_OFF and the clamp holds LATCH low
+DETECTOR = {"drop": (0.3, 1.0), "sense_p": (0.3, 1.0), "sense_n": (0.5, 0.45), "clamp": (1.0, 0.6)}
+
 # output inverter (P W, fingers, N W, fingers) and the taper inverters before it, sized into the pad load
 DRIVES = {
     1: {"output": (6.0, 3, 3.0, 2), "taper": ()},
@@ -16,14 +20,14 @@ DRIVES = {
 
 
 def lsup(drive):
-    """The DCVS level shifter at one drive; Y = A, from VDD to IOVDD."""
+    """The DCVS level shifter at one drive; Y = A, from VDD to IOVDD, and Y low while VDD is at 0 V."""
     if drive not in DRIVES:
         raise ValueError(f"lsup has no drive {drive}; it has {sorted(DRIVES)}")
     sizes = DRIVES[drive]
     m = h.Module(name=f"lsup_x{drive}")
     for port in ("A", "Y", "IOVDD", "VDD", "VSS"):
         setattr(m, port, h.Port())
-    for signal in ("A_N", "Y_N", "LATCH"):
+    for signal in ("A_N", "Y_N", "LATCH", "DROP_1", "DROP_2", "VDD_OFF"):
         setattr(m, signal, h.Signal())
 
     # input inverter on VDD
@@ -35,6 +39,13 @@ def lsup(drive):
     m.pull_down_b = hv_nmos(PULL_DOWN_W, 0.45, PULL_DOWN_FINGERS)(d=m.LATCH, g=m.A_N, s=m.VSS, b=m.VSS)
     m.load_a = hv_pmos(LOAD_W, LOAD_L)(d=m.Y_N, g=m.LATCH, s=m.IOVDD, b=m.IOVDD)
     m.load_b = hv_pmos(LOAD_W, LOAD_L)(d=m.LATCH, g=m.Y_N, s=m.IOVDD, b=m.IOVDD)
+
+    # VDD-off detector and the clamp that gives the latch Y low while VDD is at 0 V
+    m.drop_1 = hv_pmos(*DETECTOR["drop"])(d=m.DROP_1, g=m.DROP_1, s=m.IOVDD, b=m.IOVDD)
+    m.drop_2 = hv_pmos(*DETECTOR["drop"])(d=m.DROP_2, g=m.DROP_2, s=m.DROP_1, b=m.IOVDD)
+    m.sense_p = hv_pmos(*DETECTOR["sense_p"])(d=m.VDD_OFF, g=m.VDD, s=m.DROP_2, b=m.IOVDD)
+    m.sense_n = hv_nmos(*DETECTOR["sense_n"])(d=m.VDD_OFF, g=m.VDD, s=m.VSS, b=m.VSS)
+    m.clamp = hv_nmos(*DETECTOR["clamp"])(d=m.LATCH, g=m.VDD_OFF, s=m.VSS, b=m.VSS)
 
     # taper on IOVDD; an even count keeps Y = A
     gate = m.Y_N
