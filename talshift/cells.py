@@ -2,8 +2,8 @@ import argparse
 import re
 from dataclasses import dataclass, field
 
-from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin, Jumper,
-                        Over, Pin, Row, Strap, TrackDrop)
+from .floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin,
+                        GateStrap, Jumper, Over, Pin, Row, Strap, TrackDrop)
 
 RAILS = ["IOVDD", "VDD", "VSS"]
 FAMILIES = ("shifter", "gate", "passive")
@@ -108,6 +108,7 @@ class Cell:
     poc_holds: float = None
     feed: tuple = None
     poc: bool = False
+    detector: tuple = ()
 
     @property
     def ports(self):
@@ -181,6 +182,10 @@ def lsup_floorplan(drive):
 
     The latch stands as near the output block as it can, since wire on Y_N slows the falling edge. Rows that
     share x would cross their Metal2 drops, so each row has an x range of its own.
+
+    The VDD-off detector and its clamp stand in two rows of their own, the clamp nearer the latch: left of the
+    input inverter at x1, and right of the output block above x1, where the taper fills the left. There LATCH
+    reaches the clamp on a pad-side track over the block, so TAPER_1 takes a core-side track to leave it room.
     """
     taper = drive > 1
     rows = [Row("taper_p", "buffer_p", Against("block", 2.0)), Row("taper_n", "buffer_n", Against("taper_p", 1.0))] \
@@ -190,16 +195,22 @@ def lsup_floorplan(drive):
         Row("latch_n", "pad_n", Against("latch_p", 1.0)),
         Row("input_n", "core_n", Against("latch_n", 1.0), contact="source"),
         Row("input_p", "core_p", Over("input_n"), contact="source"),
+        Row("detector_n", "detector_n", After(("block",), 2.0) if taper else Against("input_n", 1.0)),
+        Row("detector_p", "detector_p", After(("detector_n",), 1.0) if taper else Against("detector_n", 1.0)),
     ]
     routes = [
         Strap("VSS", ("input_n",)),
         Strap("VDD", ("input_p",)),
-        Strap("IOVDD", ("latch_p", "taper_p") if taper else ("latch_p",)),
-        Strap("VSS", ("latch_n", "taper_n") if taper else ("latch_n",), metal="Metal2"),
+        Strap("IOVDD", ("latch_p", "taper_p", "detector_p") if taper else ("latch_p", "detector_p")),
+        Strap("VSS", ("latch_n", "taper_n", "detector_n") if taper else ("latch_n", "detector_n"), metal="Metal2"),
+        GateStrap("VDD", ("detector_p", "detector_n")),
+        DrainToGate("DROP_1", "detector_p", "detector_p"),
+        DrainToGate("DROP_2", "detector_p", "detector_p"),
         DrainJoin("input_n", "input_p"),
         Pin("A", "core"),
-        Channel("channel_core", ("A_N", "Y_N") if taper else ("A_N",)),
         # a drop from the upper end of a taper P stripe would crowd the gate contacts of its 0.5 um gates
+        Channel("channel_core", ("A_N", "Y_N", "TAPER_1") if taper else ("A_N",),
+                via_end=(("taper_p", "low"),) if taper else ()),
         Channel("channel_pad", via_end=(("taper_p", "low"),) if taper else ()),
         Pin("Y", "pad"),
     ]
@@ -278,6 +289,8 @@ ISOLATION = Floorplan(
 
 SHIFT = (Arc("A", "positive_unate"),)
 ENABLED = (Arc("A", "positive_unate", (("EN", 1.0),)), Arc("EN", "positive_unate", (("A", 1.0),)))
+# the VDD-off detector of cells/lsup.py and the clamp that it drives, drawn in rows of their own
+DETECTOR = ("drop_1", "drop_2", "sense_p", "sense_n", "clamp")
 
 # signal pins in LEF order, then the supplies; POC is a pin only of the cells that read or feed it, and every
 # other slice carries its track as plain metal; kit_pins maps each pin of the datasheet's kit cell to the port
@@ -292,9 +305,10 @@ CELLS = {
                      poc=True),
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
-                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1)),
+                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1),
+                    detector=DETECTOR),
     "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
-                    arcs=SHIFT, floorplan=lsup_floorplan(4)),
+                    arcs=SHIFT, floorplan=lsup_floorplan(4), detector=DETECTOR),
     "lsup_en_x1": Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"],
                        function="A & EN", arcs=ENABLED, floorplan=lsup_en_floorplan(1), poc_holds=0.0, poc=True),
     # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the

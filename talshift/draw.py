@@ -1,7 +1,7 @@
 import math
 
-from .floorplan import (After, Against, Centred, Channel, DrainJoin, DrainToGate, GateJoin, Jumper, Over, Pin, Strap,
-                        TrackDrop)
+from .floorplan import (After, Against, Centred, Channel, DrainJoin, DrainToGate, GateJoin, GateStrap, Jumper, Over,
+                        Pin, Strap, TrackDrop)
 from .render import GRID, Region, RenderError, Slice, align_gates, draw_frame, draw_output_block, left_edge, on_grid
 from .stick import ROWS
 from .template import Span
@@ -9,7 +9,8 @@ from .template import Span
 SUPPLIES = ("VSS", "VDD", "IOVDD")
 # the side of the row that the fingers hug, and the band's gate-contact line
 LINES = {"core_n": ("high", "gate_core"), "core_p": ("low", "gate_core"), "pad_n": ("low", "gate_pad_n"),
-         "pad_p": ("high", "gate_pad_p"), "buffer_n": ("low", "gate_pad_n"), "buffer_p": ("high", "gate_pad_p")}
+         "pad_p": ("high", "gate_pad_p"), "buffer_n": ("low", "gate_pad_n"), "buffer_p": ("high", "gate_pad_p"),
+         "detector_n": ("low", "gate_pad_n"), "detector_p": ("high", "gate_pad_p")}
 STRAPS = {"VSS": "vss_m1", "VDD": "vdd_m1", "IOVDD": "iovdd_m1"}
 TRACKS = {"POC": "poc_m3"}
 # a core-edge pin reaches this far into the slice
@@ -111,7 +112,10 @@ class Drawing:
     def start(self, row):
         anchor = row.anchor
         if isinstance(anchor, After):
-            ends = [0.0 if name == "edge" else self.extent(name)[1] for name in anchor.rows]
+            if "block" in anchor.rows and self.block is None:
+                raise RenderError(f"{self.name}: row {row.name} stands after a block that the floorplan has not")
+            ends = [0.0 if name == "edge" else self.block[1] if name == "block" else self.extent(name)[1]
+                    for name in anchor.rows]
             return _ceil_grid(max(ends) + anchor.gap)
         if isinstance(anchor, Against):
             right = self.template.block["x"].low if anchor.row == "block" else self.extent(anchor.row)[0]
@@ -174,8 +178,10 @@ class Drawing:
             if x0 < 0 or x1 > self.template.width:
                 raise RenderError(f"{self.name}: row {name} runs past the slice edge ({x0} to {x1} um)")
             if self.plan.block:
-                block = self.template.block
-                if x1 > block["x"].low and x0 < block["x"].high and span.low < block["height"]:
+                # the drawn block may reach past the pad pin that the template gives it
+                low, high = self.block[:2] if self.block else (self.template.block["x"].low,
+                                                                self.template.block["x"].high)
+                if x1 > low and x0 < high and span.low < self.template.block["height"]:
                     raise RenderError(f"{self.name}: row {name} reaches into the output block")
             for other, ox0, ox1, ospan in boxes[index + 1:]:
                 apart = x1 + self.diffusion_space <= ox0 or ox1 + self.diffusion_space <= x0
@@ -369,6 +375,8 @@ class Drawing:
             self.jumper(step)
         elif isinstance(step, TrackDrop):
             self.track_drop(step)
+        elif isinstance(step, GateStrap):
+            self.gate_strap(step)
         elif not isinstance(step, GateJoin):
             raise RenderError(f"{self.name}: unknown route {step!r}")
 
@@ -410,8 +418,23 @@ class Drawing:
             raise RenderError(f"{self.name}: {step.net} has no drain in {step.drain} or no gate contact in {step.gate}")
         drain, gate = drains[0], gates[0]
         half = self.contact / 2
+        if id(drain) not in {id(terminal) for pair in self.joined for terminal in pair}:
+            self.cell.box("Metal1.drawing", _um(drain.x - half), min(drain.y_low, gate.y_low), _um(drain.x + half),
+                          max(drain.y_high, gate.y_high))
         self.cell.box("Metal1.drawing", _um(min(drain.x - half, gate.x)), gate.y_low, _um(max(drain.x + half, gate.x)),
                       gate.y_high)
+
+    def gate_strap(self, step):
+        if step.net not in STRAPS:
+            raise RenderError(f"{self.name}: {step.net} has no supply strap")
+        rail = self.spans[STRAPS[step.net]].center
+        found = self.of_rows(step.rows, step.net, "gate")
+        for terminal in found:
+            y = self.drop(terminal, "low")
+            self.metal2(terminal.x, y, rail)
+            self.via(terminal.x, rail, landing=False)
+        if not found:
+            raise RenderError(f"{self.name}: rows {', '.join(step.rows)} have no gate contact of {step.net}")
 
     def via2(self, x, y, alone=False):
         """Via2 centred at x, y, with a Metal2 pad under it; the Metal3 above is the caller's. A pad that joins
@@ -464,7 +487,7 @@ class Drawing:
         if step.nets is None:
             named = set(self.description.signals) | set(SUPPLIES) | {"POC"}
             named |= {net for other in self.plan.routes if isinstance(other, Channel) and other.nets for net in other.nets}
-            named |= {other.net for other in self.plan.routes if isinstance(other, Jumper)}
+            named |= {other.net for other in self.plan.routes if isinstance(other, (Jumper, DrainToGate))}
             nets = sorted({terminal.net for regions in self.rows.values() for region in regions
                            for terminal in region.terminals} - named)
             nets = [net for net in nets if len(self.terminals(net, hide="upper")) > 1]

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class After:
-    """Starts gap um right of the rightmost of the named rows; "edge" is the slice's left edge."""
+    """Starts gap um right of the rightmost of the named rows; "edge" is the slice's left edge, "block" the output
+    block's right edge."""
     rows: tuple
     gap: float
 
@@ -71,6 +72,13 @@ class Strap:
 
 
 @dataclass(frozen=True)
+class GateStrap:
+    """Every gate contact of net in the rows rises or drops on Metal2 to the net's supply strap."""
+    net: str
+    rows: tuple
+
+
+@dataclass(frozen=True)
 class DrainJoin:
     """Drains of one net that stand in line in the two rows join on Metal1 through the gap."""
     lower: str
@@ -86,7 +94,9 @@ class GateJoin:
 
 @dataclass(frozen=True)
 class DrainToGate:
-    """A drain joins a gate contact along the gate-contact line on Metal1."""
+    """A drain joins a gate contact along the gate-contact line on Metal1, rising to the line from its stripe
+    where no DrainJoin carries it there; the gate may stand in the drain's own row, as a diode's does. The net
+    stays out of a channel that names no nets."""
     net: str
     drain: str
     gate: str

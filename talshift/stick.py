@@ -139,6 +139,16 @@ def region_of(device, cell, high_nets, buffered=(), joined=None):
         return f"output_{device.polarity}"
     if device.name in buffered:
         return f"buffer_{device.polarity}"
+    band = _band(device, high_nets, joined)
+    if device.name in cell.detector:
+        if not band.startswith("pad_"):
+            raise StickError(f"{device.name}: the detector stands in the pad-side bands, but the device belongs in "
+                             f"{band}")
+        return f"detector_{device.polarity}"
+    return band
+
+
+def _band(device, high_nets, joined):
     if device.polarity == "p":
         if device.b == "IOVDD":
             return "pad_p"
@@ -213,8 +223,8 @@ def build(path, name):
 
     grouped = {}
     buffered = buffers(devices, cell)
-    joined = stack_nets([device for device in devices
-                         if device.name not in buffered and cell.pad_pin not in (device.d, device.s)])
+    joined = stack_nets([device for device in devices if device.name not in buffered and
+                         device.name not in cell.detector and cell.pad_pin not in (device.d, device.s)])
     for device in devices:
         grouped.setdefault((region_of(device, cell, high_nets, buffered, joined), device.oxide), []).append(device)
 
@@ -244,7 +254,7 @@ def build(path, name):
     return Stick(name, regions)
 
 
-ORDER = ["pad_p", "pad_n", "buffer_p", "buffer_n", "core_n", "core_p", "output_p", "output_n"]
+ORDER = ["pad_p", "pad_n", "buffer_p", "buffer_n", "detector_p", "detector_n", "core_n", "core_p", "output_p", "output_n"]
 
 
 def describe(stick):
@@ -274,6 +284,8 @@ ROWS = {
     ("pad_n", "lv"): "row_pad_n",
     ("buffer_p", "hv"): "row_pad_p",
     ("buffer_n", "hv"): "row_pad_n",
+    ("detector_p", "hv"): "row_pad_p",
+    ("detector_n", "hv"): "row_pad_n",
     ("core_n", "lv"): "row_core_n",
     ("core_n", "hv"): "row_core_n_hv",
     ("core_p", "lv"): "row_core_p",

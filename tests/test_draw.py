@@ -2,9 +2,9 @@ import klayout.db as db
 import pytest
 
 from talshift.cells import Cell
-from talshift.draw import draw
+from talshift.draw import Drawing, draw
 from talshift.floorplan import (After, Against, Block, Centred, Channel, DrainJoin, DrainToGate, Floorplan, GateJoin,
-                                Jumper, Over, Pin, Row, Strap, TrackDrop)
+                                GateStrap, Jumper, Over, Pin, Row, Strap, TrackDrop)
 from talshift.render import RenderError
 from talshift.rules import Rules
 from talshift.stick import Device, Stick, columns, cover, edges_of
@@ -91,6 +91,24 @@ def test_centred_on_padres(template):
 def test_centred_on_an_unknown_pin(template):
     plan = Floorplan((Row("n", "core_n", Centred("nopin")), Row("p", "core_p", Over("n"))), ())
     with pytest.raises(RenderError, match="centred on pin nopin"):
+        drawn(template, plan)
+
+
+OUTPUT = dict(output_p_hv=inverter("hv", "Y", "M", polarity="p", supply="IOVDD"),
+              output_n_hv=[Device("n", "sg13_hv_nmos", "Y", "M", "VSS", "VSS", 1.0, 0.6, 1)])
+
+
+def test_after_the_block(template):
+    case = stick(**OUTPUT, pad_n_hv=inverter("hv", "Z"))
+    drawing = Drawing("case", template, case, Floorplan((Row("m", "pad_n", After(("block",), 2.0)),), (),
+                                                        block=Block()), CELL)
+    drawing.draw()
+    assert drawing.rows["m"][0].x0 == pytest.approx(drawing.block[1] + 2.0)
+
+
+def test_after_the_block_needs_a_block(template):
+    plan = Floorplan((Row("n", "core_n", After(("block",), 2.0)), Row("p", "core_p", Over("n"))), ())
+    with pytest.raises(RenderError, match="stands after a block that the floorplan has not"):
         drawn(template, plan)
 
 
@@ -221,6 +239,59 @@ def test_drain_to_gate_along_the_gate_line(template):
     cell, rows = drawn(template, plan, case)
     drain, gate = rows["a"][0].terminal("M", "diffusion"), rows["c"][0].terminal("M", "gate")
     assert (round(drain.x - 0.08, 3), gate.y_low, gate.x, gate.y_high) in boxes(cell, "Metal1.drawing")
+
+
+def diode(net="D"):
+    return [Device("diode", "sg13_hv_pmos", net, net, "IOVDD", "IOVDD", 0.3, 1.0, 1),
+            Device("follower", "sg13_hv_pmos", "Z", "VDD", net, "IOVDD", 0.3, 1.0, 1)]
+
+
+def test_drain_to_gate_of_a_diode_rises_to_the_gate_line(template):
+    plan = Floorplan((Row("m", "pad_p", After(("edge",), 5.0)),), (DrainToGate("D", "m", "m"),))
+    cell, rows = drawn(template, plan, stick(pad_p_hv=diode()))
+    drain, gate = rows["m"][0].terminal("D", "diffusion"), rows["m"][0].terminal("D", "gate")
+    assert drain.y_high < gate.y_low
+    metal = boxes(cell, "Metal1.drawing")
+    assert (round(drain.x - 0.08, 3), drain.y_low, round(drain.x + 0.08, 3), gate.y_high) in metal
+    assert (gate.x, gate.y_low, round(drain.x + 0.08, 3), gate.y_high) in metal
+
+
+def test_drain_to_gate_net_stays_out_of_the_channel(template):
+    plan = Floorplan((Row("m", "pad_p", After(("edge",), 5.0)),), (DrainToGate("D", "m", "m"), Channel("channel_pad")))
+    cell, _ = drawn(template, plan, stick(pad_p_hv=diode()))
+    tracks = [(track.low, track.high) for track in template.tracks["channel_pad"]]
+    assert not [box for box in boxes(cell, "Metal1.drawing") if (box[1], box[3]) in tracks]
+
+
+def test_drain_to_gate_of_an_uncontacted_diode_refused(template):
+    plan = Floorplan((Row("m", "pad_p", After(("edge",), 5.0), contact="none"),), (DrainToGate("D", "m", "m"),))
+    with pytest.raises(RenderError, match="D has no drain in m or no gate contact in m"):
+        drawn(template, plan, stick(pad_p_hv=diode()))
+
+
+def test_gate_strap_lands_each_gate_on_the_vdd_strap(template):
+    case = stick(pad_p_hv=diode(), pad_n_hv=[Device("sense", "sg13_hv_nmos", "Z", "VDD", "VSS", "VSS", 0.5, 0.45, 1)])
+    plan = Floorplan((Row("m", "pad_p", After(("edge",), 5.0)), Row("n", "pad_n", After(("m",), 1.0))),
+                     (GateStrap("VDD", ("m", "n")),))
+    cell, rows = drawn(template, plan, case)
+    gates = [rows[name][0].terminal("VDD", "gate") for name in ("m", "n")]
+    strap = template.spans["vdd_m1"]
+    vias = boxes(cell, "Via1.drawing")
+    assert all(any(x0 < t.x < x1 and y0 < strap.center < y1 for x0, y0, x1, y1 in vias) for t in gates)
+    columns = boxes(cell, "Metal2.drawing")
+    assert all(any(x0 < t.x < x1 and y0 < t.y_low and strap.center < y1 for x0, y0, x1, y1 in columns) for t in gates)
+
+
+def test_gate_strap_of_a_net_without_a_strap_refused(template):
+    plan = Floorplan(PAIR, (GateStrap("A", ("n",)),))
+    with pytest.raises(RenderError, match="A has no supply strap"):
+        drawn(template, plan)
+
+
+def test_gate_strap_without_a_gate_refused(template):
+    plan = Floorplan(PAIR, (GateStrap("VDD", ("n",)),))
+    with pytest.raises(RenderError, match="rows n have no gate contact of VDD"):
+        drawn(template, plan)
 
 
 def test_channel_track_spans_its_terminals(template):

@@ -190,3 +190,32 @@ def test_stack_of_low_nets_stays_on_the_core_side(tmp_path):
     names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
     assert names[("core_n", "lv")] == ["in_n", "n_a", "n_b"]
     assert names[("pad_n", "hv")] == ["pd_a", "pd_b"]
+
+
+# the detector of the record stands in bands of its own
+
+DETECTOR = [
+    "xdrop_1 DROP_1 DROP_1 IOVDD IOVDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1",
+    "xdrop_2 DROP_2 DROP_2 DROP_1 IOVDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1",
+    "xsense_p VDD_OFF VDD DROP_2 IOVDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1",
+    "xsense_n VDD_OFF VDD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1",
+    "xclamp LATCH VDD_OFF VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1",
+]
+
+
+def test_detector_takes_bands_of_its_own(tmp_path):
+    stick = build(lsup(tmp_path, LATCH + DETECTOR), "lsup_x1")
+    names = {key: sorted(device.name for device in region["devices"]) for key, region in stick.regions.items()}
+    assert names[("detector_p", "hv")] == ["drop_1", "drop_2", "sense_p"]
+    assert names[("detector_n", "hv")] == ["clamp", "sense_n"]
+    assert names[("pad_p", "hv")] == ["load_a", "load_b"] and names[("pad_n", "hv")] == ["pd_a", "pd_b"]
+    assert stick.breaks(("detector_p", "hv")) == 0 and stick.breaks(("pad_p", "hv")) == 0
+    assert "detector_n hv: 2 devices, 0 breaks" in describe(stick)
+
+
+def test_detector_device_off_the_pad_side_refused(tmp_path):
+    lines = LATCH + [line.replace("DROP_2 IOVDD", "DROP_2 VDD") if line.startswith("xsense_p") else line
+                     for line in DETECTOR]
+    with pytest.raises(StickError, match="sense_p: the detector stands in the pad-side bands, but the device belongs "
+                                         "in core_p"):
+        build(lsup(tmp_path, lines), "lsup_x1")
