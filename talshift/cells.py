@@ -184,8 +184,8 @@ def lsup_floorplan(drive):
     share x would cross their Metal2 drops, so each row has an x range of its own.
 
     The VDD-off detector and its clamp stand in two rows of their own, the clamp nearer the latch: left of the
-    input inverter at x1, and right of the output block above x1, where the taper fills the left. There LATCH
-    reaches the clamp on a pad-side track over the block, so TAPER_1 takes a core-side track to leave it room.
+    input inverter at x1, and right of the output block above x1, where the taper fills the left. LATCH runs out
+    to the clamp on Metal3 over the pad-side tracks, so that it keeps off the Metal1 tracks of Y_N and the taper.
     """
     taper = drive > 1
     rows = [Row("taper_p", "buffer_p", Against("block", 2.0)), Row("taper_n", "buffer_n", Against("taper_p", 1.0))] \
@@ -208,9 +208,9 @@ def lsup_floorplan(drive):
         DrainToGate("DROP_2", "detector_p", "detector_p"),
         DrainJoin("input_n", "input_p"),
         Pin("A", "core"),
+        Channel("channel_core", ("A_N", "Y_N") if taper else ("A_N",)),
+        Channel("channel_pad", ("LATCH",), metal="Metal3"),
         # a drop from the upper end of a taper P stripe would crowd the gate contacts of its 0.5 um gates
-        Channel("channel_core", ("A_N", "Y_N", "TAPER_1") if taper else ("A_N",),
-                via_end=(("taper_p", "low"),) if taper else ()),
         Channel("channel_pad", via_end=(("taper_p", "low"),) if taper else ()),
         Pin("Y", "pad"),
     ]
@@ -305,8 +305,8 @@ CELLS = {
                      poc=True),
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
-                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"}, floorplan=lsup_floorplan(1),
-                    detector=DETECTOR),
+                    kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"},
+                    floorplan=lsup_floorplan(1), detector=DETECTOR),
     "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, floorplan=lsup_floorplan(4), detector=DETECTOR),
     "lsup_en_x1": Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"],

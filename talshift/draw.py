@@ -311,9 +311,9 @@ class Drawing:
         cap = self.via1 / 2 + self.via_end
         self.cell.box("Metal2.drawing", _um(x - half), _um(min(y1, y2) - cap), _um(x + half), _um(max(y1, y2) + cap))
 
-    def track(self, span, x1, x2):
+    def track(self, span, x1, x2, metal="Metal1"):
         cap = self.via1 / 2 + self.via1_end
-        self.cell.box("Metal1.drawing", _um(min(x1, x2) - cap), span.low, _um(max(x1, x2) + cap), span.high)
+        self.cell.box(f"{metal}.drawing", _um(min(x1, x2) - cap), span.low, _um(max(x1, x2) + cap), span.high)
 
     def stripe_via(self, terminal, end):
         """A Via1 on a diffusion stripe, near its upper or lower end; returns its y."""
@@ -484,6 +484,17 @@ class Drawing:
 
     def channel(self, step):
         spans = self.channel_tracks(step.tracks)
+        if step.metal == "Metal3":
+            # Metal3 keeps a wider space than the Metal1 tracks, so a track too near a kept one is left out
+            kept = []
+            for span in spans:
+                if all(max(span.low - other.high, other.low - span.high) >= self.metal2_space - 1e-9 for other in kept):
+                    kept.append(span)
+            spans, space = kept, self.metal2_space
+        elif step.metal == "Metal1":
+            space = self.metal1_space
+        else:
+            raise RenderError(f"{self.name}: a channel runs on Metal1 or Metal3, not {step.metal}")
         if step.nets is None:
             named = set(self.description.signals) | set(SUPPLIES) | {"POC"}
             named |= {net for other in self.plan.routes if isinstance(other, Channel) and other.nets for net in other.nets}
@@ -500,15 +511,18 @@ class Drawing:
             if len(found[net]) < 2:
                 raise RenderError(f"{self.name}: net {net} has fewer than two terminals to join in {step.tracks}")
         intervals = [(net, min(t.x for _, t in found[net]), max(t.x for _, t in found[net])) for net in nets]
-        gap = self.via1 + 2 * self.via1_end + self.metal1_space
+        gap = self.via1 + 2 * self.via1_end + space
         for (net, low, high), index in zip(intervals, left_edge(intervals, len(spans), gap=gap)):
             span = spans[index]
-            self.track(span, low, high)
+            self.track(span, low, high, step.metal)
             for row, terminal in found[net]:
                 toward = "high" if span.center > (terminal.y_low + terminal.y_high) / 2 else "low"
                 y = self.drop(terminal, ends.get(row, toward))
                 self.metal2(terminal.x, y, span.center)
-                self.via(terminal.x, span.center, landing=False)
+                if step.metal == "Metal1":
+                    self.via(terminal.x, span.center, landing=False)
+                else:
+                    self.via2(terminal.x, span.center)
 
     def pin(self, step):
         if step.net not in self.description.signals:

@@ -108,11 +108,14 @@ class Channel:
 
     tracks names a channel of the template, or a band that holds no devices and gives its own tracks.
     Without nets, every inner net with two terminals or more that no other channel names is routed. via_end sets the end of a diffusion
-    stripe that a row's drops start from, where the end nearer the channel would crowd the gate contacts.
+    stripe that a row's drops start from, where the end nearer the channel would crowd the gate contacts. metal
+    "Metal3" lays the tracks over the same band on Metal3, reached through Via2, as many as keep the Metal3 space,
+    for a net that passes over the Metal1 tracks of the others.
     """
     tracks: str
     nets: tuple = None
     via_end: tuple = ()
+    metal: str = "Metal1"
 
 
 @dataclass(frozen=True)

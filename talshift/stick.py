@@ -254,7 +254,8 @@ def build(path, name):
     return Stick(name, regions)
 
 
-ORDER = ["pad_p", "pad_n", "buffer_p", "buffer_n", "detector_p", "detector_n", "core_n", "core_p", "output_p", "output_n"]
+ORDER = ["pad_p", "pad_n", "buffer_p", "buffer_n", "detector_p", "detector_n", "core_n", "core_p", "output_p",
+         "output_n"]
 
 
 def describe(stick):

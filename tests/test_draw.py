@@ -305,6 +305,36 @@ def test_channel_track_spans_its_terminals(template):
                for x0, y0, x1, y1 in boxes(cell, "Metal1.drawing"))
 
 
+def test_channel_on_metal3_lands_through_via2(template):
+    case = stick(core_n_lv=inverter("lv", "M"), core_p_lv=inverter("lv", "M", polarity="p"),
+                 pad_n_hv=inverter("hv", "Y", "M"))
+    plan = Floorplan(PAIR + (Row("m", "pad_n", After(("n",), 2.0)),), (Channel("channel_core", ("M",), metal="Metal3"),))
+    cell, rows = drawn(template, plan, case)
+    track = template.tracks["channel_core"][0]
+    assert any((y0, y1) == (track.low, track.high) for _, y0, _, y1 in boxes(cell, "Metal3.drawing"))
+    assert not any((y0, y1) == (track.low, track.high) for _, y0, _, y1 in boxes(cell, "Metal1.drawing"))
+    terminals = [rows["n"][0].terminal("M", "diffusion"), rows["m"][0].terminal("M", "gate")]
+    vias = boxes(cell, "Via2.drawing")
+    assert all(any(x0 < t.x < x1 and y0 < track.center < y1 for x0, y0, x1, y1 in vias) for t in terminals)
+
+
+def test_channel_on_metal3_keeps_one_of_two_close_tracks(template):
+    # the template's tracks keep the Metal1 space, which is narrower than the Metal3 one
+    case = stick(core_n_lv=inverter("lv", "M") + inverter("lv", "N", "B"),
+                 core_p_lv=inverter("lv", "M", polarity="p") + inverter("lv", "N", "B", polarity="p"),
+                 pad_n_hv=inverter("hv", "Y", "M") + inverter("hv", "Z", "N"))
+    plan = Floorplan(PAIR + (Row("m", "pad_n", After(("n",), 2.0)),),
+                     (Channel("channel_core", ("M", "N"), metal="Metal3"),))
+    with pytest.raises(RenderError, match="more than 1 tracks"):
+        drawn(template, plan, case)
+
+
+def test_channel_on_metal2_refused(template):
+    plan = Floorplan(PAIR, (Channel("channel_core", ("Y",), metal="Metal2"),))
+    with pytest.raises(RenderError, match="a channel runs on Metal1 or Metal3, not Metal2"):
+        drawn(template, plan)
+
+
 def test_channel_out_of_tracks_refused(template):
     case = stick(core_n_lv=inverter("lv", "M") + inverter("lv", "N", "B"),
                  core_p_lv=inverter("lv", "M", polarity="p") + inverter("lv", "N", "B", polarity="p"),
