@@ -14,7 +14,7 @@ DETECTOR = {"drop": (0.3, 1.0), "sense_p": (0.3, 1.0), "sense_n": (0.5, 0.45), "
 
 # output inverter (P W, fingers, N W, fingers) and the taper inverters before it, sized into the pad load
 DRIVES = {
-    1: {"output": (6.0, 3, 3.0, 2), "taper": ()},
+    1: {"output": (6.0, 3, 2.94, 2), "taper": ()},
     4: {"output": (24.0, 12, 12.0, 6), "taper": ((1.0, 1, 1.4, 1), (8.0, 8, 1.82, 1))},
 }
 
@@ -68,6 +68,9 @@ def lsup(drive):
 # --opener at the contention point), the clamp on LATCH and the IOVDD inverter of POC
 ENABLE = {"nand_n": (0.8, 1), "nand_p": (0.7, 1), "inverter_n": (0.5, 1), "inverter_p": (1.0, 1),
           "pull_down": (4.0, 2), "opener": (4.0, 2), "clamp": (1.0, 1), "poc_n": (0.5, 1), "poc_p": (0.5, 1)}
+# the enabled shifter's output inverter, sized apart from lsup_x1's, whose NMOS is trimmed to the skew of
+# its own latch
+ENABLE_OUTPUT = {1: (6.0, 3, 3.0, 2)}
 
 
 def lsup_en(drive):
@@ -76,9 +79,8 @@ def lsup_en(drive):
     The clamp pulls LATCH low and the opener cuts the Y_N pull-down, so load_a lifts Y_N and Y falls. The
     opener stands between Y_N and pull_down_a, whose gate then keeps its source on VSS.
     """
-    if drive not in DRIVES:
-        raise ValueError(f"lsup_en has no drive {drive}; it has {sorted(DRIVES)}")
-    sizes = DRIVES[drive]
+    if drive not in ENABLE_OUTPUT:
+        raise ValueError(f"lsup_en has no drive {drive}; it has {sorted(ENABLE_OUTPUT)}")
     m = h.Module(name=f"lsup_en_x{drive}")
     for port in ("A", "EN", "Y", "IOVDD", "VDD", "VSS", "POC"):
         setattr(m, port, h.Port())
@@ -107,7 +109,7 @@ def lsup_en(drive):
     m.poc_n = hv_nmos(ENABLE["poc_n"][0], 0.6, ENABLE["poc_n"][1])(d=m.POC_N, g=m.POC, s=m.VSS, b=m.VSS)
 
     # output inverter on IOVDD, in the output block
-    p_w, p_fingers, n_w, n_fingers = sizes["output"]
+    p_w, p_fingers, n_w, n_fingers = ENABLE_OUTPUT[drive]
     m.output_p = hv_pmos(p_w, 0.5, p_fingers)(d=m.Y, g=m.Y_N, s=m.IOVDD, b=m.IOVDD)
     m.output_n = hv_nmos(n_w, 0.6, n_fingers)(d=m.Y, g=m.Y_N, s=m.VSS, b=m.VSS)
     return m

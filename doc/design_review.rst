@@ -4,8 +4,9 @@ Design review
 The tables below hold the known failing cases of the talshift design, each
 with its severity, the design decision that answers it (or the reason for
 none) and the test or run that checks it. The cases were found in four
-readings of the plan against the requirements, and no requirement was eased to
-close one. The figures in the failing-case and decision columns come from
+readings of the plan against the requirements, and one in the off-state
+benches of the built library. No requirement was eased to close one. The
+figures in the failing-case and decision columns of the readings come from
 the short ngspice runs on the kit models that each reading made and from its
 reading of the kit's files (sg13g2_io LEF and GDS, rule deck values, SG13G2
 Process Specification and SG13G2 Layout Rules). ``make`` does not repeat
@@ -505,6 +506,27 @@ None was found in the parts on drive, aspect and lsup_pn_x1.
        ring.
      - ``plan:padring:lsup_x1_setup`` in ``signoff/pending``, then the pad
        ring's setup check at the slow corner.
+
+Found in the built library
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Design decision
+     - Test or run
+   * - 28
+     - With VDD at 0 V the lsup_x1 and lsup_x4 latches kept no state, and
+       Y_N left partway drew up to 328 uA from IOVDD (``stress_lsup_x4``,
+       fast corner, on ea2e7c6).
+     - major
+     - A VDD-off detector clamps LATCH low.
+     - ``lsup_x*_sequence_current``, ``ring_side_off_current``, fault
+       ``lsup_clamp_on_vdd``
 
 Checked and found sound
 -----------------------

@@ -347,7 +347,8 @@ ring_side_off                       VDD at 0 V, the poc pad driven to IOVDD, the
                                     10 pF beyond each output pad, every core pin floating on
                                     1 TOhm; the kit's sg13g2_IOPadAnalog netlist on all seven analog
                                     pads; one operating point for each start of the three lsup
-                                    latches (Y high and Y low)
+                                    latches (Y high and Y low); then the off-state transients
+                                    below
 ring_side_sequence_iovdd_first      IOVDD and iovdd_core ramp in 10 us with POC following from its
                                     pad, then VDD, then POC falls; lsup_en_x1's A and EN follow
                                     VDD, so held_out must rise once POC has fallen
@@ -364,13 +365,33 @@ a 500th of a ramp. Each bench prints its core-minutes.
 
 The off state must be a DC solution. With the input pads' board nodes
 floating, Newton found none, and ngspice fell back to its transient op, whose
-10 us leave the nodes that only leakage holds where the start put them. That
-state showed lsup_x1 and lsup_x4 with Y_N near mid-rail and 268 uA through
-their output stages at the typical corner, a figure of the start and not of
-the circuit. The board therefore holds the input pads low, as an idle driver
-does, and the bench fails when the log shows the transient op. With VDD off
-each lsup latch keeps either state, since neither pull-down conducts, so the
-bench solves the side from both and judges the worse.
+10 us leave the nodes that only leakage holds where the start put them. The
+board therefore holds the input pads low, as an idle driver does, and the
+bench fails when the log shows the transient op. With VDD at 0 V the VDD-off
+detectors of lsup_x1 and lsup_x4 hold their latches at Y low and POC holds
+lsup_en_x1's, so the operating point is the same from either start of the
+latches, and the bench still solves both and judges the worse.
+
+An operating point does not show how the side reaches its off state, so
+ring_side_off also runs three off-state transients with each analog pad node
+taken as the pad bench's capacitor, each with its ramp in 10 us and in 1 ms.
+POC rises at its pad with IOVDD or as VDD falls, as the board drives it while
+the core supply is not good.
+
+==================  ======================================================================
+case                state
+==================  ======================================================================
+iovdd_ramp          IOVDD and iovdd_core ramp from 0 V with VDD at 0 V; every core input
+                    at 0 V, as behind core drivers on the unpowered VDD
+vdd_fall_high       the side powered with the inputs of the three lsup cells on VDD (held_out,
+                    shift_out and slow_out high), then VDD falls and those inputs with it
+vdd_fall_low        the same with those inputs at 0 V
+==================  ======================================================================
+
+In every case the isolation cells' ISO follows VDD and their data inputs are
+at 0 V. The largest iovdd_core current and the highest held_out from ten to
+twenty ramp times after the ramp count in ``iovdd_current_ua`` and
+``held_out_frac`` with the operating points.
 
 Results
 ~~~~~~~

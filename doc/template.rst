@@ -50,7 +50,10 @@ apart. Every slice carries its own ntap1 and ptap1, with a Cont every 0.68 um.
 Gate contacts land outside the diffusion. The pad-side rows take them on two
 lines between the PMOS and NMOS rows (2.29 and 3.09 um), the core side on one
 line at 9.39 um. The ground rail band holds two Metal1 channel tracks on each
-side of the rail, 0.21 um wide at a 0.39 um pitch.
+side of the rail, 0.21 um wide at a 0.39 um pitch. A floorplan can lay a net
+over a channel on Metal3, reached through Via2, on as many tracks as keep the
+Metal3 space (one over the pad-side channel), where the net must pass over the
+Metal1 tracks of others. lsup_x1 and lsup_x4 route LATCH there.
 
 Supplies, POC and pins
 ----------------------

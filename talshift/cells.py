@@ -109,6 +109,7 @@ class Cell:
     feed: tuple = None
     poc: bool = False
     detector: tuple = ()
+    vdd_off_holds: float = None
 
     @property
     def ports(self):
@@ -294,7 +295,7 @@ DETECTOR = ("drop_1", "drop_2", "sense_p", "sense_n", "clamp")
 
 # signal pins in LEF order, then the supplies; POC is a pin only of the cells that read or feed it, and every
 # other slice carries its track as plain metal; kit_pins maps each pin of the datasheet's kit cell to the port
-# that it takes
+# that it takes; vdd_off_holds is the level of Y while VDD is at 0 V and IOVDD is on, where the cell sets one
 CELLS = {
     "pitch_filler": Cell("passive", {}, frame="plain"),
     "tap_slice": Cell("passive", {}, frame="taps"),
@@ -306,9 +307,9 @@ CELLS = {
     "lsup_x1": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
                     arcs=SHIFT, kit="sg13g2_LevelUp",
                     kit_pins={"I": "A", "O": "Y", "IOVDD": "IOVDD", "VDD": "VDD", "VSS": "VSS"},
-                    floorplan=lsup_floorplan(1), detector=DETECTOR),
+                    floorplan=lsup_floorplan(1), detector=DETECTOR, vdd_off_holds=0.0),
     "lsup_x4": Cell("shifter", {"A": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y"], function="A",
-                    arcs=SHIFT, floorplan=lsup_floorplan(4), detector=DETECTOR),
+                    arcs=SHIFT, floorplan=lsup_floorplan(4), detector=DETECTOR, vdd_off_holds=0.0),
     "lsup_en_x1": Cell("shifter", {"A": "INPUT", "EN": "INPUT", "Y": "OUTPUT"}, pad_pin="Y", iovdd_pins=["Y", "POC"],
                        function="A & EN", arcs=ENABLED, floorplan=lsup_en_floorplan(1), poc_holds=0.0, poc=True),
     # sg13g2_LevelDown stands beside no bench: the dantenna diode of its secondary protection stops the

@@ -14,6 +14,8 @@ START_US = 1.0
 POINTS_PER_RAMP = 200
 LOAD_PF = 10.0
 SUPPLIES = ("iovdd", "vdd")
+# Y must end within this share of IOVDD of the level that the cell holds it at with VDD off
+SETTLED = 0.1
 
 
 class OffStateError(Exception):
@@ -172,7 +174,28 @@ def run(cell, header_path, netlist, vdd, vddio, held, folder=None):
         seconds += result.seconds
         for case, amperes in currents(result.values, found).items():
             results[f"{case}_{ramp_us:g}us"] = (amperes, _number(result.values, f"{case}_y_end"))
+    check_levels(cell, results, vddio)
     return results, seconds
+
+
+def held_level(cell):
+    """The level of Y, as a share of IOVDD, at the end of every case: the cell's own with VDD off, or the one that
+    POC holds, since POC is high at the end of every case of a cell that has it."""
+    record = CELLS[cell]
+    level = record.vdd_off_holds if record.vdd_off_holds is not None else record.poc_holds
+    if level is None:
+        raise OffStateError(f"{cell} sets no level of Y while VDD is at 0 V")
+    return level
+
+
+def check_levels(cell, results, vddio):
+    """Every case must leave Y at the level that the cell holds it at."""
+    target = held_level(cell) * vddio
+    for name, (_, y_end) in results.items():
+        volts = _number({name: y_end}, name)
+        if abs(volts - target) > SETTLED * vddio:
+            raise OffStateError(f"Y of {cell} in {name} ends at {volts:.3f} V, not within {SETTLED:.0%} of "
+                                f"IOVDD of {target:g} V")
 
 
 def largest(results):

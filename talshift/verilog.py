@@ -59,12 +59,20 @@ def _ports(name, pins):
 
 
 def _assign(record):
-    """Y as the record's function, and the level that POC holds Y at while POC is high, where it holds one."""
+    """Y as the record's function, and the level that POC holds Y at while POC is high, where it holds one; a cell
+    that sets Y while VDD is at 0 V gives that level under USE_POWER_PINS, where VDD is a net of the model."""
     if record.poc_holds is None:
-        return f"  assign Y = {record.verilog};"
-    if record.poc_holds not in (0.0, 1.0) or not record.poc:
+        function = record.verilog
+    elif record.poc_holds not in (0.0, 1.0) or not record.poc:
         raise VerilogError(f"POC holds Y at {record.poc_holds!r}, which a model cannot give")
-    return f"  assign Y = POC ? 1'b{int(record.poc_holds)} : {record.verilog};"
+    else:
+        function = f"POC ? 1'b{int(record.poc_holds)} : {record.verilog}"
+    if record.vdd_off_holds is None:
+        return [f"  assign Y = {function};"]
+    if record.vdd_off_holds not in (0.0, 1.0):
+        raise VerilogError(f"VDD off holds Y at {record.vdd_off_holds!r}, which a model cannot give")
+    return [f"`ifdef {POWER_PINS}", f"  assign Y = VDD ? {function} : 1'b{int(record.vdd_off_holds)};", "`else",
+            f"  assign Y = {function};", "`endif"]
 
 
 def shifter_model(name, liberty_path):
@@ -88,7 +96,7 @@ def shifter_model(name, liberty_path):
         "`timescale 1ns/1ps",
     ]
     lines += _ports(name, pins)
-    lines += ["", _assign(record), "", "  specify"] + paths
+    lines += ["", *_assign(record), "", "  specify"] + paths
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from talshift.off_state import (POINTS_PER_RAMP, RAMPS_US, SETTLED_RAMPS, START_US, OffStateError, cases, currents,
-                                deck, largest, latched, names, run, window)
+from talshift.cells import CELLS
+from talshift.off_state import (POINTS_PER_RAMP, RAMPS_US, SETTLED_RAMPS, START_US, OffStateError, cases,
+                                check_levels, currents, deck, held_level, largest, latched, names, run, window)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "build/cells"
@@ -148,3 +149,73 @@ def test_missing_header_fails(tmp_path):
 def test_no_supply_fails(tmp_path, vddio):
     with pytest.raises(OffStateError, match="is no supply"):
         run("lsup_x1", tmp_path / "header.spice", SCHEMATICS / "lsup_x1.spice", 1.2, vddio, HELD, tmp_path)
+
+
+# the level of Y
+
+def test_held_levels():
+    assert held_level("lsup_x1") == held_level("lsup_x4") == 0.0
+    assert CELLS["lsup_en_x1"].vdd_off_holds is None and held_level("lsup_en_x1") == 0.0
+
+
+@pytest.mark.parametrize("volts", [0.0, 0.329])
+def test_y_low_within_a_tenth_of_iovdd_passes(volts):
+    check_levels("lsup_x1", {"iovdd_ramp_10us": (1e-12, volts), "vdd_fall_a1_10us": (1e-12, 0.0)}, 3.3)
+
+
+@pytest.mark.parametrize("order", [(0.331, 0.0), (0.0, 0.331)])
+def test_y_just_past_a_tenth_of_iovdd_fails(order):
+    results = {"vdd_fall_a0_10us": (1e-12, order[0]), "vdd_fall_a1_1000us": (1e-12, order[1])}
+    with pytest.raises(OffStateError, match="ends at 0.331 V, not within 10% of IOVDD of 0 V"):
+        check_levels("lsup_x1", results, 3.3)
+
+
+def test_garbled_level_fails():
+    with pytest.raises(OffStateError, match="not a number"):
+        check_levels("lsup_x1", {"iovdd_ramp_10us": (1e-12, math.nan)}, 3.3)
+
+
+def test_cell_that_sets_no_level_fails(monkeypatch):
+    monkeypatch.setattr(CELLS["lsup_x4"], "vdd_off_holds", None)
+    with pytest.raises(OffStateError, match="lsup_x4 sets no level of Y"):
+        held_level("lsup_x4")
+
+
+# the detector's threshold
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4"])
+def test_detector_releases_latch_below_the_lowest_flip(cell, tmp_path):
+    from talshift import spice
+
+    netlist = ROOT / f"build/extracted/{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist: run make")
+    deck = "\n".join([
+        f"* {cell} VDD_OFF against VDD at the contention point",
+        *spice.model_lines("mos_ss", "mos_sf", temp=-40, others=()),
+        f'.include "{netlist}"',
+        f"xdut 0 y iovdd vdd 0 {cell}",
+        "viovdd iovdd 0 3.6",
+        "vvdd vdd 0 0",
+        "cy y 0 10f",
+        ".control",
+        "set num_threads=1",
+        "alter vvdd dc=0.4",
+        "op",
+        "let low = v(xdut.vdd_off)",
+        "print low",
+        "alter vvdd dc=0.8",
+        "op",
+        "let high = v(xdut.vdd_off)",
+        "print high",
+        "alter vvdd dc=1.08",
+        "op",
+        "let rated = v(xdut.vdd_off)",
+        "print rated",
+        ".endc",
+        ".end",
+        "",
+    ])
+    values = spice.run(deck, ["low", "high", "rated"], folder=tmp_path, name="detector.sp").values
+    assert values["low"] > 1.8, values
+    assert values["high"] < 0.1 and values["rated"] < 0.1, values

@@ -236,6 +236,44 @@ def power_downs(tmp_path, cell, corner):
     return currents
 
 
+def off_transients(tmp_path, cell, corner):
+    """Largest supply current from ten to twenty ramp times after the ramp, with Y into 10 pF: IOVDD rising with
+    VDD at 0 V, and VDD falling with A at 0 V or falling with it, each ramp in 10 us and in 1 ms. The decks are
+    written here, apart from the bench's."""
+    currents = {}
+    for ramp in (10e-6, 1e-3):
+        start, stop = 1e-6 + 11 * ramp, 1e-6 + 21 * ramp
+        cases = {
+            "iovdd_ramp": (f"pwl(0 0 1u 0 {1e-6 + ramp:g} {corner.vddio:g})", "0", "0"),
+            "vdd_fall_a0": (f"{corner.vddio:g}", f"pwl(0 {corner.vdd:g} 1u {corner.vdd:g} {1e-6 + ramp:g} 0)", "0"),
+            "vdd_fall_a1": (f"{corner.vddio:g}", f"pwl(0 {corner.vdd:g} 1u {corner.vdd:g} {1e-6 + ramp:g} 0)", "vdd"),
+        }
+        for case, (iovdd, vdd, a) in cases.items():
+            name = f"{case}_{ramp * 1e6:g}us"
+            folder = tmp_path / name
+            deck = "\n".join([
+                f"* {cell} {name} at {corner.name}",
+                header(corner),
+                f'.include "{ROOT / "build/extracted" / f"{cell}.spice"}"',
+                f"xdut {a} y iovdd vdd 0 {cell}",
+                f"viovdd iovdd 0 {iovdd}",
+                f"vvdd vdd 0 {vdd}",
+                "cy y 0 10p",
+                ".control",
+                "set num_threads=1",
+                f"tran {ramp / 200:g} {stop:g} 0 {ramp / 200:g}",
+                *(f"meas tran {supply}_{kind} {kind} i(v{supply}) from={start:g} to={stop:g}"
+                  for supply in ("iovdd", "vdd") for kind in ("max", "min")),
+                ".endc",
+                ".end",
+                "",
+            ])
+            values = spice.run(deck, [f"{supply}_{kind}" for supply in ("iovdd", "vdd") for kind in ("max", "min")],
+                               folder=folder, name="off.sp").values
+            currents[name] = max(abs(value) for value in values.values())
+    return currents
+
+
 def distinct(currents, worst):
     """Whether every other state's current lies outside the band about the worst one."""
     return all(abs(value - currents[worst]) > BAND * currents[worst] for state, value in currents.items()
@@ -248,8 +286,11 @@ def distinct(currents, worst):
     pytest.param("lsdn_x1", SLOW, id="lsdn_x1_slow"),
 ])
 def test_sequence_current_against_a_power_down(tmp_path, cell, corner):
+    # a latched cell's figure also takes its off-state transients
     reported = bench_figures(tmp_path, "stress", cell, corner)["sequence_current_ua"] * 1e-6
     currents = power_downs(tmp_path, cell, corner)
+    if cell.startswith("lsup"):
+        currents |= off_transients(tmp_path / "off", cell, corner)
     worst = max(currents, key=currents.get)
     assert distinct(currents, worst), currents
     assert reported == pytest.approx(currents[worst], rel=BAND), (reported, currents)

@@ -216,12 +216,12 @@ def test_model_that_does_not_hold_y_low_fails_the_poc_proof(assign, tmp_path):
 
 def prove(model, name, power_pins, tmp_path):
     """Yosys proves, over every input state, that the model's Y is the record's function; the supplies are
-    named in the instance when the define is given, so a model without them fails too."""
+    named in the instance, on, when the define is given, so a model without them fails too."""
     record = CELLS[name]
     inputs = record.inputs
     connections = [f".{pin}({pin})" for pin in inputs] + [".Y(Y)"] + ([".POC(1'b0)"] if record.poc else [])
     if power_pins:
-        connections += [".IOVDD()", ".VDD()", ".VSS()"]
+        connections += [".IOVDD(1'b1)", ".VDD(1'b1)", ".VSS(1'b0)"]
     bench = tmp_path / "proof.v"
     bench.write_text(f"module proof ({', '.join(inputs)}, ok);\n"
                      f"  input {', '.join(inputs)};\n  output ok;\n  wire Y;\n"
@@ -391,3 +391,42 @@ def test_hold_that_a_model_cannot_give_fails(changes, tmp_path, monkeypatch):
     monkeypatch.setitem(CELLS, "lsup_en_x1", dataclasses.replace(CELLS["lsup_en_x1"], **changes))
     with pytest.raises(VerilogError, match="POC holds Y at"):
         shifter_model("lsup_en_x1", path)
+
+
+# a cell that sets Y while VDD is at 0 V
+
+def vdd_off_proof(model, name, tmp_path):
+    """Yosys proves over every state of A and VDD, with the define, that Y is A while VDD is on and the record's
+    level while VDD is off."""
+    level = int(CELLS[name].vdd_off_holds)
+    bench = tmp_path / "vdd_off_proof.v"
+    bench.write_text("module vdd_off_proof (A, VDD, ok);\n  input A, VDD;\n  output ok;\n  wire Y;\n"
+                     f"  {name} dut (.A(A), .Y(Y), .IOVDD(1'b1), .VDD(VDD), .VSS(1'b0));\n"
+                     f"  assign ok = VDD ? Y == A : Y == 1'b{level};\nendmodule\n")
+    return subprocess.run(["yosys", "-q", "-p", f'read_verilog -DUSE_POWER_PINS "{model}"; read_verilog "{bench}"; '
+                                                 "hierarchy -check -top vdd_off_proof; flatten; sat -prove ok 1 -verify"],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4"])
+def test_model_holds_y_low_while_vdd_is_off(cell, tmp_path):
+    assert CELLS[cell].vdd_off_holds == 0.0
+    run = vdd_off_proof(ROOT / f"verilog/{cell}.v", cell, tmp_path)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+
+
+@pytest.mark.parametrize("assign", ["  assign Y = A;", "  assign Y = VDD ? A : 1'b1;", "  assign Y = VDD ? 1'b0 : A;"],
+                         ids=["ignored", "held high", "inverted"])
+def test_model_that_does_not_hold_y_low_fails_the_vdd_off_proof(assign, tmp_path):
+    model = tmp_path / "lsup_x1.v"
+    model.write_text((ROOT / "verilog/lsup_x1.v").read_text().replace("  assign Y = VDD ? A : 1'b0;", assign))
+    failed = vdd_off_proof(model, "lsup_x1", tmp_path)
+    assert failed.returncode != 0 and "proof did fail" in failed.stderr
+
+
+def test_model_of_a_level_between_rails_fails(monkeypatch):
+    from talshift import verilog
+
+    monkeypatch.setattr(CELLS["lsup_x1"], "vdd_off_holds", 0.5)
+    with pytest.raises(VerilogError, match="VDD off holds Y at 0.5"):
+        verilog._assign(CELLS["lsup_x1"])

@@ -13,9 +13,13 @@ module lsup_x1 (A, Y);
   inout VSS;
 `endif
 
+`ifdef USE_POWER_PINS
+  assign Y = VDD ? A : 1'b0;
+`else
   assign Y = A;
+`endif
 
   specify
-    (A => Y) = (0.4476, 2.1482);
+    (A => Y) = (0.4362, 1.9953);
   endspecify
 endmodule

@@ -13,9 +13,13 @@ module lsup_x4 (A, Y);
   inout VSS;
 `endif
 
+`ifdef USE_POWER_PINS
+  assign Y = VDD ? A : 1'b0;
+`else
   assign Y = A;
+`endif
 
   specify
-    (A => Y) = (1.0467, 1.7054);
+    (A => Y) = (1.0485, 1.8137);
   endspecify
 endmodule

@@ -38,9 +38,33 @@ input_n           sg13_lv_nmos    0.5         0.13          1        core-side N
 input_p           sg13_lv_pmos    1.0         0.13          1        core-side P
 pull_down_a, _b   sg13_hv_nmos    3.0         0.45          2        pad-side N
 load_a, _b        sg13_hv_pmos    0.3         1.0           1        pad-side P
+drop_1, drop_2    sg13_hv_pmos    0.3         1.0           1        detector P
+sense_p           sg13_hv_pmos    0.3         1.0           1        detector P
+sense_n           sg13_hv_nmos    0.5         0.45          1        detector N
+clamp             sg13_hv_nmos    1.0         0.6           1        detector N
 output_p          sg13_hv_pmos    6.0         0.5           3        output block
-output_n          sg13_hv_nmos    3.0         0.6           2        output block
+output_n          sg13_hv_nmos    2.94        0.6           2        output block
 ================  ==============  ==========  ============  =======  ==========
+
+With VDD at 0 V, A and A_N are both at 0 V and neither pull-down conducts, so
+the loads alone would leave the latch wherever IOVDD's rise or VDD's fall had
+put it, often with Y_N partway, where the output inverter conducts from IOVDD
+to VSS. A VDD-off detector therefore holds LATCH low whenever VDD is at 0 V,
+so that Y_N sits at IOVDD and Y is low, whatever came before. sense_p and
+sense_n take VDD on their gates and drive VDD_OFF, the gate of the clamp on
+LATCH. The diode-connected drop_1 and drop_2 hold the source of sense_p about
+two thresholds below IOVDD. With VDD on, sense_n holds VDD_OFF at 0 V and
+sense_p passes about a nanoampere. With VDD at 0 V, sense_p lifts VDD_OFF
+towards IOVDD and the clamp pulls LATCH low, so load_a lifts Y_N. The Verilog
+model gives Y low while VDD is 0 under ``USE_POWER_PINS``. The Liberty
+``power_down_function`` still gives Y as undefined with VDD off, since Liberty
+has no way to name the level that a missing supply sets.
+
+The detector releases LATCH well below the lowest VDD at which the latch
+flips, so it takes no part in a flip. ``tests/test_off_state.py`` sweeps VDD
+on the extracted netlist at the contention point (lv ss, hv sf, -40 C, IOVDD
+3.6 V) and requires VDD_OFF below 0.1 V from VDD 0.80 V up and above half of
+IOVDD at VDD 0.40 V.
 
 The gates of the loads and of the output inverter see the full IOVDD, so they
 use the lengths that the SG13G2 Process Specification qualifies for 3.3 V
@@ -101,7 +125,7 @@ balanced inverter needs, to take that skew back on the falling edge of Y.
 
 The PMOS keeps 6.0 um in three fingers, the x1 quarter of the drive that the
 Design review estimates for lsup_x4 (section Checked and found sound). The
-NMOS was swept on the extracted netlist of the layout with a 2.4 um NMOS by
+NMOS was swept on the extracted netlist of the layout with a 3.0 um NMOS by
 scaling the width of each output NMOS finger, into the same load as the pad
 bench:
 
@@ -109,18 +133,18 @@ bench:
    :literal:
    :start-line: 1
 
-A share of 1.25 (3.0 um in two fingers of 1.5 um) keeps the distortion within
-0.22 ns at every corner, under the specification's 1.0 ns and, at the typical
+A share of 0.98 (2.94 um in two fingers of 1.47 um) keeps the distortion within
+0.27 ns at every corner, under the specification's 1.0 ns and, at the typical
 corner, under the 0.20 ns of the kit's 4 mA output pad. The larger delay is
-25.5 ns at the slow corner against the specification's 34.4 ns. Half of that
+25.4 ns at the slow corner against the specification's 34.4 ns. Half of that
 time (the stretch row ``lsup_x1_pad_delay_half``, 17.2 ns) would need about
 half as much again of both devices, and is not met. The latch was left as it
 was, because a stronger load costs flip margin and moves only the 1.7 ns of the
-latch's own skew out of an edge of some 25 ns. After the latch was moved
-against the output block, lsup_x1 flips down to 0.853 V at the contention
-point on its extracted netlist, so the stretch row ``lsup_x1_flip_vdd_min``
-(0.90 V) is met. Its sign-off figures are in the report of ``signoff run``,
-from the benches ``pad_lsup_x1`` and ``flip_lsup_x1``.
+latch's own skew out of an edge of some 25 ns. With the latch against the
+output block, lsup_x1 flips down to 0.851 V at the contention point on its
+extracted netlist, so the stretch row ``lsup_x1_flip_vdd_min`` (0.90 V) is
+met. Its sign-off figures are in the report of ``signoff run``, from the
+benches ``pad_lsup_x1`` and ``flip_lsup_x1``.
 
 The pad bench replaces the pad by a capacitor. ``tests/test_pad_bench.py``
 compares it at the typical corner with the kit's ``sg13g2_IOPadAnalog``
@@ -157,6 +181,12 @@ the typical corner with 10 fF (2.26 ns in the characterisation run of the
 earlier layout, 2.16 ns in today's), so the falling edge remains set by the
 weak loads.
 
+The VDD-off detector and its clamp stand in two rows of their own left of the
+input inverter, 1.0 um apart and 1.0 um from the inverter: drop_1, drop_2 and
+sense_p as one hv PMOS row in the pad-side P band (x 6.065 to 10.505 um), and
+sense_n and the clamp as one hv NMOS row in the pad-side N band (x 11.505 to
+13.615 um).
+
 =========  ===========================================================================
 net        wiring
 =========  ===========================================================================
@@ -165,14 +195,22 @@ A          Metal2 pin bar at the core edge, down to the inverter gate and straig
 A_N        inverter drains joined on Metal1, then Metal2 and the first core-side
            channel track to the gate of the second pull-down
 Y_N        Metal2 from the pull-down and load terminals and from both output gate
-           combs to one pad-side channel track
-LATCH      Metal2 from the pull-down and load terminals to the other pad-side track
+           combs to the first pad-side channel track
+LATCH      Metal2 and Via2 from the pull-down, load and clamp terminals to a Metal3
+           track over the pad-side channel
+VDD_OFF    Metal2 from the drains of sense_p and sense_n and the gate of the clamp to
+           the first pad-side channel track, left of Y_N's piece of it
+DROP_1,    each diode's drain stripe up to its gate contact on Metal1 along the
+DROP_2     pad-side P gate line
 Y          Metal2 from each output drain down to the pin bar at the pad edge
-VSS        Metal2 from the pull-down sources and the P+ isolators to the ground rail,
-           Metal1 from the inverter source and inside the NMOS ring
-IOVDD      Metal1 from the load source to the IOVDD strap and inside the PMOS ring,
-           via stacks from the ring and the middle N+ isolator to the Metal4 track
-VDD        Metal1 from the inverter source to the VDD strap
+VSS        Metal2 from the pull-down sources, the clamp and sense_n source and the P+
+           isolators to the ground rail, Metal1 from the inverter source and inside
+           the NMOS ring
+IOVDD      Metal1 from the load and drop_1 sources to the IOVDD strap and inside the
+           PMOS ring, via stacks from the ring and the middle N+ isolator to the
+           Metal4 track
+VDD        Metal1 from the inverter source to the VDD strap, Metal2 from the gates of
+           sense_p and sense_n up to it
 =========  ===========================================================================
 
 The kit's DRC does not check the rings of the Layout Rules, section 7.2.1, so
@@ -233,8 +271,15 @@ sg13g2_io netlist, a lowest VDD of 0.989 V at the contention point
 ``lsup_x1_flip_vdd_min`` for lsup_x1.
 
 ``stress_lsup_x1`` (``benches/stress.py``) takes the operating points in both
-input states and in three supply sequences (VDD at 0 V with IOVDD on, and
-IOVDD at 0 V with A at 0 and at VDD). The hv loads and the output inverter see
+input states and in the supply sequences: IOVDD at 0 V with A at 0 and at VDD,
+and VDD at 0 V with IOVDD on, solved once from each held input state, since
+VDD falling leaves the latch where it was. Beside them it runs the off-state
+transients of ``talshift/off_state.py``, each with Y into 10 pF: IOVDD ramping
+from 0 V with VDD at 0 V, and VDD falling from each held input state with A
+falling with it, each ramp in 10 us and in 1 ms. The largest supply current
+from ten to twenty ramp times after the ramp counts in
+``sequence_current_ua`` with the operating points, and the bench fails where
+Y does not end within 10% of IOVDD of 0 V. The hv loads and the output inverter see
 the full IOVDD between gate and source, which equals the 3.3 V rating of the
 Process Specification at the typical corner. The fast corner's 3.6 V is
 reported beyond the rating, not bound. ``iddq_lsup_x1`` (``benches/iddq.py``)
@@ -243,7 +288,7 @@ takes the IOVDD current of both held input states.
 Faults
 ------
 
-Four faults are planted by ``signoff run`` in a copy of the project, each a
+Five faults are planted by ``signoff run`` in a copy of the project, each a
 patch of the lsup description listed in ``signoff/talshift.toml``. Each fault
 build remakes lsup_x1 alone, so the faults are judged on lsup_x1:
 
@@ -256,6 +301,7 @@ lsup_gate_to_drain           load_a's gate tied to its own drain             spe
 lsup_lv_pmos                 load_a made an sg13_lv_pmos                     the stick step, ``make stick-lsup_x1``
 lsup_lv_pmos_stress          load_a made an sg13_lv_pmos, and the stick      spec:lsup_x1_lv_stress
                              step's refusal of an lv gate on IOVDD removed
+lsup_clamp_on_vdd            the clamp's gate on VDD in place of VDD_OFF     spec:lsup_x1_sequence_current
 ===========================  ==============================================  ===============================================
 
 The stick step refuses an lv device whose gate swings to IOVDD, so
@@ -274,11 +320,11 @@ The second opinions of lsup_x1 in ``tests/test_second_opinions.py`` are these:
 - In the held input states at the typical corner, the stress figures must
   equal the rails (1.2 V across the lv devices and 3.3 V across the hv gates)
   within 1 mV.
-- The sequence current of ``stress_lsup_x1`` must equal the worst state of
-  power-down transients at the typical and slow corners. With VDD off both
-  pull-downs are off, and the latch has a balanced operating point beside the
-  held one, so the bench starts each VDD-off state from the powered state with
-  the same input (a nodeset), as turning VDD off does.
+- The sequence current of ``stress_lsup_x1`` must equal the worst of the
+  settled currents after one supply steps off from each powered state and of
+  the off-state transients, each written in the test apart from the bench, at
+  the typical and slow corners. Because the detector clamps LATCH with VDD at
+  0 V, the bench's VDD-off operating point is the same from either held state.
 - The figure of ``iddq_lsup_x1`` must equal the IOVDD standby current of the
   worse input state in the characterisation record at the slow corner.
 

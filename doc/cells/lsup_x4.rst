@@ -41,9 +41,17 @@ taper_1_n         sg13_hv_nmos    1.4         0.6           1        pad-side N
 taper_1_p         sg13_hv_pmos    1.0         0.5           1        pad-side P
 taper_2_n         sg13_hv_nmos    1.82        0.6           1        pad-side N
 taper_2_p         sg13_hv_pmos    8.0         0.5           8        pad-side P
+drop_1, drop_2    sg13_hv_pmos    0.3         1.0           1        detector P
+sense_p           sg13_hv_pmos    0.3         1.0           1        detector P
+sense_n           sg13_hv_nmos    0.5         0.45          1        detector N
+clamp             sg13_hv_nmos    1.0         0.6           1        detector N
 output_p          sg13_hv_pmos    24.0        0.5           12       output block
 output_n          sg13_hv_nmos    12.0        0.6           6        output block
 ================  ==============  ==========  ============  =======  ===============
+
+The VDD-off detector and its clamp are those of lsup_x1 (lsup_x1 chapter,
+section Circuit). They hold LATCH low whenever VDD is at 0 V, so Y_N sits at
+IOVDD, neither taper inverter conducts, and Y is low.
 
 The stick step places the taper inverters in bands of their own
 (``buffer_n`` and ``buffer_p``, on the rows of the pad-side N and P bands),
@@ -92,9 +100,17 @@ lsup_x4 is drawn by ``talshift.draw`` from the lsup floorplan at drive 4 in
 input inverter, each 1.0 um from the next. Every row has an x range of its
 own, so the Metal2 drops of one row never cross those of another. Y_N runs on
 the second core-side channel track to the first taper inverter, A_N on the
-first, and LATCH, TAPER_1 and TAPER_2 on the pad-side tracks. A drop from the
+first, and TAPER_1 and TAPER_2 on the pad-side tracks. A drop from the
 upper end of a taper PMOS stripe would crowd the gate contacts of its 0.5 um
 gates, so those drops leave from the lower end.
+
+The rows left of the output block leave no room for the VDD-off detector, so
+its two rows stand right of the block: sense_n and the clamp from x 54.385 to
+56.495 um, 2.0 um from the block's outer isolator, and drop_1, drop_2 and
+sense_p from x 57.495 to 61.935 um. LATCH runs from the latch to the clamp on a
+Metal3 track over the pad-side channel, reached through Via2, and so crosses
+the output block above its Metal1 and Metal2. The detector's other nets are
+wired as in lsup_x1.
 
 The output devices stand under the ``pad`` pin, from x 28.745 to 50.015 um.
 The outer P+ and N+ isolators of the output block then run to x 52.385 um,

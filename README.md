@@ -40,8 +40,8 @@ The library's run ends in SIGNOFF PASS, the four `ring_side_*` rows of the pad r
 | cell | status |
 |---|---|
 | pitch_filler, tap_slice, spacer | slices with no devices (the spacer one io site wide, the tap slice with substrate ties along both device bands); drc, lvs, pex, lef, liberty and rebuilt pass; supply-current and track benches stand in for logic and arcs; Liberty and Verilog black boxes and short datasheets |
-| lsup_x1 | lsup description at drive 1, sized at the contention point and into the pad load; layout with its output block, LEF, Liberty at three corners, Verilog with specify delays, cell reference and datasheet; every sign-off check, its flip, stress, iddq, ring and pad benches pass |
-| lsup_x4 | lsup description at drive 4 with a taper, sized into the pad load; layout, LEF, Liberty at three corners, Verilog with specify delays and cell reference; every sign-off check, its flip, stress, iddq, ring and pad benches pass |
+| lsup_x1 | lsup description at drive 1, sized at the contention point and into the pad load, with a VDD-off detector that holds Y low while VDD is at 0 V; layout with its output block, LEF, Liberty at three corners, Verilog with specify delays, cell reference and datasheet; every sign-off check, its flip, stress, iddq, ring and pad benches pass |
+| lsup_x4 | lsup description at drive 4 with a taper, sized into the pad load, with the VDD-off detector of lsup_x1; layout, LEF, Liberty at three corners, Verilog with specify delays and cell reference; every sign-off check, its flip, stress, iddq, ring and pad benches pass |
 | lsup_en_x1 | enabled lsup description (Y = A & EN, held low while POC is high, also with VDD off), sized at its own contention point; layout, LEF, Liberty at three corners with both arcs, Verilog with specify delays, cell reference and datasheet; every sign-off check, its flip, stress, iddq, clamp, ring and two power-up sequence benches pass, and the clamp fault is caught |
 | lsdn_x1, lsdn_x4 | lsdn description at drives 1 and 4, layout, LEF, Liberty at three corners, Verilog with specify delays, cell references and datasheets; every sign-off check and their stress benches pass |
 | iso_lo_x1, iso_hi_x1 | description, layout, LEF, isolation-cell Liberty at three corners, Verilog with specify delays, cell references and datasheets beside the kit's sg13g2_nor2b_1 and sg13g2_or2_1; every sign-off check and their clamp benches pass |
