@@ -125,8 +125,8 @@ def deck(header_lines, netlist, cell, ports, devices, states, held=None):
     if held:
         lines.append(".nodeset " + " ".join(f"v({_node(net, ports)})={volts:.6g}" for net, volts in held.items()))
     # from a nodeset far from the solution the default reltol leaves Newton half a millivolt short of it, which
-    # the stress check would read as stress; at 1e-6 Newton found no solution for lsup_x4 at the fast corner
-    lines.append(".option reltol=1e-5")
+    # the stress check would read as stress; at 1e-5 Newton needs more than the default 100 iterations there
+    lines.append(".option reltol=1e-5 itl1=1000")
     lines += [".control", "set num_threads=1"]
     expected = []
     for state, levels in states.items():

@@ -206,7 +206,12 @@ lsup_en_x1_height               none                   the layout
 The stress bench holds every input combination with POC low, POC high with VDD
 on, IOVDD off with VDD on, and VDD off with IOVDD on, with POC high (A and EN
 floating) and low. A floating input has no source, only 1 TOhm to ground to
-define its DC level. The clamp bench takes the states of the clamp rows: POC
+define its DC level. lsup_en_x1 has no VDD-off detector and relies on POC
+being high whenever VDD is off, so its latch keeps no state of its own with
+VDD at 0 V and POC low. That state is therefore solved from the powered state
+with the same inputs alone, with Y low. The off-state transients of lsup_x1
+(lsup_x1 chapter, section Sign-off) run on lsup_en_x1 with POC rising with
+IOVDD or as VDD falls, from each of its powered states, and must leave Y low. The clamp bench takes the states of the clamp rows: POC
 high with VDD at 0 V and A and EN floating, POC high with EN high and A at 0
 and VDD, and EN low with A at 0 and VDD.
 

@@ -9,7 +9,7 @@ va a 0 0
 vvdd vdd 0 1.2
 viovdd iovdd 0 3.3
 .nodeset v(xdut.hg)=3.3 v(xdut.d)=0
-.option reltol=1e-5
+.option reltol=1e-5 itl1=1000
 .control
 set num_threads=1
 alter va dc=0
