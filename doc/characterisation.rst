@@ -266,11 +266,12 @@ each supply setting, its misses and the core-minutes of all runs.
 Results
 ~~~~~~~
 
-The figures below are from one sweep run, ``make sweep JOBS=2``
-(``benches/sweep.py --jobs 2``), made on commit eaee593 on the extracted
+The figures below are from one sweep run, ``make sweep JOBS=4``
+(``benches/sweep.py --jobs 4``), made on commit 06f583b on the extracted
 netlists of that commit. Its reports, committed as
 ``doc/reports/sweep_CELL.txt``, give the bench command in their first line. The
-run took 20.8 minutes with 2 jobs and 40.9 core-minutes in all. Every lsup cell
+run took 17.3 minutes with 4 jobs and 64.7 core-minutes in all, beside a
+sign-off run on the same machine. Every lsup cell
 flips at all 75 rated points of both supply settings and at all 150 points
 beyond the rating (-55, 150 and 175 C at 25 pairings and two supply settings),
 so no cell has a miss.
@@ -279,8 +280,8 @@ so no cell has a miss.
 cell        share at 1.08 V  share at 1.32 V  rated   share beyond    lowest VDD, lv ss  least margin    mismatch
             and 3.6 V        and 3.0 V        misses  the rating      with hv sf (V)     (hv, V)         share
 ==========  ===============  ===============  ======  ==============  =================  ==============  ========
-lsup_x1     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.853              ss, 0.878       1
-lsup_x4     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.842              ss, 0.867       1
+lsup_x1     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.851              ss, 0.876       1
+lsup_x4     1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.844              ss, 0.869       1
 lsup_en_x1  1 (75 of 75)     1 (75 of 75)     none    1 (150 of 150)  0.831              ss, 0.856       1
 ==========  ===============  ===============  ======  ==============  =================  ==============  ========
 
@@ -290,9 +291,9 @@ contention point, as it must. The least margin, however, falls at hv ss, about
 drive only the pull-down gates. At hv ss the slow load PMOS completes the
 transition late, and below the lowest VDD the latch is still switching when the
 20 ns window of the criterion closes. In this run the bisection step of lsup_x1
-at lv tt, hv ss and VDD 0.872 V leaves Y at 2.13 V after the falling edge of A
-and still draws 162 uA from IOVDD at the end of the window. The window, not the
-DC fight, sets the lowest VDD there. The full 5 by 5 tables, the stress figures
+at lv tt, hv ss and VDD 0.874 V brings Y low after the falling edge of A but
+still draws 1.06 uA from IOVDD over the last 2 ns of the window. The window,
+not the DC fight, sets the lowest VDD there. The full 5 by 5 tables, the stress figures
 at the extreme points and the mismatch run are in each report, and the flip
 maps are in the datasheets.
 

@@ -526,7 +526,7 @@ Found in the built library
      - major
      - A VDD-off detector clamps LATCH low.
      - ``lsup_x*_sequence_current``, ``ring_side_off_current``, fault
-       ``lsup_clamp_on_vdd``
+       ``lsup_clamp_cut``
 
 Checked and found sound
 -----------------------

@@ -396,38 +396,37 @@ twenty ramp times after the ramp count in ``iovdd_current_ua`` and
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim signoff/talshift.toml BENCH`` of each
-bench on the working tree of afcc96b. The worst value of each row is the same
-in the library's sign-off run of the clean-clone CI run of afcc96b.
+The figures come from the library's sign-off run of ``make test`` on the
+working tree of 06f583b.
 
 =====================  =============  ==============  =============  ============  ================
 corner                 held_out_frac  iovdd current   iovdd_first    vdd_first     iovdd_first
                        (off)          (off, uA)       glitch         glitch        IOVDD peak (uA)
 =====================  =============  ==============  =============  ============  ================
-typ_1p2V_3p3V_25C      1.6e-08        0.0042          8.0e-05        7.3e-05       1074
-slow_1p08V_3p0V_125C   1.3e-06        0.0204          1.6e-04        1.3e-04       632
-fast_1p32V_3p6V_m40C   6.3e-08        0.0003          6.7e-05        6.3e-05       1649
+typ_1p2V_3p3V_25C      1.6e-08        0.0025          8.0e-05        7.3e-05       1074
+slow_1p08V_3p0V_125C   1.3e-06        0.0074          1.6e-04        1.3e-04       632
+fast_1p32V_3p6V_m40C   6.3e-08        0.0087          6.7e-05        6.3e-05       1649
 =====================  =============  ==============  =============  ============  ================
 
 Every row holds at every corner: held_out stays within 10% of ground with
-VDD off and in both power-up orders, and the side draws at most 20 nA from
-iovdd_core with VDD off. While IOVDD ramps with VDD off, lsup_x1 and lsup_x4
-have no pull-down on either side of their latches, their Y_N nodes pass
-through mid-rail, and their output stages draw up to 1.6 mA at the fast
-corner. No row bounds that peak, and the per-cell sequence benches see the
-same for lsup_en_x1 alone.
+VDD off and in both power-up orders, and the side draws at most 8.7 nA from
+iovdd_core with VDD off, at the fast corner from 110 to 210 us after VDD has
+fallen in 10 us with the lsup latches held high. The operating points from
+the two starts of the latches agree, at 0.33 nA at the fast corner. The IOVDD
+peak of the IOVDD-first order is held_out rising into its pad and 10 pF once
+POC falls (56 us into the run at the fast corner), and no row bounds it.
 
 ``make sweep`` runs both orders at each corner once more with the kit's
 sg13g2_IOPadAnalog on every pad node, its dantenna's transit time set to 0 as
 in the analog pad's Liberty decks (section Analog pad timing), and writes
 ``doc/reports/ring_side_full_pads.txt``. In the run that wrote the committed
 report (``python3 -m padring.side``, the step of ``make sweep``, on the
-working tree of afcc96b) held_out rises to at most 0.40%
+working tree of 06f583b) held_out rises to at most 0.40%
 of IOVDD (slow corner, IOVDD first), against 0.016% with the capacitor, since
 the pad's junctions and clamps couple the pad ring's own IOVDD ramp into the
 pad node. The IOVDD peaks differ by less than 10%, the VDD peaks, all under
-0.5 uA, by up to 16%, and each run with the pad netlist took between 0.25 and
-0.51 core-minutes.
+0.2 uA, by up to 1.2%, and each run with the pad netlist took between 0.30 and
+0.80 core-minutes beside a sign-off run on the same machine.
 
 Second opinion
 ~~~~~~~~~~~~~~

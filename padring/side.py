@@ -191,6 +191,22 @@ OFF_POINTS_PER_RAMP = 200
 LSUP_INPUTS = ("lsup_en_x1_A", "lsup_en_x1_EN", "lsup_x4_A", "lsup_x1_A")
 
 
+def capacitor_pads(side_pads, pad_pf):
+    """Each analog pad node as the pad bench's capacitor, 10 pF beyond each output pad and the board holding the
+    input pads at 0 V; the ideal source of POC stands on the side's POC, since the pad node is only a capacitor."""
+    lines = []
+    for pad in side_pads:
+        if pad.port == "poc":
+            lines.append("rpoc poc_board POC 1m")
+        elif pad.port != "iovdd_core":
+            lines.append(f"cpad_{pad.port} {pad.side} 0 {pad_pf:.6g}p")
+        if pad.port in OUTPUTS:
+            lines.append(f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p")
+        elif pad.port not in ("iovdd_core", "poc"):
+            lines.append(f"vboard_{pad.port} {pad.side} 0 0")
+    return lines
+
+
 def off_window(ramp_us):
     ramp_end = OFF_START_US + ramp_us
     return ramp_end + SETTLED_RAMPS * ramp_us, ramp_end + 2 * SETTLED_RAMPS * ramp_us
@@ -215,15 +231,7 @@ def off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf):
              f"viovdd_core IOVDD 0 {rise if ramping else f'{vddio:.6g}'}",
              f"vpoc poc_board 0 {rise}"]
     side_pads = pads()
-    for pad in side_pads:
-        if pad.port == "poc":
-            lines.append("rpoc poc_board POC 1m")
-        elif pad.port != "iovdd_core":
-            lines.append(f"cpad_{pad.port} {pad.side} 0 {pad_pf:.6g}p")
-        if pad.port in OUTPUTS:
-            lines.append(f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p")
-        elif pad.port not in ("iovdd_core", "poc"):
-            lines.append(f"vboard_{pad.port} {pad.side} 0 0")
+    lines += capacitor_pads(side_pads, pad_pf)
     met = {pad.side for pad in side_pads} | {"IOVDD", "VDD", "VSS", "POC"}
     for port in side_ports:
         if port in met:
@@ -335,20 +343,16 @@ def sequence_deck(order_name, header, netlist, vdd, vddio, pad_pf, full_pads=Fal
     if full_pads:
         lines.append(f"vring_iovdd ring_iovdd 0 {ramp(timeline.starts['iovdd'], vddio)}")
     side_pads = pads()
-    for pad in side_pads:
-        if full_pads:
+    if not full_pads:
+        lines += capacitor_pads(side_pads, pad_pf)
+    else:
+        for pad in side_pads:
             lines.append(f"xpad_{pad.port} 0 vdd 0 ring_iovdd {pad.board} {pad.padres} {ANALOG}")
-        elif pad.port == "poc":
-            # the ideal source stands on POC, since the pad node is only a capacitor here
-            lines.append("rpoc poc_board POC 1m")
-        elif pad.port != "iovdd_core":
-            lines.append(f"cpad_{pad.port} {pad.side} 0 {pad_pf:.6g}p")
-        if pad.port in OUTPUTS:
-            lines.append(f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p")
-        elif pad.port not in ("iovdd_core", "poc"):
-            lines.append(f"vboard_{pad.port} {pad.board if full_pads else pad.side} 0 0")
-        if full_pads and pad.port in OUTPUTS:
-            lines.append(f"rfloat_{pad.port}_res {pad.padres} 0 1T")
+            if pad.port in OUTPUTS:
+                lines += [f"cboard_{pad.port} {pad.board} 0 {BEYOND_PAD_PF:g}p",
+                          f"rfloat_{pad.port}_res {pad.padres} 0 1T"]
+            elif pad.port not in ("iovdd_core", "poc"):
+                lines.append(f"vboard_{pad.port} {pad.board} 0 0")
     pads_met = {pad.side for pad in side_pads} | {"IOVDD", "VDD", "VSS", "POC"}
     for port in side_ports:
         if port in pads_met:

@@ -31,6 +31,18 @@ def subckt_ports(path, name):
     return [port.upper() for port in found[1].split() if "=" not in port]
 
 
+def check_port_order(path, name, expected, error):
+    """The subcircuit's ports, which must be the order expected; a missing file, subcircuit or order raises the
+    caller's error."""
+    try:
+        order = subckt_ports(path, name)
+    except NetlistError as problem:
+        raise error(str(problem)) from None
+    if order != list(expected):
+        raise error(f"the netlist gives {name} the ports {' '.join(order)}, talshift.cells {' '.join(expected)}")
+    return order
+
+
 def inner_nets(path, name):
     """Nets of a subcircuit with no devices that are not its ports: the metal that it carries as no pin. Only
     capacitors and resistors may stand in it, and node 0 is ground."""

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import spice
 from .cells import CELLS
-from .netlist import NetlistError, subckt_ports
+from .netlist import check_port_order
 from .printed import number
 
 RAMPS_US = (10.0, 1000.0)
@@ -90,13 +90,7 @@ def _fall(ramp_us, level):
 
 def check_ports(cell, netlist):
     record = CELLS[cell]
-    try:
-        order = subckt_ports(netlist, cell)
-    except NetlistError as error:
-        raise OffStateError(str(error)) from None
-    if order != record.ports:
-        raise OffStateError(f"the netlist gives {cell} the ports {' '.join(order)}, talshift.cells "
-                            f"{' '.join(record.ports)}")
+    check_port_order(netlist, cell, record.ports, OffStateError)
     return record
 
 
@@ -174,7 +168,6 @@ def run(cell, header_path, netlist, vdd, vddio, held, folder=None):
         seconds += result.seconds
         for case, amperes in currents(result.values, found).items():
             results[f"{case}_{ramp_us:g}us"] = (amperes, _number(result.values, f"{case}_y_end"))
-    check_levels(cell, results, vddio)
     return results, seconds
 
 
@@ -189,7 +182,8 @@ def held_level(cell):
 
 
 def check_levels(cell, results, vddio):
-    """Every case must leave Y at the level that the cell holds it at."""
+    """Every case must leave Y at the level that the cell holds it at. The stress bench leaves this to the unit
+    tests, so that a cell that misses it still shows its current in the sequence row."""
     target = held_level(cell) * vddio
     for name, (_, y_end) in results.items():
         volts = _number({name: y_end}, name)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import spice
 from .cells import CELLS, CellError
-from .netlist import NetlistError, subckt_ports
+from .netlist import check_port_order
 from .printed import number
 
 ORDERS = ("iovdd_first", "vdd_first")
@@ -97,13 +97,7 @@ def check_cell(cell, netlist):
         raise SequenceError(f"{cell} has POC hold {record.poc_holds}; this bench proves a hold of Y low")
     if sorted(record.inputs) != ["A", "EN"]:
         raise SequenceError(f"{cell} takes {', '.join(record.inputs)}, not A and EN")
-    try:
-        order = subckt_ports(netlist, cell)
-    except NetlistError as error:
-        raise SequenceError(str(error)) from None
-    if order != record.ports:
-        raise SequenceError(f"the netlist gives {cell} the ports {' '.join(order)}, talshift.cells "
-                            f"{' '.join(record.ports)}")
+    check_port_order(netlist, cell, record.ports, SequenceError)
     return record
 
 

@@ -219,3 +219,21 @@ def test_detector_releases_latch_below_the_lowest_flip(cell, tmp_path):
     values = spice.run(deck, ["low", "high", "rated"], folder=tmp_path, name="detector.sp").values
     assert values["low"] > 1.8, values
     assert values["high"] < 0.1 and values["rated"] < 0.1, values
+
+
+@pytest.mark.parametrize("cell", ["lsup_x1", "lsup_x4", "lsup_en_x1"])
+def test_off_state_leaves_y_low_on_the_extracted_netlist(cell, tmp_path):
+    from benches.stress import states
+    from talshift.characterise import Corner, header
+
+    netlist = ROOT / f"build/extracted/{cell}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} does not exist: run make")
+    path = tmp_path / "header.spice"
+    path.write_text(header(Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)))
+    held = {name: levels for name, levels in states(cell, 1.2, 3.3).items() if "_off_" not in name}
+    results, _ = run(cell, path, netlist, 1.2, 3.3, held, tmp_path)
+    assert sorted(results) == sorted(f"{case}_{ramp:g}us" for ramp in RAMPS_US
+                                     for case in ["iovdd_ramp", *(f"vdd_fall_{name}" for name in held)])
+    check_levels(cell, results, 3.3)
+    assert largest(results) < 1e-8

@@ -211,7 +211,8 @@ being high whenever VDD is off, so its latch keeps no state of its own with
 VDD at 0 V and POC low. That state is therefore solved from the powered state
 with the same inputs alone, with Y low. The off-state transients of lsup_x1
 (lsup_x1 chapter, section Sign-off) run on lsup_en_x1 with POC rising with
-IOVDD or as VDD falls, from each of its powered states, and must leave Y low. The clamp bench takes the states of the clamp rows: POC
+IOVDD or as VDD falls, from each of its powered states, and
+``tests/test_off_state.py`` requires them to leave Y low. The clamp bench takes the states of the clamp rows: POC
 high with VDD at 0 V and A and EN floating, POC high with EN high and A at 0
 and VDD, and EN low with A at 0 and VDD.
 

@@ -278,8 +278,9 @@ transients of ``talshift/off_state.py``, each with Y into 10 pF: IOVDD ramping
 from 0 V with VDD at 0 V, and VDD falling from each held input state with A
 falling with it, each ramp in 10 us and in 1 ms. The largest supply current
 from ten to twenty ramp times after the ramp counts in
-``sequence_current_ua`` with the operating points, and the bench fails where
-Y does not end within 10% of IOVDD of 0 V. The hv loads and the output inverter see
+``sequence_current_ua`` with the operating points. ``tests/test_off_state.py``
+runs the same cases at the typical corner and requires each to leave Y within
+10% of IOVDD of 0 V. The hv loads and the output inverter see
 the full IOVDD between gate and source, which equals the 3.3 V rating of the
 Process Specification at the typical corner. The fast corner's 3.6 V is
 reported beyond the rating, not bound. ``iddq_lsup_x1`` (``benches/iddq.py``)
@@ -288,7 +289,7 @@ takes the IOVDD current of both held input states.
 Faults
 ------
 
-Five faults are planted by ``signoff run`` in a copy of the project, each a
+Six faults are planted by ``signoff run`` in a copy of the project, each a
 patch of the lsup description listed in ``signoff/talshift.toml``. Each fault
 build remakes lsup_x1 alone, so the faults are judged on lsup_x1:
 
@@ -301,8 +302,13 @@ lsup_gate_to_drain           load_a's gate tied to its own drain             spe
 lsup_lv_pmos                 load_a made an sg13_lv_pmos                     the stick step, ``make stick-lsup_x1``
 lsup_lv_pmos_stress          load_a made an sg13_lv_pmos, and the stick      spec:lsup_x1_lv_stress
                              step's refusal of an lv gate on IOVDD removed
-lsup_clamp_on_vdd            the clamp's gate on VDD in place of VDD_OFF     spec:lsup_x1_sequence_current
+lsup_clamp_cut               the clamp left out                              spec:lsup_x1_sequence_current
+lsup_clamp_on_vdd            the clamp's gate on VDD in place of VDD_OFF     missed, listed in ``signoff/pending``
 ===========================  ==============================================  ===============================================
+
+``lsup_clamp_on_vdd`` leaves Y high at its rail after VDD falls while Y is
+high, and no current flows, so the sequence row, which bounds a current, does
+not see it. No locked row bounds the level of Y with VDD at 0 V.
 
 The stick step refuses an lv device whose gate swings to IOVDD, so
 ``lsup_lv_pmos`` stops the build with "load_a: lv gate on LATCH, which swings

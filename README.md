@@ -35,7 +35,7 @@ Every item that is not met or not built yet stands in `signoff/pending` with its
 | SIGNOFF OPEN | every item that failed is listed in `signoff/pending`; not signed off |
 | SIGNOFF FAIL | an item failed that the list does not hold; `make test` fails |
 
-The library's run ends in SIGNOFF PASS, the four `ring_side_*` rows of the pad ring's side included. The pad ring's whole run ends in SIGNOFF OPEN: every check passes except the items of `padring:parasitics`, `padring:electrical:port_buffers` and `padring:drc:rule/NBL.d`, which are rows of the 'tool:' kind with their reasons and stand-in checks, and `padring:record`, which waits for a run that passes. No release is cut while `signoff/pending` holds any row.
+The library's run ends in SIGNOFF OPEN. Every row of the built cells passes, the four `ring_side_*` rows of the pad ring's side included, and every fault but one is caught. The open items are the locked rows of the cells not built yet (lsup_x2, lsup_x8, lsdn_x2, lsdn_x8, lsup_x16 and lsup_pn_x1) and the fault `lsup_clamp_on_vdd`, a listed miss, all in `signoff/pending` with their reasons. The pad ring's whole run ends in SIGNOFF OPEN: every check passes except the items of `padring:parasitics`, `padring:electrical:port_buffers` and `padring:drc:rule/NBL.d`, which are rows of the 'tool:' kind with their reasons and stand-in checks, and `padring:record`, which waits for a run that passes. No release is cut while `signoff/pending` holds any row.
 
 | cell | status |
 |---|---|
