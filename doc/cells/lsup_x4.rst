@@ -77,15 +77,14 @@ falls fast when Y_N rises, and the second the stronger PMOS, so TAPER_2 rises
 fast. The widths were found on the extracted netlist of a first layout (output
 NMOS 9.6 um, taper 1.5/0.7 and 6.0/2.6 um) by scaling the extracted device
 widths at the three library corners. That layout took 9.65 ns falling at the
-slow corner with 2.2 ns of distortion. The widths above give the figures of
-the pad bench ``pad_lsup_x4`` in the report of ``signoff run``, 8.05 ns at the
-slow corner and at most 0.05 ns of distortion. The stretch row
-``lsup_x4_pad_delay_16ma`` (5.0 ns) is met at the typical and fast corners and
-missed at the slow one. The row gives the kit's 16 mA pad as 5.08 ns at its
-slow corner, which is the 15 pF point of the kit's Liberty tables. Those tables
-have no 10 pF point, and between their 9 and 12 pF points the 16 mA pad takes
-4.24 ns at the slow corner, as the lsup_x4 datasheet gives it (section Pad
-load).
+slow corner with 2.2 ns of distortion. In the library's sign-off run on
+06f583b the widths above give 8.31 ns at the slow corner on the pad bench
+``pad_lsup_x4``, against the row's 8.6 ns, and at most 0.28 ns of distortion.
+The stretch row ``lsup_x4_pad_delay_16ma`` takes the kit's 16 mA pad at 4.24
+ns, its slow corner between the 9 and 12 pF points of the kit's Liberty
+tables, which have no 10 pF point (lsup_x4 datasheet, section Pad load). It is
+met at the fast corner (3.50 ns) and missed at the typical (5.10 ns) and slow
+ones.
 
 The taper PMOS rows are only 1.0 um tall, so the second taper PMOS takes eight
 fingers, and the rows of the pad-side bands use nearly all of the 24 um left
