@@ -303,7 +303,7 @@ CI budget
 
 ``.ci/run`` prints the time of each stage and its total against the limit of
 60 minutes. The stages run one after the other. The figures below are from
-``.ci/run`` on a clean clone of commit afcc96b with an empty HOME, on this
+``.ci/run`` on a clean clone of commit 2b74064 with an empty HOME, on this
 machine's 8 cores. The plan's figure of each stage on 8 cores is given beside
 it. The pad ring's synthesis and layout flow run inside the make stage, and
 the flow's own time is printed apart.
@@ -311,21 +311,21 @@ the flow's own time is printed apart.
 ==========================================  ==========  ============
 stage                                       plan (min)  measured (s)
 ==========================================  ==========  ============
-install (both virtual environments)         3           50
-make: build, extract, characterise, views,  5           317
+install (both virtual environments)         3           68
+make: build, extract, characterise, views,  5           583
 pad ring synthesis and flow
-of which the pad ring flow (floorplan to    8           51
+of which the pad ring flow (floorplan to    8           72
 merged GDS)
-unit tests                                  none        210
-signoff run talshift, faults included       20          234
-signoff run padring, early and whole        12          238
-total                                       48          1051
+unit tests                                  none        431
+signoff run talshift, faults included       20          525
+signoff run padring, early and whole        12          346
+total                                       48          1956
 ==========================================  ==========  ============
 
-In that run the characteriser took 11.14 core-minutes against its limit of
-25, the library's seven faults took 150 s of its sign-off run, and the drc
+In that run the characteriser took 21.08 core-minutes against its limit of
+25, the library's nine faults took 361 s of its sign-off run, and the drc
 check of the pad ring, with the kit's main and extra rules on the merged GDS,
-took 229 s of the pad ring's. The split of the abutment proof into eight
+took 333 s of the pad ring's. The split of the abutment proof into eight
 arrays (Slice template reference, section Abutment arrays) brought the
 library's sign-off run from 2,709 s on a clean clone of 0b836f2, most of it
 one Magic extraction of a 577-slice array, to 230 s on 869d04a. The budget on
