@@ -3,7 +3,8 @@ from pathlib import Path
 
 from pad import PadError, pad_node
 from pad_node import PadNodeError
-from padring.side import OFF_CASES, OFF_RAMPS_US, ORDERS, STARTS, SideError, run_off, run_sequence
+from padring.side import OFF_CASES, ORDERS, STARTS, SideError, run_off, run_sequence
+from talshift.off_state import RAMPS_US
 from talshift.operating import OperatingError, bench_environment
 
 USAGE = f"usage: ring_side.py off | {' | '.join(ORDERS)} [--full-pads]"
@@ -26,7 +27,7 @@ def main(argv):
                 vdd, poc = abs(values[f"{start}_vdd"]), abs(values[f"{start}_poc"])
                 print(f"ring_side off, the lsup latches starting {start}: held_out {held:.4g} V, iovdd_core draws "
                       f"{core * 1e6:.4g} uA, VDD {vdd * 1e9:.4g} nA, the poc pad {poc * 1e9:.4g} nA", file=sys.stderr)
-            for ramp in OFF_RAMPS_US:
+            for ramp in RAMPS_US:
                 for case in OFF_CASES:
                     label = f"{case}_{ramp:g}us"
                     print(f"ring_side {case.replace('_', ' ')} in {ramp:g} us, {capacitance:.4g} pF on each pad node: "

@@ -2,10 +2,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from talshift import spice
+from talshift import off_state, spice
 from talshift.cells import CELLS
 from talshift.kit import kit_file
 from talshift.printed import number as printed_number
+from talshift.spice import check_solved
 
 from .ring import ANALOG, POSITIONS
 from .ring_side import NAME, labels, order, ports
@@ -170,23 +171,9 @@ def off_figures(values, vddio):
     return {"held_out_frac": held, "iovdd_current_ua": current}
 
 
-TRANSIENT_OP = "Transient op started"
-
-
-def check_solved(output, where):
-    """An operating point that ngspice reached only through its transient op is the state after a few
-    microseconds of settling, not a DC solution, so it fails."""
-    if TRANSIENT_OP in output:
-        raise SideError(f"{where}: Newton found no operating point, and ngspice fell back to its transient op")
-
-
-# the off-state transients: IOVDD ramping up with VDD at 0 V, and VDD falling with the lsup latches held high or
-# low; the current and held_out count from this many ramp times after the ramp, up to twice as many
-OFF_RAMPS_US = (10.0, 1000.0)
+# the off-state transients at the ramp times and in the window of the cells' own (talshift.off_state): IOVDD
+# ramping up with VDD at 0 V, and VDD falling with the lsup latches held high or low
 OFF_CASES = ("iovdd_ramp", "vdd_fall_high", "vdd_fall_low")
-SETTLED_RAMPS = 10
-OFF_START_US = 1.0
-OFF_POINTS_PER_RAMP = 200
 # core pins that carry the lsup inputs; with the latches held high they sit on VDD and fall with it
 LSUP_INPUTS = ("lsup_en_x1_A", "lsup_en_x1_EN", "lsup_x4_A", "lsup_x1_A")
 
@@ -207,11 +194,6 @@ def capacitor_pads(side_pads, pad_pf):
     return lines
 
 
-def off_window(ramp_us):
-    ramp_end = OFF_START_US + ramp_us
-    return ramp_end + SETTLED_RAMPS * ramp_us, ramp_end + 2 * SETTLED_RAMPS * ramp_us
-
-
 def off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf):
     """One off-state case on the side with each analog pad node taken as the pad bench's capacitor: POC rises at
     its pad with IOVDD or as VDD falls, as the board drives it while the core supply is not good, the board holds
@@ -221,9 +203,9 @@ def off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf):
         raise SideError(f"the off-state cases are {', '.join(OFF_CASES)}, not {case!r}")
     side_ports = ports(labels())
     side_line(netlist_ports(netlist))
-    start, stop = off_window(ramp_us)
-    rise = pwl(((0.0, 0.0), (OFF_START_US, 0.0), (OFF_START_US + ramp_us, 1.0)), vddio)
-    fall = pwl(((0.0, 1.0), (OFF_START_US, 1.0), (OFF_START_US + ramp_us, 0.0)), vdd)
+    start, stop = off_state.window(ramp_us)
+    rise = pwl(((0.0, 0.0), (off_state.START_US, 0.0), (off_state.START_US + ramp_us, 1.0)), vddio)
+    fall = pwl(((0.0, 1.0), (off_state.START_US, 1.0), (off_state.START_US + ramp_us, 0.0)), vdd)
     ramping = case == "iovdd_ramp"
     lines = [f"* {NAME} with VDD at 0 V, {case.replace('_', ' ')} in {ramp_us:g} us", header,
              f'.include "{Path(netlist).resolve()}"', side_line(side_ports),
@@ -243,7 +225,7 @@ def off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf):
         else:
             lines.append(f"vcore_{port} {port} 0 0")
 
-    step = ramp_us / OFF_POINTS_PER_RAMP
+    step = ramp_us / off_state.POINTS_PER_RAMP
     lines += [".control", "set num_threads=1", f"tran {step:g}u {stop:g}u 0 {step:g}u",
               f"meas tran held_max max v({HELD}) from={start:g}u to={stop:g}u",
               f"meas tran iovdd_max max i(viovdd_core) from={start:g}u to={stop:g}u",
@@ -264,7 +246,7 @@ def run_off_points(header, netlist, vddio, folder=None):
         text, expected = off_deck(header, netlist, vddio, start)
         where = f"off-state deck of {NAME}, the lsup latches starting {start}"
         result = spice.run(text, expected, where, SideError, folder, f"ring_side_off_{start}.sp", shown=4)
-        check_solved(result.output, where)
+        check_solved(result.output, where, SideError)
         values.update(result.values)
         seconds += result.seconds
     return values, seconds
@@ -273,7 +255,7 @@ def run_off_points(header, netlist, vddio, folder=None):
 def run_off_transients(header, netlist, vdd, vddio, pad_pf, folder=None):
     """Each off-state case at each ramp time: {f"{case}_{ramp}us_held_out": V, f"..._iovdd_core": A}."""
     values, seconds = {}, 0.0
-    for ramp_us in OFF_RAMPS_US:
+    for ramp_us in off_state.RAMPS_US:
         for case in OFF_CASES:
             text, expected = off_transient_deck(case, ramp_us, header, netlist, vdd, vddio, pad_pf)
             label = f"{case}_{ramp_us:g}us"
@@ -290,7 +272,7 @@ def run_off(header, netlist, vdd, vddio, pad_pf, folder=None):
     found = off_figures(values, vddio)
     transients, more = run_off_transients(header, netlist, vdd, vddio, pad_pf, folder)
     values.update(transients)
-    for label in (f"{case}_{ramp_us:g}us" for ramp_us in OFF_RAMPS_US for case in OFF_CASES):
+    for label in (f"{case}_{ramp_us:g}us" for ramp_us in off_state.RAMPS_US for case in OFF_CASES):
         found["held_out_frac"] = max(found["held_out_frac"], number(values, f"{label}_held_out") / vddio)
         found["iovdd_current_ua"] = max(found["iovdd_current_ua"], number(values, f"{label}_iovdd_core") * 1e6)
     return found, values, seconds + more
@@ -404,7 +386,7 @@ def run_sequence(order_name, header, netlist, vdd, vddio, pad_pf, folder=None, f
     name = f"ring_side_{order_name}{'_full_pads' if full_pads else ''}.sp"
     where = f"{order_name} deck of {NAME}"
     result = spice.run(text, expected, where, SideError, folder, name, shown=4)
-    check_solved(result.output, where)
+    check_solved(result.output, where, SideError)
     return sequence_figures(result.values, order_name, vddio), result.values, result.seconds
 
 

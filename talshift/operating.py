@@ -10,7 +10,6 @@ LV_LIMIT = 1.65
 HV_GATE_LIMIT = 3.3
 # a supply rail sits exactly at a limit in some states; the solver's last microvolt is no stress
 RESOLUTION = 1e-6
-TRANSIENT_OP = "Transient op started"
 
 
 class OperatingError(Exception):
@@ -151,9 +150,7 @@ def run(header_path, netlist, cell, states, folder, held=None):
     ports, devices = read_devices(netlist, cell)
     text, expected, nets = deck(header_path.read_text(), netlist, cell, ports, devices, states, held)
     result = spice.run(text, expected, error=OperatingError, folder=folder or None, name="operating.sp", shown=4)
-    # ngspice's fallback when Newton finds no operating point is a short transient, not a DC solution
-    if TRANSIENT_OP in result.output:
-        raise OperatingError(f"{cell}: Newton found no operating point, and ngspice fell back to its transient op")
+    spice.check_solved(result.output, cell, OperatingError)
     values = result.values
     return devices, {state: {net: values[f"{state}_{_name(net)}"] for net in nets}
                      | {"I_VDD": values[f"{state}_i_vdd"], "I_IOVDD": values[f"{state}_i_iovdd"]}

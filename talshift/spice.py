@@ -61,6 +61,16 @@ def check_threads(deck, where, error=SpiceError):
         raise error(f"{where}: the deck does not set num_threads=1 first in its .control section")
 
 
+TRANSIENT_OP = "Transient op started"
+
+
+def check_solved(output, where, error=SpiceError):
+    """An operating point that ngspice reached only through its transient op is the state after a few
+    microseconds of settling, not a DC solution, so it fails."""
+    if TRANSIENT_OP in output:
+        raise error(f"{where}: Newton found no operating point, and ngspice fell back to its transient op")
+
+
 def failure(output):
     """The first line of ngspice's output that reports a failure, or None."""
     return next((line.strip() for line in output.splitlines() if FAILURE.search(line)), None)

@@ -6,9 +6,11 @@ import pytest
 from padring.ring import POSITIONS, pad
 from padring.ring_side import RingSideError, labels, order, ports, render
 from padring import side
-from padring.side import (BEYOND_PAD_PF, OFF_CASES, OFF_RAMPS_US, OUTPUTS, SETTLED, SideError, check_solved,
-                          latch_nodes, off_deck, off_figures, off_transient_deck, off_transient_figures, off_window,
-                          pads, plan, run_off, sequence_deck, sequence_figures, side_line)
+from padring.side import (BEYOND_PAD_PF, OFF_CASES, OUTPUTS, SETTLED, SideError, latch_nodes, off_deck, off_figures,
+                          off_transient_deck, off_transient_figures, pads, plan, run_off, sequence_deck,
+                          sequence_figures, side_line)
+from talshift.off_state import RAMPS_US, window
+from talshift.spice import check_solved
 from talshift.array import ArrayError, array_netlist, render_array
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -171,7 +173,7 @@ def test_off_transient_fall_decks(tmp_path):
         assert "rcore_iso_lo_x1_ISO iso_lo_x1_ISO vdd 1m" in text and "vcore_iso_lo_x1_A iso_lo_x1_A 0 0" in text
     for port in ("lsup_en_x1_A", "lsup_en_x1_EN", "lsup_x4_A", "lsup_x1_A"):
         assert f"rcore_{port} {port} vdd 1m" in high and f"vcore_{port} {port} 0 0" in low
-    assert off_window(1000.0) == (11001.0, 21001.0)
+    assert window(1000.0) == (11001.0, 21001.0)
 
 
 def test_unknown_off_case_refused(tmp_path):
@@ -196,7 +198,7 @@ def stand_in_off(monkeypatch, transients):
 
 
 def transient_values(**given):
-    found = {f"{case}_{ramp:g}us_{name}": 0.0 for ramp in OFF_RAMPS_US for case in OFF_CASES
+    found = {f"{case}_{ramp:g}us_{name}": 0.0 for ramp in RAMPS_US for case in OFF_CASES
              for name in ("held_out", "iovdd_core")}
     found.update(given)
     return found
@@ -333,6 +335,6 @@ def test_sequence_missing_value_fails():
 
 
 def test_transient_op_fallback_fails():
-    check_solved("Note: Starting dynamic gmin stepping\nDoing analysis at TEMP = 25\n", "a deck")
+    check_solved("Note: Starting dynamic gmin stepping\nDoing analysis at TEMP = 25\n", "a deck", SideError)
     with pytest.raises(SideError, match="fell back to its transient op"):
-        check_solved("Warning: source stepping failed\nNote: Transient op started\n", "a deck")
+        check_solved("Warning: source stepping failed\nNote: Transient op started\n", "a deck", SideError)
